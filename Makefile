@@ -1,0 +1,32 @@
+CELLS := bias lo_buffer mixer_core tia trim_dac comparator
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists cosim channel check test clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a ~/.xschem, and parallel runs need the in-memory undo
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCHEMRC)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no top subcircuit"; rm -f $@; exit 1; }
+
+channel: all
+	signoff sim signoff/tumbler_quad.toml channel --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
+
+-include rtl/cosim.mk
