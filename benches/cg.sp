@@ -1,0 +1,44 @@
+tumbler-quad conversion gain at mid code, 2.444 GHz rf against a 2.44 GHz lo
+.include ../spice/tumbler_quad.spice
+
+.param arf=5m
+
+vsup vdd 0 {vdd}
+iref ibias 0 10u
+rref ibias 0 1meg
+
+vlop lo_p_src 0 sin(0 0.3 2.44g 0 0 0)
+vlon lo_n_src 0 sin(0 0.3 2.44g 0 0 180)
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+
+vrfp rf_p_src 0 sin(0 {arf/2} 2.444g 0 0 0)
+vrfn rf_n_src 0 sin(0 {arf/2} 2.444g 0 0 180)
+rrfp rf_p_src rf_p 50
+rrfn rf_n_src rf_n 50
+
+* code 16, half low, held by the logic's drivers
+vhigh code_high 0 {vdd}
+rt4 code_high trim4 100
+rt3 trim3 0 100
+rt2 trim2 0 100
+rt1 trim1 0 100
+rt0 trim0 0 100
+rhalf half 0 100
+
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+rclk clk_src clk 50
+
+xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp tumbler_quad
+cloadp if_p 0 1p
+cloadn if_n 0 1p
+ccmp cmp 0 10f
+
+.control
+save v(if_p) v(if_n) v(rf_p) v(rf_n)
+tran 5p 400n 0 20p
+set wr_vecnames
+set wr_singlescale
+wrdata cg.txt v(if_p) v(if_n) v(rf_p) v(rf_n)
+.endc
+.end
