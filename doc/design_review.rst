@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V and -20 C an inverter transconductor biased at its own trip point has the two thresholds using up the supply. Its current falls to about 0.1 mA a side and conversion gain to 13 to 18 dB.
+     - serious
+     - The gm PMOS gate is biased from an ibias mirror that sets 1.2 mA a side. The NMOS gate is self-biased through its rppd feedback resistor. Each gate takes the RF through its own cap_cmim.
+     - rows ``gm_current`` and ``gm_transconductance`` (bench ``gm_bias``, every corner), ``conversion_gain`` and ``function`` at ss_cold
+   * - R2
+     - A 0.3 V peak LO into self-biased inverters at a fan-out of 3 to 4 has a gain near 0.5 a stage at ss_cold, so the switch gates idle near 0.55 V and the quad never turns on.
+     - serious
+     - The LO chain starts with a gain stage biased like the gm, then unit inverters at a fan-out near 1, then the taper. The cross-coupled inverters sit at the tapered end.
+     - rows ``lo_gate_swing`` and ``lo_duty`` (bench ``lo_gates``, every corner), ``function`` at ss_cold
+   * - R3
+     - With the LO running the quad shows the TIA inputs 250 to 400 Ohm, so the TIA input offset reaches the IF multiplied by 7 to 9. A 1 mV input sigma leaves 4.5 mV after a search that stops at code 0.
+     - serious
+     - The TIA input pair and its loads are sized for 0.4 mV input-referred sigma. The offset budget uses the multiplier measured with the LO running.
+     - rows ``offset_after_trim`` and ``offset_before_trim`` (bench ``trim``, ten samples), row ``offset_multiplier`` (bench ``offset_mult``)
+   * - R4
+     - With the TIA outputs at 0.30 V the second stage has 0.15 to 0.2 V of swing a side, so compression starts near -29 dBm. A model with a linear TIA and a hard clip would not show it.
+     - serious
+     - The CMFB holds the outputs at 0.5 V and a regulated common-mode sink at each summing node holds the inputs at vcm. The comparator takes a 0.5 V input common mode. The model takes the TIA's third-order term from a two-tone run on transistors.
+     - row ``tia_im3`` (bench ``tia_twotone`` at tt), row ``iip3`` once the model exists
+   * - R5
+     - During a supply ramp the PMOS input pair is off between 0.6 and 0.9 V while the PMOS mirrors conduct, so outputs and summing nodes rise to vdd. A CMFB on the PMOS side cannot pull them down.
+     - serious
+     - The CMFB controls the output-stage NMOS current.
+     - row ``startup`` (bench ``channel`` from a 0 V supply), rows ``tia_start_out_cm`` and ``tia_start_in_cm`` (bench ``tia_start``)
+   * - R6
+     - A search that stops at the highest code below zero leaves a whole step of residual, and only the comparator input pair was budgeted. The worst of ten samples reaches 4.4 mV.
+     - serious
+     - A half-step cell, flipped when done rises, centres the residual. The whole comparator is held to 0.9 mV sigma, its input pair near 0.8 mV.
+     - row ``offset_after_trim``, row ``comparator_offset`` (bench ``cmp_offset``, ten samples)
+   * - R7
+     - The TIA feedback factor is 0.21, not near 1, so a 50 MHz crossover needs 235 MHz of GBW and about 3.5 mS a side in the second stage.
+     - minor
+     - The budget states 0.21 and gives the TIA 1.4 mW.
+     - row ``tia_phase_margin`` (bench ``tia_loop``, every corner)
+   * - R8
+     - With one clock cycle a bit each decision reads the previous code, and a search of +5 mV ends at code 7. With one cycle the IF has 25 ns to settle and is 1.4 mV short at ss_cold.
+     - minor
+     - The comparator strobes on the falling edge, the decision is taken on the next rising edge, and each bit has two cycles (75 ns of settling).
+     - bench ``dac_search``, row ``function`` at ss_cold
+   * - R9
+     - rst_n rising at 500 ns lands on a clock edge, and a settle time taken over the whole run includes the search's own steps.
+     - minor
+     - rst_n passes two flip-flops and is released at 512.5 ns. settle_ns is taken before rst_n rises, and none is printed otherwise.
+     - row ``startup``; the Icarus reset test once the logic bench exists
+   * - R10
+     - Verilator's vlnggen reorders separate ports, so in d_cosim cmp can drive rst_n and done never rises.
+     - minor
+     - The cosimulated wrapper has one input vector {clk, rst_n, cmp} and one output vector {done, trim}.
+     - row ``function_tt``
+   * - R11
+     - .noise with the switches held cannot show square-wave folding, which adds about 0.9 dB.
+     - minor
+     - The estimate adds the folding term by hand and is labelled an estimate.
+     - row ``nf_dsb`` (stretch)
+   * - R12
+     - ss transistors with bcs passives at -20 C give RF = 1.47 kOhm, 2.7 dB below the ss_cold corner.
+     - minor
+     - The crossing is run outside CI before the corners are closed, and kept as a row if it misses.
+     - crossing runs (open)
+   * - R13
+     - The ten trim samples are about a third of CI's CPU time. A whole run is 80 to 190 CPU minutes.
+     - minor
+     - trim starts from its operating point with the supply up and saves only measured nodes. CI's wall time is recorded with each landing.
+     - CI wall time in the README
+   * - S1
+     - The model's quad is a linear resistance and a square wave with duty-cycle error. A switch-threshold mismatch makes a difference-frequency current after the blocking capacitor that the model leaves out, so the IIP2 row could pass a quad at +30 dBm.
+     - serious
+     - For each sample, the difference-frequency current of a short two-tone transistor run of the mismatched gm, quad and LO driver enters the model's quad as a second-order term.
+     - row ``iip2`` once the model exists (open)
+   * - S2
+     - With the comparator stuck at 1, the search clears every bit and ends at -15.25 mV, inside the trim range, so the channel printed a gain and the function row passed.
+     - serious
+     - The channel prints cg_db only when done has risen and the offset after the search is within 4 mV. The comparator preamplifier keeps tail headroom at ss_cold.
+     - row ``function`` at every corner; the measurement's own test of a large residual
+   * - S3
+     - rst_n released before the LO runs lets the search trim a static-quad offset, about 1 mV, which becomes about 7 mV when the LO starts.
+     - serious
+     - The port table states that rst_n stays low until the LO runs, the channel has settled and RF is idle, and that a search run earlier needs a new reset.
+     - port table of the datasheet
+   * - S4
+     - The plan mirrors the two LO drivers about the quad's axis and gives the gm feedback resistors no placement, so a process gradient shifts the edges differently and adds duty-cycle error, offset and IM2.
+     - serious
+     - Each driver is split into units placed ABBA about the quad's axis with dummies and equal gate wires, and the feedback resistors are interdigitated in a common centroid with dummies.
+     - the drawn core (open)
+   * - S5
+     - A TIA two-tone run with an undefined source sees a noise gain near 1.7, where the running quad gives about 8, so the TIA's IM3 and the modelled IIP3 read about 6.5 dB optimistic.
+     - serious
+     - The two-tone run feeds the TIA through the resistance that the running quad presents (330 Ohm a side). The model's TIA term is taken the same way.
+     - row ``tia_im3``; row ``iip3`` once the model exists
+   * - S6
+     - The TIA has an output and an input common-mode loop, but one figure was reported, so an unstable input loop could pass.
+     - serious
+     - cm_pm_deg is the lower of the two common-mode phase margins, each taken with the other loop closed, and the measurement fails when either is missing.
+     - row ``cmfb_phase_margin`` (bench ``tia_loop``)
