@@ -4,6 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlists cosim channel check test clean
 
@@ -16,6 +18,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no top subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a subcircuit"; rm -f $@; exit 1; }
 
 channel: all
 	signoff sim signoff/tumbler_quad.toml channel --corner tt
