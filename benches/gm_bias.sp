@@ -1,8 +1,8 @@
 gm bias: current and transconductance of one gm side with the lo held
 
 vdd vdd 0 {vdd}
-vsupply vdd vdd_core 0
-xmix vdd_core 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n mixer_core
+iref ibias 0 10u
+rref ibias 0 1meg
 
 * rf from 100 ohm differential, ac only
 rrf_p rf_p rf_src_p 50
@@ -10,27 +10,31 @@ rrf_n rf_n rf_src_n 50
 vrf_p rf_src_p 0 dc 0 ac 0.5
 vrf_n rf_src_n 0 dc 0 ac 0.5 180
 
-* lo held with gate_n high, as the lo_buffer outputs would
-rlo_p lo_p lo_src_p 50
-rlo_n lo_n lo_src_n 50
+* lo driver inputs held, as the lo_buffer outputs would be between edges
+rlo_p lob_p lo_src_p 50
+rlo_n lob_n lo_src_n 50
 vlo_p lo_src_p 0 {vdd}
 vlo_n lo_src_n 0 0
 
-* bias cell from a 10 uA reference
-xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-iref ibias 0 10u
-rref ibias 0 1meg
-vlo_bias vdd ib_lo 0
-vtia_bias vdd ib_tia 0
-vdac_bias vdd ib_dac 0
-vcmp_bias vdd ib_cmp 0
+* code 16, half low, clock parked low
+vhigh code_high 0 {vdd}
+rt4 code_high trim4 100
+rt3 trim3 0 100
+rt2 trim2 0 100
+rt1 trim1 0 100
+rt0 trim0 0 100
+rhalf half 0 100
+rclk clk 0 50
 
-* tia stand-in until the tia netlists: input shunt and rf to vcm
-xshunt_p sum_p 0 cap_cmim w=80e-6 l=80e-6 m=1
-xshunt_n sum_n 0 cap_cmim w=80e-6 l=80e-6 m=1
-xrf_p sum_p vcm_src 0 rsil w=1e-6 l=20e-6 m=1 b=0
-xrf_n sum_n vcm_src 0 rsil w=1e-6 l=20e-6 m=1 b=0
-vvcm vcm_src 0 0.3
+xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
+xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
+xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
+rlo_bias vdd ib_lo 20k
+cloadp if_p 0 1p
+cloadn if_n 0 1p
+ccmp cmp 0 10f
 
 .control
 op

@@ -1,0 +1,15 @@
+# Design notes
+
+Failures met while building the channel, each with its cause and fix, and the attempts at any limit still missed. Figures name the bench and corner that made them and come from the schematic netlists.
+
+## gm current spread and low gm at ss_cold
+
+With the gm PMOS and its bias diode at L = 0.13 um, the side current ran from 1.14 to 1.50 mA over the corners and gm fell to 19.5 mS at ss_cold (bench gm_bias). The diode and the gm PMOS sat at very different drain-source voltages, and the short channel made the mirror follow that difference. Both devices went to L = 0.2 um with a mirror ratio of 120, the devices were widened, and the switches went from 30 to 40 um. The side current is now 1.15 to 1.43 mA and gm 21.3 to 22.4 mS over the three corners.
+
+## LO duty-cycle error at ff_hot
+
+The gain stage's rppd feedback pins its output mean to the NMOS gate voltage, so its clipped output has a duty cycle near that voltage over vdd: 46.5 % at ff_hot and 54.9 % at ss_cold. The AC coupling into the first unit stage passes that duty on, and the gates showed 3.2 % of error at ff_hot (bench lo_gates). The cross-coupled pair at the tapered end went from 1/2 um to 3/6 um, which averages the error of the two chains, and the driver's N:P ratio went from 12:24 to 16:22 to remove its own skew of 1.5 to 2 %. The error is now 0.1 to 0.6 %.
+
+## Kit rc and the shell's PDK
+
+The shell of this machine sets PDK to another kit. The IHP xschemrc reads env(PDK) and stopped before the project's library path was added, so every sub-schematic netlisted as missing. xschem/xschemrc now sets env(PDK) to ihp-sg13g2 before it sources the kit's rc, the Makefile exports it, and a netlist that names a missing subcircuit fails the build.
