@@ -13,3 +13,7 @@ The gain stage's rppd feedback pins its output mean to the NMOS gate voltage, so
 ## Kit rc and the shell's PDK
 
 The shell of this machine sets PDK to another kit. The IHP xschemrc reads env(PDK) and stopped before the project's library path was added, so every sub-schematic netlisted as missing. xschem/xschemrc now sets env(PDK) to ihp-sg13g2 before it sources the kit's rc, the Makefile exports it, and a netlist that names a missing subcircuit fails the build.
+
+## Simulation time of the whole channel
+
+The first cg run at tt took 13.6 CPU minutes for 400 ns of transient with the LO running. ngspice took about 200 points per nanosecond, set by the LO edges, at 6 to 10 ms a point for about 175 PSP devices. Looser tolerances were tried on a 60 ns copy of the deck: reltol 1e-3 saved about 40 %, and larger steps did not help because each point then needed more iterations. reltol stays at 1e-4, since the offsets that the trim benches measure are a few hundred microvolts on a 0.5 V common mode. The trim DAC was drawn with one PMOS per bit of up to 16 unit fingers (same 0.5 um by 8 um finger, so the same area for the mismatch draw) in place of 31 separate units, which took 26 devices out of every channel run.
