@@ -5,7 +5,7 @@ import pytest
 from conftest import write_wave
 
 import cg
-from wave import MeasureError
+from waveform import MeasureError
 
 
 def cg_wave(tmp_path, a_rf=5e-3, a_if=0.1, swap_if=False):

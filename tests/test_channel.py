@@ -5,7 +5,7 @@ import pytest
 from conftest import write_wave
 
 import channel
-from wave import MeasureError
+from waveform import MeasureError
 
 VDD = 1.2
 T_RST = 512.5e-9

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import cmp_offset  # noqa: E402
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 1.2
 
@@ -48,12 +48,12 @@ def test_negative_offset_keeps_its_sign(tmp_path):
 
 
 def test_offset_beyond_the_ramp_fails(tmp_path):
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         cmp_offset.measure(write_run(tmp_path / "run.txt", 9.0, 8.5))
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         cmp_offset.measure(tmp_path / "absent.txt")
 
 
@@ -61,7 +61,7 @@ def test_missing_vector_fails(tmp_path):
     path = write_run(tmp_path / "run.txt", 0.5, 0.5)
     text = path.read_text().replace("v(out)", "v(other)", 1)
     path.write_text(text)
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         cmp_offset.measure(path)
 
 
@@ -70,7 +70,7 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[500] = "1.0e-7 0.5 garbled 1.2 0"
     path.write_text("\n".join(lines))
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         cmp_offset.measure(path)
 
 

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import dac_search  # noqa: E402
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -86,14 +86,14 @@ def test_search_cut_short_reports_not_done(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         dac_search.measure(tmp_path / "absent.txt")
 
 
 def test_missing_vector_fails(tmp_path):
     path = write_run(tmp_path / "run.txt", 5.0)
     path.write_text(path.read_text().replace("v(trim2)", "v(other)", 1))
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         dac_search.measure(path)
 
 
@@ -102,13 +102,13 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[700] = lines[700].replace(" ", " x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         dac_search.measure(path)
 
 
 def test_reset_never_released_fails(tmp_path):
     path = write_run(tmp_path / "run.txt", 5.0, stop=0.5e-6)
-    with pytest.raises(wave.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         dac_search.measure(path)
 
 

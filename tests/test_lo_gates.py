@@ -17,10 +17,8 @@ def load_module(name):
     return module
 
 
-# the project's wave module shadows the standard library one of the same name
-sys.modules["wave"] = load_module("wave")
 lo_gates = load_module("lo_gates")
-MeasureError = sys.modules["wave"].MeasureError
+MeasureError = sys.modules["waveform"].MeasureError
 
 PERIOD = 1 / 2.44e9
 EDGE = 20e-12

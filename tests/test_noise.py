@@ -3,7 +3,7 @@ import math
 import pytest
 
 import noise
-from wave import MeasureError
+from waveform import MeasureError
 
 KELVIN = 300.15
 SOURCE = 4 * noise.BOLTZMANN * KELVIN * 100

@@ -3,7 +3,7 @@ import pytest
 from conftest import write_wave
 
 import offset_mult
-from wave import MeasureError
+from waveform import MeasureError
 
 
 def step_wave(tmp_path, gain=8.0, sign=1, step=1e-3):

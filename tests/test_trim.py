@@ -3,7 +3,7 @@ import pytest
 from conftest import write_wave
 
 import trim
-from wave import MeasureError
+from waveform import MeasureError
 
 VDD = 1.2
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from channel import F_IF, conversion_gain_db  # noqa: E402
-from wave import in_file, load, main  # noqa: E402
+from waveform import in_file, load, main  # noqa: E402
 
 
 def measure(path):

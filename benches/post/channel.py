@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from wave import MeasureError, crossings, in_file, load, main, mean, sample, tone  # noqa: E402
+from waveform import MeasureError, crossings, in_file, load, main, mean, sample, tone  # noqa: E402
 
 F_RF = 2.444e9
 F_IF = 4e6

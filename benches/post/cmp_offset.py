@@ -5,17 +5,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 # the decision is read this long after each falling clock edge, before the next one
 READ_DELAY = 20e-9
 
 
 def decisions(time, clk, out, vdd):
-    strobes = wave.crossings(time, clk, vdd / 2, rising=False)
+    strobes = waveform.crossings(time, clk, vdd / 2, rising=False)
     strobes = strobes[strobes + READ_DELAY < time[-1]]
     if len(strobes) < 10:
-        raise wave.MeasureError(f"only {len(strobes)} strobes in the run")
+        raise waveform.MeasureError(f"only {len(strobes)} strobes in the run")
     return strobes, np.interp(strobes + READ_DELAY, time, out) > vdd / 2
 
 
@@ -25,24 +25,24 @@ def switching_level(levels, states, rising):
     expected = np.array([not rising, rising])
     if len(flips) != 1 or not np.array_equal(states[[0, -1]], expected):
         direction = "up" if rising else "down"
-        raise wave.MeasureError(f"the ramp {direction} has {len(flips)} decision changes, not one")
+        raise waveform.MeasureError(f"the ramp {direction} has {len(flips)} decision changes, not one")
     index = flips[0]
     return (levels[index] + levels[index + 1]) / 2
 
 
 def measure(path):
-    data = wave.load(path, ["v(inp)", "v(inn)", "v(clk)", "v(out)"])
+    data = waveform.load(path, ["v(inp)", "v(inn)", "v(clk)", "v(out)"])
     time = data["time"]
     vdd = float(np.max(data["v(clk)"]))
     if vdd < 0.5:
-        raise wave.MeasureError(f"the clock peaks at {vdd:.3g} V")
+        raise waveform.MeasureError(f"the clock peaks at {vdd:.3g} V")
     difference = data["v(inp)"] - data["v(inn)"]
     strobes, states = decisions(time, data["v(clk)"], data["v(out)"], vdd)
     levels = np.interp(strobes, time, difference)
 
     turn = int(np.argmax(levels))
     if turn < 5 or turn > len(levels) - 6:
-        raise wave.MeasureError("the input ramp has no peak inside the run")
+        raise waveform.MeasureError("the input ramp has no peak inside the run")
     up = switching_level(levels[: turn + 1], states[: turn + 1], rising=True)
     down = switching_level(levels[turn:], states[turn:], rising=False)
 
@@ -51,4 +51,4 @@ def measure(path):
 
 
 if __name__ == "__main__":
-    wave.main(lambda: measure(wave.in_file("cmp_offset.txt")))
+    waveform.main(lambda: measure(waveform.in_file("cmp_offset.txt")))

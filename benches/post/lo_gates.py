@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wave import MeasureError, crossings, in_file, load, main, mean  # noqa: E402
+from waveform import MeasureError, crossings, in_file, load, main, mean  # noqa: E402
 
 LO_HZ = 2.44e9
 PERIODS = 10

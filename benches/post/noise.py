@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from wave import MeasureError, in_file, main  # noqa: E402
+from waveform import MeasureError, in_file, main  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 100.0

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from wave import MeasureError, in_file, load, main, mean  # noqa: E402
+from waveform import MeasureError, in_file, load, main, mean  # noqa: E402
 
 WIDTH = 100e-9
 SETTLE = 150e-9

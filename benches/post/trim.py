@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from channel import OFFSET_DELAY, first_rise  # noqa: E402
-from wave import MeasureError, in_file, load, main, mean  # noqa: E402
+from waveform import MeasureError, in_file, load, main, mean  # noqa: E402
 
 BEFORE_WINDOW = (60e-9, 10e-9)
 AFTER_WINDOW = 100e-9
