@@ -43,6 +43,11 @@ hsensep isense_p 0 vsensep 1
 hsensen isense_n 0 vsensen 1
 itest sum_pt sum_nt dc 0 ac 0
 
+* the running quad shows the tia about 330 ohm a side, which sets the gain of the tia's own noise; held switches
+* show it the blocking capacitors instead, so the if runs add that resistance, noiseless because its noise is
+* the rf side's, taken in the first run
+rquad sum_pt sum_nt 1e12 noisy=0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -54,6 +59,7 @@ foreach state 1 2
   end
   noise v(isense_p, isense_n) vrf lin 1 2.444g 2.444g
   wrdata noise_rf_{$state}.txt onoise_spectrum inoise_spectrum
+  alter rquad = 660
   noise v(if_p, if_n) vrf lin 1 4meg 4meg
   wrdata noise_if_{$state}.txt onoise_spectrum
   alter itest acmag = 1
@@ -61,6 +67,7 @@ foreach state 1 2
   let transimpedance = mag(v(if_p) - v(if_n))
   wrdata noise_zt_{$state}.txt transimpedance
   alter itest acmag = 0
+  alter rquad = 1e12
 end
 .endc
 .end

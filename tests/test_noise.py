@@ -17,9 +17,10 @@ def write_state(folder, state, rf_onoise, rf_inoise, if_onoise, transimpedance):
 
 def case(folder, rf_factor=2.0, if_share=1.0, second=None):
     """An rf part with noise factor rf_factor, and an if part that adds if_share times the source's own output noise."""
-    gain, transimpedance = 0.01, 2000.0
+    gain, transimpedance = 0.02, 4000.0
     rf_inoise = math.sqrt(rf_factor * SOURCE)
-    source_out = 2 * (2 / math.pi) ** 2 * (gain * transimpedance) ** 2 * SOURCE
+    # 20 mA/V of differential current, 4 kOhm across the outputs for a test current, so 40 V/V before the quad
+    source_out = 2 * (2 / math.pi) ** 2 * 40.0**2 * SOURCE
     write_state(folder, 1, gain * rf_inoise, rf_inoise, math.sqrt(if_share * source_out), transimpedance)
     factor = second or rf_factor
     rf_inoise = math.sqrt(factor * SOURCE)

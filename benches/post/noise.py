@@ -36,7 +36,8 @@ def read_point(path, names):
 def noise_factor(rf_onoise, rf_inoise, if_onoise, transimpedance, kelvin):
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHMS
     transconductance = rf_onoise / rf_inoise
-    conversion = 2 * (2 / math.pi) ** 2 * (transconductance * transimpedance) ** 2
+    # the test current leaves one summing node and enters the other, so i_p - i_n is twice that current
+    conversion = 2 * (2 / math.pi) ** 2 * (transconductance * transimpedance / 2) ** 2
     return rf_inoise**2 / source + if_onoise**2 / (conversion * source)
 
 
