@@ -17,3 +17,35 @@ The shell of this machine sets PDK to another kit. The IHP xschemrc reads env(PD
 ## Simulation time of the whole channel
 
 The first cg run at tt took 13.6 CPU minutes for 400 ns of transient with the LO running. ngspice took about 200 points per nanosecond, set by the LO edges, at 6 to 10 ms a point for about 175 PSP devices. Looser tolerances were tried on a 60 ns copy of the deck: reltol 1e-3 saved about 40 %, and larger steps did not help because each point then needed more iterations. reltol stays at 1e-4, since the offsets that the trim benches measure are a few hundred microvolts on a 0.5 V common mode. The trim DAC was drawn with one PMOS per bit of up to 16 unit fingers (same 0.5 um by 8 um finger, so the same area for the mismatch draw) in place of 31 separate units, which took 26 devices out of every channel run.
+
+## Coupled common-mode loops of the TIA
+
+The output common-mode loop acts on the output-stage NMOS and the input loop on the summing-node sinks, and the two are tied through RF/2. With both crossing near 10 to 15 MHz their phase margins were 1 to 15 degrees (bench tia_loop). The output loop got a lead zero (RY2 in series with CY2) and the input loop was slowed with CY1, so the two crossovers are apart. The margins at tt are now 61 degrees for the output loop and 73 degrees for the input loop.
+
+## Common-mode phase dip from the first-stage loads
+
+The resistors that self-bias the first-stage load gates form a pole with those gates that reaches the outputs through the Miller capacitors. When the loads were enlarged for offset, the common-mode margin fell to -33 degrees at ff_hot. The resistors went from 40 to 12.5 kOhm and the input pair was doubled to win back the gain.
+
+## Slow TIA start from vdd
+
+Started with outputs and summing nodes at vdd, the integrating error amplifiers wound up, the summing nodes fell to 0 V, and recovery took about 1 us (bench tia_start). The error-amplifier currents were raised to 10 and 20 uA and CY1 and CY2 reduced, which brought it to about 500 ns at every corner.
+
+## Systematic output common-mode error
+
+The output common mode sat 5 to 9 mV off because the mirror load of the common-mode error amplifier ran at another current density than the output pull-down M4. M6 was sized to M4's density (6 um by 2 um).
+
+## Offset from the summing-node sinks
+
+Current mismatch of the sinks reaches the output directly through RF, and is not divided by the running quad. The sinks went to 80 um by 2 um. The static output offset is still about 1.2 mV rms at tt (scratch mismatch run of the TIA alone), which the trim removes.
+
+## Comparator input pair headroom at ss_cold
+
+A PMOS pair of L = 2 um with its n-well at vdd left 0.07 V across the tail at ss_cold with its inputs at 0.45 V. The pair went to 40 um by 0.5 um with its well tied to the tail, which lowers its threshold and leaves 0.16 V. The PMOS pair was kept because its mismatch coefficient in this kit is lower than the NMOS one.
+
+## Verilator library name and exit status
+
+ngspice vlnggen names the library after its first source file, so with .sv sources it wrote a hidden file named .so, and it exits 0 when Verilator fails. rtl/cosim.mk concatenates the sources into build/cosim/trim_search.v and checks that the library exists.
+
+## Module name clash in the measurements
+
+The measurement scripts' waveform module was first named like a module of Python's standard library. One test loaded it under that name by hand, so two copies of its error class existed and a test saw its expected failure as an error. The module is now benches/post/waveform.py and every script imports it the same way.
