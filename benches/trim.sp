@@ -28,7 +28,7 @@ cloadn if_n 0 1p
 
 .control
 save v(if_p) v(if_n) v(done) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5p 1250n 0 20p
+tran 5p 1150n 0 20p
 set wr_vecnames
 set wr_singlescale
 wrdata trim.txt v(if_p) v(if_n) v(done) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

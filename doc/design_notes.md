@@ -16,7 +16,7 @@ The shell of this machine sets PDK to another kit. The IHP xschemrc reads env(PD
 
 ## Simulation time of the whole channel
 
-The first cg run at tt took 13.6 CPU minutes for 400 ns of transient with the LO running. ngspice took about 200 points per nanosecond, set by the LO edges, at 6 to 10 ms a point for about 175 PSP devices. Looser tolerances were tried on a 60 ns copy of the deck: reltol 1e-3 saved about 40 %, and larger steps did not help because each point then needed more iterations. reltol stays at 1e-4, since the offsets that the trim benches measure are a few hundred microvolts on a 0.5 V common mode. The trim DAC was drawn with one PMOS per bit of up to 16 unit fingers (same 0.5 um by 8 um finger, so the same area for the mismatch draw) in place of 31 separate units, which took 26 devices out of every channel run.
+The first cg run at tt took 13.6 CPU minutes for 400 ns of transient with the LO running. ngspice took about 200 points per nanosecond, set by the LO edges, at 6 to 10 ms a point for about 175 PSP devices. Looser tolerances were tried on a 60 ns copy of the deck: reltol 1e-3 saved about 40 %, and larger steps did not help because each point then needed more iterations. The first channel and trim runs at tt then ran past their 40 and 30 minute limits. reltol was first kept at 1e-4, since the offsets that the trim benches measure are a few hundred microvolts on a 0.5 V common mode. A 150 ns copy of the cg deck with one mismatch sample (seed 7, RF idle) was then run at both tolerances: the mean IF offset over 60 to 100 ns was 8.2912 mV at 1e-4 and 8.2959 mV at 1e-3, 5 uV apart, and the run took 290 s against 130 s. The configuration now uses reltol 1e-3 with gear, and the trim transient ends 175 ns after done. The trim DAC was drawn with one PMOS per bit of up to 16 unit fingers (same 0.5 um by 8 um finger, so the same area for the mismatch draw) in place of 31 separate units, which took 26 devices out of every channel run.
 
 ## Coupled common-mode loops of the TIA
 
