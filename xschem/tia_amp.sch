@@ -221,7 +221,38 @@ C {lab_pin.sym} 1520 570 0 0 {name=l105 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1520 630 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l107 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 1520 600 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CY1 model=cap_cmim w=4e-05 l=4e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CY1 model=cap_cmim w=8e-05 l=8e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l109 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1800 630 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {input loop kept below the cmfb loop} 1830 590 0 0 0.2 0.2 {}
+T {9.6 pF: input loop well below the cmfb loop, so the two do not ring together} 1830 590 0 0 0.2 0.2 {}
+T {start-up clamps} 1200 700 0 0 0.3 0.3 {}
+T {these lift cmfb and sink while the summing nodes sit near vdd, since the error amplifiers alone take about 150 ns to charge them} 1200 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M10P l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 770 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 830 0 0 {name=l112 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1180 800 0 0 {name=l113 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 1220 800 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {l 1u: under 0.1 uA with the summing nodes at vcm} 1240 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M10N l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1420 770 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 830 0 0 {name=l116 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1380 800 0 0 {name=l117 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 1420 800 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M11P l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1620 770 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 830 0 0 {name=l120 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1580 800 0 0 {name=l121 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 1620 800 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=M11N l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1820 770 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 830 0 0 {name=l124 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1780 800 0 0 {name=l125 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 1820 800 0 0 {name=l126 sig_type=std_logic lab=vss}

@@ -49,3 +49,24 @@ ngspice vlnggen names the library after its first source file, so with .sv sourc
 ## Module name clash in the measurements
 
 The measurement scripts' waveform module was first named like a module of Python's standard library. One test loaded it under that name by hand, so two copies of its error class existed and a test saw its expected failure as an error. The module is now benches/post/waveform.py and every script imports it the same way.
+
+## Start-up settling of the TIA common mode
+
+The first whole-channel runs (bench channel, schematic) printed no settle_ns at any corner. After the 100 ns supply ramp the IF output common mode was still 5 to 15 mV from its final level at 450 to 500 ns: at tt it rang (0.484, 0.513 and 0.501 V at 400, 450 and 500 ns), at ss_cold it crept (0.450, 0.445 and 0.456 V), and at ff_hot it sat 5 mV off until 511 ns. The CMFB node and the input-loop node both start at 0 V, because their capacitors go to vss, and after the ramp the error amplifiers charge them at about 3 V/us, so the outputs stayed at vdd until about 280 ns at ss_cold. The two integrators then overshot, and the output and input common-mode loops rang together near 12 MHz, lightly damped. A small 10 uA step into both outputs showed the same ringing, although each loop's own margin read 61 degrees or more.
+
+The attempts were made on a short deck with the real TIA, bias, DAC, comparator and mixer_core (LO held), the supply and reference ramped over 100 ns, and the channel's own settle measure. Settle times are given at ss_cold, tt and ff_hot.
+
+| Attempt | Change | Settle (ns) | Result |
+|---|---|---|---|
+| 1 | NMOS followers 4/0.5 um from the summing nodes onto the CMFB and input-loop nodes | 380, 349, none | ringing at ff_hot fails the last 100 ns |
+| 2 | follower onto the CMFB node only | none, none, 376 | |
+| 3 | follower onto the input-loop node only | none, 361, none | |
+| 4 | CMFB follower 8 or 16 um, input-loop follower 1 or 4 um | 336 to 374 at ss_cold and tt | ff_hot fails, and 16 um shifts the ff_hot output common mode by 5 to 15 mV |
+| 5 | smaller CY2 (35 um) | worse | output loop margin 25 to 36 degrees |
+| 6 | smaller CY1 (28 um) | worse | input loop margin 59 to 63 degrees |
+| 7 | CY1 56 um with the followers | 379, 347, none | |
+| 8 | CY1 80 um with the followers | 355, 338, 342 | kept |
+| 9 | CY1 100 um with the followers | 359, 331, 335 | creeping tail |
+| 10 | CY1 80 um without followers, or with the CMFB follower only | none | |
+
+The kept design has followers of 4 um by 1 um (L = 1 um keeps their leakage at ff_hot under 0.1 uA) and CY1 of 80 um by 80 um, which puts the input loop well below the CMFB loop. In normal operation the summing nodes sit at vcm and the followers are off. The followers touch the summing nodes only through their gates, so they add no offset or noise path. With them the tia_loop margins are 71.6, 74.5 and 66.8 degrees (differential), 61.7, 64.2 and 63.3 degrees (output loop) and 89.5, 87.4 and 95.4 degrees (input loop) at tt, ss_cold and ff_hot, and the two-tone IM3 is unchanged. The follower leakage moves the ff_hot summing-node common mode by about 4 mV and the output common mode by about 2 mV (tia_start).
