@@ -70,3 +70,5 @@ The attempts were made on a short deck with the real TIA, bias, DAC, comparator 
 | 10 | CY1 80 um without followers, or with the CMFB follower only | none | |
 
 The kept design has followers of 4 um by 1 um (L = 1 um keeps their leakage at ff_hot under 0.1 uA) and CY1 of 80 um by 80 um, which puts the input loop well below the CMFB loop. In normal operation the summing nodes sit at vcm and the followers are off. The followers touch the summing nodes only through their gates, so they add no offset or noise path. With them the tia_loop margins are 71.6, 74.5 and 66.8 degrees (differential), 61.7, 64.2 and 63.3 degrees (output loop) and 89.5, 87.4 and 95.4 degrees (input loop) at tt, ss_cold and ff_hot, and the two-tone IM3 is unchanged. The follower leakage moves the ff_hot summing-node common mode by about 4 mV and the output common mode by about 2 mV (tia_start).
+
+With the kept design the whole channel (local CI run on a clean clone, schematic) settles at 332 ns at tt and 353 ns at ss_cold. At ff_hot it prints no settle_ns. The output common mode is within 1.3 mV of its final level from 412 ns on, except for a dip of 2.52 mV at the clock's rising edge at 450 ns, which is comparator kickback onto the IF outputs. The measure allows 2.5 mV over the last 100 ns before rst_n, so the row is missed there by 0.02 mV and stays in the open items. The kickback belongs to the comparator's reset phase, which is where the next attempt goes (a smaller preamplifier coupling into the latch, or isolation between the IF outputs and the preamplifier at the reset edge).
