@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With one clock cycle a bit each decision reads the previous code, and a search of +5 mV ends at code 7. With one cycle the IF has 25 ns to settle and is 1.4 mV short at ss_cold.
      - minor
      - The comparator strobes on the falling edge, the decision is taken on the next rising edge, and each bit has two cycles (75 ns of settling).
-     - bench ``dac_search``, row ``function`` at ss_cold
+     - bench ``dac_search`` (run by hand at the three corners, not in CI), row ``function`` at ss_cold
    * - R9
      - rst_n rising at 500 ns lands on a clock edge, and a settle time taken over the whole run includes the search's own steps.
      - minor
@@ -106,4 +106,4 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The TIA has an output and an input common-mode loop, but one figure was reported, so an unstable input loop could pass.
      - serious
      - cm_pm_deg is the lower of the two common-mode phase margins, each taken with the other loop closed, and the measurement fails when either is missing.
-     - row ``cmfb_phase_margin`` (bench ``tia_loop``)
+     - rows ``cmfb_phase_margin`` and ``in_cm_phase_margin`` (bench ``tia_loop``)
