@@ -5,28 +5,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from waveform import MeasureError, in_file, main  # noqa: E402
+from waveform import MeasureError, in_file, main, read_table  # noqa: E402
 
 REBUILD_TOLERANCE = 1e-3
 
 
 def load_ac(path, names):
     """Complex vectors of a wrdata file from an ac analysis, each written as a real and an imaginary column."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().strip().split("\n")
-    header = [word.lower() for word in lines[0].split()]
-    if len(lines) < 3 or not header or header[0] != "frequency":
-        raise MeasureError(f"{path} has no header line starting with 'frequency'")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not have the {len(header)} columns of the header")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path}: values that are not finite, or frequency not rising")
+    header, rows = read_table(path, "frequency", strictly_rising=True)
     found = {"frequency": rows[:, 0]}
     for name in names:
         columns = [index for index, word in enumerate(header) if word == name.lower()]

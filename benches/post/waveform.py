@@ -12,24 +12,31 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, names):
-    """The named vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path, scale, strictly_rising=False):
+    """Header words in lower case and rows of a wrdata file whose first column is the given scale."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().strip().split("\n")
-    header = lines[0].split()
-    if len(lines) < 3 or not header or header[0] != "time":
-        raise MeasureError(f"{path} has no header line starting with 'time'")
+    header = [word.lower() for word in lines[0].split()]
+    if len(lines) < 3 or not header or header[0] != scale:
+        raise MeasureError(f"{path} has no header line starting with '{scale}'")
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable line ({error})") from None
     if rows.ndim != 2 or rows.shape[1] != len(header):
         raise MeasureError(f"{path}: rows do not have the {len(header)} columns of the header")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
-        raise MeasureError(f"{path}: values that are not finite, or time running backwards")
-    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    steps = np.diff(rows[:, 0])
+    if not np.all(np.isfinite(rows)) or np.any(steps <= 0 if strictly_rising else steps < 0):
+        raise MeasureError(f"{path}: values that are not finite, or {scale} running backwards")
+    return header, rows
+
+
+def load(path, names):
+    """The named vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
+    header, rows = read_table(path, "time")
+    columns = {name: rows[:, index] for index, name in enumerate(header)}
     found = {"time": columns["time"]}
     for name in names:
         if name.lower() not in columns:
