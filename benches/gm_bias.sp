@@ -36,15 +36,18 @@ cloadp if_p 0 1p
 cloadn if_n 0 1p
 ccmp cmp 0 10f
 
+* port currents of the core, by pin: 1 vdd, 7 ib_gm, 8 sum_p
+.probe i(xmix,1) i(xmix,7) i(xmix,8)
+
 .control
 op
-let gm_side_current = 1000*@n.xmix.xgm_p.xmn.nsg13_lv_nmos[ids]
+* both gm sides draw from vdd, and the bias diode returns its share through ib_gm
+let gm_side_current = 1000*(i(xmix:vdd) + i(xmix:ib_gm))/2
 echo "gm_current_ma = $&gm_side_current"
 
-* the blocking unit's 55 mohm series resistor is the ammeter, and both units carry the same current
-save v(rf_p) v(xmix.gm_out_p) v(xmix.xcb_p1.1) v(xmix.xcb_p2.1)
+* with lo_p high the rf_p side reaches sum_p through one switch
 ac lin 3 2.43e9 2.458e9
-let gm_side = 1000*mag((2*v(xmix.gm_out_p)-v(xmix.xcb_p1.1)-v(xmix.xcb_p2.1))/0.055/v(rf_p))
+let gm_side = 1000*mag(i(xmix:sum_p)/v(rf_p))
 meas ac gm_ms find gm_side at=2.444e9
 echo "gm_ms = $&gm_ms"
 .endc
