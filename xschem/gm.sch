@@ -4,42 +4,58 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=in}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=bias}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=out}
-T {as, ad, ps, pd: kit finger rule on fingers of w/ng, outer diffusion 0.34u, shared inner 0.38u} -400 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ngate}
-T {2 pf coupler, 33 ohm at 2.44 ghz} 70 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cp model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=in}
-C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=pgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mn l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+T {as, ad, ps, pd: kit finger rule on fingers of w/ng, outer diffusion 0.34u, shared inner 0.38u} -200 -380 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -300 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 300 2 0 {name=p2 lab=vss}
+C {iopin.sym} -200 0 2 0 {name=p3 lab=in}
+C {iopin.sym} -200 -220 2 0 {name=p4 lab=bias}
+C {iopin.sym} 640 0 0 0 {name=p5 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 60 90 0 0 {name=Cn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=Cp model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pf couplers, 33 ohm at 2.44 ghz} -40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=Mn l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.5p ad=19p ps=118.2u pd=107.6u}
-C {lab_pin.sym} 860 -30 0 0 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} 820 0 0 1 {name=l6 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 860 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-N 860 0 900 0 {lab=vss}
-C {lab_pin.sym} 900 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {w: 1.3 ma at 0.6 v, 13 ms} 910 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mp l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+T {w: 1.3 ma at 0.6 v, 13 ms} 460 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=Mp l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=31.6p ad=30.4p ps=183.8u pd=175.2u}
-C {lab_pin.sym} 1280 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 0 0 1 {name=l10 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1280 30 0 0 {name=l11 sig_type=std_logic lab=out}
-N 1280 0 1320 0 {lab=vdd}
-C {lab_pin.sym} 1320 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {w: 120 times the bias diode, l 0.2u for mirror accuracy} 1330 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 290 0 0 {name=l14 sig_type=std_logic lab=ngate}
-T {20 k: output dc onto the nmos gate} 70 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=Rb w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 230 0 0 {name=l15 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 420 290 0 0 {name=l16 sig_type=std_logic lab=pgate}
-T {20 k: keeps the rf off the bias line} 490 200 0 0 0.2 0.2 {}
+T {w: 120 times the bias diode,
+l 0.2u for mirror accuracy} 460 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 60 0 0 {name=Rf w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {Rf rppd 0.5u x 40u
+20 k: output dc onto the nmos gate} 195 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 -190 0 0 {name=Rb w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {Rb rppd 0.5u x 40u
+20 k: keeps the rf off the bias line} 195 -210 0 0 0.2 0.2 {}
+N -200 -300 320 -300 {lab=vdd}
+N -200 300 320 300 {lab=vss}
+N -200 0 -60 0 {lab=in}
+N -60 -180 -60 0 {lab=in}
+N -60 0 -60 60 {lab=in}
+N -60 -180 60 -180 {lab=in}
+N -60 60 60 60 {lab=in}
+N 60 -120 180 -120 {lab=pgate}
+N 180 -120 280 -120 {lab=pgate}
+C {lab_wire.sym} 240 -120 0 0 {name=l1 sig_type=std_logic lab=pgate}
+N 60 120 180 120 {lab=ngate}
+N 180 120 280 120 {lab=ngate}
+C {lab_wire.sym} 240 120 0 0 {name=l2 sig_type=std_logic lab=ngate}
+N -200 -220 180 -220 {lab=bias}
+N 180 -160 180 -120 {lab=pgate}
+N 180 30 180 0 {lab=out}
+N 180 0 320 0 {lab=out}
+N 180 90 180 120 {lab=ngate}
+N 320 -300 320 -170 {lab=vdd}
+N 320 -170 320 -150 {lab=vdd}
+N 320 -120 430 -120 {lab=vdd}
+N 430 -170 430 -120 {lab=vdd}
+N 320 -170 430 -170 {lab=vdd}
+N 320 -90 320 0 {lab=out}
+N 320 0 320 90 {lab=out}
+N 320 0 640 0 {lab=out}
+N 320 150 320 170 {lab=vss}
+N 320 170 320 300 {lab=vss}
+N 320 120 430 120 {lab=vss}
+N 430 120 430 170 {lab=vss}
+N 320 170 430 170 {lab=vss}

@@ -7,21 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -60 80 60 {fill=false}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=inout}
-T {vdd} -75 -46 0 0 0.2 0.2 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
-T {vss} -75 -26 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=inout}
-T {in} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=bias dir=inout}
-T {bias} -75 14 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=out dir=inout}
-T {out} -75 34 0 0 0.2 0.2 {}
-T {@symname} -70 -90 0 0 0.3 0.3 {}
-T {@name} -70 65 0 0 0.2 0.2 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+T {vdd} 4 -58 0 0 0.2 0.2 {}
+L 4 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {vss} 4 42 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=inout}
+T {in} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=bias dir=inout}
+T {bias} -55 -46 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=inout}
+T {out} 55 -6 0 1 0.2 0.2 {}
+T {@symname} -25 4 0 0 0.25 0.25 {}
+T {@name} 10 65 0 0 0.2 0.2 {}

@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -80 80 80 {fill=false}
-L 4 -100 -60 -80 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=vss dir=inout}
-T {vss} -75 -66 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=lo_p dir=inout}
-T {lo_p} -75 -46 0 0 0.2 0.2 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=lo_n dir=inout}
-T {lo_n} -75 -26 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=in_p dir=inout}
-T {in_p} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=in_n dir=inout}
-T {in_n} -75 14 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=out_p dir=inout}
-T {out_p} -75 34 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=out_n dir=inout}
-T {out_n} -75 54 0 0 0.2 0.2 {}
-T {@symname} -70 -110 0 0 0.3 0.3 {}
-T {@name} -70 85 0 0 0.2 0.2 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 40 60 40 80 {}
+B 5 37.5 77.5 42.5 82.5 {name=vss dir=inout}
+T {vss} 36 42 0 1 0.2 0.2 {}
+L 4 -40 60 -40 80 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=lo_p dir=inout}
+T {lo_p} -44 42 0 0 0.2 0.2 {}
+L 4 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=lo_n dir=inout}
+T {lo_n} -4 28 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=in_p dir=inout}
+T {in_p} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=in_n dir=inout}
+T {in_n} -55 14 0 0 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=out_p dir=inout}
+T {out_p} 55 -26 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=out_n dir=inout}
+T {out_n} 55 14 0 1 0.2 0.2 {}
+T {@symname} -55 -90 0 0 0.25 0.25 {}
+T {@name} -55 -60 0 0 0.2 0.2 {}
