@@ -41,10 +41,11 @@ op
 let gm_side_current = 1000*@n.xmix.xgm_p.xmn.nsg13_lv_nmos[ids]
 echo "gm_current_ma = $&gm_side_current"
 
-* the blocking unit's 55 mohm series resistor is the ammeter, and both units carry the same current
-save v(rf_p) v(xmix.gm_out_p) v(xmix.xcb_p1.1) v(xmix.xcb_p2.1)
+* each blocking unit's 55 mohm series resistor is an ammeter, and the four units are summed
+save v(rf_p) v(xmix.gm_out_p) v(xmix.xcb_p1.1) v(xmix.xcb_p2.1) v(xmix.xcb_p3.1) v(xmix.xcb_p4.1)
 ac lin 3 2.43e9 2.458e9
-let gm_side = 1000*mag((2*v(xmix.gm_out_p)-v(xmix.xcb_p1.1)-v(xmix.xcb_p2.1))/0.055/v(rf_p))
+let units = v(xmix.xcb_p1.1)+v(xmix.xcb_p2.1)+v(xmix.xcb_p3.1)+v(xmix.xcb_p4.1)
+let gm_side = 1000*mag((4*v(xmix.gm_out_p)-units)/0.055/v(rf_p))
 meas ac gm_ms find gm_side at=2.444e9
 echo "gm_ms = $&gm_ms"
 .endc

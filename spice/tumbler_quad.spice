@@ -15,12 +15,15 @@ xdac vdd vss trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd vss if_p if_n clk ib_cmp cmp comparator
 
 * wires between the cells
-* the summing nodes run about 60 um from the quad past the dac to the tia, the if pair about 40 um to the comparator
-xwsp sum_p vss cparasitic c=12f
-xwsn sum_n vss cparasitic c=12f
+* the core's own capacitance comes from its extraction, so only the routes outside it are estimated here
+* the summing nodes run about 100 um from the quad past the dac to the tia, the if pair about 40 um to the comparator
+xwrp rf_p vss cparasitic c=20f
+xwrn rf_n vss cparasitic c=20f
+xwlp lob_p vss cparasitic c=15f
+xwln lob_n vss cparasitic c=15f
+xwsp sum_p vss cparasitic c=15f
+xwsn sum_n vss cparasitic c=15f
 xwip if_p vss cparasitic c=8f
 xwin if_n vss cparasitic c=8f
-xwlp lob_p vss cparasitic c=6f
-xwln lob_n vss cparasitic c=6f
 
 .ends tumbler_quad

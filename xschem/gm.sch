@@ -4,15 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {as, ad, ps, pd: kit finger rule on fingers of w/ng, outer diffusion 0.34u, shared inner 0.38u} -200 -380 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -300 2 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 300 2 0 {name=p2 lab=vss}
-C {iopin.sym} -200 0 2 0 {name=p3 lab=in}
-C {iopin.sym} -200 -220 2 0 {name=p4 lab=bias}
+T {as, ad, ps, pd: kit finger rule on fingers of w/ng, outer diffusion 0.34u, shared inner 0.38u} -360 -380 0 0 0.3 0.3 {}
+C {iopin.sym} -360 -300 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -360 300 2 0 {name=p2 lab=vss}
+C {iopin.sym} -360 0 2 0 {name=p3 lab=in}
+C {iopin.sym} -360 -220 2 0 {name=p4 lab=bias}
 C {iopin.sym} 640 0 0 0 {name=p5 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 60 90 0 0 {name=Cn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=Cp model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pf couplers, 33 ohm at 2.44 ghz} -40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 90 0 0 {name=Cn1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 90 0 0 {name=Cn2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=Cp1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 -150 0 0 {name=Cp2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {2 pf couplers of two units each, 33 ohm at 2.44 ghz} -200 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=Mn l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.5p ad=19p ps=118.2u pd=107.6u}
@@ -28,20 +30,24 @@ T {Rf rppd 0.5u x 40u
 C {sg13g2_pr/rppd.sym} 180 -190 0 0 {name=Rb w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {Rb rppd 0.5u x 40u
 20 k: keeps the rf off the bias line} 195 -210 0 0 0.2 0.2 {}
-N -200 -300 320 -300 {lab=vdd}
-N -200 300 320 300 {lab=vss}
-N -200 0 -60 0 {lab=in}
-N -60 -180 -60 0 {lab=in}
-N -60 0 -60 60 {lab=in}
-N -60 -180 60 -180 {lab=in}
-N -60 60 60 60 {lab=in}
+N -360 -300 320 -300 {lab=vdd}
+N -360 300 320 300 {lab=vss}
+N -360 0 -280 0 {lab=in}
+N -280 -180 -280 0 {lab=in}
+N -280 0 -280 60 {lab=in}
+N -280 -180 -160 -180 {lab=in}
+N -160 -180 60 -180 {lab=in}
+N -280 60 -160 60 {lab=in}
+N -160 60 60 60 {lab=in}
+N -160 -120 60 -120 {lab=pgate}
 N 60 -120 180 -120 {lab=pgate}
 N 180 -120 280 -120 {lab=pgate}
 C {lab_wire.sym} 240 -120 0 0 {name=l1 sig_type=std_logic lab=pgate}
+N -160 120 60 120 {lab=ngate}
 N 60 120 180 120 {lab=ngate}
 N 180 120 280 120 {lab=ngate}
 C {lab_wire.sym} 240 120 0 0 {name=l2 sig_type=std_logic lab=ngate}
-N -200 -220 180 -220 {lab=bias}
+N -360 -220 180 -220 {lab=bias}
 N 180 -160 180 -120 {lab=pgate}
 N 180 30 180 0 {lab=out}
 N 180 0 320 0 {lab=out}
