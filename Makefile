@@ -7,7 +7,7 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists cosim channel check test clean
+.PHONY: all netlists cosim channel crossings check test clean
 
 all: netlists cosim
 
@@ -22,6 +22,16 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 
 channel: all
 	signoff sim signoff/tumbler_quad.toml channel --corner tt
+
+# the specification's crossings of supply, temperature and passives, outside CI
+# benches/crossings.toml lies outside signoff/, so make check never runs it
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs
+
+crossings: all
+	signoff sim benches/crossings.toml gm_bias lo_gates tia_loop tia_start dac_search cg \
+		--corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
+	signoff sim benches/crossings.toml cmp_offset --corner $(CROSSINGS) --samples 2 -j 2 \
+		--out build/signoff/crossings_cmp
 
 test:
 	$(PYTHON) -m pytest -q tests
