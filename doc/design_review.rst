@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ss transistors with bcs passives at -20 C give RF = 1.47 kOhm, 2.7 dB below the ss_cold corner.
      - minor
      - The crossing is run outside CI before the corners are closed, and kept as a row if it misses.
-     - crossing runs (open)
+     - crossing runs, met with 24.0 dB at ss_cold_bcs (Crossing runs)
    * - R13
      - The ten trim samples are about a third of CI's CPU time. A whole run is 80 to 190 CPU minutes.
      - minor

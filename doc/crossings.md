@@ -1,0 +1,53 @@
+# Crossing runs
+
+The sign-off corners pair slow transistors with slow passives at the low supply and cold (ss_cold), and fast transistors with fast passives at the high supply and hot (ff_hot). The specification's ranges of 1.08 to 1.32 V and -20 to 85 C, and the kit's passive corners, also allow the crossings below. Each block's shortest bench is run once at each of them before the corners count as closed. The runs are not part of CI. `make crossings` runs them through benches/crossings.toml, which includes the sign-off configuration and adds the three corners, and which lies outside signoff/ so that `make check` never reads it.
+
+| Corner | Process | vdd (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.08 | -20 | bcs |
+| ff_hot_low | ff | 1.08 | 85 | bcs |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs |
+
+## Results
+
+The figures below come from `make crossings` at commit c12be3e. Every figure is from transistors, simulated on the schematic netlists. The core's own wire loads are no longer in its schematic, and the routes outside the core are estimated between the cells in tumbler_quad. Each row is judged against the limit of the sign-off row of the same name. The comparator runs with two mismatch samples at each crossing, the fewest that signoff accepts, and every other bench runs without mismatch.
+
+| Block | Bench | Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|---|---|---|
+| mixer_core | gm_bias | gm_current | 1 to 1.5 | 1.150 | 1.285 | 1.427 | mA |
+| mixer_core | gm_bias | gm_transconductance | min 20 | 21.17 | 20.46 | 23.10 | mS |
+| lo_buffer | lo_gates | lo_gate_swing | min 0.9 | 1.082 | 1.038 | 1.032 | |
+| lo_buffer | lo_gates | lo_duty | max 2 | 0.30 | 0.16 | 0.61 | % |
+| tia | tia_loop | tia_phase_margin | min 55 | 64.2 | 66.3 | 75.7 | deg |
+| tia | tia_loop | cmfb_phase_margin | min 45 | 62.1 | 61.5 | 63.7 | deg |
+| tia | tia_loop | in_cm_phase_margin | min 45 | 94.8 | 94.3 | 87.7 | deg |
+| tia | tia_start | tia_start_out_cm | max 20 | 4.25 | 1.56 | 0.10 | mV |
+| tia | tia_start | tia_start_in_cm | max 20 | 0.72 | 3.60 | 8.29 | mV |
+| comparator | cmp_offset | comparator_offset (two samples) | max 3 | 0.88, 0.96 | 1.36, 0.80 | 1.44, 0.64 | mV |
+| channel | cg | conversion_gain | min 20 | 24.04 | 25.65 | 28.52 | dB |
+
+Every row holds at every crossing. The lowest margins are the transconductance at ff_hot_low (0.46 mS above its limit) and the TIA differential phase margin at ss_cold_bcs (9 degrees).
+
+trim_dac has no row of its own. Its bench dac_search runs the search against the TIA, DAC and comparator with the mixer absent, and prints the figures below. The search finished at every crossing.
+
+| Figure | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|
+| final code | 8 | 10 | 12 | |
+| code step at the IF | 0.705 | 1.039 | 1.476 | mV |
+| residual after the search | -0.117 | -0.452 | 0.197 | mV |
+
+## Feedback resistance and conversion gain at ss_cold_bcs
+
+The step is the DAC unit current times the rsil feedback resistance RF, and most of its spread comes from RF. A scratch operating-point run of the RF device alone at each corner gave the resistances below.
+
+| Corner | tt | ss_cold | ss_cold_bcs | ff_hot | ff_hot_low | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| RF (kOhm) | 1.962 | 1.910 | 1.445 | 1.995 | 1.995 | 2.638 |
+
+At ss_cold_bcs RF is 1.445 kOhm, against the 1.47 kOhm that the design review expected (R12). RF falls by 2.43 dB from ss_cold, and the conversion gain falls by 2.39 dB, from 26.44 dB at ss_cold (cg at the same commit) to 24.04 dB. That leaves 4.0 dB above the limit, so the crossing needs no row of its own.
+
+With the smallest step of 0.705 mV the trim covers about plus or minus 11 mV at the IF, where the ten trim samples at tt need at most 6.14 mV before trim. With the largest step of 1.476 mV the centred residual is at most 0.74 mV plus the comparator's offset, against 4 mV allowed.
+
+## Caveats
+
+The cmp_offset bench holds the comparator's input common mode at 0.5 V at every corner, while at 1.08 V the IF common mode is 0.45 V. The channel and trim benches, which are not run here, exercise the comparator at its real common mode.
