@@ -72,3 +72,13 @@ The attempts were made on a short deck with the real TIA, bias, DAC, comparator 
 The kept design has followers of 4 um by 1 um (L = 1 um keeps their leakage at ff_hot under 0.1 uA) and CY1 of 80 um by 80 um, which puts the input loop well below the CMFB loop. In normal operation the summing nodes sit at vcm and the followers are off. The followers touch the summing nodes only through their gates, so they add no offset or noise path. With them the tia_loop margins are 71.6, 74.5 and 66.8 degrees (differential), 61.7, 64.2 and 63.3 degrees (output loop) and 89.5, 87.4 and 95.4 degrees (input loop) at tt, ss_cold and ff_hot, and the two-tone IM3 is unchanged. The follower leakage moves the ff_hot summing-node common mode by about 4 mV and the output common mode by about 2 mV (tia_start).
 
 With the kept design the whole channel (local CI run on a clean clone, schematic) settles at 332 ns at tt and 353 ns at ss_cold. At ff_hot it prints no settle_ns. The output common mode is within 1.3 mV of its final level from 412 ns on, except for a dip of 2.52 mV at the clock's rising edge at 450 ns, which is comparator kickback onto the IF outputs. The measure allows 2.5 mV over the last 100 ns before rst_n, so the row is missed there by 0.02 mV and stays in the open items. The kickback belongs to the comparator's reset phase, which is where the next attempt goes (a smaller preamplifier coupling into the latch, or isolation between the IF outputs and the preamplifier at the reset edge).
+
+## Capacitor units and wire loads of the drawn core
+
+The kit's cap_cmim generator draws at most 30 um a side, so every 36.5 um capacitor of the core became two units of 25.8 um (1.003 pF each against 2.004 pF). Each blocking capacitor is now four units a side (Cb_p1 to Cb_p4, Cb_n1 to Cb_n4), and each gm coupler two (Cn1, Cn2, Cp1, Cp2). The gm bench reads the blocking current from the series resistors of all four units. The core's estimated wire loads were removed, because the drawn core's capacitance will be extracted. The routes outside it are estimated in tumbler_quad as wires between the cells: 20 fF a side on the RF pad route, 15 fF a side on the LO route from lo_buffer (in place of 6 fF there and 15 fF in the core) and 15 fF a side on the summing-node route (in place of 12 fF there and 15 fF in the core). The block benches that instantiate mixer_core without tumbler_quad (gm_bias, noise, offset_mult, tia_loop, tia_start) carry none of these routes.
+
+On the schematic at tt after the change, gm_bias gave 1.304 mA and 22.61 mS and cg gave 26.69 dB, against 1.30 mA, 22.6 mS and 26.7 dB before. At ss_cold and ff_hot gm_bias gave 1.150 and 1.427 mA and 21.80 and 22.47 mS. The LO duty-cycle error over ten mismatch samples at tt (lo_gates, row lo_duty_mismatch) is 0.23 to 0.94 %.
+
+## Crossing runs
+
+The shortest bench of each block and the channel's cg were run at ss, 1.08 V and -20 C with bcs passives, at ff, 1.08 V and 85 C with bcs passives, and at ff, 1.32 V and 85 C with wcs passives (make crossings, schematic). Every row held. At ss_cold_bcs RF is 1.445 kOhm and the conversion gain 24.04 dB, so the crossing of the design review (R12) needs no row. The figures are in Crossing runs.
