@@ -10,13 +10,19 @@ C {iopin.sym} -400 80 0 0 {name=p3 lab=in}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=bias}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=out}
 T {as, ad, ps, pd: kit finger rule on fingers of w/ng, outer diffusion 0.34u, shared inner 0.38u} -400 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cn1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ngate}
-T {2 pf coupler, 33 ohm at 2.44 ghz} 70 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cp model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pf coupler in two units, 33 ohm at 2.44 ghz} 70 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=Cp1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=pgate}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Cn2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 490 0 0 {name=l17 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 550 0 0 {name=l18 sig_type=std_logic lab=ngate}
+C {sg13g2_pr/cap_cmim.sym} 420 520 0 0 {name=Cp2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 490 0 0 {name=l19 sig_type=std_logic lab=in}
+C {lab_pin.sym} 420 550 0 0 {name=l20 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mn l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.5p ad=19p ps=118.2u pd=107.6u}

@@ -20,9 +20,9 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {n:p 16:22 sets the gate duty near 50 percent} 70 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=Mp1 l=0.13u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=Mp1 l=0.13u w=22u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.48p ad=4.48p ps=28.48u pd=28.48u}
+as=4.84p ad=4.18p ps=30.8u pd=25.8u}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=out_p}
@@ -36,9 +36,9 @@ C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 N 860 0 900 0 {lab=vss}
 C {lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mp2 l=0.13u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mp2 l=0.13u w=22u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.48p ad=4.48p ps=28.48u pd=28.48u}
+as=4.84p ad=4.18p ps=30.8u pd=25.8u}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=out_n}

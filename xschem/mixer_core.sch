@@ -39,17 +39,17 @@ C {lab_pin.sym} 1160 -20 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 0 0 1 {name=l14 sig_type=std_logic lab=rf_n}
 C {lab_pin.sym} 1160 20 0 1 {name=l15 sig_type=std_logic lab=ib_gm}
 C {lab_pin.sym} 1160 40 0 1 {name=l16 sig_type=std_logic lab=gm_out_n}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cb_p1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cb_p1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l17 sig_type=std_logic lab=gm_out_p}
 C {lab_pin.sym} 0 290 0 0 {name=l18 sig_type=std_logic lab=quad_p}
-T {4 pf a side in two units: 16 ohm at 2.44 ghz, 10 to 40 k at blocker beats} 70 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=Cb_p2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {4 pf a side in four units: 16 ohm at 2.44 ghz, 10 to 40 k at blocker beats} 70 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=Cb_p2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=gm_out_p}
 C {lab_pin.sym} 420 290 0 0 {name=l20 sig_type=std_logic lab=quad_p}
-C {sg13g2_pr/cap_cmim.sym} 840 260 0 0 {name=Cb_n1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 260 0 0 {name=Cb_n1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 230 0 0 {name=l21 sig_type=std_logic lab=gm_out_n}
 C {lab_pin.sym} 840 290 0 0 {name=l22 sig_type=std_logic lab=quad_n}
-C {sg13g2_pr/cap_cmim.sym} 1260 260 0 0 {name=Cb_n2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 260 0 0 {name=Cb_n2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l23 sig_type=std_logic lab=gm_out_n}
 C {lab_pin.sym} 1260 290 0 0 {name=l24 sig_type=std_logic lab=quad_n}
 C {quad.sym} 0 520 0 0 {name=xquad}
@@ -67,38 +67,15 @@ C {lab_pin.sym} 320 520 0 1 {name=l34 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 320 540 0 1 {name=l35 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 320 560 0 1 {name=l36 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 320 580 0 1 {name=l37 sig_type=std_logic lab=gate_n}
-C {sg13g2_pr/cap_cpara.sym} 840 520 0 0 {name=Cw_rf_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 840 490 0 0 {name=l38 sig_type=std_logic lab=rf_p}
-C {lab_pin.sym} 840 550 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {pad route into the core, 20 ff} 910 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 520 0 0 {name=Cw_rf_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 0 {name=l40 sig_type=std_logic lab=rf_n}
-C {lab_pin.sym} 1260 550 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=Cw_lo_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l42 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 0 810 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {from lo_buffer, 100 um at 0.15 ff/um} 70 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 780 0 0 {name=Cw_lo_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 420 750 0 0 {name=l44 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 420 810 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 780 0 0 {name=Cw_gate_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 750 0 0 {name=l46 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 840 810 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {driver to two switch gates, 60 um} 910 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 780 0 0 {name=Cw_gate_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 750 0 0 {name=l48 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 1260 810 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=Cw_quad_p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l50 sig_type=std_logic lab=quad_p}
-C {lab_pin.sym} 0 1070 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {blocking units to the switch row} 70 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=Cw_quad_n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 0 {name=l52 sig_type=std_logic lab=quad_n}
-C {lab_pin.sym} 420 1070 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 1040 0 0 {name=Cw_sum_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 840 1010 0 0 {name=l54 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 840 1070 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {route to the tia inputs} 910 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=Cw_sum_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 0 {name=l56 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1260 1070 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=Cb_p3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l38 sig_type=std_logic lab=gm_out_p}
+C {lab_pin.sym} 0 810 0 0 {name=l39 sig_type=std_logic lab=quad_p}
+C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=Cb_p4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 750 0 0 {name=l40 sig_type=std_logic lab=gm_out_p}
+C {lab_pin.sym} 420 810 0 0 {name=l41 sig_type=std_logic lab=quad_p}
+C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=Cb_n3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 750 0 0 {name=l42 sig_type=std_logic lab=gm_out_n}
+C {lab_pin.sym} 840 810 0 0 {name=l43 sig_type=std_logic lab=quad_n}
+C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=Cb_n4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 750 0 0 {name=l44 sig_type=std_logic lab=gm_out_n}
+C {lab_pin.sym} 1260 810 0 0 {name=l45 sig_type=std_logic lab=quad_n}
