@@ -7,9 +7,11 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists cosim channel check test clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists cosim
+.PHONY: all netlists cosim layout channel check test clean
+
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no top subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a subcircuit"; rm -f $@; exit 1; }
+
+layout: build/layout/mixer_core.gds build/layout/mixer_core.spice
+
+# magic exits 0 after a tcl error, so its log is checked
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(abspath layout/mixer_core.tcl) > magic.log 2>&1
+	@! grep -q '^Error' $(@D)/magic.log || { grep '^Error' $(@D)/magic.log; rm -f $@; exit 1; }
+	$(PYTHON) layout/extblock.py $@ $@
+
+build/layout/mixer_core.spice: build/layout/mixer_core.gds layout/extract.tcl
+	cd $(@D) && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
+	@grep -q '^.subckt mixer_core' $(@D)/mixer_core_all.spice || { echo "extraction of mixer_core failed"; exit 1; }
+	$(PYTHON) layout/floating.py $(@D)/mixer_core_all.spice $@
 
 channel: all
 	signoff sim signoff/tumbler_quad.toml channel --corner tt

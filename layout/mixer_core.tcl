@@ -1,0 +1,356 @@
+drc off
+snap internal
+load mixer_core -force
+units microns
+
+set hooks {}
+
+proc f {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+proc cut {layer xc yc dx dy} {
+    rect $layer [expr {$xc - $dx}] [expr {$yc - $dy}] [expr {$xc + $dx}] [expr {$yc + $dy}]
+}
+
+proc hook {net y1 y2 x} {
+    lappend ::hooks [list $net $y1 $y2 $x]
+}
+
+proc place {name gen params x y} {
+    box [f $x] [f $y] [f $x] [f $y]
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# one diffusion strip of fingers; gates go to a bar above (top) or below (bot),
+# the end fingers are dummies tied to their outer strip
+proc mosrow {name gen w l gates strips tracks topnet botnet cx cy} {
+    set nf [llength $gates]
+    set p [expr {$l + 0.38}]
+    set params [dict merge [sg13g2::${gen}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc 0 botc 0]]
+    set bb [place $name $gen $params 0 0]
+    set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    set bh [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    select cell $name
+    move to [f [expr {$cx - $bw / 2}]] [f [expr {$cy - $bh / 2}]]
+    select clear
+    set top [expr {$cy + $w / 2}]
+    set bot [expr {$cy - $w / 2}]
+
+    # tracks over the diffusion
+    set k [llength $tracks]
+    set span [expr {$w / 2 - 0.285}]
+    if {$k == 1} {
+        set pitch 1.0
+    } else {
+        set pitch [expr {2 * $span / ($k - 1)}]
+    }
+    set tw [expr {min(0.6, $pitch - 0.25)}]
+    set xs0 [expr {$cx - $nf * $p / 2}]
+    set xs1 [expr {$cx + $nf * $p / 2}]
+    array set ty {}
+    for {set i 0} {$i < $k} {incr i} {
+        set yc [expr {$k == 1 ? $cy : $cy - $span + $i * $pitch}]
+        set net [lindex $tracks $i]
+        set ty($net) $yc
+        rect metal3 [expr {$xs0 - 0.2}] [expr {$yc - $tw / 2}] [expr {$xs1 + 0.2}] [expr {$yc + $tw / 2}]
+        hook $net [expr {$yc - $tw / 2}] [expr {$yc + $tw / 2}] [expr {$xs0 - 0.2}]
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xs0 + $i * $p}]
+        cut via2 $x $ty([lindex $strips $i]) 0.1 0.1
+    }
+
+    # gate bars
+    set first [expr {$xs0 + 1.5 * $p}]
+    set last [expr {$xs1 - 1.5 * $p}]
+    foreach side {top bot} net [list $topnet $botnet] {
+        if {$net eq ""} continue
+        set s [expr {$side eq "top" ? 1 : -1}]
+        set edge [expr {$side eq "top" ? $top : $bot}]
+        set yb [expr {$edge + $s * 0.58}]
+        rect poly [expr {$first - 0.15}] [expr {$yb - 0.18}] [expr {$last + 0.15}] [expr {$yb + 0.18}]
+        foreach m {metal1 metal2 metal3} {
+            rect $m [expr {$first - 0.13}] [expr {$yb - 0.13}] [expr {max($last + 0.13, $first + 0.45)}] [expr {$yb + 0.13}]
+        }
+        for {set j 1} {$j < $nf - 1} {incr j} {
+            set x [expr {$xs0 + ($j + 0.5) * $p}]
+            if {[lindex $gates $j] eq $side} {
+                rect poly [expr {$x - $l / 2}] [expr {min($edge, $yb)}] [expr {$x + $l / 2}] [expr {max($edge, $yb)}]
+                cut polycont $x $yb 0.08 0.08
+            }
+        }
+        set n 0
+        for {set x [expr {$first + $p / 2}]} {$x < $last} {set x [expr {$x + $p}]} {
+            cut [expr {$n % 2 ? "via2" : "via1"}] $x $yb 0.1 0.1
+            incr n
+        }
+        hook $net [expr {$yb - 0.13}] [expr {$yb + 0.13}] [expr {$first - 0.13}]
+    }
+
+    # dummies: gate, outer strip and edge strip on one net
+    foreach j [list 0 [expr {$nf - 1}]] o [list 0 $nf] {
+        set x [expr {$xs0 + ($j + 0.5) * $p}]
+        set xo [expr {$xs0 + $o * $p}]
+        set yb [expr {$top + 0.58}]
+        rect poly [expr {$x - $l / 2}] $top [expr {$x + $l / 2}] $yb
+        rect poly [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
+        rect metal1 [expr {min($x, $xo) - 0.13}] [expr {$yb - 0.13}] [expr {max($x, $xo) + 0.13}] [expr {$yb + 0.13}]
+        rect metal1 [expr {$xo - 0.13}] [expr {$top - 0.2}] [expr {$xo + 0.13}] $yb
+        cut polycont $x $yb 0.08 0.08
+    }
+    return [list [expr {$bot - 0.76}] [expr {$top + 0.76}] $xs0 $xs1]
+}
+
+# substrate or well tie along a row
+proc tap {type net x1 x2 y} {
+    set c [expr {$type eq "psd" ? "psc" : "nsc"}]
+    rect $type $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+    foreach m {metal2 metal3} {
+        rect $m [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+    }
+    rect $c [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    set n 0
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 1.0}]} {
+        cut [expr {$n % 2 ? "via2" : "via1"}] $x $y 0.1 0.1
+        incr n
+    }
+    hook $net [expr {$y - 0.15}] [expr {$y + 0.15}] [expr {$x1 + 0.05}]
+}
+
+# strips of units placed side by side; a unit is {gate first other fingers}
+proc unitstrips {list} {
+    set gates {}
+    set strips {}
+    foreach u $list {
+        lassign $u g a b n
+        if {[llength $strips] && [lindex $strips end] ne $a} {
+            error "unit $u does not abut on [lindex $strips end]"
+        }
+        if {![llength $strips]} { lappend strips $a }
+        for {set i 0} {$i < $n} {incr i} {
+            lappend gates $g
+            lappend strips [expr {$i % 2 ? $a : $b}]
+        }
+    }
+    set gates [concat dummy $gates dummy]
+    set strips [concat [lindex $strips 0] $strips [lindex $strips end]]
+    return [list $gates $strips]
+}
+
+proc row {name gen w l unitlist tracks topnet botnet cx y} {
+    lassign [unitstrips $unitlist] gates strips
+    set cy [expr {$y + 1.8 + $w / 2}]
+    set ext [mosrow $name $gen $w $l $gates $strips $tracks $topnet $botnet $cx $cy]
+    lassign $ext yb yt xs0 xs1
+    set tapy [expr {$yb - 0.8}]
+    if {$gen eq "sg13_lv_pmos"} {
+        tap nsd vdd [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
+        rect nwell [expr {$xs0 - 1.0}] [expr {$tapy - 0.6}] [expr {$xs1 + 1.0}] [expr {$yt + 0.6}]
+    } else {
+        tap psd vss [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
+    }
+    return [expr {$yt + 1.6}]
+}
+
+# cap_cmim unit with both plates brought down to metal3 tracks below it
+proc capunit {name w x y topnet botnet} {
+    set params [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $w]]
+    set bb [place $name cap_cmim $params $x $y]
+    lassign $bb x0 y0 x1 y1
+    set xm [expr {($x0 + $x1) / 2}]
+    set ym [expr {($y0 + $y1) / 2}]
+    set h [expr {$w / 2 - 0.5}]
+    rect metal6 [expr {$xm + 1.0}] [expr {$y0 - 5.6}] [expr {$xm + 9.0}] [expr {$ym - $h + 2.0}]
+    rect metal5 [expr {$xm + 1.0}] [expr {$y0 - 9.0}] [expr {$xm + 9.0}] [expr {$y0 - 3.0}]
+    rect via5 [expr {$xm + 1.6}] [expr {$y0 - 5.0}] [expr {$xm + 8.4}] [expr {$y0 - 3.6}]
+    rect metal5 [expr {$xm - 9.0}] [expr {$y0 - 9.0}] [expr {$xm - 1.0}] $y0
+    foreach xa [list [expr {$xm - 9.0}] [expr {$xm + 1.0}]] net [list $botnet $topnet] {
+        rect metal4 [expr {$xa + 0.5}] [expr {$y0 - 9.0}] [expr {$xa + 7.5}] [expr {$y0 - 6.5}]
+        rect via4 [expr {$xa + 1.0}] [expr {$y0 - 8.5}] [expr {$xa + 7.0}] [expr {$y0 - 7.0}]
+        lappend ::capstubs [list $net [expr {$xa + 3.0}] [expr {$xa + 5.0}] [expr {$y0 - 6.5}]]
+    }
+    return $bb
+}
+
+# row of cap units with one metal3 track per net in the channel below
+proc caprow {units w x y pitch} {
+    set ::capstubs {}
+    set nets {}
+    set i 0
+    foreach u $units {
+        lassign $u name topnet botnet size
+        if {$size eq ""} { set size $w }
+        capunit $name $size [expr {$x + $i * $pitch}] $y $topnet $botnet
+        foreach n [list $topnet $botnet] {
+            if {[lsearch $nets $n] < 0} { lappend nets $n }
+        }
+        incr i
+    }
+    set xr [expr {$x + $i * $pitch}]
+    array set ty {}
+    set yt [expr {$y - 10.5}]
+    foreach n $nets {
+        set ty($n) $yt
+        rect metal3 $x [expr {$yt - 0.8}] $xr $yt
+        hook $n [expr {$yt - 0.8}] $yt $x
+        set yt [expr {$yt - 1.5}]
+    }
+    foreach s $::capstubs {
+        lassign $s n xa xb ytop
+        rect metal4 $xa [expr {$ty($n) - 0.8}] $xb $ytop
+        rect via3 [expr {$xa + 0.3}] [expr {$ty($n) - 0.7}] [expr {$xb - 0.3}] [expr {$ty($n) - 0.1}]
+    }
+}
+
+proc channel {n} { expr {10.5 + 1.5 * ($n - 1) + 0.8 + 1.0} }
+
+# bus of metal4 lines at the left, one for each net
+set busnets {vss lo_p lo_n gate_p gate_n sum_p sum_n quad_p quad_n gm_out_p gm_out_n
+    ngate_p ngate_n pgate_p pgate_n ib_gm rf_p rf_n vdd}
+set wide {vss 2.0 vdd 2.0}
+set x 0.0
+foreach n $busnets {
+    set bw [expr {[dict exists $wide $n] ? [dict get $wide $n] : 0.6}]
+    set bus($n) [list $x [expr {$x + $bw}]]
+    set x [expr {$x + $bw + 1.0}]
+}
+set x0 [expr {$x + 3.0}]
+set axis [expr {$x0 + 30.0}]
+
+# lo_driver: inverter p (a) and n (b) in abba units about the quad axis
+set y 0.0
+set y [row lo_n sg13_lv_nmos 2.0 0.13 {
+    {top vss gate_p 4} {bot vss gate_n 4} {bot vss gate_n 4} {top vss gate_p 4}
+} {vss gate_p gate_n} lo_p lo_n $axis $y]
+set y [row lo_p sg13_lv_pmos 2.2 0.13 {
+    {top gate_p vdd 5} {bot vdd gate_n 5} {bot gate_n vdd 5} {top vdd gate_p 5}
+} {gate_p vdd gate_n} lo_p lo_n $axis $y]
+
+# switch quad: m1 m2 m3 m4 m4 m3 m2 m1, gates of m1 and m3 on gate_p
+set y [expr {$y + 0.5}]
+set y [row quad sg13_lv_nmos 4.0 0.13 {
+    {top sum_p quad_p 5} {bot quad_p sum_n 5} {top sum_n quad_n 5} {bot quad_n sum_p 5}
+    {bot sum_p quad_n 5} {top quad_n sum_n 5} {bot sum_n quad_p 5} {top quad_p sum_p 5}
+} {quad_p sum_p sum_n quad_n} gate_p gate_n $axis $y]
+
+# blocking capacitors, common centroid
+set cw 25.8
+set cp 30.0
+set y [expr {$y + [channel 4]}]
+caprow {
+    {cb_n1 gm_out_n quad_n} {cb_p1 gm_out_p quad_p} {cb_p2 gm_out_p quad_p} {cb_n2 gm_out_n quad_n}
+} $cw $x0 $y $cp
+set y [expr {$y + 27.0 + [channel 4]}]
+caprow {
+    {cb_p3 gm_out_p quad_p} {cb_n3 gm_out_n quad_n} {cb_n4 gm_out_n quad_n} {cb_p4 gm_out_p quad_p}
+} $cw $x0 $y $cp
+set y [expr {$y + 27.0 + 2.0}]
+
+# gm inverters, abba
+set y [row gm_n sg13_lv_nmos 5.0 0.13 {
+    {top vss gm_out_p 10} {bot vss gm_out_n 10} {bot vss gm_out_n 10} {top vss gm_out_p 10}
+} {vss gm_out_p gm_out_n} ngate_p ngate_n $axis $y]
+set y [row gm_p sg13_lv_pmos 4.0 0.2 {
+    {top vdd gm_out_p 20} {bot vdd gm_out_n 20} {bot vdd gm_out_n 20} {top vdd gm_out_p 20}
+} {vdd gm_out_p gm_out_n} pgate_p pgate_n $axis $y]
+
+# bias diode with its dummies
+# the gate joins the drain through the right dummy's strap
+set yb [expr {$y + 1.8 + 1.33 + 0.58}]
+set y [row mbias sg13_lv_pmos 1.33 0.2 {{top vdd ib_gm 1}} {vdd ib_gm} ib_gm "" $axis $y]
+rect metal1 [expr {$axis - 0.13}] [expr {$yb - 0.13}] [expr {$axis + 0.71}] [expr {$yb + 0.13}]
+cut via1 [expr {$axis + 0.25}] $yb 0.1 0.1
+
+# feedback and bias resistors, interdigitated between poly dummies
+set rnames {rfb_p rbias_n rbias_p rfb_n}
+set rtop {gm_out_p ib_gm ib_gm gm_out_n}
+set rbot {ngate_p pgate_n pgate_p ngate_n}
+set rpitch 2.0
+set toptracks {gm_out_p gm_out_n ib_gm}
+set bottracks {ngate_p ngate_n pgate_p pgate_n}
+set ybt [expr {$y + 0.5}]
+set yr [expr {$ybt + 1.5 * [llength $bottracks] + 1.0 + 20.43}]
+set rx0 [expr {$axis - 1.5 * $rpitch}]
+foreach n $bottracks i {0 1 2 3} {
+    set ry($n) [expr {$ybt + 0.4 + 1.5 * $i}]
+}
+foreach n $toptracks i {0 1 2} {
+    set ry($n) [expr {$yr + 20.43 + 1.5 + 1.5 * $i}]
+}
+foreach n [concat $bottracks $toptracks] {
+    rect metal3 [expr {$rx0 - 2.0}] [expr {$ry($n) - 0.4}] [expr {$rx0 + 4 * $rpitch}] [expr {$ry($n) + 0.4}]
+    hook $n [expr {$ry($n) - 0.4}] [expr {$ry($n) + 0.4}] [expr {$rx0 - 2.0}]
+}
+set params [dict merge [sg13g2::rppd_defaults] {w 0.5 l 40 bar 0 guard 0}]
+foreach r $rnames t $rtop b $rbot i {0 1 2 3} {
+    set xc [expr {$rx0 + $i * $rpitch}]
+    place $r rppd $params [expr {$xc - 0.25}] [expr {$yr - 20.43}]
+    foreach s {1 -1} n [list $t $b] {
+        set yp [expr {$yr + $s * 20.24}]
+        set yt $ry($n)
+        rect metal2 [expr {$xc - 0.18}] [expr {min($yp, $yt) - 0.3}] [expr {$xc + 0.18}] [expr {max($yp, $yt) + 0.3}]
+        cut via2 $xc $yt 0.1 0.1
+    }
+}
+foreach i {-1 4} {
+    set xc [expr {$rx0 + $i * $rpitch}]
+    rect poly [expr {$xc - 0.25}] [expr {$yr - 20.43}] [expr {$xc + 0.25}] [expr {$yr + 20.43}]
+}
+set y [expr {$ry(ib_gm) + 3.0}]
+
+# rf couplers and the bias decoupling capacitor
+set y [expr {$y + [channel 6]}]
+caprow {
+    {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}
+} $cw $x0 $y $cp
+set y [expr {$y + 27.0 + [channel 8]}]
+caprow {
+    {cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cdec ib_gm vdd 20.0}
+} $cw $x0 $y $cp
+set ytop [expr {$y + 28.0}]
+
+# bus lines and their taps
+foreach h $hooks {
+    lassign $h n y1 y2 xr
+    lassign $bus($n) bx1 bx2
+    set yc [expr {($y1 + $y2) / 2}]
+    rect metal3 $bx1 $y1 $xr $y2
+    rect metal3 $bx1 [expr {min($y1, $yc - 0.25)}] $bx2 [expr {max($y2, $yc + 0.25)}]
+    rect via3 [expr {$bx1 + 0.1}] [expr {$yc - 0.15}] [expr {$bx2 - 0.1}] [expr {$yc + 0.15}]
+    lappend span($n) $y1 $y2
+}
+foreach n $busnets {
+    lassign $bus($n) bx1 bx2
+    set ys [lsort -real $span($n)]
+    set ylo($n) [expr {[lindex $ys 0] - 0.5}]
+    rect metal4 $bx1 $ylo($n) $bx2 [expr {[lindex $ys end] + 0.5}]
+}
+
+# ports in the schematic's order, then the inner nets that the benches probe
+set i 1
+foreach n {vdd vss rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n gm_out_p gm_out_n quad_p quad_n
+        ngate_p ngate_n pgate_p pgate_n} {
+    lassign $bus($n) bx1 bx2
+    set xl [expr {($bx1 + $bx2) / 2}]
+    box [f $xl] [f $ylo($n)] [f $xl] [f [expr {$ylo($n) + 0.3}]]
+    label $n FreeSans 0.3 0 0 0 c metal4
+    if {$i <= 9} { port make $i }
+    incr i
+}
+
+select top cell
+puts "mixer_core bbox [box values]"
+select clear
+writeall force
+gds write mixer_core
+quit -noprompt
