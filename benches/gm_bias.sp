@@ -26,8 +26,16 @@ rt0 trim0 0 100
 rhalf half 0 100
 rclk clk 0 50
 
-xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
+* ammeters on the core's supply and bias line, since the drawn core's devices have no schematic names
+vcore vdd vdd_core 0
+vib ib_gm ib_gm_bias 0
+
+* one blocking unit alone, driven with 1 v, gives the unit's admittance at this corner
+vunit unit_in 0 dc 0 ac 1
+xunit unit_in 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xbias vdd 0 ibias ib_gm_bias ib_lo ib_tia ib_dac ib_cmp vcm bias
+xmix vdd_core 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
 xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
@@ -38,13 +46,14 @@ ccmp cmp 0 10f
 
 .control
 op
-let gm_side_current = 1000*@n.xmix.xgm_p.xmn.nsg13_lv_nmos[ids]
+* the core draws both gm sides and the bias diode's current
+let gm_side_current = 1000*(i(vcore) - i(vib))/2
 echo "gm_current_ma = $&gm_side_current"
 
-* the blocking unit's 55 mohm series resistor is the ammeter, and both units carry the same current
-save v(rf_p) v(xmix.gm_out_p) v(xmix.xcb_p1.1) v(xmix.xcb_p2.1)
+* the four blocking units carry the side's current
+save v(rf_p) v(xmix.gm_out_p) v(xmix.quad_p) i(vunit)
 ac lin 3 2.43e9 2.458e9
-let gm_side = 1000*mag((2*v(xmix.gm_out_p)-v(xmix.xcb_p1.1)-v(xmix.xcb_p2.1))/0.055/v(rf_p))
+let gm_side = 1000*mag(4*(v(xmix.gm_out_p)-v(xmix.quad_p))*i(vunit)/v(rf_p))
 meas ac gm_ms find gm_side at=2.444e9
 echo "gm_ms = $&gm_ms"
 .endc

@@ -35,7 +35,7 @@ proc mosrow {name gen w l gates strips tracks topnet botnet cx cy} {
     set nf [llength $gates]
     set p [expr {$l + 0.38}]
     set params [dict merge [sg13g2::${gen}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 0 botc 0]]
+        [list w $w l $l nf $nf guard 0 topc 0 botc 0 viasrc 0 viadrn 0]]
     set bb [place $name $gen $params 0 0]
     set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
     set bh [expr {[lindex $bb 3] - [lindex $bb 1]}]
@@ -64,9 +64,14 @@ proc mosrow {name gen w l gates strips tracks topnet botnet cx cy} {
         rect metal3 [expr {$xs0 - 0.2}] [expr {$yc - $tw / 2}] [expr {$xs1 + 0.2}] [expr {$yc + $tw / 2}]
         hook $net [expr {$yc - $tw / 2}] [expr {$yc + $tw / 2}] [expr {$xs0 - 0.2}]
     }
+    # metal2 only where a strip meets its track, to keep drain-source coupling low
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$xs0 + $i * $p}]
-        cut via2 $x $ty([lindex $strips $i]) 0.1 0.1
+        set yc $ty([lindex $strips $i])
+        set yv [expr {$yc < $cy ? $yc + 0.3 : $yc - 0.3}]
+        rect metal2 [expr {$x - 0.13}] [expr {min($yc, $yv) - 0.2}] [expr {$x + 0.13}] [expr {max($yc, $yv) + 0.2}]
+        cut via1 $x $yv 0.1 0.1
+        cut via2 $x $yc 0.1 0.1
     }
 
     # gate bars
@@ -215,14 +220,15 @@ proc caprow {units w x y pitch} {
 proc channel {n} { expr {10.5 + 1.5 * ($n - 1) + 0.8 + 1.0} }
 
 # bus of metal4 lines at the left, one for each net
-set busnets {vss lo_p lo_n gate_p gate_n sum_p sum_n quad_p quad_n gm_out_p gm_out_n
-    ngate_p ngate_n pgate_p pgate_n ib_gm rf_p rf_n vdd}
+# gm outputs sit beside a supply or their own blocking node, away from the gm gates
+set busnets {vss gm_out_p quad_p lo_p lo_n gate_p gate_n sum_p sum_n quad_n gm_out_n
+    ib_gm ngate_p ngate_n pgate_p pgate_n rf_p rf_n vdd}
 set wide {vss 2.0 vdd 2.0}
 set x 0.0
 foreach n $busnets {
     set bw [expr {[dict exists $wide $n] ? [dict get $wide $n] : 0.6}]
     set bus($n) [list $x [expr {$x + $bw}]]
-    set x [expr {$x + $bw + 1.0}]
+    set x [expr {$x + $bw + 2.0}]
 }
 set x0 [expr {$x + 3.0}]
 set axis [expr {$x0 + 30.0}]
@@ -273,18 +279,18 @@ cut via1 [expr {$axis + 0.25}] $yb 0.1 0.1
 
 # feedback and bias resistors, interdigitated between poly dummies
 set rnames {rfb_p rbias_n rbias_p rfb_n}
-set rtop {gm_out_p ib_gm ib_gm gm_out_n}
-set rbot {ngate_p pgate_n pgate_p ngate_n}
+set rtop {ngate_p pgate_n pgate_p ngate_n}
+set rbot {gm_out_p ib_gm ib_gm gm_out_n}
 set rpitch 2.0
-set toptracks {gm_out_p gm_out_n ib_gm}
-set bottracks {ngate_p ngate_n pgate_p pgate_n}
+set toptracks {ngate_p ngate_n pgate_p pgate_n}
+set bottracks {gm_out_p gm_out_n ib_gm}
 set ybt [expr {$y + 0.5}]
 set yr [expr {$ybt + 1.5 * [llength $bottracks] + 1.0 + 20.43}]
 set rx0 [expr {$axis - 1.5 * $rpitch}]
-foreach n $bottracks i {0 1 2 3} {
+foreach n $bottracks i {0 1 2} {
     set ry($n) [expr {$ybt + 0.4 + 1.5 * $i}]
 }
-foreach n $toptracks i {0 1 2} {
+foreach n $toptracks i {0 1 2 3} {
     set ry($n) [expr {$yr + 20.43 + 1.5 + 1.5 * $i}]
 }
 foreach n [concat $bottracks $toptracks] {
@@ -306,7 +312,7 @@ foreach i {-1 4} {
     set xc [expr {$rx0 + $i * $rpitch}]
     rect poly [expr {$xc - 0.25}] [expr {$yr - 20.43}] [expr {$xc + 0.25}] [expr {$yr + 20.43}]
 }
-set y [expr {$ry(ib_gm) + 3.0}]
+set y [expr {$ry(pgate_n) + 3.0}]
 
 # rf couplers and the bias decoupling capacitor
 set y [expr {$y + [channel 6]}]
