@@ -31,10 +31,14 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
 	@! grep -q '^Error' $(@D)/magic.log || { grep '^Error' $(@D)/magic.log; rm -f $@; exit 1; }
 	$(PYTHON) layout/extblock.py $@ $@
 
-build/layout/mixer_core.spice: build/layout/mixer_core.gds layout/extract.tcl
+build/layout/mixer_core.spice: build/layout/mixer_core.gds layout/extract.tcl layout/netlist.py
 	cd $(@D) && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
 	@grep -q '^.subckt mixer_core' $(@D)/mixer_core_all.spice || { echo "extraction of mixer_core failed"; exit 1; }
-	$(PYTHON) layout/floating.py $(@D)/mixer_core_all.spice $@
+	$(PYTHON) layout/netlist.py $(@D)/mixer_core_all.spice $@
+
+# committed picture for the readme
+doc/mixer_core_layout.png: build/layout/mixer_core.gds layout/png.py
+	$(PYTHON) layout/png.py $< $@
 
 channel: all
 	signoff sim signoff/tumbler_quad.toml channel --corner tt

@@ -1,9 +1,6 @@
-"""Add the EXTBlock layer (111/0) over each rppd of a GDS written by Magic.
-
-Magic leaves the layer out, and the kit's LVS deck only sees an rppd under it.
-The block covers the resistor's poly grown by 0.18 um, as Magic's own GDS
-rule for the layer would draw it.
-"""
+# Magic's GDS has no EXTBlock (111/0) over an rppd, and the kit's LVS deck sees
+# no resistor without it. The block covers the resistor's poly grown by 0.18 um,
+# as Magic's own output rule for the layer would draw it.
 import sys
 
 import klayout.db as db

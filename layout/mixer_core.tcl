@@ -5,6 +5,9 @@ units microns
 
 set hooks {}
 
+# gate bars sit well clear of the tracks over the diffusion, which carry the other phase
+set baroff 1.0
+
 proc f {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -81,7 +84,7 @@ proc mosrow {name gen w l gates strips tracks topnet botnet cx cy} {
         if {$net eq ""} continue
         set s [expr {$side eq "top" ? 1 : -1}]
         set edge [expr {$side eq "top" ? $top : $bot}]
-        set yb [expr {$edge + $s * 0.58}]
+        set yb [expr {$edge + $s * $::baroff}]
         rect poly [expr {$first - 0.15}] [expr {$yb - 0.18}] [expr {$last + 0.15}] [expr {$yb + 0.18}]
         foreach m {metal1 metal2 metal3} {
             rect $m [expr {$first - 0.13}] [expr {$yb - 0.13}] [expr {max($last + 0.13, $first + 0.45)}] [expr {$yb + 0.13}]
@@ -105,14 +108,14 @@ proc mosrow {name gen w l gates strips tracks topnet botnet cx cy} {
     foreach j [list 0 [expr {$nf - 1}]] o [list 0 $nf] {
         set x [expr {$xs0 + ($j + 0.5) * $p}]
         set xo [expr {$xs0 + $o * $p}]
-        set yb [expr {$top + 0.58}]
+        set yb [expr {$top + $::baroff}]
         rect poly [expr {$x - $l / 2}] $top [expr {$x + $l / 2}] $yb
         rect poly [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
         rect metal1 [expr {min($x, $xo) - 0.13}] [expr {$yb - 0.13}] [expr {max($x, $xo) + 0.13}] [expr {$yb + 0.13}]
         rect metal1 [expr {$xo - 0.13}] [expr {$top - 0.2}] [expr {$xo + 0.13}] $yb
         cut polycont $x $yb 0.08 0.08
     }
-    return [list [expr {$bot - 0.76}] [expr {$top + 0.76}] $xs0 $xs1]
+    return [list [expr {$bot - $::baroff - 0.18}] [expr {$top + $::baroff + 0.18}] $xs0 $xs1]
 }
 
 # substrate or well tie along a row
@@ -154,7 +157,7 @@ proc unitstrips {list} {
 
 proc row {name gen w l unitlist tracks topnet botnet cx y} {
     lassign [unitstrips $unitlist] gates strips
-    set cy [expr {$y + 1.8 + $w / 2}]
+    set cy [expr {$y + 1.22 + $::baroff + $w / 2}]
     set ext [mosrow $name $gen $w $l $gates $strips $tracks $topnet $botnet $cx $cy]
     lassign $ext yb yt xs0 xs1
     set tapy [expr {$yb - 0.8}]
@@ -187,42 +190,45 @@ proc capunit {name w x y topnet botnet} {
     return $bb
 }
 
-# row of cap units with one metal3 track per net in the channel below
-proc caprow {units w x y pitch} {
+# row of cap units with one metal3 track per net in the channel below, in the
+# order given; a dash leaves an extra gap between the two sides' tracks
+proc caprow {units w x y pitch order} {
     set ::capstubs {}
-    set nets {}
     set i 0
     foreach u $units {
         lassign $u name topnet botnet size
         if {$size eq ""} { set size $w }
         capunit $name $size [expr {$x + $i * $pitch}] $y $topnet $botnet
-        foreach n [list $topnet $botnet] {
-            if {[lsearch $nets $n] < 0} { lappend nets $n }
-        }
         incr i
     }
-    set xr [expr {$x + $i * $pitch}]
     array set ty {}
+    array set xr {}
     set yt [expr {$y - 10.5}]
-    foreach n $nets {
-        set ty($n) $yt
-        rect metal3 $x [expr {$yt - 0.8}] $xr $yt
-        hook $n [expr {$yt - 0.8}] $yt $x
+    foreach n $order {
+        if {$n ne "-"} {
+            set ty($n) $yt
+            set xr($n) $x
+        }
         set yt [expr {$yt - 1.5}]
     }
     foreach s $::capstubs {
         lassign $s n xa xb ytop
-        rect metal4 $xa [expr {$ty($n) - 0.8}] $xb $ytop
-        rect via3 [expr {$xa + 0.3}] [expr {$ty($n) - 0.7}] [expr {$xb - 0.3}] [expr {$ty($n) - 0.1}]
+        set xr($n) [expr {max($xr($n), $xb + 1.0)}]
+        rect metal4 $xa [expr {$ty($n) - 0.5}] $xb $ytop
+        rect via3 [expr {$xa + 0.3}] [expr {$ty($n) - 0.4}] [expr {$xb - 0.3}] [expr {$ty($n) - 0.1}]
+    }
+    foreach n [array names ty] {
+        rect metal3 $x [expr {$ty($n) - 0.5}] $xr($n) $ty($n)
+        hook $n [expr {$ty($n) - 0.5}] $ty($n) $x
     }
 }
 
-proc channel {n} { expr {10.5 + 1.5 * ($n - 1) + 0.8 + 1.0} }
+proc channel {order} { expr {10.5 + 1.5 * ([llength $order] - 1) + 0.5 + 1.0} }
 
 # bus of metal4 lines at the left, one for each net
-# gm outputs sit beside a supply or their own blocking node, away from the gm gates
-set busnets {vss gm_out_p quad_p lo_p lo_n gate_p gate_n sum_p sum_n quad_n gm_out_n
-    ib_gm ngate_p ngate_n pgate_p pgate_n rf_p rf_n vdd}
+# the two sides lie either side of vdd, the rf nets nearest the devices
+set busnets {vss lo_p lo_n gate_p gate_n sum_p sum_n rf_p pgate_p ngate_p quad_p gm_out_p
+    vdd gm_out_n quad_n ngate_n pgate_n rf_n ib_gm}
 set wide {vss 2.0 vdd 2.0}
 set x 0.0
 foreach n $busnets {
@@ -252,27 +258,28 @@ set y [row quad sg13_lv_nmos 4.0 0.13 {
 # blocking capacitors, common centroid
 set cw 25.8
 set cp 30.0
-set y [expr {$y + [channel 4]}]
+set cbtracks {quad_p gm_out_p - gm_out_n quad_n}
+set y [expr {$y + [channel $cbtracks]}]
 caprow {
     {cb_n1 gm_out_n quad_n} {cb_p1 gm_out_p quad_p} {cb_p2 gm_out_p quad_p} {cb_n2 gm_out_n quad_n}
-} $cw $x0 $y $cp
-set y [expr {$y + 27.0 + [channel 4]}]
+} $cw $x0 $y $cp $cbtracks
+set y [expr {$y + 27.0 + [channel $cbtracks]}]
 caprow {
     {cb_p3 gm_out_p quad_p} {cb_n3 gm_out_n quad_n} {cb_n4 gm_out_n quad_n} {cb_p4 gm_out_p quad_p}
-} $cw $x0 $y $cp
+} $cw $x0 $y $cp $cbtracks
 set y [expr {$y + 27.0 + 2.0}]
 
 # gm inverters, abba
 set y [row gm_n sg13_lv_nmos 5.0 0.13 {
     {top vss gm_out_p 10} {bot vss gm_out_n 10} {bot vss gm_out_n 10} {top vss gm_out_p 10}
-} {vss gm_out_p gm_out_n} ngate_p ngate_n $axis $y]
+} {gm_out_p vss gm_out_n} ngate_p ngate_n $axis $y]
 set y [row gm_p sg13_lv_pmos 4.0 0.2 {
     {top vdd gm_out_p 20} {bot vdd gm_out_n 20} {bot vdd gm_out_n 20} {top vdd gm_out_p 20}
-} {vdd gm_out_p gm_out_n} pgate_p pgate_n $axis $y]
+} {gm_out_p vdd gm_out_n} pgate_p pgate_n $axis $y]
 
 # bias diode with its dummies
 # the gate joins the drain through the right dummy's strap
-set yb [expr {$y + 1.8 + 1.33 + 0.58}]
+set yb [expr {$y + 1.22 + $baroff + 1.33 + $baroff}]
 set y [row mbias sg13_lv_pmos 1.33 0.2 {{top vdd ib_gm 1}} {vdd ib_gm} ib_gm "" $axis $y]
 rect metal1 [expr {$axis - 0.13}] [expr {$yb - 0.13}] [expr {$axis + 0.71}] [expr {$yb + 0.13}]
 cut via1 [expr {$axis + 0.25}] $yb 0.1 0.1
@@ -314,15 +321,17 @@ foreach i {-1 4} {
 }
 set y [expr {$ry(pgate_n) + 3.0}]
 
-# rf couplers and the bias decoupling capacitor
-set y [expr {$y + [channel 6]}]
+# rf couplers, one row a side, and the bias decoupling capacitor
+set ptracks {rf_p ngate_p pgate_p}
+set ntracks {rf_n ngate_n pgate_n - ib_gm vdd}
+set y [expr {$y + [channel $ptracks]}]
 caprow {
-    {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}
-} $cw $x0 $y $cp
-set y [expr {$y + 27.0 + [channel 8]}]
+    {cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}
+} $cw $x0 $y $cp $ptracks
+set y [expr {$y + 27.0 + [channel $ntracks]}]
 caprow {
-    {cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cdec ib_gm vdd 20.0}
-} $cw $x0 $y $cp
+    {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n} {cdec ib_gm vdd 20.0}
+} $cw $x0 $y $cp $ntracks
 set ytop [expr {$y + 28.0}]
 
 # bus lines and their taps
