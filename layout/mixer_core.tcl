@@ -155,19 +155,29 @@ proc unitstrips {list} {
     return [list $gates $strips]
 }
 
-proc row {name gen w l unitlist tracks topnet botnet cx y} {
+# a row with its tie below, and with "both" a second tie above, so that the two
+# gate bars see the same surroundings
+proc row {name gen w l unitlist tracks topnet botnet cx y {ties below}} {
     lassign [unitstrips $unitlist] gates strips
     set cy [expr {$y + 1.22 + $::baroff + $w / 2}]
     set ext [mosrow $name $gen $w $l $gates $strips $tracks $topnet $botnet $cx $cy]
     lassign $ext yb yt xs0 xs1
-    set tapy [expr {$yb - 0.8}]
-    if {$gen eq "sg13_lv_pmos"} {
-        tap nsd vdd [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
-        rect nwell [expr {$xs0 - 1.0}] [expr {$tapy - 0.6}] [expr {$xs1 + 1.0}] [expr {$yt + 0.6}]
-    } else {
-        tap psd vss [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
+    set tapys [list [expr {$yb - 0.8}]]
+    if {$ties eq "both"} {
+        lappend tapys [expr {$yt + 0.8}]
     }
-    return [expr {$yt + 1.6}]
+    foreach tapy $tapys {
+        if {$gen eq "sg13_lv_pmos"} {
+            tap nsd vdd [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
+        } else {
+            tap psd vss [expr {$xs0 - 0.5}] [expr {$xs1 + 0.5}] $tapy
+        }
+    }
+    set ytop [expr {[lindex $tapys end] + ($ties eq "both" ? 0.2 : $yt - [lindex $tapys end])}]
+    if {$gen eq "sg13_lv_pmos"} {
+        rect nwell [expr {$xs0 - 1.0}] [expr {[lindex $tapys 0] - 0.6}] [expr {$xs1 + 1.0}] [expr {$ytop + 0.6}]
+    }
+    return [expr {$ytop + 1.6}]
 }
 
 # cap_cmim unit with both plates brought down to metal3 tracks below it
@@ -225,35 +235,49 @@ proc caprow {units w x y pitch order} {
 
 proc channel {order} { expr {10.5 + 1.5 * ([llength $order] - 1) + 0.5 + 1.0} }
 
-# bus of metal4 lines at the left, one for each net
-# the two sides lie either side of vdd, the rf nets nearest the devices
-set busnets {vss lo_p lo_n gate_p gate_n sum_p sum_n rf_p pgate_p ngate_p quad_p gm_out_p
-    vdd gm_out_n quad_n ngate_n pgate_n rf_n ib_gm}
+# bus of metal4 lines at the left, one column for each net or for nets whose
+# spans do not overlap; the two sides lie either side of vdd, and the lo and
+# gate nets of the bottom rows sit nearest the devices
+set buscols {vss rf_p pgate_p ngate_p quad_p gm_out_p vdd gm_out_n quad_n
+    {ngate_n sum_n} {pgate_n sum_p} {rf_n lo_n} {ib_gm lo_p} gate_n gate_p}
 set wide {vss 2.0 vdd 2.0}
+set busnets {}
 set x 0.0
-foreach n $busnets {
-    set bw [expr {[dict exists $wide $n] ? [dict get $wide $n] : 0.6}]
-    set bus($n) [list $x [expr {$x + $bw}]]
+foreach col $buscols {
+    set bw 0.6
+    foreach n $col {
+        if {[dict exists $wide $n]} { set bw [dict get $wide $n] }
+        set bus($n) [list $x [expr {$x + $bw}]]
+        lappend busnets $n
+    }
     set x [expr {$x + $bw + 2.0}]
 }
 set x0 [expr {$x + 3.0}]
 set axis [expr {$x0 + 30.0}]
 
-# lo_driver: inverter p (a) and n (b) in abba units about the quad axis
+# lo_driver: inverter p (a) and n (b) in abba units about the quad axis. Each
+# output track lies beside its own input's gate bar, and the two rows give the
+# phases opposite bars, so both phases see the same surroundings.
 set y 0.0
 set y [row lo_n sg13_lv_nmos 2.0 0.13 {
     {top vss gate_p 4} {bot vss gate_n 4} {bot vss gate_n 4} {top vss gate_p 4}
-} {vss gate_p gate_n} lo_p lo_n $axis $y]
-set y [row lo_p sg13_lv_pmos 2.2 0.13 {
-    {top gate_p vdd 5} {bot vdd gate_n 5} {bot gate_n vdd 5} {top vdd gate_p 5}
-} {gate_p vdd gate_n} lo_p lo_n $axis $y]
+} {gate_n vss gate_p} lo_p lo_n $axis $y]
+
+# the pmos units sit on two islands, so that one dummy a side lands on each output
+set dx [expr {(12 * 0.51) / 2 + 1.0}]
+row lo_p_left sg13_lv_pmos 2.2 0.13 {
+    {bot gate_p vdd 5} {top vdd gate_n 5}
+} {gate_p vdd gate_n} lo_n lo_p [expr {$axis - $dx}] $y
+set y [row lo_p_right sg13_lv_pmos 2.2 0.13 {
+    {top gate_n vdd 5} {bot vdd gate_p 5}
+} {gate_p vdd gate_n} lo_n lo_p [expr {$axis + $dx}] $y]
 
 # switch quad: m1 m2 m3 m4 m4 m3 m2 m1, gates of m1 and m3 on gate_p
 set y [expr {$y + 0.5}]
 set y [row quad sg13_lv_nmos 4.0 0.13 {
     {top sum_p quad_p 5} {bot quad_p sum_n 5} {top sum_n quad_n 5} {bot quad_n sum_p 5}
     {bot sum_p quad_n 5} {top quad_n sum_n 5} {bot sum_n quad_p 5} {top quad_p sum_p 5}
-} {quad_p sum_p sum_n quad_n} gate_p gate_n $axis $y]
+} {quad_p sum_p sum_n quad_n} gate_p gate_n $axis $y both]
 
 # blocking capacitors, common centroid
 set cw 25.8
@@ -345,10 +369,20 @@ foreach h $hooks {
     lappend span($n) $y1 $y2
 }
 foreach n $busnets {
-    lassign $bus($n) bx1 bx2
     set ys [lsort -real $span($n)]
     set ylo($n) [expr {[lindex $ys 0] - 0.5}]
-    rect metal4 $bx1 $ylo($n) $bx2 [expr {[lindex $ys end] + 0.5}]
+    set yhi($n) [expr {[lindex $ys end] + 0.5}]
+}
+foreach col $buscols {
+    foreach a $col b [lrange $col 1 end] {
+        if {$b ne "" && $ylo($b) < $yhi($a) + 2.0 && $ylo($a) < $yhi($b) + 2.0} {
+            error "bus nets $a and $b overlap in one column"
+        }
+    }
+}
+foreach n $busnets {
+    lassign $bus($n) bx1 bx2
+    rect metal4 $bx1 $ylo($n) $bx2 $yhi($n)
 }
 
 # ports in the schematic's order, then the inner nets that the benches probe
