@@ -272,7 +272,9 @@ set y [row lo_p_right sg13_lv_pmos 2.2 0.13 {
     {top gate_n vdd 5} {bot vdd gate_p 5}
 } {gate_p vdd gate_n} lo_n lo_p [expr {$axis + $dx}] $y]
 
-# switch quad: m1 m2 m3 m4 m4 m3 m2 m1, gates of m1 and m3 on gate_p
+# switch quad: m1 m2 m3 m4 m4 m3 m2 m1, gates of m1 and m3 on gate_p. The space
+# right of the quad and driver rows, under the blocking capacitors, stays free
+# for the quadrature quad and its driver.
 set y [expr {$y + 0.5}]
 set y [row quad sg13_lv_nmos 4.0 0.13 {
     {top sum_p quad_p 5} {bot quad_p sum_n 5} {top sum_n quad_n 5} {bot quad_n sum_p 5}

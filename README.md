@@ -54,10 +54,17 @@ The whole run took 57 minutes of wall time and 411 CPU minutes. The transient be
 | lo_gates | 21 | noise | 3 |
 | gm_bias | 1 | | |
 
+## Drawn core
+
+![mixer_core layout](doc/mixer_core_layout.png)
+
+mixer_core (gm, blocking capacitors, quad and lo_driver) is drawn by `layout/mixer_core.tcl` with the kit's Magic generators and signed off on its own by `signoff/mixer_core.toml`. The channel's benches simulate its extracted netlist, with capacitance only and the fingers of each transistor merged into one device (40 devices, where one device a finger gives 232). The design notes give its arrangement and the figures measured on it.
+
 ## Build and check
 
 ```
 make            # xschem netlists of the leaf cells and the Verilated search logic
+make layout     # the drawn mixer_core and its extracted netlist in build/layout
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
 make check      # unit tests of the measurements, then signoff run on each configuration in signoff/
 ```
@@ -106,6 +113,7 @@ The published architecture is a current-mode passive mixer for a 28 GHz front en
 | spice/ | tumbler_quad top level and the cosimulation wrapper of trim_search |
 | rtl/ | trim_search in SystemVerilog and its Verilator build |
 | benches/ | ngspice testbenches and their measurement scripts (benches/post) |
-| tests/ | tests of the measurement scripts |
+| layout/ | the Magic script of mixer_core, its extraction, and the GDS and netlist repairs |
+| tests/ | tests of the measurement and layout scripts, and the planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the open items |
 | doc/ | design review table and design notes |

@@ -72,3 +72,61 @@ The attempts were made on a short deck with the real TIA, bias, DAC, comparator 
 The kept design has followers of 4 um by 1 um (L = 1 um keeps their leakage at ff_hot under 0.1 uA) and CY1 of 80 um by 80 um, which puts the input loop well below the CMFB loop. In normal operation the summing nodes sit at vcm and the followers are off. The followers touch the summing nodes only through their gates, so they add no offset or noise path. With them the tia_loop margins are 71.6, 74.5 and 66.8 degrees (differential), 61.7, 64.2 and 63.3 degrees (output loop) and 89.5, 87.4 and 95.4 degrees (input loop) at tt, ss_cold and ff_hot, and the two-tone IM3 is unchanged. The follower leakage moves the ff_hot summing-node common mode by about 4 mV and the output common mode by about 2 mV (tia_start).
 
 With the kept design the whole channel (local CI run on a clean clone, schematic) settles at 332 ns at tt and 353 ns at ss_cold. At ff_hot it prints no settle_ns. The output common mode is within 1.3 mV of its final level from 412 ns on, except for a dip of 2.52 mV at the clock's rising edge at 450 ns, which is comparator kickback onto the IF outputs. The measure allows 2.5 mV over the last 100 ns before rst_n, so the row is missed there by 0.02 mV and stays in the open items. The kickback belongs to the comparator's reset phase, which is where the next attempt goes (a smaller preamplifier coupling into the latch, or isolation between the IF outputs and the preamplifier at the reset edge).
+
+## Drawn mixer_core
+
+mixer_core is drawn by layout/mixer_core.tcl with the kit's Magic generators, and `make layout` builds the GDS and the simulated netlist into build/layout. The transistors sit in rows about one vertical axis, from the bottom: the lo_driver NMOS row, the lo_driver PMOS row, the switch quad, two rows of blocking units, the gm NMOS and PMOS rows, the bias diode, the four rppd, and two rows of couplers with the decoupling capacitor. Every row is one diffusion with a dummy at each end, gate bars above and below it for its two gate nets, and metal3 tracks over the diffusion for its source and drain nets. The nets meet in a bus of metal4 columns at the left. The space right of the quad and driver rows, under the blocking capacitors, is kept free for the quadrature quad and its driver.
+
+| Block | Arrangement |
+|---|---|
+| gm inverters | ABBA units of 10 (NMOS) and 20 (PMOS) fingers |
+| gm resistors | Rf_p, Rb_n, Rb_p, Rf_n between poly dummies, so each kind's pair shares its centroid |
+| blocking units | two rows, n p p n over p n n p |
+| quad | units of 5 fingers, M1 M2 M3 M4 M4 M3 M2 M1 |
+| lo_driver | NMOS units of 4 fingers ABBA in one row; PMOS units of 5 fingers as A B and B A on two islands about the axis |
+| couplers | one row a side, n and p couplers interleaved |
+
+The rppd pairs are one unit each, so a gradient along the row still shifts Rf_p against Rf_n. Neither resistor carries DC, so such a shift only moves the 20 kOhm loading of the gate by a fraction of a percent.
+
+### Schematic changes for drawing
+
+The kit's cap_cmim generator draws at most 30 um a side, so every 36.5 um capacitor became two units of 25.8 um (Cb_p1 to Cb_p4, Cb_n1 to Cb_n4, Cn1, Cn2, Cp1, Cp2), and Cdec stays at 20 um. mixer_core lost its estimated wire loads, because its capacitance is now extracted. The lo_driver PMOS went from 22 um in 11 fingers to 22 um in 10 fingers of 2.2 um. ABBA units on shared diffusion need an even finger count for each inverter, and the schematic's duty error at tt stays at 0.098 % (lo_gates, schematic, tt).
+
+### Magic's GDS has no EXTBlock over the rppd
+
+The first LVS found no rppd in the layout, because Magic writes its GDS without the EXTBlock layer (111/0). layout/extblock.py adds the layer over each resistor's poly, grown by 0.18 um, after Magic has written the GDS.
+
+### Floating nodes in the extraction
+
+The first transient of the extracted core found no operating point. Magic gives each rppd body and each poly dummy a node of its own with coupling capacitance and no device. layout/netlist.py drops the capacitors of every node that is neither a port nor a device terminal: 45 capacitors and 34 fF of 822 fF.
+
+### Gate capacitance of merged fingers
+
+With `ext2spice merge aggressive` each transistor comes out as one finger's width times M. At 2.444 GHz the kit's model gives the gm NMOS 162 fF of gate capacitance in that form and 124 fF as w = 100 um with ng = 20 (tt, one device at 0.6 V). The layout has the fingers in one diffusion, which ng describes, so layout/netlist.py writes each merged device back with its whole width, ng fingers and the summed junction areas. Dummies merged across rows of different finger widths keep their fractional M, since they carry no current. With dummies at both ends of every row, the extracted core has 40 devices (17 cap_cmim, 4 rppd, 13 transistors and 6 shorted dummy groups), against 232 with one device a finger.
+
+### gm transconductance on the extracted core
+
+The first extracted core gave 19.87 mS at tt against the project's own limit of 20 mS (bench gm_bias, extracted). The gm output carried about 180 fF of wiring and each gm gate about 100 fF. Removing the extracted capacitors one group at a time (ff_hot) showed that the gm outputs and the gm gates each cost about 0.9 mS, and that the other phase's coupling cost as much as the coupling to the supplies. The attempts, each on the extracted core with bench gm_bias:
+
+| Attempt | Change | gm (mS) at tt, ss_cold, ff_hot |
+|---|---|---|
+| 1 | first drawing, metal2 over every source and drain strip | 19.87, not run, not run |
+| 2 | gm outputs beside quiet bus lines, feedback resistors turned so gm_out ends low | 19.94, not run, not run |
+| 3 | metal2 only where a strip meets its track | 20.19, 19.26, 19.96 |
+| 4 | the two sides' bus lines either side of vdd, rf nets nearest the rows | 20.29, 19.39, 20.06 |
+| 5 | one coupler row a side, a gap between the two sides' channel tracks, a supply track between the gm output tracks | 20.56, 19.65, 20.34 |
+| 6 | gate bars 1.0 um from the diffusion in place of 0.58 um | 20.65, 19.74, 20.43 |
+| 7 | merged fingers written back as ng devices | 21.25, 20.40, 21.05 |
+| 8 | the lo_driver changes below | 21.21, 20.35, 21.01 |
+
+The schematic gives 22.61, 21.80 and 22.47 mS. The gm current is 1.30, 1.15 and 1.43 mA in both.
+
+gm_bias read the current of one gm NMOS and the series resistance of two blocking units by their schematic names, which the extracted core does not have. It now takes the core's supply current through an ammeter, less the bias diode's current, as both sides' current, and the blocking current as four units' admittance, taken from one unit driven alone at the same corner, times the voltage across them. On the schematic both forms give 1.3043 mA and 22.607 mS at tt.
+
+### LO duty cycle on the extracted core
+
+The first extracted core gave a switch-gate duty error of 1.03, 2.48 and 0.15 % at tt, ss_cold and ff_hot (bench lo_gates, extracted), which misses the 2 % row at ss_cold. Both dummies of the PMOS driver row sat on gate_p, and each phase's gate bar had other neighbours, so gate_p carried about 10 fF more than gate_n. The PMOS units moved onto two islands (A B and B A), so each output gets one dummy at each island end, the two driver rows give the phases opposite bars, the quad got a substrate tie above as well as below, and the lo and gate nets got the bus columns nearest the rows. The wiring on gate_p and gate_n is now 45 and 46 fF, and the duty error is 0.49, 1.13 and 0.24 %. The schematic gives 0.098 and 0.37 % at tt and ss_cold, and the rest of the rise comes from the added load on both phases alike.
+
+### Figures of the drawn core
+
+`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
