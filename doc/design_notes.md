@@ -129,4 +129,6 @@ The first extracted core gave a switch-gate duty error of 1.03, 2.48 and 0.15 % 
 
 ### Figures of the drawn core
 
+The cg bench at tt gives 26.11 dB on the extracted core in 284 s of CPU, and 26.69 dB on the schematic of the same commit in 342 s (`signoff sim signoff/tumbler_quad.toml cg --corner tt`, with and without --schematic). Neither run carries the routes outside the core, which the core's schematic no longer holds as wire loads. On the extracted core at tt, noise gives 6.55 dB, tia_loop 71.7 degrees and tia_start 2.97 and 0.82 mV.
+
 `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
