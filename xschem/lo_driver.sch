@@ -14,9 +14,9 @@ C {iopin.sym} 480 500 0 0 {name=p6 lab=out_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mn1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=Mp1 l=0.13u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=Mp1 l=0.13u w=22u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.48p ad=4.48p ps=28.48u pd=28.48u}
+as=4.84p ad=4.18p ps=30.8u pd=25.8u}
 N -40 -200 220 -200 {lab=vdd}
 N -40 200 220 200 {lab=vss}
 C {lab_pin.sym} -40 200 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -41,9 +41,9 @@ N 220 0 480 0 {lab=out_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mn2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mp2 l=0.13u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mp2 l=0.13u w=22u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.48p ad=4.48p ps=28.48u pd=28.48u}
+as=4.84p ad=4.18p ps=30.8u pd=25.8u}
 N -40 300 220 300 {lab=vdd}
 N -40 700 220 700 {lab=vss}
 C {lab_pin.sym} -40 300 0 0 {name=l21 sig_type=std_logic lab=vdd}
@@ -65,4 +65,4 @@ N 120 600 180 600 {lab=in_n}
 N 220 430 220 500 {lab=out_n}
 N 220 500 220 570 {lab=out_n}
 N 220 500 480 500 {lab=out_n}
-T {n:p 16:22 sets the gate duty near 50 percent} 380 -130 0 0 0.2 0.2 {}
+T {n:p 16:22 sets the gate duty near 50 percent, pmos in 10 fingers for abba units} 380 -130 0 0 0.2 0.2 {}
