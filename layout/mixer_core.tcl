@@ -347,17 +347,26 @@ foreach i {-1 4} {
 }
 set y [expr {$ry(pgate_n) + 3.0}]
 
-# rf couplers, one row a side, and the bias decoupling capacitor
+# rf couplers, two rows a side in a common centroid, and the bias decoupling capacitor
 set ptracks {rf_p ngate_p pgate_p}
-set ntracks {rf_n ngate_n pgate_n - ib_gm vdd}
+set ntracks {rf_n ngate_n pgate_n}
+set lasttracks {rf_n ngate_n pgate_n - ib_gm vdd}
 set y [expr {$y + [channel $ptracks]}]
 caprow {
     {cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}
 } $cw $x0 $y $cp $ptracks
+set y [expr {$y + 27.0 + [channel $ptracks]}]
+caprow {
+    {cp_p3 rf_p pgate_p} {cn_p3 rf_p ngate_p} {cn_p4 rf_p ngate_p} {cp_p4 rf_p pgate_p}
+} $cw $x0 $y $cp $ptracks
 set y [expr {$y + 27.0 + [channel $ntracks]}]
 caprow {
-    {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n} {cdec ib_gm vdd 20.0}
+    {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n}
 } $cw $x0 $y $cp $ntracks
+set y [expr {$y + 27.0 + [channel $lasttracks]}]
+caprow {
+    {cp_n3 rf_n pgate_n} {cn_n3 rf_n ngate_n} {cn_n4 rf_n ngate_n} {cp_n4 rf_n pgate_n} {cdec ib_gm vdd 20.0}
+} $cw $x0 $y $cp $lasttracks
 set ytop [expr {$y + 28.0}]
 
 # bus lines and their taps

@@ -10,11 +10,16 @@ C {iopin.sym} -360 300 2 0 {name=p2 lab=vss}
 C {iopin.sym} -360 0 2 0 {name=p3 lab=in}
 C {iopin.sym} -360 -220 2 0 {name=p4 lab=bias}
 C {iopin.sym} 640 0 0 0 {name=p5 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 60 90 0 0 {name=Cn1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -160 90 0 0 {name=Cn2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=Cp1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -160 -150 0 0 {name=Cp2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {2 pf couplers of two units each, 33 ohm at 2.44 ghz} -200 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 90 0 0 {name=Cn1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 90 0 0 {name=Cn2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 90 0 0 {name=Cn3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 90 0 0 {name=Cn4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -150 0 0 {name=Cp1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=Cp2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -150 0 0 {name=Cp3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -150 0 0 {name=Cp4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {4 pf couplers of four units each, 16 ohm at 2.44 ghz;
+large against the gate capacitance, so gm holds at hot low supply} -230 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=Mn l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.5p ad=19p ps=118.2u pd=107.6u}
@@ -35,16 +40,24 @@ N -360 300 320 300 {lab=vss}
 N -360 0 -280 0 {lab=in}
 N -280 -180 -280 0 {lab=in}
 N -280 0 -280 60 {lab=in}
-N -280 -180 -160 -180 {lab=in}
-N -160 -180 60 -180 {lab=in}
-N -280 60 -160 60 {lab=in}
-N -160 60 60 60 {lab=in}
-N -160 -120 60 -120 {lab=pgate}
-N 60 -120 180 -120 {lab=pgate}
+N -280 -180 -200 -180 {lab=in}
+N -200 -180 -100 -180 {lab=in}
+N -100 -180 0 -180 {lab=in}
+N 0 -180 100 -180 {lab=in}
+N -280 60 -200 60 {lab=in}
+N -200 60 -100 60 {lab=in}
+N -100 60 0 60 {lab=in}
+N 0 60 100 60 {lab=in}
+N -200 -120 -100 -120 {lab=pgate}
+N -100 -120 0 -120 {lab=pgate}
+N 0 -120 100 -120 {lab=pgate}
+N 100 -120 180 -120 {lab=pgate}
 N 180 -120 280 -120 {lab=pgate}
 C {lab_wire.sym} 240 -120 0 0 {name=l1 sig_type=std_logic lab=pgate}
-N -160 120 60 120 {lab=ngate}
-N 60 120 180 120 {lab=ngate}
+N -200 120 -100 120 {lab=ngate}
+N -100 120 0 120 {lab=ngate}
+N 0 120 100 120 {lab=ngate}
+N 100 120 180 120 {lab=ngate}
 N 180 120 280 120 {lab=ngate}
 C {lab_wire.sym} 240 120 0 0 {name=l2 sig_type=std_logic lab=ngate}
 N -360 -220 180 -220 {lab=bias}

@@ -131,7 +131,9 @@ The first extracted core gave 19.87 mS at tt against the project's own limit of 
 
 The schematic gives 22.61, 21.80 and 22.47 mS. The gm current is 1.30, 1.15 and 1.43 mA in both.
 
-gm_bias read the current of one gm NMOS and the series resistance of two blocking units by their schematic names, which the extracted core does not have. It now takes the core's supply current through an ammeter, less the bias diode's current, as both sides' current, and the blocking current as four units' admittance, taken from one unit driven alone at the same corner, times the voltage across them. On the schematic both forms give 1.3043 mA and 22.607 mS at tt.
+gm_bias now reads port currents of the core through ngspice's .probe, which survives extraction because the extracted core keeps the schematic's ports: the supply current plus the ib_gm current (the bias diode's share returns through that port) gives both sides' current, and the current out of sum_p with lo_p high gives one side's transconductance into the quad and TIA. On the schematic this gives 1.3043 mA as before and 22.44 mS against 22.60 mS through the blocking units, since the current now also passes the quad node and the on switch.
+
+With that measure the extracted core of attempt 8 gave 21.07, 20.16 and 20.87 mS at tt, ss_cold and ff_hot, and at the crossings (make crossings, extracted) 19.38 mS at ss_cold_bcs and 18.92 mS at ff_hot_low. The gm gates see about 300 fF (NMOS) and 450 fF (PMOS) of device and wiring capacitance behind 2 pF couplers, so the couplers lost 13 to 18 % of the RF. Attempt 9 gave each coupler four units (4 pF) in two rows a side, n and p units in a common centroid. The extracted core then gives 22.30, 21.30 and 22.19 mS at tt, ss_cold and ff_hot, and 20.69, 20.15 and 22.82 mS at ss_cold_bcs, ff_hot_low and ff_hot_wcs. The core grew from 53,345 to 68,969 um2.
 
 ### LO duty cycle on the extracted core
 
