@@ -2,7 +2,7 @@ tumbler-quad channel from a cold supply, power-up search, then conversion at 2.4
 .include ../spice/tumbler_quad.spice
 .include ../spice/trim_search.spice
 
-.param trst=512.5n trf=1450n
+.param trst=512.5n trf=1440n
 .param arf=5m
 
 * supply and reference come up together
@@ -37,7 +37,10 @@ cloadn if_n 0 1p
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(rf_p_src) v(rf_n_src) v(done) v(rst_n) v(vdd) i(vsup) v(xq.vcm)
-tran 5p 1820n 0 20p
+* the cosimulated logic would drop trtol to 1 for the whole circuit; xtrtol keeps the analog default,
+* and the 10 ps cap keeps the lo edges resolved under trapezoidal integration
+set xtrtol=7
+tran 5p 1800n 0 10p
 set wr_vecnames
 set wr_singlescale
 wrdata channel.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(rf_p_src) v(rf_n_src) v(done) v(rst_n) v(vdd) i(vsup) v(xq.vcm)
