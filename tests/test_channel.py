@@ -9,8 +9,8 @@ from waveform import MeasureError
 
 VDD = 1.2
 T_RST = 512.5e-9
-T_RF = 1450e-9
-T_STOP = 1820e-9
+T_RF = 1440e-9
+T_STOP = 1800e-9
 
 
 def grid():
@@ -20,11 +20,13 @@ def grid():
     return np.concatenate((coarse, fine, tail))
 
 
-def channel_wave(tmp_path, a_rf=5e-3, a_if=0.1, offset=1e-3, t_done=1300e-9, supply_current=-2e-3,
-                 diff_tau=30e-9, cm_tau=20e-9, vcm_drift=0.0):
+def channel_wave(tmp_path, a_rf=5e-3, a_if=0.1, offset=1e-3, t_done=1310e-9, supply_current=-2e-3,
+                 diff_tau=30e-9, cm_tau=20e-9, vcm_drift=0.0, ripple=0.0):
     time = grid()
     ramp = np.clip((time - 100e-9) / 1e-9, 0, None)
     diff = 10e-3 * np.exp(-ramp * 1e-9 / diff_tau) * (time > 100e-9) + offset * (time > t_done)
+    phase = ((time - 10e-9) % 50e-9) / 50e-9
+    diff = diff + ripple * (time > t_done) * (np.abs(2 * phase - 1) - 0.5)
     rf_on = time >= T_RF
     diff = diff + a_if * np.sin(2 * math.pi * channel.F_IF * (time - T_RF)) * rf_on
     cm = 0.5 + 0.2 * np.exp(-ramp * 1e-9 / cm_tau) * (time > 100e-9)
@@ -70,6 +72,16 @@ def test_negative_offset_is_kept_signed(tmp_path):
 def test_no_gain_without_done(tmp_path):
     figures = channel.measure(channel_wave(tmp_path, t_done=2e-6))
     assert "cg_db" not in figures and "offset_mv" not in figures
+
+
+def test_offset_over_one_clock_period(tmp_path):
+    figures = channel.measure(channel_wave(tmp_path, offset=-1.5e-3, ripple=4e-3))
+    assert figures["offset_mv"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_no_offset_when_the_rf_starts_inside_its_window(tmp_path):
+    figures = channel.measure(channel_wave(tmp_path, t_done=1320e-9))
+    assert "offset_mv" not in figures and "cg_db" not in figures
 
 
 def test_no_gain_when_the_search_left_a_large_offset(tmp_path):

@@ -12,6 +12,7 @@ F_IF = 4e6
 RF_PERIODS = 200
 IF_SETTLE = 100e-9
 OFFSET_DELAY = 75e-9
+OFFSET_WINDOW = 50e-9
 OFFSET_LIMIT_MV = 4.0
 SETTLE_BANDS = {"if_diff": 1e-3, "if_cm": 5e-3, "vcm": 5e-3}
 SETTLE_REFERENCE = 100e-9
@@ -83,8 +84,9 @@ def measure(path):
     figures["power_mw"] = 1e3 * mean(time, -wave["v(vdd)"] * wave["i(vsup)"], *window)
 
     done = crossings(time, wave["v(done)"], vdd / 2)
-    if len(done) and done[0] + OFFSET_DELAY < t_rf:
-        offset = 1e3 * mean(time, if_diff, done[0] + OFFSET_DELAY, t_rf)
+    if len(done) and done[0] + OFFSET_DELAY + OFFSET_WINDOW <= t_rf:
+        start = done[0] + OFFSET_DELAY
+        offset = 1e3 * mean(time, if_diff, start, start + OFFSET_WINDOW)
         figures["offset_mv"] = offset
         figures["done_ns"] = done[0] * 1e9
         if abs(offset) <= OFFSET_LIMIT_MV and np.all(wave["v(done)"][time >= done[0]] > vdd / 2):

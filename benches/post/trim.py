@@ -4,11 +4,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from channel import OFFSET_DELAY, first_rise  # noqa: E402
+from channel import OFFSET_DELAY, OFFSET_WINDOW, first_rise  # noqa: E402
 from waveform import MeasureError, in_file, load, main, mean  # noqa: E402
 
 BEFORE_WINDOW = (60e-9, 10e-9)
-AFTER_WINDOW = 100e-9
 BITS = ["v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 
 
@@ -28,7 +27,7 @@ def measure(path):
         raise MeasureError("done fell again after it rose")
     before = mean(time, if_diff, t_rst - BEFORE_WINDOW[0], t_rst - BEFORE_WINDOW[1])
     start = t_done + OFFSET_DELAY
-    after = mean(time, if_diff, start, start + AFTER_WINDOW)
+    after = mean(time, if_diff, start, start + OFFSET_WINDOW)
     return {"offset_before_mv": abs(before), "offset_after_mv": abs(after), "offset_before_signed_mv": before,
             "offset_after_signed_mv": after, "final_code": code_at(wave, start, vdd), "start_code": code_at(wave, t_rst, vdd)}
 
