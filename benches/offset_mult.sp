@@ -26,7 +26,7 @@ rclk clk_src clk 50
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
 xlo vdd 0 lo_p lo_n ib_lo lob_p lob_n lo_buffer
 xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
-vstep tia_p sum_p pwl(0 0 300n 0 301n 1m)
+vstep tia_p sum_p pwl(0 0 200n 0 201n 1m)
 xtia vdd 0 tia_p sum_n if_p if_n ib_tia vcm tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
@@ -36,7 +36,7 @@ ccmp cmp 0 10f
 
 .control
 save v(if_p) v(if_n) v(tia_p) v(sum_p)
-tran 5p 560n 0 20p
+tran 5p 410n 0 10p
 set wr_vecnames
 set wr_singlescale
 wrdata offset_mult.txt v(if_p) v(if_n) v(tia_p) v(sum_p)

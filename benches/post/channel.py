@@ -12,6 +12,7 @@ F_IF = 4e6
 RF_PERIODS = 200
 IF_SETTLE = 100e-9
 OFFSET_DELAY = 75e-9
+# one clock period, so the comparator's kicks average out
 OFFSET_WINDOW = 50e-9
 OFFSET_LIMIT_MV = 4.0
 SETTLE_BANDS = {"if_diff": 1e-3, "if_cm": 5e-3, "vcm": 5e-3}

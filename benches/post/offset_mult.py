@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from waveform import MeasureError, in_file, load, main, mean  # noqa: E402
 
-WIDTH = 100e-9
+# one clock period, so the comparator's kicks average out
+WIDTH = 50e-9
 SETTLE = 150e-9
 GUARD = 5e-9
 
