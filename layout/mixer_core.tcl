@@ -272,14 +272,19 @@ set y [row lo_p_right sg13_lv_pmos 2.2 0.13 {
     {top gate_n vdd 5} {bot vdd gate_p 5}
 } {gate_p vdd gate_n} lo_n lo_p [expr {$axis + $dx}] $y]
 
-# switch quad: m1 m2 m3 m4 m4 m3 m2 m1, gates of m1 and m3 on gate_p. The space
-# right of the quad and driver rows, under the blocking capacitors, stays free
-# for the quadrature quad and its driver.
+# switch quad in two rows, m1 m2 m3 m4 over m4 m3 m2 m1, with the gate bars
+# swapped between the rows. The quad tracks lie nearest the bars, so each phase
+# must couple to quad_p in one row and to quad_n in the other: a femtofarad of
+# difference feeds the lo into the rf side, where the quad mixes it to about
+# 13 mV of if offset. The space right of the quad and driver rows, under the
+# blocking capacitors, stays free for the quadrature quad and its driver.
 set y [expr {$y + 0.5}]
-set y [row quad sg13_lv_nmos 4.0 0.13 {
+set y [row quad_a sg13_lv_nmos 4.0 0.13 {
     {top sum_p quad_p 5} {bot quad_p sum_n 5} {top sum_n quad_n 5} {bot quad_n sum_p 5}
-    {bot sum_p quad_n 5} {top quad_n sum_n 5} {bot sum_n quad_p 5} {top quad_p sum_p 5}
 } {quad_p sum_p sum_n quad_n} gate_p gate_n $axis $y both]
+set y [row quad_b sg13_lv_nmos 4.0 0.13 {
+    {top sum_p quad_n 5} {bot quad_n sum_n 5} {top sum_n quad_p 5} {bot quad_p sum_p 5}
+} {quad_p sum_p sum_n quad_n} gate_n gate_p $axis $y both]
 
 # blocking capacitors, common centroid
 set cw 25.8

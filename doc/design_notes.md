@@ -135,6 +135,10 @@ gm_bias now reads port currents of the core through ngspice's .probe, which surv
 
 With that measure the extracted core of attempt 8 gave 21.07, 20.16 and 20.87 mS at tt, ss_cold and ff_hot, and at the crossings (make crossings, extracted) 19.38 mS at ss_cold_bcs and 18.92 mS at ff_hot_low. The gm gates see about 300 fF (NMOS) and 450 fF (PMOS) of device and wiring capacitance behind 2 pF couplers, so the couplers lost 13 to 18 % of the RF. Attempt 9 gave each coupler four units (4 pF) in two rows a side, n and p units in a common centroid. The extracted core then gives 22.30, 21.30 and 22.19 mS at tt, ss_cold and ff_hot, and 20.69, 20.15 and 22.82 mS at ss_cold_bcs, ff_hot_low and ff_hot_wcs. The core grew from 53,345 to 68,969 um2.
 
+### LO feedthrough offset of the first quad row
+
+The first trim runs on the extracted core (a 150 ns copy of the trim deck at tt, IF difference over 100 to 150 ns before rst_n) read -29.9 mV at the nominal point and -34.5 and -31.4 mV at samples 1 and 2, where the schematic reads 0.18 mV. That is twice the trim range. The quad sat in one row with its tracks in the order quad_p, sum_p, sum_n, quad_n from the gate_n bar up to the gate_p bar, so gate_p coupled 2.94 fF to quad_n and 0.63 fF to quad_p, and gate_n the reverse. The difference feeds the rail-to-rail LO differentially into the RF side of the quad, which mixes it down with the LO to a DC current into the TIA. Setting the four capacitors of that netlist to their mean brought the offset to 0.13 mV, which confirmed the cause. The quad is now two rows, M1 M2 M3 M4 over M4 M3 M2 M1, with the gate bars swapped between the rows. Each phase then couples 2.6 to 2.8 fF to both quad nets, within 0.02 fF, and the same copy of the deck reads 0.35 mV at the nominal point. gm_bias gives 22.25, 21.24 and 22.15 mS at tt, ss_cold and ff_hot, and 20.63 and 20.10 mS at ss_cold_bcs and ff_hot_low (extracted).
+
 ### LO duty cycle on the extracted core
 
 The first extracted core gave a switch-gate duty error of 1.03, 2.48 and 0.15 % at tt, ss_cold and ff_hot (bench lo_gates, extracted), which misses the 2 % row at ss_cold. Both dummies of the PMOS driver row sat on gate_p, and each phase's gate bar had other neighbours, so gate_p carried about 10 fF more than gate_n. The PMOS units moved onto two islands (A B and B A), so each output gets one dummy at each island end, the two driver rows give the phases opposite bars, the quad got a substrate tie above as well as below, and the lo and gate nets got the bus columns nearest the rows. The wiring on gate_p and gate_n is now 45 and 46 fF, and the duty error is 0.49, 1.13 and 0.24 %. The schematic gives 0.098 and 0.37 % at tt and ss_cold, and the rest of the rise comes from the added load on both phases alike.
