@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The plan mirrors the two LO drivers about the quad's axis and gives the gm feedback resistors no placement, so a process gradient shifts the edges differently and adds duty-cycle error, offset and IM2.
      - serious
      - Each driver is split into units placed ABBA about the quad's axis with dummies and equal gate wires, and the feedback resistors are interdigitated in a common centroid with dummies.
-     - the drawn core (open)
+     - the drawn core (layout script of mixer_core); rows ``lo_duty`` and ``lo_duty_mismatch`` on the extracted core. The four rppd are one unit each (Rf_p, Rb_n, Rb_p, Rf_n), so a gradient along that row still shifts Rf_p against Rf_n. Neither carries DC, so the shift only moves the 20 kOhm gate loading.
    * - S5
      - A TIA two-tone run with an undefined source sees a noise gain near 1.7, where the running quad gives about 8, so the TIA's IM3 and the modelled IIP3 read about 6.5 dB optimistic.
      - serious
@@ -107,3 +107,29 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - cm_pm_deg is the lower of the two common-mode phase margins, each taken with the other loop closed, and the measurement fails when either is missing.
      - rows ``cmfb_phase_margin`` and ``in_cm_phase_margin`` (bench ``tia_loop``)
+   * - R14
+     - The rows fix about 16,000 ns of transient with the LO running. At 0.45 to 0.5 s of CPU a simulated nanosecond these alone take about 125 CPU minutes, so a whole run with the extracted core and the model cannot hold 160 and 200 CPU minutes, and a 2-core machine leaves little of CI's 120 minutes.
+     - serious
+     - Step control and the simulated time of each bench measured and compared against the previous figures before drawing, budgets of 160 CPU minutes (30 on 8 cores) with the extracted core and 200 (35) with the model, and CPU time, wall time and the 2-core estimate recorded with each landing.
+     - the CI run in the README, and the solver comparison in the design notes
+   * - R15
+     - A two-tone run of the core with the summing nodes held by a source shows the switches only their on-resistance, so the switch IM2 term reads 10 dB or more low, and a deck holding only mixer_core draws each seed's mismatch in another order than trim.
+     - serious
+     - The per-sample two-tone run instantiates tumbler_quad as trim does and reads IM2 at the IF.
+     - row ``iip2`` once the model exists (open)
+   * - R16
+     - Merging fingers leaves each edge finger apart and keeps the dummies, about 35 devices where the schematic has 13, and the statistical reason given for merging was wrong.
+     - minor
+     - A dummy at each end of every row, so every active finger merges. The extraction is the project's own (``extracted``) in both configurations that simulate the core.
+     - the extracted netlist has 48 devices (13 transistors, 6 dummy groups, 25 cap_cmim units and 4 rppd), and the CI run's CPU time in the README
+   * - S7
+     - The first drawn quad had one row with the quad tracks nearest the gate bars, so each LO phase coupled 2.9 fF to one quad net and 0.6 fF to the other. The running quad mixed that LO feedthrough to -30 mV of IF offset at the nominal point, twice the trim range.
+     - serious
+     - The quad is drawn as two rows with the gate bars swapped between them, so each phase couples to both quad nets within 0.02 fF.
+     - rows ``offset_before_trim`` and ``offset_after_trim`` (bench ``trim``, extracted core), row ``function``
+   * - S8
+     - On the extracted core the gm gates lost 13 to 18 % of the RF across 2 pF couplers, and gm fell to 18.9 mS at ff, 1.08 V and 85 C, below the project's own row of 20 mS.
+     - minor
+     - Couplers of 4 pF, four units each in a common centroid.
+     - row ``gm_transconductance`` at every corner, and the crossing runs
+
