@@ -36,7 +36,7 @@ ccmp cmp 0 10f
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
-tran 5p 400n 0 10p
+tran 5p 400n 0 15p
 set wr_vecnames
 set wr_singlescale
 wrdata cg.txt v(if_p) v(if_n) v(rf_p) v(rf_n)

@@ -36,7 +36,7 @@ ccmp cmp 0 10f
 
 .control
 save v(if_p) v(if_n) v(tia_p) v(sum_p)
-tran 5p 410n 0 10p
+tran 5p 410n 0 15p
 set wr_vecnames
 set wr_singlescale
 wrdata offset_mult.txt v(if_p) v(if_n) v(tia_p) v(sum_p)

@@ -148,3 +148,21 @@ The first extracted core gave a switch-gate duty error of 1.03, 2.48 and 0.15 % 
 The cg bench at tt gives 26.11 dB on the extracted core in 284 s of CPU, and 26.69 dB on the schematic of the same commit in 342 s (`signoff sim signoff/tumbler_quad.toml cg --corner tt`, with and without --schematic). Neither run carries the routes outside the core, which the core's schematic no longer holds as wire loads. On the extracted core at tt, noise gives 6.55 dB, tia_loop 71.7 degrees and tia_start 2.97 and 0.82 mV.
 
 `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
+
+## Step cap on the extracted core
+
+Once the quad was drawn in two rows, the step cap was compared again on a 150 ns copy of the trim deck (mismatch sample 1 at tt, extracted core, IF difference over 100 to 150 ns before rst_n, trtol 7 except in the reference). The copies ran together with other simulations, so the CPU times compare only roughly. The number of timepoints does not depend on the load.
+
+| Method, reltol, step cap | Timepoints | CPU (s) | Offset (mV) | From the reference (uV) |
+|---|---|---|---|---|
+| gear, 1e-4, 5 ps, trtol 1 (reference) | 80,263 | 364 | -1.5535 | 0 |
+| trap, 1e-3, 10 ps | 15,047 | 105 | -1.5567 | -3 |
+| trap, 1e-3, 15 ps | 10,069 | 73 | -1.5586 | -5 |
+| trap, 1e-3, 20 ps | 10,068 | 59 | -1.5614 | -8 |
+| trap, 1e-3, 30 ps | 9,766 | 59 | -1.5148 | +39 |
+| gear, 1e-3, 10 ps | 15,067 | 103 | -1.5539 | 0 |
+| gear, 1e-3, 15 ps | 14,527 | 104 | -1.5338 | +20 |
+| gear, 1e-3, 20 ps | 15,471 | 113 | -1.5423 | +11 |
+
+Above 15 ps the truncation error sets the step under trapezoidal integration, and the figure stays within 8 uV of the reference up to a 20 ps cap. The 75 to 100 uV shifts seen earlier at 15 and 20 ps came from the first drawn quad, whose LO feedthrough offset followed the resolution of the LO edges. trim, channel, cg and offset_mult now cap the step at 15 ps. cg at tt on the extracted core reads 26.301 dB at 15 ps and 26.284 dB at 10 ps, with 122 and 214 s of CPU. A looser vntol (1e-5) and abstol (1e-10) saved only 5 % of the Newton iterations on the same copy and was not kept.
+
