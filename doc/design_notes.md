@@ -72,3 +72,20 @@ The attempts were made on a short deck with the real TIA, bias, DAC, comparator 
 The kept design has followers of 4 um by 1 um (L = 1 um keeps their leakage at ff_hot under 0.1 uA) and CY1 of 80 um by 80 um, which puts the input loop well below the CMFB loop. In normal operation the summing nodes sit at vcm and the followers are off. The followers touch the summing nodes only through their gates, so they add no offset or noise path. With them the tia_loop margins are 71.6, 74.5 and 66.8 degrees (differential), 61.7, 64.2 and 63.3 degrees (output loop) and 89.5, 87.4 and 95.4 degrees (input loop) at tt, ss_cold and ff_hot, and the two-tone IM3 is unchanged. The follower leakage moves the ff_hot summing-node common mode by about 4 mV and the output common mode by about 2 mV (tia_start).
 
 With the kept design the whole channel (local CI run on a clean clone, schematic) settles at 332 ns at tt and 353 ns at ss_cold. At ff_hot it prints no settle_ns. The output common mode is within 1.3 mV of its final level from 412 ns on, except for a dip of 2.52 mV at the clock's rising edge at 450 ns, which is comparator kickback onto the IF outputs. The measure allows 2.5 mV over the last 100 ns before rst_n, so the row is missed there by 0.02 mV and stays in the open items. The kickback belongs to the comparator's reset phase, which is where the next attempt goes (a smaller preamplifier coupling into the latch, or isolation between the IF outputs and the preamplifier at the reset edge).
+
+## Comparator kickback at the reset edge
+
+The dip of 2.52 mV at 450 ns came from the latch's reset. When clk rises, MP4 turns off and MN4 and MN5 pull sa_p and sa_n from vdd to 0 V, so the latch input pair MP5 and MP6 turns off and takes its channel charge from the preamplifier outputs. At ff_hot pre_p and pre_n fell from 0.466 V to 0.139 V and recovered over about 8 ns through their 88 kOhm loads, and the Miller capacitance of the 40 um input pair carried that step onto both IF outputs.
+
+The attempts were made on the short deck of the previous section (LO held, code 16, clock from 200 ns, 520 ns), which reproduced the channel's figures: a kick of 2.48 mV at ff_hot and settling at 334 ns at tt and 354 ns at ss_cold. The figure is the largest deviation of the smoothed output common mode from its final level over the last 100 ns before rst_n, against 2.5 mV allowed.
+
+| Attempt | Change | Deviation at ss_cold, tt, ff_hot (mV) | Result |
+|---|---|---|---|
+| 0 | none | 0.71, 1.30, 2.48 | dip at the 450 ns reset edge |
+| 1 | MP5 and MP6 from 4/0.5 um to 2/0.5 um | ff_hot 1.75 | the kick falls by only 30 %, and the latch offset referred to the input rises |
+| 2 | PMOS of the size of MP5 on each preamplifier output, gate on pre_p or pre_n, source and drain on clk_buf | 0.51, 0.70, 1.49 | kept |
+| 3 | 8 by 8 um cap_cmim from each preamplifier output to vss | ff_hot 1.43 | the outputs had not recovered by the next strobe (17 mV low at 24 ns) |
+
+With attempt 2 the dummy's channel forms as the reset edge turns MP5 and MP6 off, so the preamplifier outputs keep their charge. They now rise by 60 mV at the reset edge instead of falling by 330 mV, the IF common mode moves by 0.6 mV, and the largest deviation at ff_hot is the slow tail of the common-mode loops at 412 ns, no longer the kick. Because the dummies are the same device as MP5 they track it over the corners. At the strobe edge they give their charge back while MP5 and MP6 turn on, which also reduces that kick from +180 mV to -48 mV at the preamplifier outputs.
+
+The whole channel (bench channel, schematic, with the solver settings of the next section) then settles at 331.7 ns at tt, 352.7 ns at ss_cold and 341.5 ns at ff_hot, so the startup row is met at every corner, with conversion gains of 26.80, 26.43 and 26.51 dB.
