@@ -141,7 +141,7 @@ C {lab_pin.sym} 620 410 0 0 {name=l145 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 580 380 0 0 {name=l146 sig_type=std_logic lab=pre_p}
 C {lab_pin.sym} 620 350 0 0 {name=l147 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 620 380 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {kickback cancel: channel forms as the reset edge turns MP5 and MP6 off, so pre_p and pre_n keep their charge and the if outputs see no dip; same size as MP5 to track it} 600 450 0 0 0.2 0.2 {}
+T {kickback cancel sized like MP5, giving back to pre_p and pre_n the channel charge that MP5 and MP6 take at the reset edge} 600 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 380 0 0 {name=MPD1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
