@@ -89,3 +89,99 @@ The attempts were made on the short deck of the previous section (LO held, code 
 With attempt 2 the dummy's channel forms as the reset edge turns MP5 and MP6 off, so the preamplifier outputs keep their charge. They now rise by 60 mV at the reset edge instead of falling by 330 mV, the IF common mode moves by 0.6 mV, and the largest deviation at ff_hot is the slow tail of the common-mode loops at 412 ns, no longer the kick. Because the dummies are the same device as MP5 they track it over the corners. At the strobe edge they give their charge back while MP5 and MP6 turn on, which also reduces that kick from +180 mV to -48 mV at the preamplifier outputs.
 
 The whole channel (bench channel, schematic, with the solver settings of the next section) then settles at 331.7 ns at tt, 352.7 ns at ss_cold and 341.5 ns at ff_hot, so the startup row is met at every corner, with conversion gains of 26.80, 26.43 and 26.51 dB.
+
+## Solver settings and bench windows
+
+A whole CI run took 411 CPU minutes, nearly all of it in the transients with the LO running. Two things held the time step down. Under gear with a 20 ps maximum step the step grew until Newton failed, and about a third of the timepoints were rejected. Also, ngspice lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present (its log says "Reducing trtol to 1 for xspice 'A' devices"), so trim and channel, which cosimulate trim_search through bridges, ran under a truncation-error limit seven times tighter than cg and offset_mult. The control variable xtrtol sets trtol back for such circuits.
+
+The settings were compared on a 120 to 200 ns copy of the trim deck, sample 1 at tt, with the bridges in place, while the machine ran eight simulations at once. The offset is the mean IF difference over 100 to 120 ns. Gear at reltol 1e-4 is the reference.
+
+| Method, reltol | Maximum step, trtol | Points a ns | Newton iterations a point | CPU s a ns | Offset (mV) | From the reference (uV) |
+|---|---|---|---|---|---|---|
+| gear, 1e-4 | 5 ps, 1 | 598 | 3.12 | 2.93 | -2.7197 | 0 |
+| gear, 1e-3 (previous setting) | 20 ps, 1 | 270 | 3.41 | 1.33 | -2.6999 | +19.8 |
+| gear, 1e-3 | 5 ps, 1 | 243 | 3.20 | 1.13 | -2.7174 | +2.3 |
+| trap, 1e-3 | 5 ps, 1 | 202 | 3.21 | 0.94 | -2.7253 | -5.6 |
+| trap, 2e-3 | 5 ps, 1 | 201 | 3.17 | 0.95 | -2.7255 | -5.8 |
+| trap, 1e-3 | 10 ps, 1 | 184 | 3.54 | 1.13 | -2.7044 | +15.3 |
+| trap, 1e-3 | 10 ps, 7 | 100 | 3.89 | 0.68 | -2.7285 | -8.8 |
+| trap, 1e-3 | 15 ps, 7 | 74 | 4.04 | 0.55 | -2.7945 | -74.8 |
+| trap, 1e-3 | 20 ps, 7 | 76 | 4.02 | 0.53 | -2.8221 | -102.4 |
+
+Trapezoidal integration with reltol 1e-3, a 10 ps maximum step and trtol 7 is kept. It is closer to the reference than the previous setting and takes about half its CPU time. Steps of 15 ps and more no longer resolve the LO edges, and the offset moves by 75 to 100 uV. A looser reltol gave nothing once the step was capped. `[spice] options` in signoff/tumbler_quad.toml now selects trap, and the trim and channel decks set xtrtol before their transient.
+
+The simulated time of each bench was then cut to what its measure needs:
+
+| Bench | Before | Now | Reason |
+|---|---|---|---|
+| trim | 1150 ns, offset after the search over 100 ns | 1090 ns, over 50 ns | done rises at 960.2 ns at every sample, and the offset is taken from 1035 to 1085 ns |
+| channel | RF at 1450 ns, end 1820 ns, offset before RF over 65 ns | RF at 1440 ns, end 1800 ns, offset over 50 ns | done rises at 1300.2 ns, and the offset is taken from 1375 to 1425 ns |
+| offset_mult | step at 300 ns, end 560 ns, 100 ns windows | step at 200 ns, end 410 ns, 50 ns windows | the IF difference is within 0.1 uV of its level from 100 ns on |
+| cg | 400 ns | unchanged | a window starting at 100 ns read 0.07 dB above one at 150 ns, because the fit over one IF period sees the settling offset |
+| cmp_offset | 10.4 us, 100 ps step | unchanged | with a 1 ns step cap the decisions chattered near the switching point under trap and under gear (samples 1 and 5), so the ramp cannot be simulated coarser |
+
+Each window after the search is now one clock period, so the comparator's two kicks in it average out. On today's waveforms of trim samples 1 to 8 the 50 ns window read within 1.3 uV of the 100 ns one. rst_n stays at 162.5 ns in trim. With today's settings the IF difference of sample 1 moved by 0.58 mV between the 50 to 100 ns and 100 to 150 ns windows and by 0.03 mV after that, so the window before rst_n cannot come earlier.
+
+The search and the figures were compared with today's settings on the same benches and samples, all at tt on the schematic unless a corner is named. Today's channel figures at ss_cold and ff_hot are those of the last CI run, rounded to 0.1 as recorded. The new figures include the comparator change of the previous section, which does not move the IF offset. 200 ns copies of trim samples 1 and 4 with the old and the new comparator read the same offset before rst_n within 0.1 uV.
+
+Trim, ten samples at tt (offset before and after the search, signed, and the final code):
+
+| Sample | Before, today (mV) | Before, now (mV) | After, today (mV) | After, now (mV) | Code, today | Code, now |
+|---|---|---|---|---|---|---|
+| 1 | -2.671 | -2.700 | 0.432 | 0.402 | 19 | 19 |
+| 2 | -0.114 | -0.099 | -0.485 | 0.380 | 15 | 16 |
+| 3 | 1.989 | 1.980 | -0.997 | -1.860 | 12 | 11 |
+| 4 | -6.144 | -6.062 | -0.491 | -0.408 | 22 | 22 |
+| 5 | -0.227 | -0.199 | 0.230 | 1.099 | 16 | 17 |
+| 6 | 2.492 | 2.478 | 2.102 | 1.220 | 15 | 14 |
+| 7 | 6.024 | 6.018 | 0.277 | -0.602 | 9 | 8 |
+| 8 | -3.142 | -3.083 | -0.019 | 0.928 | 19 | 20 |
+| 9 | 2.223 | 2.234 | -0.742 | -0.732 | 12 | 12 |
+| 10 | 0.403 | 0.417 | 0.064 | 0.077 | 15 | 15 |
+
+The offsets before the search moved by 9 to 82 uV. Sample 4 moved most (-6.144 to -6.062 mV). On a 200 ns copy of that sample, gear at reltol 1e-3 with a 5 ps maximum step, which was 2.3 uV from the reference on sample 1, read -6.096 mV, so today's setting and the new one lie 48 and 34 uV from it on either side. Most searches ended one code away from today's, because the kickback cancel redraws the comparator's offset in every sample. In sample 3 the new comparator read if_p above if_n at -1.51 mV on the 735 ns strobe, which leaves -1.86 mV after the search against -1.00 mV today. Every sample stays inside the 4 mV limit. The comparator of trim sample k is not the comparator of cmp_offset sample k, because the draws follow the order of the devices in each deck.
+
+The comparator's own offset (cmp_offset, ten samples, the same deck and seeds) moved by up to 0.9 mV a sample with the dummies, whose mismatch adds to the latch's. The largest of the ten fell from 1.04 to 0.96 mV (limit 3 mV) and the spread from 0.72 to 0.66 mV. Under trap the deck reads the same offsets within one step of its ramp (0.08 mV).
+
+| Sample | Today (mV) | New comparator, gear (mV) | New comparator, trap (mV) |
+|---|---|---|---|
+| 1 | 1.04 | 0.64 | 0.64 |
+| 2 | -0.88 | -0.72 | -0.64 |
+| 3 | -0.32 | 0.00 | -0.00 |
+| 4 | -0.48 | 0.00 | -0.08 |
+| 5 | -0.08 | -0.96 | -0.96 |
+| 6 | 0.16 | -0.16 | -0.32 |
+| 7 | -0.96 | -0.64 | -0.64 |
+| 8 | -0.96 | -0.96 | -0.96 |
+| 9 | 0.32 | 0.32 | 0.32 |
+| 10 | 0.80 | 0.96 | 0.96 |
+
+The other figures:
+
+| Bench, corner | Figure | Today | Now |
+|---|---|---|---|
+| channel, tt | settle_ns | 332 | 331.7 |
+| channel, tt | cg_db | 26.8 | 26.80 |
+| channel, tt | power_mw | 7.92 | 7.92 |
+| channel, ss_cold | settle_ns | 353 | 352.7 |
+| channel, ss_cold | cg_db | 26.5 | 26.43 |
+| channel, ff_hot | settle_ns | none (2.52 mV kick) | 341.5 |
+| channel, ff_hot | cg_db | 26.6 | 26.51 |
+| cg, tt | cg_db | 26.695 | 26.712 |
+| cg, ss_cold | cg_db | 26.4 | 26.400 |
+| cg, ff_hot | cg_db | 26.6 | 26.634 |
+| offset_mult, tt | multiplier | 6.299 | 6.321 |
+| tia_loop, noise, gm_bias, lo_gates, tia_start, tia_twotone, dac_search, every corner | every figure | | within 0.03 deg, 0.002 %, 0.001 mV and 0.04 dB of today's |
+
+CPU time of each bench, schematic netlists, measured on the development machine while eight or more simulations ran, as in CI. The trim figures of the new settings are the CPU time of each run. The others are wall times of single-threaded runs, which read high when the machine was oversubscribed (cmp_offset and the short benches vary by a factor of two between runs of the same deck).
+
+| Bench | Simulated | Today at tt (s), channel from the last CI run | Now at tt (s) | Runs in a pass | Pass now (CPU min) |
+|---|---|---|---|---|---|
+| channel | 1820 ns, now 1800 ns | 2411 | 1083 | 3 corners, 829 to 1103 s | 50 |
+| trim | 1150 ns, now 1090 ns | 1233 to 1708 a sample | 538 to 704 a sample | 10 samples | 99 |
+| cg | 400 ns | 217 | 204 | 3 corners, 187 to 398 s | 13 |
+| offset_mult | 560 ns, now 410 ns | 337 | 181 | 1 | 3 |
+| cmp_offset | 10.4 us | 54 to 132 a sample | 63 to 202 a sample | 10 samples | 21 |
+| tia_loop, noise, gm_bias, lo_gates, tia_start, tia_twotone, dac_search | | 523 in all | 554 in all | every corner | 9 |
+
+A whole run is therefore estimated at 195 CPU minutes, against 411 before. The LO-running transients now run at 0.5 to 0.6 s of CPU for each simulated ns, which is the floor measured earlier, and they still take about 85 % of the run. The budget of 120 to 130 CPU minutes for the schematic is not reached with these settings and windows, because the rows fix about 17,900 ns of LO-running transient (channel 3 x 1800 ns, trim 10 x 1090 ns, cg 3 x 400 ns, offset_mult 410 ns).
