@@ -8,9 +8,29 @@ The sign-off corners pair slow transistors with slow passives at the low supply 
 | ff_hot_low | ff | 1.08 | 85 | bcs |
 | ff_hot_wcs | ff | 1.32 | 85 | wcs |
 
-## Results
+## Results on the extracted core
 
-The figures below come from `make crossings` at commit c12be3e. Every figure is from transistors, simulated on the schematic netlists. The core's own wire loads are no longer in its schematic, and the routes outside the core are estimated between the cells in tumbler_quad. Each row is judged against the limit of the sign-off row of the same name. The comparator runs with two mismatch samples at each crossing, the fewest that signoff accepts, and every other bench runs without mismatch.
+The figures below come from `make crossings` at commit 4bf761b, with the drawn mixer_core simulated from its extraction and every other block from its schematic. The comparator runs with two mismatch samples at each crossing and every other bench without mismatch.
+
+| Block | Bench | Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|---|---|---|
+| mixer_core | gm_bias | gm_current | 1 to 1.5 | 1.150 | 1.285 | 1.427 | mA |
+| mixer_core | gm_bias | gm_transconductance | min 20 | 20.63 | 20.10 | 22.79 | mS |
+| lo_buffer | lo_gates | lo_gate_swing | min 0.9 | 1.057 | 1.038 | 1.032 | |
+| lo_buffer | lo_gates | lo_duty | max 2 | 1.26 | 0.70 | 0.17 | % |
+| tia | tia_loop | tia_phase_margin | min 55 | 65.6 | 67.3 | 76.2 | deg |
+| tia | tia_loop | cmfb_phase_margin | min 45 | 62.3 | 61.4 | 63.9 | deg |
+| tia | tia_loop | in_cm_phase_margin | min 45 | 94.7 | 94.2 | 87.5 | deg |
+| tia | tia_start | tia_start_out_cm | max 20 | 4.25 | 1.56 | 0.11 | mV |
+| tia | tia_start | tia_start_in_cm | max 20 | 0.72 | 3.60 | 8.28 | mV |
+| comparator | cmp_offset | comparator_offset (two samples) | max 3 | 0.64, 0.80 | 0.80, 0.56 | 0.80, 0.48 | mV |
+| channel | cg | conversion_gain | min 20 | 23.36 | 25.16 | 27.98 | dB |
+
+Every row holds at every crossing. The lowest margins are the transconductance at ff_hot_low (0.10 mS above its limit) and the TIA differential phase margin at ss_cold_bcs (10.6 degrees). The first extracted core missed the transconductance row at ss_cold_bcs (19.38 mS) and ff_hot_low (18.92 mS), which larger gm couplers mended (design notes, gm transconductance on the extracted core). dac_search gave the same codes, steps and residuals as on the schematic below, since the mixer is absent from it.
+
+## Results on the schematic
+
+The figures below come from `make crossings` at commit c12be3e, before the core was drawn. Every figure is from transistors, simulated on the schematic netlists. The core's own wire loads are no longer in its schematic, and the routes outside the core are estimated between the cells in tumbler_quad. Each row is judged against the limit of the sign-off row of the same name. The comparator runs with two mismatch samples at each crossing, the fewest that signoff accepts, and every other bench runs without mismatch.
 
 | Block | Bench | Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
 |---|---|---|---|---|---|---|---|
