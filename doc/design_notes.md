@@ -198,16 +198,16 @@ The shortest bench of each block and the channel's cg were run at ss, 1.08 V and
 
 ## Drawn mixer_core
 
-mixer_core is drawn by layout/mixer_core.tcl with the kit's Magic generators, and `make layout` builds the GDS and the simulated netlist into build/layout. The transistors sit in rows about one vertical axis, from the bottom: the lo_driver NMOS row, the lo_driver PMOS row, the switch quad, two rows of blocking units, the gm NMOS and PMOS rows, the bias diode, the four rppd, and two rows of couplers with the decoupling capacitor. Every row is one diffusion with a dummy at each end, gate bars above and below it for its two gate nets, and metal3 tracks over the diffusion for its source and drain nets. The nets meet in a bus of metal4 columns at the left. The space right of the quad and driver rows, under the blocking capacitors, is kept free for the quadrature quad and its driver.
+mixer_core is drawn by layout/mixer_core.tcl with the kit's Magic generators, and `make layout` builds the GDS and the simulated netlist into build/layout. The transistors sit in rows about one vertical axis, from the bottom: the lo_driver NMOS row, the lo_driver PMOS row, the two rows of the switch quad, two rows of blocking units, the gm NMOS and PMOS rows, the bias diode, the four rppd, and four rows of couplers with the decoupling capacitor. Every row is one diffusion with a dummy at each end, gate bars above and below it for its two gate nets, and metal3 tracks over the diffusion for its source and drain nets. The nets meet in a bus of metal4 columns at the left. The space right of the quad and driver rows, under the blocking capacitors, is kept free for the quadrature quad and its driver.
 
 | Block | Arrangement |
 |---|---|
 | gm inverters | ABBA units of 10 (NMOS) and 20 (PMOS) fingers |
 | gm resistors | Rf_p, Rb_n, Rb_p, Rf_n between poly dummies, so each kind's pair shares its centroid |
 | blocking units | two rows, n p p n over p n n p |
-| quad | units of 5 fingers, M1 M2 M3 M4 M4 M3 M2 M1 |
+| quad | units of 5 fingers, M1 M2 M3 M4 over M4 M3 M2 M1, gate bars swapped between the rows |
 | lo_driver | NMOS units of 4 fingers ABBA in one row; PMOS units of 5 fingers as A B and B A on two islands about the axis |
-| couplers | one row a side, n and p couplers interleaved |
+| couplers | two rows a side, n p p n over p n n p |
 
 The rppd pairs are one unit each, so a gradient along the row still shifts Rf_p against Rf_n. Neither resistor carries DC, so such a shift only moves the 20 kOhm loading of the gate by a fraction of a percent.
 
@@ -225,7 +225,7 @@ The first transient of the extracted core found no operating point. Magic gives 
 
 ### Gate capacitance of merged fingers
 
-With `ext2spice merge aggressive` each transistor comes out as one finger's width times M. At 2.444 GHz the kit's model gives the gm NMOS 162 fF of gate capacitance in that form and 124 fF as w = 100 um with ng = 20 (tt, one device at 0.6 V). The layout has the fingers in one diffusion, which ng describes, so layout/netlist.py writes each merged device back with its whole width, ng fingers and the summed junction areas. Dummies merged across rows of different finger widths keep their fractional M, since they carry no current. With dummies at both ends of every row, the extracted core has 40 devices (17 cap_cmim, 4 rppd, 13 transistors and 6 shorted dummy groups), against 232 with one device a finger.
+With `ext2spice merge aggressive` each transistor comes out as one finger's width times M. At 2.444 GHz the kit's model gives the gm NMOS 162 fF of gate capacitance in that form and 124 fF as w = 100 um with ng = 20 (tt, one device at 0.6 V). The layout has the fingers in one diffusion, which ng describes, so layout/netlist.py writes each merged device back with its whole width, ng fingers and the summed junction areas. Dummies merged across rows of different finger widths keep their fractional M, since they carry no current. With dummies at both ends of every row, the first extracted core had 40 devices (17 cap_cmim, 4 rppd, 13 transistors and 6 shorted dummy groups), against 232 with one device a finger. With four-unit couplers it has 48 (25 cap_cmim).
 
 ### gm transconductance on the extracted core
 
@@ -258,9 +258,9 @@ The first extracted core gave a switch-gate duty error of 1.03, 2.48 and 0.15 % 
 
 ### Figures of the drawn core
 
-The cg bench at tt gives 26.11 dB on the extracted core in 284 s of CPU, and 26.69 dB on the schematic of the same commit in 342 s (`signoff sim signoff/tumbler_quad.toml cg --corner tt`, with and without --schematic). Neither run carries the routes outside the core, which the core's schematic no longer holds as wire loads. On the extracted core at tt, noise gives 6.55 dB, tia_loop 71.7 degrees and tia_start 2.97 and 0.82 mV.
+The figures of this section come from the first drawing, before the couplers grew to four units and the quad to two rows. The README gives those of the present core. The cg bench at tt gave 26.11 dB on the extracted core in 284 s of CPU, and 26.69 dB on the schematic of the same commit in 342 s (`signoff sim signoff/tumbler_quad.toml cg --corner tt`, with and without --schematic). Neither run carries the routes outside the core, which the core's schematic no longer holds as wire loads. On the extracted core at tt, noise gives 6.55 dB, tia_loop 71.7 degrees and tia_start 2.97 and 0.82 mV.
 
-`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
+`signoff run signoff/mixer_core.toml` ended in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
 
 ## Step cap on the extracted core
 
