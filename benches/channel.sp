@@ -37,10 +37,10 @@ cloadn if_n 0 1p
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(rf_p_src) v(rf_n_src) v(done) v(rst_n) v(vdd) i(vsup) v(xq.vcm)
-* the cosimulated logic would drop trtol to 1 for the whole circuit; xtrtol keeps the analog default,
-* and the 15 ps cap keeps the lo edges resolved under trapezoidal integration
-set xtrtol=7
-tran 5p 1800n 0 15p
+* the cosimulated logic would drop trtol to 1 for the whole circuit, so xtrtol sets it;
+* trtol 14 with a 20 ps cap keeps the lo edges resolved under trapezoidal integration
+set xtrtol=14
+tran 5p 1800n 0 20p
 set wr_vecnames
 set wr_singlescale
 wrdata channel.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(rf_p_src) v(rf_n_src) v(done) v(rst_n) v(vdd) i(vsup) v(xq.vcm)

@@ -6,10 +6,10 @@ vdd vdd 0 {vdd}
 iref ib_cmp 0 10u
 rref ib_cmp 0 1meg
 
-* inputs at 0.5 V common mode, -8 mV to +8 mV and back
+* inputs at 0.5 V common mode, -5 mV to +5 mV and back, 0.2 mV a decision
 vcm cm 0 0.5
-vup inp_s cm pwl(0 -4m 0.4u -4m 5.4u 4m 10.4u -4m)
-vdown inn_s cm pwl(0 4m 0.4u 4m 5.4u -4m 10.4u 4m)
+vup inp_s cm pwl(0 -2.5m 0.4u -2.5m 2.9u 2.5m 5.4u -2.5m)
+vdown inn_s cm pwl(0 2.5m 0.4u 2.5m 2.9u -2.5m 5.4u 2.5m)
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
@@ -22,7 +22,7 @@ cout out 0 10f
 
 .control
 save v(inp) v(inn) v(clk) v(out)
-tran 100p 10.4u
+tran 100p 5.4u
 set wr_vecnames
 set wr_singlescale
 wrdata cmp_offset.txt v(inp) v(inn) v(clk) v(out)

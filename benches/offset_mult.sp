@@ -36,7 +36,9 @@ ccmp cmp 0 10f
 
 .control
 save v(if_p) v(if_n) v(tia_p) v(sum_p)
-tran 5p 410n 0 15p
+* trtol 14 with a 20 ps cap keeps the lo edges resolved under trapezoidal integration
+option trtol=14
+tran 5p 410n 0 20p
 set wr_vecnames
 set wr_singlescale
 wrdata offset_mult.txt v(if_p) v(if_n) v(tia_p) v(sum_p)

@@ -276,6 +276,13 @@ Once the quad was drawn in two rows, the step cap was compared again on a 150 ns
 | gear, 1e-3, 10 ps | 15,067 | 103 | -1.5539 | 0 |
 | gear, 1e-3, 15 ps | 14,527 | 104 | -1.5338 | +20 |
 | gear, 1e-3, 20 ps | 15,471 | 113 | -1.5423 | +11 |
+| trap, 2e-3, 15 ps | 10,050 | 59 | -1.5582 | -5 |
+| trap, 1e-3, 15 ps, trtol 14 | 10,050 | 63 | -1.5582 | -5 |
+| trap, 2e-3, 20 ps | 7,549 | 48 | -1.5619 | -8 |
+| trap, 1e-3, 20 ps, trtol 14 | 7,549 | 48 | -1.5619 | -8 |
 
-Above 15 ps the truncation error sets the step under trapezoidal integration, and the figure stays within 8 uV of the reference up to a 20 ps cap. The 75 to 100 uV shifts seen earlier at 15 and 20 ps came from the first drawn quad, whose LO feedthrough offset followed the resolution of the LO edges. trim, channel, cg and offset_mult now cap the step at 15 ps. cg at tt on the extracted core reads 26.301 dB at 15 ps and 26.284 dB at 10 ps, with 122 and 214 s of CPU. A looser vntol (1e-5) and abstol (1e-10) saved only 5 % of the Newton iterations on the same copy and was not kept.
+With trtol 7 the truncation error holds the step near 15 ps whatever the cap, and the figure stays within 8 uV of the reference up to a 20 ps cap. Doubling trtol or reltol lets the step reach a 20 ps cap, with 25 % fewer timepoints and the same 8 uV. The 75 to 100 uV shifts seen earlier at 15 and 20 ps came from the first drawn quad, whose LO feedthrough offset followed the resolution of the LO edges. A looser vntol (1e-5) and abstol (1e-10) saved only 5 % of the Newton iterations on the same copy and was not kept.
 
+A whole CI run with a 15 ps cap and trtol 7 (clean clone of baa23d4, extracted core) took 24.6 minutes and 176 CPU minutes, over the budget of 160. trim, channel, cg and offset_mult now run with trtol 14 (xtrtol in the cosimulated decks, the option command in the others) and a 20 ps cap. Only those four decks take it. cmp_offset keeps trtol 7, because its decisions chattered near the switching point once its step was allowed to grow (Solver settings and bench windows), and trtol 14 was not tried there. On the extracted core at tt, ss_cold and ff_hot, cg reads 26.325, 25.679 and 26.199 dB against 26.301, 25.660 and 26.183 dB in that CI run. trim samples 1 and 2 read 1.557 and 1.256 mV before and 0.265 and 0.069 mV after the search, against 1.554, 1.256, 0.261 and 0.068 mV, with the same final code, in about 400 s each where that run took 522 to 591 s under a heavier load. channel at tt reads 324.05 ns, 8.390 mW and 26.381 dB against 324.04 ns, 8.383 mW and 26.358 dB.
+
+cmp_offset ramped the differential input from -8 to +8 mV and back over 10.4 us, 0.16 mV a decision. It now ramps from -5 to +5 mV and back over 5.4 us, 0.2 mV a decision, which halves its time. An offset beyond 5 mV, past the row's 3 mV, makes the measure fail. Over the ten samples the offsets read 0.60, 0.80, 0.00, 0.00, 0.90, 0.20, 0.70, 1.00, 0.30 and 1.00 mV, against 0.64, 0.64, 0.00, 0.08, 0.96, 0.32, 0.64, 0.96, 0.32 and 0.96 mV in that CI run, within the two resolutions.
