@@ -188,7 +188,9 @@ A whole run is therefore estimated at 195 CPU minutes, against 411 before. The L
 
 ## Capacitor units and wire loads of the drawn core
 
-The kit's cap_cmim generator draws at most 30 um a side, so every 36.5 um capacitor of the core became two units of 25.8 um (1.003 pF each against 2.004 pF). Each blocking capacitor is now four units a side (Cb_p1 to Cb_p4, Cb_n1 to Cb_n4), and each gm coupler two (Cn1, Cn2, Cp1, Cp2). The gm bench reads the blocking current from the series resistors of all four units. The core's estimated wire loads were removed, because the drawn core's capacitance will be extracted. The routes outside it are estimated in tumbler_quad as wires between the cells: 20 fF a side on the RF pad route, 15 fF a side on the LO route from lo_buffer (in place of 6 fF there and 15 fF in the core) and 15 fF a side on the summing-node route (in place of 12 fF there and 15 fF in the core). The block benches that instantiate mixer_core without tumbler_quad (gm_bias, noise, offset_mult, tia_loop, tia_start) carry none of these routes.
+mixer_core, gm, quad and lo_driver were first redrawn as circuits with wires, each inverter's PMOS over its NMOS and labels only at ports and long nets. Their netlists from `make` were byte for byte the same before and after, and netgen matched the old and new mixer_core netlists uniquely (`netgen -batch lvs` with the kit's setup file, on copies whose top subcircuit lines were uncommented).
+
+The kit's cap_cmim generator draws at most 30 um a side, so every 36.5 um capacitor of the core became two units of 25.8 um (1.003 pF each against 2.004 pF). Each blocking capacitor is now four units a side (Cb_p1 to Cb_p4, Cb_n1 to Cb_n4), and each gm coupler became two units (Cn1, Cn2, Cp1, Cp2), later four (gm transconductance on the extracted core). The core's estimated wire loads were removed, because the drawn core's capacitance will be extracted. The routes outside it are estimated in tumbler_quad as wires between the cells: 20 fF a side on the RF pad route, 15 fF a side on the LO route from lo_buffer (in place of 6 fF there and 15 fF in the core) and 15 fF a side on the summing-node route (in place of 12 fF there and 15 fF in the core). The block benches that instantiate mixer_core without tumbler_quad (gm_bias, noise, offset_mult, tia_loop, tia_start) carry none of these routes.
 
 On the schematic at tt after the change, gm_bias gave 1.304 mA and 22.61 mS and cg gave 26.69 dB, against 1.30 mA, 22.6 mS and 26.7 dB before. At ss_cold and ff_hot gm_bias gave 1.150 and 1.427 mA and 21.80 and 22.47 mS. The LO duty-cycle error over ten mismatch samples at tt (lo_gates, row lo_duty_mismatch) is 0.23 to 0.94 %.
 
