@@ -14,51 +14,73 @@ The cap_cmim blocking capacitor between the transconductor and the switches is 1
 
 ## Results
 
-The figures below come from `.ci/run` (that is, `make check`) on a clean clone of commit 9e18817, run on the development machine with 8 cores. Every figure is from transistors, simulated on the schematic netlists with estimated wire loads. No block is drawn yet, so nothing here is from an extracted layout, and no figure comes from the real-number model, which is not built yet. Rows marked as the project's own come from the design review.
+The figures below come from `.ci/run` (that is, `make check`) on a clean clone of commit 83f247d with an empty HOME, run on the development machine with 8 cores. Every figure is from transistors. mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. comparator_offset and tia_im3 come from benches without the core, so they are schematic figures. No figure comes from the real-number model, which is not built yet. Rows marked (own) are the project's own, from the design review and the drawn core. The margin is taken at the worst corner or sample. The commits after 83f247d change documents only.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| function_tt (channel, conversion gain after the search) | min 20 | 26.8 | | | dB |
-| function | min 20 | 26.8 | 26.5 | 26.6 | dB |
-| startup (supply ramp to settled IF and bias) | max 500 | 332 | 353 | missed, no settle_ns | ns |
-| power (LO running) | max 10 | 7.92 | | | mW |
-| conversion_gain (cg, mid code) | min 20 | 26.7 | 26.4 | 26.6 | dB |
-| offset_after_trim, ten samples | max 4 | 0.019 to 2.10 | | | mV |
-| offset_before_trim, ten samples | printed | 0.11 to 6.14 | | | mV |
-| tia_phase_margin | min 55 | 71.6 | 74.5 | 66.8 | deg |
-| cmfb_phase_margin (lower of the two common-mode loops) | min 45 | 61.7 | 64.2 | 63.3 | deg |
-| nf_dsb (estimate from .noise with held switches) | max 12, stretch | 6.1 | 6.3 | 6.2 | dB |
-| iip2, iip3, model_agreement | | not built (model) | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | |
-| gm_current (own) | 1 to 1.5 | 1.30 | 1.15 | 1.43 | mA |
-| gm_transconductance (own) | min 20 | 22.6 | 21.8 | 22.5 | mS |
-| lo_gate_swing (own, fraction of vdd) | min 0.9 | 1.04 | 1.07 | 1.03 | |
-| lo_duty (own, duty-cycle error) | max 2 | 0.11 | 0.35 | 0.55 | % |
-| comparator_offset (own), ten samples | max 3 | 0.08 to 1.04 | | | mV |
-| in_cm_phase_margin (own) | min 45 | 89.5 | 87.4 | 95.4 | deg |
-| tia_start_out_cm (own) | max 20 | 2.97 | 5.27 | 2.47 | mV |
-| tia_start_in_cm (own) | max 20 | 0.83 | 0.48 | 4.33 | mV |
-| tia_im3 (own, 0.1 V a tone) | max -54 | -86.1 | | | dBc |
-| offset_multiplier (own, LO running) | max 10 | 6.3 | | | |
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit |
+|---|---|---|---|---|---|---|---|
+| function_tt (channel, conversion gain after the search) | min 20 | 26.38 | | | tt | 6.38 | dB |
+| function | min 20 | 26.38 | 25.83 | 26.14 | ss_cold | 5.83 | dB |
+| startup (supply ramp to settled IF and bias) | max 500 | 324 | 351 | 375 | ff_hot | 124.5 | ns |
+| power (LO running) | max 10 | 8.39 | | | tt | 1.61 | mW |
+| conversion_gain (cg, mid code) | min 20 | 26.33 | 25.68 | 26.20 | ss_cold | 5.68 | dB |
+| offset_after_trim, ten samples | max 4 | 0.07 to 1.34 | | | sample 4 | 2.66 | mV |
+| offset_before_trim, ten samples | printed | 0.37 to 4.94 | | | | | mV |
+| tia_phase_margin | min 55 | 72.6 | 75.2 | 67.9 | ff_hot | 12.9 | deg |
+| cmfb_phase_margin (lower of the two common-mode loops) | min 45 | 62.0 | 64.7 | 63.3 | tt | 17.0 | deg |
+| nf_dsb (estimate from .noise with held switches) | max 12, stretch | 6.38 | 6.67 | 6.42 | ss_cold | 5.33 | dB |
+| iip2, iip3, model_agreement | | not built (model) | | | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | | | |
+| gm_current (own) | 1 to 1.5 | 1.30 | 1.15 | 1.43 | ff_hot | 0.07 | mA |
+| gm_transconductance (own) | min 20 | 22.25 | 21.24 | 22.14 | ss_cold | 1.24 | mS |
+| lo_gate_swing (own, fraction of vdd) | min 0.9 | 1.04 | 1.05 | 1.03 | ff_hot | 0.13 | |
+| lo_duty (own, duty-cycle error) | max 2 | 0.49 | 1.18 | 0.18 | ss_cold | 0.82 | % |
+| lo_duty_mismatch (own), ten samples | max 2 | 0.29 to 1.63 | | | sample 4 | 0.37 | % |
+| comparator_offset (own), ten samples | max 3 | 0.00 to 1.00 | | | sample 8 | 2.00 | mV |
+| in_cm_phase_margin (own) | min 45 | 89.4 | 87.3 | 95.4 | ss_cold | 42.3 | deg |
+| tia_start_out_cm (own) | max 20 | 2.97 | 5.27 | 2.47 | ss_cold | 14.7 | mV |
+| tia_start_in_cm (own) | max 20 | 0.83 | 0.48 | 4.33 | ff_hot | 15.7 | mV |
+| tia_im3 (own, 0.1 V a tone) | max -54 | -86.1 | | | tt | 32.1 | dBc |
+| offset_multiplier (own, LO running) | max 10 | 7.79 | | | tt | 2.21 | |
+| core_gm_current (own, mixer_core alone) | 1 to 1.5 | 1.34 at the worst corner | | | ff_hot | 0.16 | mA |
 
-The startup row is missed at ff_hot by a 2.52 mV comparator kickback dip on the output common mode, against 2.5 mV allowed, and is listed in `signoff/pending` with the model, logic, flow and layout work that is not built yet. That run ended in SIGNOFF FAIL on this row alone. The row was then added to the open items, which turns the verdict into SIGNOFF OPEN, and the whole run was not repeated after that change.
+`signoff run signoff/mixer_core.toml` ended in SIGNOFF PASS: DRC clean, LVS matched (42 devices and 9 ports), 982 fF of wiring capacitance, row core_gm_current met, and the layout fault caught. `signoff run signoff/tumbler_quad.toml` ended in SIGNOFF OPEN: every row on transistors was met at every corner and sample, the circuit fault was caught, and the eight rows of the model, the logic bench and the flow failed because they are not built yet. Those rows, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The whole run took 57 minutes of wall time and 411 CPU minutes. The transient benches with the LO running set that time, at about 1 s of CPU for each simulated nanosecond. Each bench's run at tt in that CI run took the time below. Every ngspice run is single-threaded, so its wall time is its CPU time.
+The crossings of supply, temperature and passives (`make crossings`, outside CI) are in doc/crossings.md. Every row held there on the extracted core, with the smallest margin at ff, 1.08 V and 85 C, where the transconductance is 20.10 mS.
 
-| Bench | Run at tt (s) | Bench | Run at tt (s) |
+## Offset after trim
+
+The residual after the search is set by the half step that the search leaves, by the comparator's own offset, and by the ripple of the IF at the strobe. The table compares the plan's budget with the ten trim samples of the CI run above.
+
+| Part | Budget | Measured |
+|---|---|---|
+| half step | 0.5 mV | 0.5 mV at tt, 0.35 to 0.74 mV over the crossings (the DAC step is 0.71 to 1.48 mV there, dac_search) |
+| comparator | 0.9 mV sigma, 2.6 sigma for the worst of ten | 0.67 mV rms and 1.00 mV at most over ten samples (cmp_offset, schematic) |
+| ripple and noise | 0.3 mV | 0.05 mV peak to peak of the IF difference, averaged over 1 ns, in the 50 ns after the search; transient noise is not simulated |
+| worst of ten | 3.1 mV | 1.34 mV at sample 4, against 4 mV allowed |
+
+The ripple was read from the trim waveforms of that run. The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 4, whose offset of 4.94 mV before trim is the largest, ended at code 11, the code that a nominal 1 mV step gives for it, with 1.34 mV left. The part beyond half a step there was not split further, and the DAC's own step and the comparator both enter it.
+
+## CI time
+
+The whole `.ci/run` above took 20.0 minutes of wall time and 142 CPU minutes (8,493 s user and 48 s system) on 8 cores, against the budget of 30 minutes and 160 CPU minutes. On a machine with 2 cores the same run would take about 75 to 80 minutes, since the simulations are single-threaded and would keep both cores busy. Every ngspice run is single-threaded, so the times below are CPU times. They were read from each run folder of that CI run, while eight runs shared the machine.
+
+| Bench | Runs | Each (s) | All (s) |
 |---|---|---|---|
-| channel | 2411 | tia_loop | 7 |
-| trim (one sample) | 1600 | tia_start | 3 |
-| offset_mult | 374 | tia_twotone | 28 |
-| cg | 304 | cmp_offset (one sample) | 77 |
-| lo_gates | 21 | noise | 3 |
-| gm_bias | 1 | | |
+| trim | 10 samples | 377 to 544 | 4,659 |
+| channel | 3 corners | 665 to 778 | 2,156 |
+| cg | 3 corners | 152 to 193 | 534 |
+| lo_gates | 3 corners and 10 samples | 26 to 42 | 438 |
+| cmp_offset | 10 samples | 35 to 49 | 418 |
+| offset_mult | tt | 151 | 151 |
+| tia_twotone, tia_loop, noise, tia_start, gm_bias | 11 | 2 to 28 | 91 |
+
+The transient benches with the LO running set that time. They run with trapezoidal integration, reltol 1e-3, trtol 14 and a 20 ps step cap, and the trim and channel decks restore trtol, which the cosimulated logic would otherwise drop to 1. The comparison of these settings with the earlier ones, and the earlier whole run of 24.6 minutes and 176 CPU minutes, are in the design notes.
 
 ## Drawn core
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-mixer_core (gm, blocking capacitors, quad and lo_driver) is drawn by `layout/mixer_core.tcl` with the kit's Magic generators and signed off on its own by `signoff/mixer_core.toml`. The channel's benches simulate its extracted netlist, with capacitance only and the fingers of each transistor merged into one device (40 devices, where one device a finger gives 232). The design notes give its arrangement and the figures measured on it.
+mixer_core is drawn by `layout/mixer_core.tcl` with the kit's Magic generators, 70,829 um2 in all. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. The channel's benches simulate the project's own extraction (`make layout`, capacitance only), in which the fingers of each transistor are merged into one device. It has 48 devices (13 transistors, 6 shorted dummy groups, 25 cap_cmim units and 4 rppd), where one device a finger gives about 240. The design notes give the arrangement, the schematic changes for drawing, and each failure met on the extracted core.
 
 ## Build and check
 
@@ -66,10 +88,11 @@ mixer_core (gm, blocking capacitors, quad and lo_driver) is drawn by `layout/mix
 make            # xschem netlists of the leaf cells and the Verilated search logic
 make layout     # the drawn mixer_core and its extracted netlist in build/layout
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
+make crossings  # each block's shortest bench at the three crossings, outside CI
 make check      # unit tests of the measurements, then signoff run on each configuration in signoff/
 ```
 
-`make check` is the test command that CI runs through `.ci/run`. It needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification over the corners and mismatch samples. The last line of `signoff run` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs xschem, ngspice 45 with Verilator for d_cosim, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make check` is the test command that CI runs through `.ci/run`. It needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification over the corners and mismatch samples. The last line of `signoff run` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs xschem, Magic, ngspice 45 with Verilator for d_cosim, Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Ports
 
@@ -116,4 +139,4 @@ The published architecture is a current-mode passive mixer for a 28 GHz front en
 | layout/ | the Magic script of mixer_core, its extraction, and the GDS and netlist repairs |
 | tests/ | tests of the measurement and layout scripts, and the planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the open items |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossing runs and the layout picture |
