@@ -120,13 +120,13 @@ The simulated time of each bench was then cut to what its measure needs:
 | cg | 400 ns | unchanged | a window starting at 100 ns read 0.07 dB above one at 150 ns, because the fit over one IF period sees the settling offset |
 | cmp_offset | 10.4 us, 100 ps step | unchanged | with a 1 ns step cap the decisions chattered near the switching point under trap and under gear (samples 1 and 5), so the ramp cannot be simulated coarser |
 
-Each window after the search is now one clock period, so the comparator's two kicks in it average out. On today's waveforms of trim samples 1 to 8 the 50 ns window read within 1.3 uV of the 100 ns one. rst_n stays at 162.5 ns in trim. With today's settings the IF difference of sample 1 moved by 0.58 mV between the 50 to 100 ns and 100 to 150 ns windows and by 0.03 mV after that, so the window before rst_n cannot come earlier.
+Each window after the search is now one clock period, so the comparator's two kicks in it average out. On the previous waveforms of trim samples 1 to 8 the 50 ns window read within 1.3 uV of the 100 ns one. rst_n stays at 162.5 ns in trim. With the previous settings the IF difference of sample 1 moved by 0.58 mV between the 50 to 100 ns and 100 to 150 ns windows and by 0.03 mV after that, so the window before rst_n cannot come earlier.
 
-The search and the figures were compared with today's settings on the same benches and samples, all at tt on the schematic unless a corner is named. Today's channel figures at ss_cold and ff_hot are those of the last CI run, rounded to 0.1 as recorded. The new figures include the comparator change of the previous section, which does not move the IF offset. 200 ns copies of trim samples 1 and 4 with the old and the new comparator read the same offset before rst_n within 0.1 uV.
+The search and the figures were compared with the previous settings on the same benches and samples, all at tt on the schematic unless a corner is named. The previous channel figures at ss_cold and ff_hot are those of the last CI run, rounded to 0.1 as recorded. The new figures include the comparator change of the previous section, which does not move the IF offset. 200 ns copies of trim samples 1 and 4 with the old and the new comparator read the same offset before rst_n within 0.1 uV.
 
 Trim, ten samples at tt (offset before and after the search, signed, and the final code):
 
-| Sample | Before, today (mV) | Before, now (mV) | After, today (mV) | After, now (mV) | Code, today | Code, now |
+| Sample | Before, previous (mV) | Before, now (mV) | After, previous (mV) | After, now (mV) | Code, previous | Code, now |
 |---|---|---|---|---|---|---|
 | 1 | -2.671 | -2.700 | 0.432 | 0.402 | 19 | 19 |
 | 2 | -0.114 | -0.099 | -0.485 | 0.380 | 15 | 16 |
@@ -139,11 +139,11 @@ Trim, ten samples at tt (offset before and after the search, signed, and the fin
 | 9 | 2.223 | 2.234 | -0.742 | -0.732 | 12 | 12 |
 | 10 | 0.403 | 0.417 | 0.064 | 0.077 | 15 | 15 |
 
-The offsets before the search moved by 9 to 82 uV. Sample 4 moved most (-6.144 to -6.062 mV). On a 200 ns copy of that sample, gear at reltol 1e-3 with a 5 ps maximum step, which was 2.3 uV from the reference on sample 1, read -6.096 mV, so today's setting and the new one lie 48 and 34 uV from it on either side. Most searches ended one code away from today's, because the kickback cancel redraws the comparator's offset in every sample. In sample 3 the new comparator read if_p above if_n at -1.51 mV on the 735 ns strobe, which leaves -1.86 mV after the search against -1.00 mV today. Every sample stays inside the 4 mV limit. The comparator of trim sample k is not the comparator of cmp_offset sample k, because the draws follow the order of the devices in each deck.
+The offsets before the search moved by 9 to 82 uV. Sample 4 moved most (-6.144 to -6.062 mV). On a 200 ns copy of that sample, gear at reltol 1e-3 with a 5 ps maximum step, which was 2.3 uV from the reference on sample 1, read -6.096 mV, so the previous setting and the new one lie 48 and 34 uV from it on either side. Most searches ended one code away from the previous ones, because the kickback cancel redraws the comparator's offset in every sample. In sample 3 the new comparator read if_p above if_n at -1.51 mV on the 735 ns strobe, which leaves -1.86 mV after the search against -1.00 mV before. Every sample stays inside the 4 mV limit. The comparator of trim sample k is not the comparator of cmp_offset sample k, because the draws follow the order of the devices in each deck.
 
 The comparator's own offset (cmp_offset, ten samples, the same deck and seeds) moved by up to 0.9 mV a sample with the dummies, whose mismatch adds to the latch's. The largest of the ten fell from 1.04 to 0.96 mV (limit 3 mV) and the spread from 0.72 to 0.66 mV. Under trap the deck reads the same offsets within one step of its ramp (0.08 mV).
 
-| Sample | Today (mV) | New comparator, gear (mV) | New comparator, trap (mV) |
+| Sample | Previous (mV) | New comparator, gear (mV) | New comparator, trap (mV) |
 |---|---|---|---|
 | 1 | 1.04 | 0.64 | 0.64 |
 | 2 | -0.88 | -0.72 | -0.64 |
@@ -158,7 +158,7 @@ The comparator's own offset (cmp_offset, ten samples, the same deck and seeds) m
 
 The other figures:
 
-| Bench, corner | Figure | Today | Now |
+| Bench, corner | Figure | Previous | Now |
 |---|---|---|---|
 | channel, tt | settle_ns | 332 | 331.7 |
 | channel, tt | cg_db | 26.8 | 26.80 |
@@ -171,11 +171,11 @@ The other figures:
 | cg, ss_cold | cg_db | 26.4 | 26.400 |
 | cg, ff_hot | cg_db | 26.6 | 26.634 |
 | offset_mult, tt | multiplier | 6.299 | 6.321 |
-| tia_loop, noise, gm_bias, lo_gates, tia_start, tia_twotone, dac_search, every corner | every figure | | within 0.03 deg, 0.002 %, 0.001 mV and 0.04 dB of today's |
+| tia_loop, noise, gm_bias, lo_gates, tia_start, tia_twotone, dac_search, every corner | every figure | | within 0.03 deg, 0.002 %, 0.001 mV and 0.04 dB of the previous figures |
 
 CPU time of each bench, schematic netlists, measured on the development machine while eight or more simulations ran, as in CI. The trim figures of the new settings are the CPU time of each run. The others are wall times of single-threaded runs, which read high when the machine was oversubscribed (cmp_offset and the short benches vary by a factor of two between runs of the same deck).
 
-| Bench | Simulated | Today at tt (s), channel from the last CI run | Now at tt (s) | Runs in a pass | Pass now (CPU min) |
+| Bench | Simulated | Previous at tt (s), channel from the last CI run | Now at tt (s) | Runs in a pass | Pass now (CPU min) |
 |---|---|---|---|---|---|
 | channel | 1820 ns, now 1800 ns | 2411 | 1083 | 3 corners, 829 to 1103 s | 50 |
 | trim | 1150 ns, now 1090 ns | 1233 to 1708 a sample | 538 to 704 a sample | 10 samples | 99 |
@@ -184,7 +184,7 @@ CPU time of each bench, schematic netlists, measured on the development machine 
 | cmp_offset | 10.4 us | 54 to 132 a sample | 63 to 202 a sample | 10 samples | 21 |
 | tia_loop, noise, gm_bias, lo_gates, tia_start, tia_twotone, dac_search | | 523 in all | 554 in all | every corner | 9 |
 
-A whole run is therefore estimated at 195 CPU minutes, against 411 before. The LO-running transients now run at 0.5 to 0.6 s of CPU for each simulated ns, which is the floor measured earlier, and they still take about 85 % of the run. The budget of 120 to 130 CPU minutes for the schematic is not reached with these settings and windows, because the rows fix about 17,900 ns of LO-running transient (channel 3 x 1800 ns, trim 10 x 1090 ns, cg 3 x 400 ns, offset_mult 410 ns).
+A whole run is therefore estimated at 195 CPU minutes, against 411 before. The LO-running transients now run at 0.5 to 0.6 s of CPU for each simulated ns, which is the floor measured earlier, and they still take about 85 % of the run. The budget of 120 to 130 CPU minutes for the schematic is not reached with these settings and windows, because the rows fix about 17,900 ns of LO-running transient (channel 3 x 1800 ns, trim 10 x 1090 ns, cg 3 x 400 ns, offset_mult 410 ns). The step cap and trtol taken later on the extracted core (Step cap on the extracted core) bring the whole run to 142 CPU minutes.
 
 ## Capacitor units and wire loads of the drawn core
 
