@@ -64,15 +64,16 @@ The ripple was read from the trim waveforms of that run. The comparator bench dr
 
 The whole `.ci/run` above took 20.0 minutes of wall time and 142 CPU minutes (8,493 s user and 48 s system) on 8 cores, against the budget of 30 minutes and 160 CPU minutes. On a machine with 2 cores the same run would take about 75 to 80 minutes, since the simulations are single-threaded and would keep both cores busy. Every ngspice run is single-threaded, so the times below are CPU times. They were read from each run folder of that CI run, while eight runs shared the machine.
 
-| Bench | Runs | Each (s) | All (s) |
-|---|---|---|---|
-| trim | 10 samples | 377 to 544 | 4,659 |
-| channel | 3 corners | 665 to 778 | 2,156 |
-| cg | 3 corners | 152 to 193 | 534 |
-| lo_gates | 3 corners and 10 samples | 26 to 42 | 438 |
-| cmp_offset | 10 samples | 35 to 49 | 418 |
-| offset_mult | tt | 151 | 151 |
-| tia_twotone, tia_loop, noise, tia_start, gm_bias | 11 | 2 to 28 | 91 |
+| Bench | Runs | At tt (s) | Each run (s) | All runs (s) |
+|---|---|---|---|---|
+| trim | 10 samples at tt | 377 to 544 | 377 to 544 | 4,659 |
+| channel | 3 corners | 713 | 665 to 778 | 2,156 |
+| cg | 3 corners | 152 | 152 to 193 | 534 |
+| lo_gates | 3 corners and 10 samples at tt | 31, samples 26 to 41 | 26 to 41 | 438 |
+| cmp_offset | 10 samples at tt | 35 to 49 | 35 to 49 | 418 |
+| offset_mult | tt | 151 | 151 | 151 |
+| tia_twotone | tt | 28 | 28 | 28 |
+| tia_loop, noise, tia_start, gm_bias | 3 corners each | 8, 5, 3, 3 | 2 to 11 | 63 |
 
 The transient benches with the LO running set that time. They run with trapezoidal integration, reltol 1e-3, trtol 14 and a 20 ps step cap, and the trim and channel decks restore trtol, which the cosimulated logic would otherwise drop to 1. The comparison of these settings with the earlier ones, and the earlier whole run of 24.6 minutes and 176 CPU minutes, are in the design notes.
 
