@@ -235,6 +235,19 @@ proc caprow {units w x y pitch order} {
 
 proc channel {order} { expr {10.5 + 1.5 * ([llength $order] - 1) + 0.5 + 1.0} }
 
+# rows of cap units stacked upward from y, each above the channel of its own
+# tracks; returns the last row's y
+proc capstack {y rows} {
+    set gap 0.0
+    foreach r $rows {
+        lassign $r units order
+        set y [expr {$y + $gap + [channel $order]}]
+        caprow $units $::cw $::x0 $y $::cp $order
+        set gap 27.0
+    }
+    return $y
+}
+
 # bus of metal4 lines at the left, one column for each net or for nets whose
 # spans do not overlap; the two sides lie either side of vdd, and the lo and
 # gate nets of the bottom rows sit nearest the devices
@@ -290,14 +303,9 @@ set y [row quad_b sg13_lv_nmos 4.0 0.13 {
 set cw 25.8
 set cp 30.0
 set cbtracks {quad_p gm_out_p - gm_out_n quad_n}
-set y [expr {$y + [channel $cbtracks]}]
-caprow {
-    {cb_n1 gm_out_n quad_n} {cb_p1 gm_out_p quad_p} {cb_p2 gm_out_p quad_p} {cb_n2 gm_out_n quad_n}
-} $cw $x0 $y $cp $cbtracks
-set y [expr {$y + 27.0 + [channel $cbtracks]}]
-caprow {
-    {cb_p3 gm_out_p quad_p} {cb_n3 gm_out_n quad_n} {cb_n4 gm_out_n quad_n} {cb_p4 gm_out_p quad_p}
-} $cw $x0 $y $cp $cbtracks
+set y [capstack $y [list \
+    [list {{cb_n1 gm_out_n quad_n} {cb_p1 gm_out_p quad_p} {cb_p2 gm_out_p quad_p} {cb_n2 gm_out_n quad_n}} $cbtracks] \
+    [list {{cb_p3 gm_out_p quad_p} {cb_n3 gm_out_n quad_n} {cb_n4 gm_out_n quad_n} {cb_p4 gm_out_p quad_p}} $cbtracks]]]
 set y [expr {$y + 27.0 + 2.0}]
 
 # gm inverters, abba
@@ -356,22 +364,11 @@ set y [expr {$ry(pgate_n) + 3.0}]
 set ptracks {rf_p ngate_p pgate_p}
 set ntracks {rf_n ngate_n pgate_n}
 set lasttracks {rf_n ngate_n pgate_n - ib_gm vdd}
-set y [expr {$y + [channel $ptracks]}]
-caprow {
-    {cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}
-} $cw $x0 $y $cp $ptracks
-set y [expr {$y + 27.0 + [channel $ptracks]}]
-caprow {
-    {cp_p3 rf_p pgate_p} {cn_p3 rf_p ngate_p} {cn_p4 rf_p ngate_p} {cp_p4 rf_p pgate_p}
-} $cw $x0 $y $cp $ptracks
-set y [expr {$y + 27.0 + [channel $ntracks]}]
-caprow {
-    {cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n}
-} $cw $x0 $y $cp $ntracks
-set y [expr {$y + 27.0 + [channel $lasttracks]}]
-caprow {
-    {cp_n3 rf_n pgate_n} {cn_n3 rf_n ngate_n} {cn_n4 rf_n ngate_n} {cp_n4 rf_n pgate_n} {cdec ib_gm vdd 20.0}
-} $cw $x0 $y $cp $lasttracks
+set y [capstack $y [list \
+    [list {{cn_p1 rf_p ngate_p} {cp_p1 rf_p pgate_p} {cp_p2 rf_p pgate_p} {cn_p2 rf_p ngate_p}} $ptracks] \
+    [list {{cp_p3 rf_p pgate_p} {cn_p3 rf_p ngate_p} {cn_p4 rf_p ngate_p} {cp_p4 rf_p pgate_p}} $ptracks] \
+    [list {{cn_n1 rf_n ngate_n} {cp_n1 rf_n pgate_n} {cp_n2 rf_n pgate_n} {cn_n2 rf_n ngate_n}} $ntracks] \
+    [list {{cp_n3 rf_n pgate_n} {cn_n3 rf_n ngate_n} {cn_n4 rf_n ngate_n} {cp_n4 rf_n pgate_n} {cdec ib_gm vdd 20.0}} $lasttracks]]]
 set ytop [expr {$y + 28.0}]
 
 # bus lines and their taps
