@@ -14,7 +14,7 @@ The cap_cmim blocking capacitor between the transconductor and the switches is 1
 
 ## Results
 
-The figures below come from `.ci/run` (that is, `make check`) on a clean clone of commit 83f247d with an empty HOME, run on the development machine with 8 cores. Every figure is from transistors. mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. comparator_offset and tia_im3 come from benches without the core, so they are schematic figures. No figure comes from the real-number model, which is not built yet. Rows marked (own) are the project's own, from the design review and the drawn core. The margin is taken at the worst corner or sample. The commits after 83f247d change documents only.
+The figures below come from `.ci/run` (that is, `make check`) on a clean clone of commit 83f247d with an empty HOME, run on the development machine with 8 cores. Every figure is from transistors. mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. comparator_offset and tia_im3 come from benches without the core, so they are schematic figures. No figure comes from the real-number model, which is not built yet. Rows marked (own) are the project's own, from the design review and the drawn core. The margin is taken at the worst corner or sample. The commits after 83f247d change documents, and the layout script once more in a form that draws the same core: an XOR of every layer of the old and new GDS is empty, and the extraction holds the same devices and capacitances.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit |
 |---|---|---|---|---|---|---|---|
