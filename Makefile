@@ -7,9 +7,12 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+comma := ,
+space := $(subst ,, )
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings check test clean
+.PHONY: all netlists cosim layout channel crossings band plots check test clean
 
 all: netlists cosim layout
 
@@ -52,6 +55,32 @@ crossings: all
 		--corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 	signoff sim benches/crossings.toml cmp_offset --corner $(CROSSINGS) --samples 2 -j 2 \
 		--out build/signoff/crossings_cmp
+
+# conversion gain across the band at the three corners, outside CI
+BAND := $(foreach corner,tt ss_cold ff_hot,$(foreach lo,2400 2420 2440 2460 2476,$(corner)_$(lo)))
+
+band: all
+	signoff sim benches/band.toml cg --corner $(subst $(space),$(comma),$(BAND)) -j 2 --out build/signoff/band
+
+# datasheet plots from the runs that make them; matplotlib is needed for these alone
+RUN := build/signoff/tumbler_quad/spec
+SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
+
+plots: doc/search.png doc/cg_band.png doc/iip2_samples.png
+
+build/matplotlib.stamp:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install matplotlib
+	touch $@
+
+doc/search.png: doc/plots/search.py $(SEARCH_RUN) | build/matplotlib.stamp
+	$(PYTHON) $^ $@
+
+doc/cg_band.png: doc/plots/cg_band.py build/signoff/band/spec/values.csv | build/matplotlib.stamp
+	$(PYTHON) $^ $@
+
+doc/iip2_samples.png: doc/plots/iip2_samples.py $(RUN)/values.csv | build/matplotlib.stamp
+	$(PYTHON) $^ $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,18 +2,20 @@ tumbler-quad conversion gain at mid code, 2.444 GHz rf against a 2.44 GHz lo
 .include ../spice/tumbler_quad.spice
 
 .param arf=5m
+* the band sweep moves the lo as a corner parameter, and rf follows 4 MHz above it
+.param flo=2.44g
 
 vsup vdd 0 {vdd}
 iref ibias 0 10u
 rref ibias 0 1meg
 
-vlop lo_p_src 0 sin(0 0.3 2.44g 0 0 0)
-vlon lo_n_src 0 sin(0 0.3 2.44g 0 0 180)
+vlop lo_p_src 0 sin(0 0.3 {flo} 0 0 0)
+vlon lo_n_src 0 sin(0 0.3 {flo} 0 0 180)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
-vrfp rf_p_src 0 sin(0 {arf/2} 2.444g 0 0 0)
-vrfn rf_n_src 0 sin(0 {arf/2} 2.444g 0 0 180)
+vrfp rf_p_src 0 sin(0 {arf/2} {flo+4meg} 0 0 0)
+vrfn rf_n_src 0 sin(0 {arf/2} {flo+4meg} 0 0 180)
 rrfp rf_p_src rf_p 50
 rrfn rf_n_src rf_n 50
 

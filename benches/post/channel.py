@@ -38,8 +38,8 @@ def tone_start(time, source):
     return float(time[max(moving[0] - 1, 0)])
 
 
-def conversion_gain_db(time, if_diff, rf_diff, start):
-    rf, _ = tone(time, rf_diff, F_RF, start, RF_PERIODS)
+def conversion_gain_db(time, if_diff, rf_diff, start, f_rf=F_RF):
+    rf, _ = tone(time, rf_diff, f_rf, start, RF_PERIODS)
     if_, _ = tone(time, if_diff, F_IF, start, 1)
     if rf <= 0 or if_ <= 0:
         raise MeasureError("no tone at the rf input or the if output")
