@@ -288,3 +288,17 @@ With trtol 7 the truncation error holds the step near 15 ps whatever the cap, an
 A whole CI run with a 15 ps cap and trtol 7 (clean clone of baa23d4, extracted core) took 24.6 minutes and 176 CPU minutes, over the budget of 160. trim, channel, cg and offset_mult now run with trtol 14 (xtrtol in the cosimulated decks, the option command in the others) and a 20 ps cap. Only those four decks take it. cmp_offset keeps trtol 7, because its decisions chattered near the switching point once its step was allowed to grow (Solver settings and bench windows), and trtol 14 was not tried there. On the extracted core at tt, ss_cold and ff_hot, cg reads 26.325, 25.679 and 26.199 dB against 26.301, 25.660 and 26.183 dB in that CI run. trim samples 1 and 2 read 1.557 and 1.256 mV before and 0.265 and 0.069 mV after the search, against 1.554, 1.256, 0.261 and 0.068 mV, with the same final code, in about 400 s each where that run took 522 to 591 s under a heavier load. channel at tt reads 324.05 ns, 8.390 mW and 26.381 dB against 324.04 ns, 8.383 mW and 26.358 dB.
 
 cmp_offset ramped the differential input from -8 to +8 mV and back over 10.4 us, 0.16 mV a decision. It now ramps from -5 to +5 mV and back over 5.4 us, 0.2 mV a decision, which halves its time. An offset beyond 5 mV, past the row's 3 mV, makes the measure fail. Over the ten samples the offsets read 0.60, 0.80, 0.00, 0.00, 0.90, 0.20, 0.70, 1.00, 0.30 and 1.00 mV, against 0.64, 0.64, 0.00, 0.08, 0.96, 0.32, 0.64, 0.96, 0.32 and 0.96 mV in that CI run, within the two resolutions.
+
+## Conversion gain across the band
+
+`make band` runs the cg bench with the LO at 2.400, 2.420, 2.440, 2.460 and 2.476 GHz and RF 4 MHz above it, at the three corners, on the extracted core (commit 82e6b00). The gain falls by 0.03 to 0.11 dB from the bottom of the band to the top, and ss_cold is the lowest everywhere.
+
+| RF (GHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| 2.404 | 26.34 | 25.74 | 26.23 |
+| 2.424 | 26.33 | 25.71 | 26.21 |
+| 2.444 | 26.33 | 25.68 | 26.20 |
+| 2.464 | 26.32 | 25.65 | 26.19 |
+| 2.480 | 26.31 | 25.63 | 26.18 |
+
+The cg deck takes its LO from the corner parameter flo, 2.44 GHz by default. At 2.444 GHz the three corners give exactly the figures of the CI run of 83f247d, in which the deck still had its frequencies written out. doc/cg_band.png is drawn from this run by doc/plots/cg_band.py.
