@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots check test clean
+.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity check test clean
 
 all: netlists cosim layout
 
@@ -81,6 +81,22 @@ doc/cg_band.png: doc/plots/cg_band.py build/signoff/band/spec/values.csv | build
 
 doc/iip2_samples.png: doc/plots/iip2_samples.py $(RUN)/values.csv | build/matplotlib.stamp
 	$(PYTHON) $^ $@
+
+# the real-number model's own testbench in Icarus: a trim step, two comparator decisions and a converted tone
+model_smoke:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/smoke rtl/tumbler_quad_model.sv rtl/tumbler_quad_model_tb.sv
+	vvp -n build/model/smoke
+
+# the model's fundamental and IM3 against tone level at tt, outside CI; the model bench runs first if it has not
+MODEL_RUN := signoff sim signoff/tumbler_quad.toml model --corner tt --out build/signoff/linearity
+MODEL_PARAMETERS := build/signoff/linearity/spec/model/tt/model_parameters.txt
+
+$(MODEL_PARAMETERS):
+	$(MODEL_RUN)
+
+linearity: $(MODEL_PARAMETERS)
+	$(PYTHON) benches/model/linearity.py $(MODEL_PARAMETERS) doc/linearity.md doc/im3_vs_level.png --run "$(MODEL_RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

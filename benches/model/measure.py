@@ -1,0 +1,220 @@
+"""Measures of the model bench: tones, intercepts, block parameters and the parsing of ngspice and Icarus output."""
+
+import math
+import re
+
+import numpy as np
+
+LOAD_OHM = 100.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# parsing
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)\s*$")
+
+
+def parse_figures(text, names):
+    """The named 'name = number' lines of a log, each once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{name} has no number ('{word}')") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def read_columns(path, names):
+    """Columns of a whitespace table whose first line names them, with time rising."""
+    try:
+        lines = open(path).read().strip().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    header = [word.lower() for word in lines[0].split()]
+    if len(lines) < 3 or not header or header[0] != "time":
+        raise MeasureError(f"{path} has no header line starting with time")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not have the {len(header)} columns of the header")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: values that are not finite, or time that does not rise")
+    columns = {"time": rows[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = rows[:, header.index(name.lower())]
+    return columns
+
+
+# tones
+
+def phasor(time, value, frequency, start, stop, points):
+    """Complex peak amplitude of one frequency over a window holding a whole number of its periods."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    periods = frequency * (stop - start)
+    if frequency <= 0 or periods < 0.5 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"{frequency:.6g} Hz has no whole number of periods in {stop - start:.4g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+    return complex(2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid)))
+
+
+def power_dbm(differential_peak):
+    """Power of a differential sine of the given peak voltage in 100 Ohm."""
+    if differential_peak <= 0:
+        raise MeasureError("a tone level must be positive")
+    return 10 * math.log10(differential_peak ** 2 / 2 / LOAD_OHM / 1e-3)
+
+
+def peak_from_dbm(level_dbm):
+    return math.sqrt(2 * LOAD_OHM * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def intercept_dbm(tone_dbm, fundamental, product, order=3):
+    """Input intercept of the given order from one tone level and the output amplitudes of a fundamental and its product."""
+    if fundamental <= 0 or product <= 0:
+        raise MeasureError("an intercept needs a fundamental and a product above zero")
+    return tone_dbm + 20 * math.log10(fundamental / product) / (order - 1)
+
+
+def fit_intercept(levels_dbm, fundamental_dbm, product_dbm, order=3):
+    """Intercept of lines of slope 1 and of the given order fitted to the two curves, with the slopes fitted freely."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    fundamental = np.asarray(fundamental_dbm, dtype=float)
+    product = np.asarray(product_dbm, dtype=float)
+    if len(levels) < 2 or not len(levels) == len(fundamental) == len(product):
+        raise MeasureError("a fit needs at least two levels, each with a fundamental and a product")
+    if not np.all(np.isfinite(np.concatenate((levels, fundamental, product)))):
+        raise MeasureError("a level, fundamental or product is not finite")
+    offset_fundamental = float(np.mean(fundamental - levels))
+    offset_product = float(np.mean(product - order * levels))
+    slopes = (float(np.polyfit(levels, fundamental, 1)[0]), float(np.polyfit(levels, product, 1)[0]))
+    return (offset_fundamental - offset_product) / (order - 1), slopes
+
+
+# gm, blocking capacitor and switch
+
+def cubic_from_two_tones(v1, v2, i1, product_low, product_high):
+    """a1, a3 of i = a1 v + a3 v^3 from the complex amplitudes of two input tones, the output at the first, and the
+    products at 2 f1 - f2 and 2 f2 - f1. The larger product sets the size of a3, which is taken compressive."""
+    if min(abs(v1), abs(v2), abs(i1)) <= 0:
+        raise MeasureError("a tone is missing")
+    size = max(abs(product_low) / (0.75 * abs(v1) ** 2 * abs(v2)), abs(product_high) / (0.75 * abs(v2) ** 2 * abs(v1)))
+    a1 = abs(i1) / abs(v1)
+    a1 += size * (0.75 * abs(v1) ** 2 + 1.5 * abs(v2) ** 2)
+    return a1, -size
+
+
+def quadratic_from_two_tones(v1, v2, sum_product):
+    """a2 of i = a2 v^2 from the product at f1 + f2."""
+    if min(abs(v1), abs(v2)) <= 0:
+        raise MeasureError("a tone is missing")
+    return abs(sum_product) / (abs(v1) * abs(v2))
+
+
+def side_network(frequency, injected, driven):
+    """Switch resistance, blocking capacitance and gm output resistance of one side.
+
+    injected holds the test current into the summing pin and the summing, quad and gm output voltages of a run with
+    that current alone, driven the three voltages of a run driven from rf. The quad node also leaks to ground, so
+    the admittances of the blocking capacitor and of that leak are solved from the current balance of both runs."""
+    current, vsum, vquad, vout = injected
+    if abs(current) <= 0:
+        raise MeasureError("no test current into the summing pin")
+    switch = (vsum - vquad) / current
+    matrix, right = [], []
+    for vs, vq, vo in ((vsum, vquad, vout), driven):
+        matrix.append((vq - vo, vq))
+        right.append((vs - vq) / switch)
+    matrix = np.array(matrix, dtype=complex)
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** 2:
+        raise MeasureError("the two runs do not separate the blocking capacitor from the quad node")
+    blocking_admittance, _ = np.linalg.solve(matrix, np.array(right, dtype=complex))
+    output = vout / ((vquad - vout) * blocking_admittance)
+    if switch.real <= 0 or blocking_admittance.imag <= 0 or (1 / output).real <= 0:
+        raise MeasureError("the switch, blocking capacitor or gm output resistance comes out negative")
+    return {
+        "switch_ohm": float(switch.real),
+        "blocking_f": float(blocking_admittance.imag / (2 * math.pi * frequency)),
+        "output_ohm": float(1 / (1 / output).real),
+    }
+
+
+def divider(frequency, output_ohm, switch_ohm, blocking_f):
+    """Share of the gm's Norton current that the model's blocking capacitor and switch pass into the tia."""
+    blocking = 1 / (2j * math.pi * frequency * blocking_f)
+    return abs(output_ohm / (output_ohm + switch_ohm + blocking))
+
+
+# tia
+
+def tia_fit(low, at_if, frequency_if):
+    """RF from the transimpedance at a low frequency, and CF that gives its magnitude at the if."""
+    resistance = abs(low)
+    ratio = resistance / abs(at_if)
+    if resistance <= 0 or ratio < 1:
+        raise MeasureError("the transimpedance at the if is above the low-frequency one")
+    return resistance, math.sqrt(ratio ** 2 - 1) / (2 * math.pi * frequency_if * resistance)
+
+
+def cubic_at_output(y1, y2, product_low, product_high):
+    """b3 of y + b3 y^3 from the output tones and their products; the larger product sets the size, the sign comes from
+    the part of it in phase with the cube of the tones."""
+    if min(abs(y1), abs(y2)) <= 0:
+        raise MeasureError("a tone is missing at the output")
+    low = product_low / (0.75 * y1 ** 2 * np.conj(y2))
+    high = product_high / (0.75 * y2 ** 2 * np.conj(y1))
+    larger = low if abs(low) >= abs(high) else high
+    return math.copysign(abs(larger), larger.real)
+
+
+# lo
+
+def lo_timing(time, lo_difference, gate, vdd, start, stop):
+    """Duty-cycle error of a switch gate (a fraction of the period, high time above half) and its delay from the rising
+    zero crossing of the lo difference, within one period."""
+    inside = (time >= start) & (time <= stop)
+    t, lo, g = time[inside], lo_difference[inside], gate[inside]
+
+    def crossings(value, level, rising):
+        above = value > level
+        index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+        return t[index] + (level - value[index]) / (value[index + 1] - value[index]) * (t[index + 1] - t[index])
+
+    lo_rises = crossings(lo, 0.0, True)
+    rises, falls = crossings(g, vdd / 2, True), crossings(g, vdd / 2, False)
+    if len(lo_rises) < 3 or len(rises) < 3:
+        raise MeasureError("under three lo periods at the lo input or the gate")
+    period = float(np.mean(np.diff(lo_rises)))
+    duties = []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling gate edges in one period")
+        duties.append((fall[0] - rise) / (next_rise - rise))
+    delays = [(rise - lo_rises[lo_rises <= rise][-1]) % period for rise in rises if np.any(lo_rises <= rise)]
+    if not delays:
+        raise MeasureError("no gate edge follows an lo crossing")
+    # circular mean, so delays near a whole period do not average to half of one
+    angle = np.angle(np.mean(np.exp(2j * math.pi * np.array(delays) / period)))
+    return float(np.mean(duties)) - 0.5, float((angle / (2 * math.pi)) % 1.0 * period)

@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Model bench: block runs on transistors give the model's parameters at the corner, a conversion-gain run of the
+whole channel on transistors is compared with the model's, and a two-tone run of the model gives its IIP3."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent.parent
+MODEL = ROOT / "rtl" / "tumbler_quad_model.sv"
+
+F_RF = 2.444e9
+F_IF = 4e6
+
+# gm block run: tones at the pads, a side, from 50 Ohm
+GM_TONES = (2.44e9, 2.46e9)
+GM_SOURCE = 25e-3
+GM_WINDOW = (20e-9, 70e-9)
+
+# tia block run: tones behind 330 Ohm a side, sized for 0.1 V peak differential output each at tt
+TIA_TONES = (3.0e6, 3.5e6)
+TIA_SOURCE = 10.6e-3
+TIA_WINDOW = (1e-6, 3e-6)
+
+# conversion gain, transistors and model alike
+CG_WINDOW = (80e-9, 330e-9)
+LO_WINDOW = (320e-9, 330e-9)
+
+# model two-tone run, both tones and both products inside the bands
+MODEL_TONES = (2.443e9, 2.4435e9)
+MODEL_TONE_DBM = -40.0
+MODEL_WINDOW = (200e-9, 2.2e-6)
+LO_HZ = 2.44e9
+
+CONTROL_WORDS = ("osdi", "set", "setcs", "unset", "source")
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def split_header(text):
+    """Netlist lines and the control commands (osdi, set) that belong in a .spiceinit."""
+    netlist, control = [], []
+    for line in text.splitlines():
+        words = line.split()
+        (control if words and words[0].lower() in CONTROL_WORDS else netlist).append(line)
+    return "\n".join(netlist), control
+
+
+def fill(template, values):
+    """A template with each @NAME@ replaced; a name left over fails."""
+    for name, value in values.items():
+        template = template.replace(f"@{name}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_]+@", template)))
+    if left:
+        raise MeasureError(f"no value for {' '.join(left)}")
+    return template
+
+
+def spice_deck(name, values, header, netlist):
+    lines = (BENCH / f"{name}.sp").read_text().split("\n")
+    body = fill("\n".join(lines[1:]), values)
+    return f"{lines[0]}\n{header}\n.include {netlist}\n{body}"
+
+
+class Runner:
+    def __init__(self, folder, control):
+        self.folder = Path(folder)
+        self.cpu = {}
+        self.environment = dict(os.environ)
+        if control:
+            # the header's control commands go into a .spiceinit of the run folder, after any that ngspice reads now
+            existing = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+            text = existing.read_text() if existing.is_file() else ""
+            (self.folder / ".spiceinit").write_text(text + "\n".join(control) + "\n")
+            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
+
+    def _run(self, name, command, log, folder=None):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(command, cwd=folder or self.folder, env=self.environment, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        (self.folder / log).write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasureError(f"{name} exited with {result.returncode}; see {log}")
+        return result.stdout + result.stderr
+
+    def spice(self, name, deck):
+        (self.folder / f"{name}.sp").write_text(deck)
+        text = self._run(name, ["ngspice", "-b", f"{name}.sp"], f"{name}.log")
+        failed = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "simulation interrupted"))]
+        if failed:
+            raise MeasureError(f"{name}: {failed[0].strip()}")
+        return text
+
+    def model(self, name, overrides, stimulus):
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        lines = ",\n".join(f"    .{key}({value!r})" for key, value in overrides.items())
+        (folder / "bench.sv").write_text(fill((BENCH / "tone_tb.sv").read_text(), {"OVERRIDES": lines}))
+        defines = [f"-Ptone_bench.{key}={value!r}" for key, value in stimulus.items()]
+        self._run(f"{name} build", ["iverilog", "-g2012", *defines, "-o", f"{name}/bench", f"{name}/bench.sv", str(MODEL)],
+                  f"{name}/build.log")
+        self._run(name, ["vvp", "-n", "bench"], f"{name}/run.log", folder)
+        self.cpu[name] += self.cpu.pop(f"{name} build")
+        return measure.read_columns(folder / "model_if.txt", ["if_diff"])
+
+
+def complex_figure(figures, name):
+    return complex(figures[f"{name}_re"], figures[f"{name}_im"])
+
+
+def gm_parameters(log, wave):
+    names = [f"{name}_{part}" for name in ("gm_p", "gm_n", "driven_sum", "driven_quad", "driven_output", "injected",
+                                           "injected_sum", "injected_quad", "injected_output") for part in ("re", "im")]
+    figures = measure.parse_figures(log, names)
+    network = measure.side_network(
+        F_RF,
+        tuple(complex_figure(figures, name) for name in ("injected", "injected_sum", "injected_quad", "injected_output")),
+        tuple(complex_figure(figures, name) for name in ("driven_sum", "driven_quad", "driven_output")))
+    share = measure.divider(F_RF, network["output_ohm"], network["switch_ohm"], network["blocking_f"])
+    share_sum = measure.divider(sum(GM_TONES), network["output_ohm"], network["switch_ohm"], network["blocking_f"])
+
+    time = wave["time"]
+    start, stop = GM_WINDOW
+    points = 64 * round(max(GM_TONES) * (stop - start))
+    low, high = GM_TONES
+    parameters = {"GM_OUTPUT_RESISTANCE": network["output_ohm"], "SWITCH_RESISTANCE": network["switch_ohm"],
+                  "BLOCKING_CAPACITANCE": network["blocking_f"]}
+    for side, pad, pin in (("P", "v(rf_p)", "i(xmix:sum_n)"), ("N", "v(rf_n)", "i(xmix:sum_p)")):
+        tone = {frequency: measure.phasor(time, wave[pad], frequency, start, stop, points) for frequency in GM_TONES}
+        current = {frequency: measure.phasor(time, wave[pin], frequency, start, stop, points)
+                   for frequency in (low, 2 * low - high, 2 * high - low, low + high)}
+        a1_tones, a3 = measure.cubic_from_two_tones(tone[low], tone[high], current[low], current[2 * low - high],
+                                                    current[2 * high - low])
+        a2 = measure.quadratic_from_two_tones(tone[low], tone[high], current[low + high])
+        a1 = abs(complex_figure(figures, f"gm_{side.lower()}"))
+        parameters[f"GM_{side}_A1"] = a1 / share
+        parameters[f"GM_{side}_A2"] = a2 / share_sum
+        parameters[f"GM_{side}_A3"] = a3 / a1_tones * a1 / share
+        parameters[f"gm_{side.lower()}_load_ms"] = a1 * 1e3
+        parameters[f"gm_{side.lower()}_tone_mv"] = abs(tone[low]) * 1e3
+    return parameters
+
+
+def tia_parameters(log, wave):
+    figures = measure.parse_figures(log, ["if_code0", "if_code31", "output_common_mode", "transimpedance_low_re",
+                                          "transimpedance_low_im", "transimpedance_if_re", "transimpedance_if_im"])
+    resistance, capacitance = measure.tia_fit(complex_figure(figures, "transimpedance_low"),
+                                              complex_figure(figures, "transimpedance_if"), F_IF)
+    step = (figures["if_code31"] - figures["if_code0"]) / 31
+    if step <= 0:
+        raise MeasureError("the trim dac does not raise the if difference with its code")
+
+    time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
+    start, stop = TIA_WINDOW
+    low, high = TIA_TONES
+    points = 200 * round(2 * high * (stop - start))
+    tone = {frequency: measure.phasor(time, output, frequency, start, stop, points)
+            for frequency in (low, high, 2 * low - high, 2 * high - low)}
+    cubic = measure.cubic_at_output(tone[low], tone[high], tone[2 * low - high], tone[2 * high - low])
+    im3 = max(abs(tone[2 * low - high]), abs(tone[2 * high - low])) / min(abs(tone[low]), abs(tone[high]))
+    return {"FEEDBACK_RESISTANCE": resistance, "FEEDBACK_CAPACITANCE": capacitance, "DAC_STEP": step,
+            "OUTPUT_COMMON_MODE": figures["output_common_mode"], "TIA_A3": cubic,
+            "tia_im3_dbc": 20 * math.log10(im3), "tia_tone_v": min(abs(tone[low]), abs(tone[high]))}
+
+
+def cg_figures(wave, vdd):
+    time = wave["time"]
+    start, stop = CG_WINDOW
+    rf = measure.phasor(time, wave["v(rf_p)"] - wave["v(rf_n)"], F_RF, start, stop, 64 * round(F_RF * (stop - start)))
+    if_ = measure.phasor(time, wave["v(if_p)"] - wave["v(if_n)"], F_IF, start, stop, 50000)
+    if abs(rf) <= 0 or abs(if_) <= 0:
+        raise MeasureError("no tone at the rf input or the if output")
+    lo = wave["v(lo_p)"] - wave["v(lo_n)"]
+    duty_p, delay = measure.lo_timing(time, lo, wave["v(xq.xmix.gate_p)"], vdd, *LO_WINDOW)
+    duty_n, _ = measure.lo_timing(time, lo, wave["v(xq.xmix.gate_n)"], vdd, *LO_WINDOW)
+    # the quad's square wave is +1 with gate_p high and -1 with gate_n high, so its mean is set by the difference
+    return {"cg_transistors_db": 20 * math.log10(abs(if_) / abs(rf)), "rf_pad_v": abs(rf),
+            "LO_DUTY_ERROR": (duty_p - duty_n) / 2, "LO_DELAY": delay,
+            "gate_p_duty_error_pct": duty_p * 100, "gate_n_duty_error_pct": duty_n * 100}
+
+
+def model_cg(runner, overrides, vdd, rf_amplitude):
+    wave = runner.model("model_cg", overrides, {"VDD": vdd, "TONE1_FREQUENCY": F_RF, "TONE1_AMPLITUDE": rf_amplitude,
+                                                "STOP_TIME": CG_WINDOW[1] + 2e-9})
+    start, stop = CG_WINDOW
+    if_ = measure.phasor(wave["time"], wave["if_diff"], F_IF, start, stop, 2000)
+    return 20 * math.log10(abs(if_) / rf_amplitude)
+
+
+def model_iip3(runner, overrides, vdd):
+    amplitude = measure.peak_from_dbm(MODEL_TONE_DBM)
+    low, high = MODEL_TONES
+    wave = runner.model("model_twotone", overrides, {
+        "VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitude, "TONE2_FREQUENCY": high,
+        "TONE2_AMPLITUDE": amplitude, "STOP_TIME": MODEL_WINDOW[1] + 2e-9})
+    start, stop = MODEL_WINDOW
+    points = round((stop - start) / 1e-9)
+    at = {frequency: measure.phasor(wave["time"], wave["if_diff"], abs(frequency - LO_HZ), start, stop, points)
+          for frequency in (low, high, 2 * low - high, 2 * high - low)}
+    intercepts = [measure.intercept_dbm(MODEL_TONE_DBM, abs(at[tone]), abs(at[product]))
+                  for tone, product in ((low, 2 * low - high), (high, 2 * high - low))]
+    gain = 20 * math.log10(min(abs(at[low]), abs(at[high])) / amplitude)
+    return min(intercepts), gain, float(max(abs(wave["if_diff"][wave["time"] > start])))
+
+
+def run():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    header, control = split_header(Path(env["SIGNOFF_HEADER"]).read_text())
+    runner = Runner(folder, control)
+    values = {"VDD": vdd, "ROOT": ROOT, "TONE": GM_SOURCE}
+
+    gm_log = runner.spice("gm", spice_deck("gm", values, header, env["SIGNOFF_NETLIST"]))
+    gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
+    parameters = gm_parameters(gm_log, gm_wave)
+
+    tia_log = runner.spice("tia", spice_deck("tia", {**values, "TONE": TIA_SOURCE}, header, env["SIGNOFF_NETLIST"]))
+    parameters.update(tia_parameters(tia_log, measure.read_columns(folder / "tia.txt", ["v(if_p)", "v(if_n)"])))
+
+    runner.spice("cg", spice_deck("cg", values, header, env["SIGNOFF_NETLIST"]))
+    cg_wave = measure.read_columns(folder / "cg.txt", ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)",
+                                                      "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
+    parameters.update(cg_figures(cg_wave, vdd))
+
+    overrides = {name: value for name, value in parameters.items() if name.isupper()}
+    (folder / "model_parameters.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in overrides.items()))
+    cg_model = model_cg(runner, overrides, vdd, parameters["rf_pad_v"])
+    iip3, twotone_gain, twotone_peak = model_iip3(runner, overrides, vdd)
+
+    figures = {
+        "cg_error_db": abs(cg_model - parameters["cg_transistors_db"]),
+        "iip3_dbm": iip3,
+        "iip3_tone_dbm": MODEL_TONE_DBM,
+        "cg_model_db": cg_model,
+        "cg_transistors_db": parameters["cg_transistors_db"],
+        "twotone_gain_db": twotone_gain,
+        "twotone_peak_v": twotone_peak,
+        "tia_im3_dbc": parameters["tia_im3_dbc"],
+        "tia_tone_v": parameters["tia_tone_v"],
+    }
+    for name, value in overrides.items():
+        figures[name.lower()] = value
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
+    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg"))
+    return figures
+
+
+def main():
+    try:
+        figures = run()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} has no finite value")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

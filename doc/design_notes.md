@@ -302,3 +302,58 @@ cmp_offset ramped the differential input from -8 to +8 mV and back over 10.4 us,
 | 2.480 | 26.31 | 25.63 | 26.18 |
 
 The cg deck takes its LO from the corner parameter flo, 2.44 GHz by default. At 2.444 GHz the three corners give exactly the figures of the CI run of 83f247d, in which the deck still had its frequencies written out. doc/cg_band.png is drawn from this run by doc/plots/cg_band.py.
+
+## Real-number model and its bench
+
+The real-number model (rtl/tumbler_quad_model.sv) steps the channel's equations every 10 ps in Icarus. Each gm side is a Norton current a1 v + a2 v^2 + a3 v^3 of its pad voltage about its own mean. That current is shared between the gm output resistance and the blocking capacitor in series with the on switch, which end at the TIA's virtual ground. The quad multiplies the difference of the two side currents by the square wave of the switch gates, whose edges follow the crossings of lo_p - lo_n after the LO delay, with the duty-cycle error and the switches' own second-order term. The TIA is RF parallel CF with a cubic term on its output and a clip at OUTPUT_SWING a side about the output common mode. The trim DAC and the TIA offset enter as currents into RF, and the offset is multiplied by 1 + RF / QUAD_RESISTANCE while the LO runs. The comparator decides on each falling clk edge. `make model_smoke` runs its own testbench (a trim step, two decisions and a converted tone).
+
+### Parameters from the block runs
+
+The model bench (benches/model/model.py) runs three transistor decks at each corner through the corner's header and netlist, with the extracted mixer_core. Its parameters go into the Icarus runs of the model and into model_parameters.txt in the run folder.
+
+| Parameter | Run | How it is taken |
+|---|---|---|
+| GM_P_A1, GM_N_A1 | gm.sp, ac at 2.444 GHz, lob_p held high | current out of the summing pin of each side over its pad voltage, then divided by the model's own share of the Norton current at 2.444 GHz, so that the model delivers the measured current into the quad |
+| GM_P_A3, GM_N_A3 | gm.sp, two tones of 21.7 mV a side at the pads (2.44 and 2.46 GHz), 50 ns window | IM3 current at 2.42 and 2.48 GHz over 3/4 v^3 of the tones, the larger of the two products, taken compressive, in ratio to a1 |
+| GM_P_A2, GM_N_A2 | gm.sp, same run | current at the sum frequency over the product of the two tone amplitudes, divided by the model's share at 4.9 GHz |
+| SWITCH_RESISTANCE, BLOCKING_CAPACITANCE, GM_OUTPUT_RESISTANCE | gm.sp, ac with a test current into sum_n and ac from rf | switch from the voltage across it over the pin current; blocking capacitor and the leak of the quad node solved from the current balance at the quad node in both runs; output resistance from the real part of the gm output admittance |
+| FEEDBACK_RESISTANCE, FEEDBACK_CAPACITANCE | tia.sp, ac through 330 Ohm a side | RF from the transimpedance at 100 kHz, CF that gives its magnitude at 4 MHz |
+| TIA_A3 | tia.sp, two tones at 3.0 and 3.5 MHz through 330 Ohm a side, 0.1 V peak differential output each at tt | IM3 at 2.5 and 4.0 MHz over 3/4 y^3 of the output tones, the larger product, with the sign of its part in phase with the cube |
+| DAC_STEP, OUTPUT_COMMON_MODE | tia.sp, operating points at codes 0 and 31 | a 31st of the IF difference between the two codes; the output common mode at code 0 |
+| LO_DUTY_ERROR, LO_DELAY | cg.sp, last 10 ns of the conversion-gain run | half the difference of the gate_p and gate_n duty cycles, which is the mean of the quad's square wave; the delay from the rising crossing of lo_p - lo_n to the gate_p rising edge, within one period |
+
+QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults are the tt figures below. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
+
+### Figures at each corner
+
+`signoff sim signoff/tumbler_quad.toml model --corner tt`, then `--corner ss_cold,ff_hot -j 2`, with mixer_core extracted and the other cells from their schematics. The model's IIP3 is taken from two tones of -40 dBm each at 2.443 and 2.4435 GHz, 35 dB below the onset of its clip, 13 dB below the level at which its clip sets in, with the IM3 products at 2.5 and 4.0 MHz. The CPU times are those of each ngspice or Icarus run, measured while a second simulation shared the machine. Alone on the machine (the tt run of `make linearity`), the same tt runs took 110 s on transistors (gm 24, tia 7, cg 79) and 17.5 s in the model, with the same figures.
+
+| Corner | cg, transistors (dB) | cg, model (dB) | cg_error_db | iip3_dbm | TIA IM3 (dBc, at 0.1 V a tone) | CPU, transistors (s) | CPU, model (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 26.351 | 26.861 | 0.510 | 2.19 | -88.2 | 141 (gm 31, tia 9, cg 101) | 20 |
+| ss_cold | 25.785 | 26.109 | 0.324 | 2.04 | -77.6 | 189 (gm 32, tia 9, cg 148) | 26 |
+| ff_hot | 26.188 | 26.930 | 0.742 | 0.47 | -81.9 | 200 (gm 29, tia 11, cg 160) | 26 |
+
+| Corner | GM_P_A1 (mS) | GM_P_A3 (A/V^3) | GM_OUTPUT_RESISTANCE (Ohm) | SWITCH_RESISTANCE (Ohm) | BLOCKING_CAPACITANCE (pF) | FEEDBACK_RESISTANCE (Ohm) | FEEDBACK_CAPACITANCE (pF) | TIA_A3 (1/V^2) | DAC_STEP (mV) | LO_DUTY_ERROR | LO_DELAY (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.84 | -0.143 | 374 | 25.8 | 4.64 | 1668 | 9.41 | -0.0049 | 1.037 | -1.1e-5 | 246 |
+| ss_cold | 23.51 | -0.351 | 409 | 42.9 | 5.10 | 1620 | 10.41 | +0.0182 | 0.944 | +3.8e-4 | 354 |
+| ff_hot | 23.51 | -0.080 | 352 | 20.7 | 4.19 | 1672 | 8.60 | -0.0100 | 1.111 | -2.9e-6 | 186 |
+
+Both cubic terms count in the model's IIP3. At tt the gm alone would give about +6.5 dBm and the TIA term alone about +4.3 dBm, and the two add. The fundamental of the model stays within 0.1 dB of its small-signal gain up to -30 dBm a tone, and its hard clip sets in near -27 dBm. `make linearity` fits an IIP3 of 2.07 dBm at tt over -60 to -30 dBm a tone, with free slopes of 1.000 and 2.982 (Model linearity). The lowest level reads 0.4 dB off the others, because its IM3 of -163 dBV nears the model's own floor.
+
+### Failures and findings
+
+The blocking capacitor first read 6.2 pF from the test current alone, where its four units hold about 4 pF. Part of the test current leaves the quad node through the off switch and the node's wiring, so the voltage across the capacitor over the pin current understates its impedance. The bench now solves the blocking admittance and the quad node's leak together from the current balance of the driven and the injected runs, which gives 4.64 pF at tt.
+
+The gm's IM3 is not symmetric. At tt the product at 2.48 GHz is 10 dB above the one at 2.42 GHz (-53.4 against -63.0 dBc at 21.7 mV a side), and both grow with the square of the tone level, by 14.7 and 15.3 dB from 21.7 to 52.3 mV. The same run at reltol 1e-4 reads the same figures, so they are not the solver's. The larger product is mostly in quadrature with the cube of the tones, and the fundamental falls by 0.9 % between the two levels. A memoryless cubic cannot hold both products, so the model takes the larger one and makes it compressive, which is the sign of the fundamental's compression.
+
+The model reads 0.3 to 0.7 dB above the transistors at every corner. RF and CF are taken with the TIA fed through 330 Ohm a side, while the offset multiplier of the running quad points to about 250 Ohm. The TIA deck at tt through 250 Ohm a side gives a transimpedance at 4 MHz of 1472 Ohm against 1551 Ohm through 330 Ohm, 0.45 dB lower, which accounts for most of the difference. The 330 Ohm source was kept, since the row holds at every corner with it.
+
+A linear drift fitted together with the IF tone was tried, so that the conversion-gain window could start before the offset settles. Over one IF period a sine and a ramp are not orthogonal, and a plain linear detrend removed part of the tone (19.0 dB in place of 26.35 dB). The fit with the tone in it read 26.24, 26.32 and 26.34 dB for windows from 50, 75 and 100 ns, no closer than the plain DFT (26.30, 26.35 and 26.35 dB). The bench uses the plain DFT from 80 ns, which cut the transistor run from 400 to 330 ns.
+
+$SIGNOFF_HEADER of a command bench holds the corner's .lib lines, seed, temperature, options and vdd, but no osdi or set lines. signoff points SPICE_USERINIT_DIR at a .spiceinit of its own that holds them, and the bench's ngspice runs read it there. The bench also moves any control command found in the header into a .spiceinit of its run folder.
+
+### Planted fault
+
+tests/faults/tia_tail_fingers.patch draws the TIA input pair's tail source with 4 fingers of 5 um in place of 16, so the pair runs at 50 uA. The model bench at tt on a patched copy of the project (`make netlists`, then `signoff sim signoff/tumbler_quad.toml model --corner tt`) gave iip3_dbm = -14.49 dBm, which misses the row, with the TIA's IM3 at -50.5 dBc for 57 mV a tone and TIA_A3 = +1.22 1/V^2. It also gave cg_error_db = 1.83 dB (21.68 dB for the model against 19.85 dB for the transistors), because the TIA's loop gain at the IF then depends more on its source than the 330 Ohm runs show. Other slips were tried on the TIA deck alone at tt first. Doubling or quadrupling the bias diode's width raised the IM3 to -66 and -60 dBc but cut the gain by 1.1 and 4 dB, so the IIP3 referred to the input moved little. A tenfold longer or shorter output common-mode divider resistor moved the output common mode to 0.32 or 0.83 V and raised the IM3 only to -71.5 and -81.9 dBc.
