@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity logic check test clean
+.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity logic flow check test clean
 
 all: netlists cosim layout
 
@@ -88,9 +88,12 @@ model_smoke:
 	iverilog -g2012 -o build/model/smoke rtl/tumbler_quad_model.sv rtl/tumbler_quad_model_tb.sv
 	vvp -n build/model/smoke
 
-# trim_search around the model and its reset test in Icarus
+# trim_search around the model and its reset test in Icarus, and trim_search through the kit's stock OpenROAD flow
 logic:
 	signoff sim signoff/tumbler_quad.toml logic --corner tt --out build/signoff/logic
+
+flow:
+	signoff sim signoff/tumbler_quad.toml flow --corner tt --out build/signoff/flow
 
 # the model's fundamental and IM3 against tone level at tt, outside CI; the model bench runs first if it has not
 MODEL_RUN := signoff sim signoff/tumbler_quad.toml model --corner tt --out build/signoff/linearity
