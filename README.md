@@ -89,6 +89,8 @@ mixer_core is drawn by `layout/mixer_core.tcl` with the kit's Magic generators, 
 make            # xschem netlists of the leaf cells and the Verilated search logic
 make layout     # the drawn mixer_core and its extracted netlist in build/layout
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
+make logic      # trim_search around the channel model and its reset test, in Icarus
+make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
 make crossings  # each block's shortest bench at the three crossings, outside CI
 make check      # unit tests of the measurements, then signoff run on each configuration in signoff/
 ```
@@ -136,7 +138,7 @@ The published architecture is a current-mode passive mixer for a 28 GHz front en
 | xschem/ | leaf cells and sub-schematics, each size with its reason beside the device |
 | spice/ | tumbler_quad top level and the cosimulation wrapper of trim_search |
 | rtl/ | trim_search in SystemVerilog and its Verilator build |
-| benches/ | ngspice testbenches and their measurement scripts (benches/post) |
+| benches/ | ngspice testbenches and their measurement scripts (benches/post), the Icarus logic bench (benches/logic) and the flow script of trim_search (benches/flow) |
 | layout/ | the Magic script of mixer_core, its extraction, and the GDS and netlist repairs |
 | tests/ | tests of the measurement and layout scripts, and the planted faults |
 | signoff/ | the sign-off configuration, its locked limits and the open items |

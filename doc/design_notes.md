@@ -357,3 +357,60 @@ $SIGNOFF_HEADER of a command bench holds the corner's .lib lines, seed, temperat
 ### Planted fault
 
 tests/faults/tia_tail_fingers.patch draws the TIA input pair's tail source with 4 fingers of 5 um in place of 16, so the pair runs at 50 uA. The model bench at tt on a patched copy of the project (`make netlists`, then `signoff sim signoff/tumbler_quad.toml model --corner tt`) gave iip3_dbm = -14.49 dBm, which misses the row, with the TIA's IM3 at -50.5 dBc for 57 mV a tone and TIA_A3 = +1.22 1/V^2. It also gave cg_error_db = 1.83 dB (21.68 dB for the model against 19.85 dB for the transistors), because the TIA's loop gain at the IF then depends more on its source than the 330 Ohm runs show. Other slips were tried on the TIA deck alone at tt first. Doubling or quadrupling the bias diode's width raised the IM3 to -66 and -60 dBc but cut the gain by 1.1 and 4 dB, so the IIP3 referred to the input moved little. A tenfold longer or shorter output common-mode divider resistor moved the output common mode to 0.32 or 0.83 V and raised the IM3 only to -71.5 and -81.9 dBc.
+
+## Logic bench and flow
+
+### Logic bench
+
+The bench `logic` runs trim_search around the real-number model of the channel in Icarus (`iverilog -g2012`). Seventeen copies of the model, each with its own trim_search, share one LO and one clock. The LO is a 0.3 V peak sine a side at 2.44 GHz from time 0, driven straight into lo_p and lo_n because the model's LO inputs have no impedance. The clock runs at 20 MHz, rst_n is released at 212.5 ns, and half is driven by done as in tumbler_quad. The model keeps its nominal parameters and its 10 ps step.
+
+Each copy works out where its search must end from the model's own parameters: the TIA offset times the offset gain of the running quad (1 + RF/RQ), the DAC step and zero code, and the comparator offset. A case that sits within 0.05 steps of a decision level is itself a failure. The checks are the following:
+
+- While rst_n is low, and right after a reset in the middle of a search, the code is 16 and done is low.
+- The first trial is code 16, at least WAIT + 2 edges after the release.
+- Every decision clears or keeps the bit under trial as the settled IF of that code calls for, and sets the next bit, or raises done after the last one.
+- Every decision reads a strobe of its own trial code, taken at least 70 ns after that code was set (the stale decision of finding R8 in the design review).
+- The code never moves after done, and done rises within 24 edges of the release.
+- half follows done at every edge. 150 ns after done the residual differs from the one before the last decision by the last code change plus half a step, within 3 % of a step.
+- Inside the trim range the residual lies within half a step of the comparator threshold. Beyond it the search ends at code 0 or 31 and the residual stays outside on the side of the offset.
+
+| Cases | TIA offset | Code |
+|---|---|---|
+| across the range | centred in codes 0, 1, 6, 11, 15, 16, 20, 25, 30 and 31 | as named |
+| beyond the range | +3.20 and -3.20 mV (about +24.9 and -24.9 mV at the IF) | 0 and 31 |
+| finding R8 | 0.643 mV (5 mV at the IF) | 10 |
+| comparator offset | COMPARATOR_OFFSET +2 mV and -1.5 mV | 12 and 21 |
+| reset mid-search | rst_n low at 762.5 ns for 100 ns (after two decisions) and at 970 ns for 30 ns (after four) | 22 and 8 |
+
+`signoff sim signoff/tumbler_quad.toml logic --corner tt --out build/signoff/logic` printed failures = 0 and reset_unknowns = 0, with every case at its expected code and the residual at the comparator threshold (2.000 and -1.500 mV in the comparator cases, -0.444 mV in the 5 mV case, whose position lies 0.07 steps from a decision level). The run took 104 s of CPU, nearly all of it in the search run.
+
+### Reset test
+
+The reset test runs three copies of trim_search alone, with clk and rst_n low from time 0. cmp is x on the first copy and z on the second until the release, and driven on the third from time 0, from a seeded random sequence 300 ps after each falling edge. Every copy takes the same sequence after the release. trim and done are read 1 ps after time 0 and after every clock edge until all three searches have ended, and each reading with an x or z bit counts in reset_unknowns. The test takes 10 ms. A copy of trim_search whose synchroniser has a synchronous reset (the planted case of the logic bench's tests) gives reset_unknowns = 3, one for each copy at time 0.
+
+The Icarus on this machine (13.0) returns 1 from $isunknown of a concatenation whatever its bits, so the first reset test counted every reading. The test now reduces trim and done with XOR, whose result is x when any bit is x or z.
+
+### Flow of trim_search
+
+The bench `flow` (benches/flow/flow.sh) runs the kit's stock OpenROAD flow on rtl/trim_search.sv, read by the slang front end, with its work folders under the run folder. It repairs both corners (CORNERS = slow fast, with the 1.08 V, 125 C and 1.32 V, -40 C Liberty), with a hold margin of 0.1 ns. The clock tree uses clusters of 8 and buffers every 100 um. Routing tracks lie on the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5) with a layer adjustment of 0.3. Fill without decap cells is placed before detailed routing. The flow's LVS is not run.
+
+The SDC clocks clk at 50 ns. cmp arrives 0.3 to 5 ns after the falling edge that strobes the comparator, and the outputs have 0 to 10 ns and 20 fF. rst_n is asynchronous and passes the two synchroniser flip-flops, so it is bounded to 10 ns and has no hold check. After routing, OpenSTA reads the final design with the flow's OpenRCX parasitics (one extraction, used at both corners), propagates the clock and derates by 5 % (late 1.05, early 0.95). A run whose check_setup is not clean fails.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 (37 after the first pass, 10 after the second, 0 after the third) |
+| setup_slack_ns, slow corner | 9.728 (the 10 ns bound on rst_n) |
+| setup slack between registers, to the outputs, from cmp | 47.97, 38.84, 19.26 ns |
+| hold_slack_ns, fast corner | 0.131 (second_cycle through an XOR back to itself) |
+| hold slack to the outputs, from cmp | 0.26, 25.26 ns |
+| cells after synthesis | 61, 1181 um2, of which 15 flip-flops hold 735 um2 |
+| after the flow | 5 clock buffers and 11 repair buffers (one for hold), 1299 um2 of cells in a 103.7 um square die floorplanned at 25 % utilisation |
+| run time | 17 s for the flow's steps, 57 s of wall time and 69 s of CPU for the whole bench |
+
+These come from `signoff sim signoff/tumbler_quad.toml flow --corner tt --out build/signoff/flow`. The slack between registers, to the outputs and from cmp was read from the same final design with the same corners and derates. The design's reset is asynchronous, so its recovery and removal checks count in the figures, at 48.66 ns and 0.209 ns.
+
+At 35 % core utilisation the core was 52.9 um wide and the kit's power grid stopped (PDN-0185), because its ring and TopMetal2 straps need more width. The utilisation is now 25 %.
+
+### Planted fault
+
+tests/faults/search_one_cycle.patch sets second_cycle in the decision branch where it should clear it, so after the first bit trim_search decides one bit every clock cycle. Each decision then reads a strobe taken 25 ns after its trial code was set, when the IF has covered about 80 % of the step. The logic bench on a patched copy of the project (`SIGNOFF_DIR=run python3 benches/logic/logic.py`) printed failures = 112. Every search that passed the first bit broke the strobe check, and five cases ended one or two codes away (19 for 20, 12 for 11, 11 for 10 in the 5 mV case, 24 for 22 and 7 for 8 after the resets). reset_unknowns stayed 0.
