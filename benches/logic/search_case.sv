@@ -44,7 +44,7 @@ module search_case #(
 
   assign search_rst_n = rst_n & restart_n;
 
-  // where the search must end, from the model's own parameters
+  // where the search must end, from the model's own parameters; half low sets every code a quarter step down
   real step, threshold, if_offset, position;
   integer expected_code;
 

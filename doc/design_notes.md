@@ -413,4 +413,4 @@ At 35 % core utilisation the core was 52.9 um wide and the kit's power grid stop
 
 ### Planted fault
 
-tests/faults/search_one_cycle.patch sets second_cycle in the decision branch where it should clear it, so after the first bit trim_search decides one bit every clock cycle. Each decision then reads a strobe taken 25 ns after its trial code was set, when the IF has covered about 80 % of the step. The logic bench on a patched copy of the project (`SIGNOFF_DIR=run python3 benches/logic/logic.py`) printed failures = 112. Every search that passed the first bit broke the strobe check, and five cases ended one or two codes away (19 for 20, 12 for 11, 11 for 10 in the 5 mV case, 24 for 22 and 7 for 8 after the resets). reset_unknowns stayed 0.
+tests/faults/search_one_cycle.patch sets second_cycle in the decision branch where it should clear it, so after the first bit trim_search decides one bit every clock cycle. Each decision then reads a strobe taken 25 ns after its trial code was set, when the IF has covered about 80 % of the step. The logic bench on a patched copy of the project (`make cosim`, then `signoff sim signoff/tumbler_quad.toml logic --corner tt`) printed failures = 112, so the row logic_bench was missed. Every search that passed the first bit broke the strobe check, and five cases ended one or two codes away (19 for 20, 12 for 11, 11 for 10 in the 5 mV case, 24 for 22 and 7 for 8 after the resets). reset_unknowns stayed 0.
