@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With the TIA outputs at 0.30 V the second stage has 0.15 to 0.2 V of swing a side, so compression starts near -29 dBm. A model with a linear TIA and a hard clip would not show it.
      - serious
      - The CMFB holds the outputs at 0.5 V and a regulated common-mode sink at each summing node holds the inputs at vcm. The comparator takes a 0.5 V input common mode. The model takes the TIA's third-order term from a two-tone run on transistors.
-     - row ``tia_im3`` (bench ``tia_twotone`` at tt), row ``iip3`` once the model exists
+     - row ``tia_im3`` (bench ``tia_twotone`` at tt), row ``iip3`` (bench ``model``, every corner), whose TIA_A3 comes from the model bench's own two-tone TIA run
    * - R5
      - During a supply ramp the PMOS input pair is off between 0.6 and 0.9 V while the PMOS mirrors conduct, so outputs and summing nodes rise to vdd. A CMFB on the PMOS side cannot pull them down.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A search that stops at the highest code below zero leaves a whole step of residual, and only the comparator input pair was budgeted. The worst of ten samples reaches 4.4 mV.
      - serious
      - A half-step cell, flipped when done rises, centres the residual. The whole comparator is held to 0.9 mV sigma, its input pair near 0.8 mV.
-     - row ``offset_after_trim``, row ``comparator_offset`` (bench ``cmp_offset``, ten samples)
+     - row ``offset_after_trim``, row ``comparator_offset`` (bench ``cmp_offset``, ten samples), row ``logic_bench``, which checks that half follows done and that the residual is centred
    * - R7
      - The TIA feedback factor is 0.21, not near 1, so a 50 MHz crossover needs 235 MHz of GBW and about 3.5 mS a side in the second stage.
      - minor
@@ -51,12 +51,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With one clock cycle a bit each decision reads the previous code, and a search of +5 mV ends at code 7. With one cycle the IF has 25 ns to settle and is 1.4 mV short at ss_cold.
      - minor
      - The comparator strobes on the falling edge, the decision is taken on the next rising edge, and each bit has two cycles (75 ns of settling).
-     - bench ``dac_search`` (run by hand at the three corners, not in CI), row ``function`` at ss_cold
+     - row ``logic_bench`` (bench ``logic``), whose every decision must read a strobe of its own trial code taken at least 70 ns after that code was set, and whose planted fault ``search_one_cycle`` decides one bit a cycle; bench ``dac_search`` (run by hand at the three corners, not in CI); row ``function`` at ss_cold
    * - R9
      - rst_n rising at 500 ns lands on a clock edge, and a settle time taken over the whole run includes the search's own steps.
      - minor
      - rst_n passes two flip-flops and is released at 512.5 ns. settle_ns is taken before rst_n rises, and none is printed otherwise.
-     - row ``startup``; the Icarus reset test once the logic bench exists
+     - row ``startup``; row ``logic_reset`` (bench ``logic``), which fails on any unknown trim or done after reset
    * - R10
      - Verilator's vlnggen reorders separate ports, so in d_cosim cmp can drive rst_n and done never rises.
      - minor
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A TIA two-tone run with an undefined source sees a noise gain near 1.7, where the running quad gives about 8, so the TIA's IM3 and the modelled IIP3 read about 6.5 dB optimistic.
      - serious
      - The two-tone run feeds the TIA through the resistance that the running quad presents (330 Ohm a side). The model's TIA term is taken the same way.
-     - row ``tia_im3``; row ``iip3`` once the model exists
+     - row ``tia_im3``; row ``iip3`` (bench ``model``, every corner), whose TIA run feeds 330 Ohm a side; the planted fault ``tia_tail_fingers`` is caught by ``iip3``
    * - S6
      - The TIA has an output and an input common-mode loop, but one figure was reported, so an unstable input loop could pass.
      - serious
