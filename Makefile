@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity check test clean
+.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity iip2 check test clean
 
 all: netlists cosim layout
 
@@ -97,6 +97,13 @@ $(MODEL_PARAMETERS):
 
 linearity: $(MODEL_PARAMETERS)
 	$(PYTHON) benches/model/linearity.py $(MODEL_PARAMETERS) doc/linearity.md doc/im3_vs_level.png --run "$(MODEL_RUN)"
+
+# the ten iip2 samples at tt and their table, outside CI
+IIP2_RUN := build/signoff/mismatch
+
+iip2: all
+	signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out $(IIP2_RUN)
+	$(PYTHON) doc/plots/iip2_csv.py $(IIP2_RUN)/spec/values.csv doc/iip2_samples.csv
 
 test:
 	$(PYTHON) -m pytest -q tests

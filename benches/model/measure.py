@@ -1,5 +1,6 @@
 """Measures of the model bench: tones, intercepts, block parameters and the parsing of ngspice and Icarus output."""
 
+import cmath
 import math
 import re
 
@@ -188,6 +189,28 @@ def cubic_at_output(y1, y2, product_low, product_high):
     return math.copysign(abs(larger), larger.real)
 
 
+# second order
+
+def switch_term(at_zero, at_probe, probe, target):
+    """Real coefficient s that gives the affine product at_zero + (at_probe - at_zero) s / probe the size of target.
+    Of the two roots the one nearer target in phase is taken; it is returned with that phase difference in degrees."""
+    values = (at_zero, at_probe, probe, target)
+    if not all(math.isfinite(abs(value)) for value in values):
+        raise MeasureError("a product or the probe coefficient is not finite")
+    if probe == 0 or at_probe == at_zero:
+        raise MeasureError("the probe run does not move the product")
+    slope = (at_probe - at_zero) / probe
+    size = abs(slope) ** 2
+    middle = (at_zero * slope.conjugate()).real
+    discriminant = middle ** 2 - size * (abs(at_zero) ** 2 - abs(target) ** 2)
+    if discriminant < 0:
+        raise MeasureError("no real coefficient brings the product to the target's size")
+    roots = [(-middle + sign * math.sqrt(discriminant)) / size for sign in (1, -1)]
+    phases = [abs(math.degrees(cmath.phase((at_zero + slope * root) / target))) for root in roots]
+    best = phases.index(min(phases))
+    return roots[best], phases[best]
+
+
 # lo
 
 def lo_timing(time, lo_difference, gate, vdd, start, stop):
@@ -218,3 +241,11 @@ def lo_timing(time, lo_difference, gate, vdd, start, stop):
     # circular mean, so delays near a whole period do not average to half of one
     angle = np.angle(np.mean(np.exp(2j * math.pi * np.array(delays) / period)))
     return float(np.mean(duties)) - 0.5, float((angle / (2 * math.pi)) % 1.0 * period)
+
+
+def quad_duty(time, lo_difference, gate_p, gate_n, vdd, start, stop):
+    """Duty-cycle error of the quad's square wave, the delay of gate_p and the two gates' own duty-cycle errors. The
+    square wave is +1 with gate_p high and -1 with gate_n high, so its mean is set by the difference of the two."""
+    duty_p, delay = lo_timing(time, lo_difference, gate_p, vdd, start, stop)
+    duty_n, _ = lo_timing(time, lo_difference, gate_n, vdd, start, stop)
+    return (duty_p - duty_n) / 2, delay, duty_p, duty_n

@@ -71,8 +71,8 @@ def fill(template, values):
     return template
 
 
-def spice_deck(name, values, header, netlist):
-    lines = (BENCH / f"{name}.sp").read_text().split("\n")
+def spice_deck(name, values, header, netlist, folder=BENCH):
+    lines = (Path(folder) / f"{name}.sp").read_text().split("\n")
     body = fill("\n".join(lines[1:]), values)
     return f"{lines[0]}\n{header}\n.include {netlist}\n{body}"
 
@@ -186,20 +186,23 @@ def cg_figures(wave, vdd):
     if_ = measure.phasor(time, wave["v(if_p)"] - wave["v(if_n)"], F_IF, start, stop, 50000)
     if abs(rf) <= 0 or abs(if_) <= 0:
         raise MeasureError("no tone at the rf input or the if output")
-    lo = wave["v(lo_p)"] - wave["v(lo_n)"]
-    duty_p, delay = measure.lo_timing(time, lo, wave["v(xq.xmix.gate_p)"], vdd, *LO_WINDOW)
-    duty_n, _ = measure.lo_timing(time, lo, wave["v(xq.xmix.gate_n)"], vdd, *LO_WINDOW)
-    # the quad's square wave is +1 with gate_p high and -1 with gate_n high, so its mean is set by the difference
     return {"cg_transistors_db": 20 * math.log10(abs(if_) / abs(rf)), "rf_pad_v": abs(rf),
-            "LO_DUTY_ERROR": (duty_p - duty_n) / 2, "LO_DELAY": delay,
-            "gate_p_duty_error_pct": duty_p * 100, "gate_n_duty_error_pct": duty_n * 100}
+            **gate_figures(wave, vdd, LO_WINDOW)}
 
 
-def model_cg(runner, overrides, vdd, rf_amplitude):
-    wave = runner.model("model_cg", overrides, {"VDD": vdd, "TONE1_FREQUENCY": F_RF, "TONE1_AMPLITUDE": rf_amplitude,
-                                                "STOP_TIME": CG_WINDOW[1] + 2e-9})
-    start, stop = CG_WINDOW
-    if_ = measure.phasor(wave["time"], wave["if_diff"], F_IF, start, stop, 2000)
+def gate_figures(wave, vdd, window):
+    lo = wave["v(lo_p)"] - wave["v(lo_n)"]
+    error, delay, duty_p, duty_n = measure.quad_duty(wave["time"], lo, wave["v(xq.xmix.gate_p)"],
+                                                     wave["v(xq.xmix.gate_n)"], vdd, *window)
+    return {"LO_DUTY_ERROR": error, "LO_DELAY": delay, "gate_p_duty_error_pct": duty_p * 100,
+            "gate_n_duty_error_pct": duty_n * 100}
+
+
+def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg"):
+    wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": rf, "TONE1_AMPLITUDE": rf_amplitude,
+                                          "STOP_TIME": window[1] + 2e-9})
+    start, stop = window
+    if_ = measure.phasor(wave["time"], wave["if_diff"], abs(rf - LO_HZ), start, stop, round((stop - start) / 125e-12))
     return 20 * math.log10(abs(if_) / rf_amplitude)
 
 
@@ -262,16 +265,16 @@ def run():
     return figures
 
 
-def main():
+def main(bench=run, name="model"):
     try:
-        figures = run()
-        for name, value in figures.items():
+        figures = bench()
+        for figure, value in figures.items():
             if not math.isfinite(value):
-                raise MeasureError(f"{name} has no finite value")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+                raise MeasureError(f"{figure} has no finite value")
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.6g}")
     except (MeasureError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
 

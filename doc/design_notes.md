@@ -357,3 +357,44 @@ $SIGNOFF_HEADER of a command bench holds the corner's .lib lines, seed, temperat
 ### Planted fault
 
 tests/faults/tia_tail_fingers.patch draws the TIA input pair's tail source with 4 fingers of 5 um in place of 16, so the pair runs at 50 uA. The model bench at tt on a patched copy of the project (`make netlists`, then `signoff sim signoff/tumbler_quad.toml model --corner tt`) gave iip3_dbm = -14.49 dBm, which misses the row, with the TIA's IM3 at -50.5 dBc for 57 mV a tone and TIA_A3 = +1.22 1/V^2. It also gave cg_error_db = 1.83 dB (21.68 dB for the model against 19.85 dB for the transistors), because the TIA's loop gain at the IF then depends more on its source than the 330 Ohm runs show. Other slips were tried on the TIA deck alone at tt first. Doubling or quadrupling the bias diode's width raised the IM3 to -66 and -60 dBc but cut the gain by 1.1 and 4 dB, so the IIP3 referred to the input moved little. A tenfold longer or shorter output common-mode divider resistor moved the output common mode to 0.32 or 0.83 V and raised the IM3 only to -71.5 and -81.9 dBc.
+
+## IIP2 over the mismatch samples
+
+The row iip2 is judged on the model, whose quad carries the switches' own second-order term SWITCH_A2 and the LO duty-cycle error LO_DUTY_ERROR. Both come from one two-tone transistor run of the whole channel for each mismatch sample (bench model_mismatch, benches/model_mismatch/mismatch.py).
+
+### Transistor run
+
+The deck instantiates tumbler_quad as xq with the ports and instance name of the trim deck, and nothing placed ahead of it draws mismatch, so sample k of this bench is trim sample k. This was checked at seeds 8 and 9 with operating points of both decks: the bias, vcm and lo_buffer output nodes agreed within 0.1 nV at each seed and differed between the seeds. The trim code is held at 16 with half low through 100 Ohm, the clock is parked low through 50 Ohm so that no comparator kick lands on the 20 MHz tone, and the IF outputs carry 1 pF and the comparator. The summing nodes are left to the TIA, because summing nodes held by a source show the switches only their on-resistance (design review, R15).
+
+Two tones at 2.460 and 2.464 GHz of 12.5 mV peak each, from 50 Ohm a side, reach the pads at -26.9 dBm each (differential, 100 Ohm, -26.88 to -26.96 dBm over the samples). With the LO at 2.44 GHz they land at 20 and 24 MHz and their IM2 at 4 MHz. A third source of 0.625 mV a side at 2.442 GHz (-52.8 dBm at the pads) gives the gain of a wanted signal at 2 MHz in the same run. The run lasts 800 ns, and every figure is a DFT over 300 to 800 ns, which holds two periods of 4 MHz and one of 2 MHz. The gate duty cycles are read over the last 10 ns, as the model bench reads them, and LO_DUTY_ERROR is half the difference of the gate_p and gate_n errors.
+
+At 25 mV a side the tones reach the pads at -20.9 dBm and the IF tones 0.37 V peak differential. From 12.5 to 25 mV the IM2 of sample 1 grew from 70 to 538 uV (3 dB/dB), from 6.25 to 12.5 mV from 19.4 to 70 uV (1.85 dB/dB), and at 25 mV the model clipped at its output swing, with 2.96 mV of IM2 before any switch term. The bench therefore uses 12.5 mV, where the IM2 is near square law. The IM2 of sample 1 over 250 ns windows starting at 250 to 550 ns stayed within 2 % of its mean. The wanted signal moved the IM2 of sample 2 by 0.6 % over the kept window (183.5 against 184.7 uV without it).
+
+### Model runs
+
+The model keeps its tt defaults, takes LO_DUTY_ERROR from the run and gets the pad amplitudes of the two tones. Its IM2 phasor is taken at SWITCH_A2 = 0 and 1, and SWITCH_A2 is solved on that line so that the size of the model's IM2 equals the transistors'. Of the two roots, the one whose IM2 lies nearer the transistors' in phase is kept, with both phasors referred to the product of the tones at the pads. A third run with the solved term must then give the transistors' IM2 within 1 %, or the bench fails. The solved run is also the row's two-tone run.
+
+IIP2 is 2 P_tone - P_IM2, where P_IM2 is the IM2 at the IF referred to the pads through the conversion gain of a wanted signal at 4 MHz, since that is the channel on which the IM2 falls. The model's gain is taken from a model run at 2.444 GHz. The transistor run holds no 4 MHz tone, so the transistors' gain at 4 MHz is their gain at 2 MHz less the model's own step from 2 to 4 MHz (0.47 dB). This reads 25.7 to 26.2 dB over the samples, against 26.33 dB from the cg bench at tt. The bench also prints iip2_tone_referred_dbm, in which the IM2 is referred through the model's gain at the tones' own IF of 20 and 24 MHz. The TIA's roll-off makes that figure 6.9 dB lower, and it does not describe the wanted channel.
+
+Without the switch term the model's IM2 comes from its TIA cubic acting on the two tones with the output offset of the mid code, about +102.4 dBm, because the two gm sides carry the same a2. The model's 4 MHz gain is 26.84 dB, 0.6 to 1.2 dB above the transistors' estimate, so iip2_dbm reads 0.6 to 1.2 dB above iip2_transistor_dbm.
+
+### Ten samples
+
+`make iip2`, which runs `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out build/signoff/mismatch` and writes doc/iip2_samples.csv, mixer_core extracted and the other cells from their schematics:
+
+| Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
+|---|---|---|---|---|---|
+| 1 | 48.98 | 48.20 | 71.0 | +0.913 | +0.00201 |
+| 2 | 40.76 | 39.90 | 183.5 | -2.344 | +0.00828 |
+| 3 | 43.79 | 42.71 | 129.4 | +1.657 | +0.00304 |
+| 4 | 39.66 | 39.02 | 206.0 | -2.662 | +0.01102 |
+| 5 | 46.29 | 45.46 | 97.0 | -1.240 | -0.00074 |
+| 6 | 40.84 | 39.99 | 180.7 | -2.323 | -0.00553 |
+| 7 | 51.35 | 50.48 | 53.9 | +0.696 | +0.00326 |
+| 8 | 52.95 | 52.05 | 45.1 | -0.575 | -0.00352 |
+| 9 | 39.12 | 38.10 | 221.3 | +2.837 | +0.00446 |
+| 10 | 41.97 | 40.82 | 160.9 | -2.041 | -0.00003 |
+
+The worst is sample 9 at 39.12 dBm, and sample 4 misses as well at 39.66 dBm, so the row is missed by 0.88 dB. The IM2 follows the duty-cycle error only loosely: sample 10 has almost none and the fifth largest IM2. The model's IM2 lies within 28 degrees of the transistors' in phase for eight samples, and 63 and 88 degrees off for samples 8 and 7, whose IM2 is the smallest.
+
+Each transistor run took 117 to 125 s of CPU and the five model runs of a sample 10.5 to 13.4 s. The whole run took 6.6 minutes of wall time and 22.2 CPU minutes on 4 cores.
