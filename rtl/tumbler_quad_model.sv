@@ -7,17 +7,17 @@ module tumbler_quad_model #(
 
   // gm sides, Norton current about the input common mode (A/V, A/V^2, A/V^3)
   parameter real INPUT_COUPLING_TIME = 2e-9,
-  parameter real GM_P_A1 = 23.8e-3,
+  parameter real GM_P_A1 = 24.2e-3,
   parameter real GM_P_A2 = 0.027,
-  parameter real GM_P_A3 = -0.143,
-  parameter real GM_N_A1 = 23.8e-3,
+  parameter real GM_P_A3 = -0.145,
+  parameter real GM_N_A1 = 24.2e-3,
   parameter real GM_N_A2 = 0.027,
-  parameter real GM_N_A3 = -0.143,
-  parameter real GM_OUTPUT_RESISTANCE = 374.0,
+  parameter real GM_N_A3 = -0.145,
+  parameter real GM_OUTPUT_RESISTANCE = 372.0,
 
   // blocking capacitor and switch quad; the quad resistance is what the running quad shows the tia at the if
-  parameter real BLOCKING_CAPACITANCE = 4.64e-12,
-  parameter real SWITCH_RESISTANCE = 25.8,
+  parameter real BLOCKING_CAPACITANCE = 4.63e-12,
+  parameter real SWITCH_RESISTANCE = 25.9,
   parameter real SWITCH_A2 = 0.0,
   parameter real QUAD_RESISTANCE = 246.0,
 
@@ -29,8 +29,8 @@ module tumbler_quad_model #(
 
   // tia
   parameter real FEEDBACK_RESISTANCE = 1668.0,
-  parameter real FEEDBACK_CAPACITANCE = 9.41e-12,
-  parameter real TIA_A3 = -4.9e-3,
+  parameter real FEEDBACK_CAPACITANCE = 6.58e-12,
+  parameter real TIA_A3 = -5.6e-3,
   parameter real TIA_OFFSET = 0.0,
   parameter real OUTPUT_COMMON_MODE = 0.503,
   parameter real OUTPUT_SWING = 0.38,

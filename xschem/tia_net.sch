@@ -27,10 +27,10 @@ T {6.6 pF: if pole near 12 MHz} 30 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=CFN model=cap_cmim w=6.6e-05 l=6.6e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 0 {name=l7 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 sig_type=std_logic lab=if_p}
-C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CSH model=cap_cmim w=8.2e-05 l=8.2e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CSH model=cap_cmim w=1.64e-04 l=1.64e-04 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=l9 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 600 -120 0 0 {name=l10 sig_type=std_logic lab=sum_n}
-T {10 pF across the inputs} 630 -160 0 0 0.2 0.2 {}
+T {40 pF across the inputs: less blocker swing on the switches, for IIP2} 630 -160 0 0 0.2 0.2 {}
 T {output common mode sense} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RSP w=5e-07 l=7.7e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l11 sig_type=std_logic lab=if_p}

@@ -322,7 +322,7 @@ The model bench (benches/model/model.py) runs three transistor decks at each cor
 | DAC_STEP, OUTPUT_COMMON_MODE | tia.sp, operating points at codes 0 and 31 | a 31st of the IF difference between the two codes; the output common mode at code 0 |
 | LO_DUTY_ERROR, LO_DELAY | cg.sp, last 10 ns of the conversion-gain run | half the difference of the gate_p and gate_n duty cycles, which is the mean of the quad's square wave; the delay from the rising crossing of lo_p - lo_n to the gate_p rising edge, within one period |
 
-QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults are the tt figures below. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
+QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults were the tt figures below until the IIP2 attempts. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
 
 ### Figures at each corner
 
@@ -374,13 +374,13 @@ At 25 mV a side the tones reach the pads at -20.9 dBm and the IF tones 0.37 V pe
 
 The model keeps its tt defaults, takes LO_DUTY_ERROR from the run and gets the pad amplitudes of the two tones. Its IM2 phasor is taken at SWITCH_A2 = 0 and 1, and SWITCH_A2 is solved on that line so that the size of the model's IM2 equals the transistors'. Of the two roots, the one whose IM2 lies nearer the transistors' in phase is kept, with both phasors referred to the product of the tones at the pads. A third run with the solved term must then give the transistors' IM2 within 1 %, or the bench fails. The solved run is also the row's two-tone run.
 
-IIP2 is 2 P_tone - P_IM2, where P_IM2 is the IM2 at the IF referred to the pads through the conversion gain of a wanted signal at 4 MHz, since that is the channel on which the IM2 falls. The model's gain is taken from a model run at 2.444 GHz. The transistor run holds no 4 MHz tone, so the transistors' gain at 4 MHz is their gain at 2 MHz less the model's own step from 2 to 4 MHz (0.47 dB). This reads 25.7 to 26.2 dB over the samples, against 26.33 dB from the cg bench at tt. The bench also prints iip2_tone_referred_dbm, in which the IM2 is referred through the model's gain at the tones' own IF of 20 and 24 MHz. The TIA's roll-off makes that figure 6.9 dB lower, and it does not describe the wanted channel.
+IIP2 is 2 P_tone - P_IM2, where P_IM2 is the IM2 at the IF referred to the pads through the conversion gain of a wanted signal at 4 MHz, since that is the channel on which the IM2 falls. The model's gain is taken from a model run at 2.444 GHz. The transistor run holds no 4 MHz tone, so the transistors' gain at 4 MHz is their gain at 2 MHz less the model's own step from 2 to 4 MHz (0.47 dB with the model's first defaults). This reads 25.7 to 26.2 dB over the samples, against 26.33 dB from the cg bench at tt. The bench also prints iip2_tone_referred_dbm, in which the IM2 is referred through the model's gain at the tones' own IF of 20 and 24 MHz. The TIA's roll-off makes that figure 6.9 dB lower, and it does not describe the wanted channel.
 
-Without the switch term the model's IM2 comes from its TIA cubic acting on the two tones with the output offset of the mid code, about +102.4 dBm, because the two gm sides carry the same a2. The model's 4 MHz gain is 26.84 dB, 0.6 to 1.2 dB above the transistors' estimate, so iip2_dbm reads 0.6 to 1.2 dB above iip2_transistor_dbm.
+Without the switch term the model's IM2 comes from its TIA cubic acting on the two tones with the output offset of the mid code, because the two gm sides carry the same a2. With its first defaults that gives about +102.4 dBm, and the model's 4 MHz gain is 26.84 dB, 0.6 to 1.2 dB above the transistors' estimate, so iip2_dbm reads 0.6 to 1.2 dB above iip2_transistor_dbm.
 
 ### Ten samples
 
-`make iip2`, which runs `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out build/signoff/mismatch` and writes doc/iip2_samples.csv, mixer_core extracted and the other cells from their schematics:
+The figures below are those of the TIA before the IIP2 attempts. They come from `make iip2`, which runs `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out build/signoff/mismatch` and writes doc/iip2_samples.csv, with mixer_core extracted and the other cells from their schematics:
 
 | Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
 |---|---|---|---|---|---|
@@ -398,3 +398,23 @@ Without the switch term the model's IM2 comes from its TIA cubic acting on the t
 The worst is sample 9 at 39.12 dBm, and sample 4 misses as well at 39.66 dBm, so the row is missed by 0.88 dB. The IM2 follows the duty-cycle error only loosely: sample 10 has almost none and the fifth largest IM2. The model's IM2 lies within 28 degrees of the transistors' in phase for eight samples, and 63 and 88 degrees off for samples 8 and 7, whose IM2 is the smallest.
 
 Each transistor run took 117 to 125 s of CPU and the five model runs of a sample 10.5 to 13.4 s. The whole run took 6.6 minutes of wall time and 22.2 CPU minutes on 4 cores.
+
+## IIP2 attempts
+
+The first ten-sample run missed the row at samples 9 and 4 (IIP2 over the mismatch samples). Each attempt was screened on the worst sample with the bench's own script, the header of that seed and a netlist edited from the run's, and then run over the ten samples with the command of `make iip2` into its own folder. tia_loop was run at tt, ss_cold and ff_hot and at the three crossings of benches/crossings.toml, and cg at tt. The model kept its previous tt defaults through the three attempts.
+
+A copy of the transistor deck that also saved the summing and quad nodes was run on sample 9 first. Over the window the summing nodes carried 26.8 mV differential at 20 MHz, 21.2 mV of common mode at 4 MHz and 3.1 mV of common mode at 2 f_LO (4.88 GHz), and the quad nodes 35.8 mV differential at 2.46 GHz. The IF output common mode moved by 21.7 mV at 4 MHz, against the 0.22 mV of differential IM2. With the summing-node sinks M9P and M9N drawn without mismatch the IM2 read 217 against 221 uV, so the sinks do not turn that common mode into a difference.
+
+| Attempt | Change | Sample 9 (dBm) | Worst of ten (dBm) | tia_phase_margin at tt, ss_cold, ff_hot (deg) | Kept |
+|---|---|---|---|---|---|
+| 1 | CSH from 10 to 40 pF (164 by 164 um) | 43.99 | 42.85 (sample 6) | 61.4, 63.3, 58.4 | yes |
+
+Before the attempts the margins were 72.6, 75.2 and 67.9 degrees.
+
+### Attempt 1: a larger differential shunt
+
+CSH went from 82 by 82 um to 164 by 164 um (10 to 40 pF), to lower the impedance that the summing nodes show the tones at 20 and 24 MHz and so the swing that the switches see. On sample 9 the summing-node difference at 20 MHz fell from 26.8 to 22.1 mV, the quad difference at 2.46 GHz from 35.8 to 28.7 mV and the IM2 from 221 to 130 uV, which gave 43.99 dBm. CSH of 20 pF gave only 40.08 dBm there. A size change draws the same mismatch, so the ten samples are those of the first run. They gave 42.85 dBm at sample 6 and 55.48 dBm at sample 7, so the row was met by 2.85 dB.
+
+The larger input capacitance lowers the differential loop's feedback factor, and its phase margin fell by 9.5 to 11.9 degrees, to 58.4 degrees at ff_hot and 55.2 degrees at the ss_cold_bcs crossing. The common-mode margins did not move, and tia_start read the same as before within 0.2 uV. cg at tt read 26.60 dB (26.33 dB before), and nf_dsb rose by 0.37 to 0.57 dB, to 7.24 dB at ss_cold. The whole channel (bench channel, three corners) settled at 324.05, 351.03 and 375.48 ns with conversion gains of 26.66, 26.13 and 26.38 dB, and drew 8.39 mW at tt.
+
+The attempt was kept. The model bench at tt then read FEEDBACK_CAPACITANCE = 6.58 pF in place of 9.41 pF, because the TIA fed through 330 Ohm a side now falls less between 100 kHz and 4 MHz, and TIA_A3 = -5.6e-3, GM_P_A1 = 24.2 mS, cg_error_db = 0.66 dB and iip3_dbm = 1.65 dBm. The model's defaults were moved to these tt figures (the two gm sides kept equal), so the model's 4 MHz gain rose from 26.84 to 27.29 dB.
