@@ -408,6 +408,7 @@ A copy of the transistor deck that also saved the summing and quad nodes was run
 | Attempt | Change | Sample 9 (dBm) | Worst of ten (dBm) | tia_phase_margin at tt, ss_cold, ff_hot (deg) | Kept |
 |---|---|---|---|---|---|
 | 1 | CSH from 10 to 40 pF (164 by 164 um) | 43.99 | 42.85 (sample 6) | 61.4, 63.3, 58.4 | yes |
+| 2 | CSH at 10 pF, and CGP and CGN of 20 pF (116 by 116 um) from sum_p and sum_n to vss | 49.29 | 44.19 (sample 2) | 68.3, 71.0, 63.9 | no |
 
 Before the attempts the margins were 72.6, 75.2 and 67.9 degrees.
 
@@ -418,3 +419,13 @@ CSH went from 82 by 82 um to 164 by 164 um (10 to 40 pF), to lower the impedance
 The larger input capacitance lowers the differential loop's feedback factor, and its phase margin fell by 9.5 to 11.9 degrees, to 58.4 degrees at ff_hot and 55.2 degrees at the ss_cold_bcs crossing. The common-mode margins did not move, and tia_start read the same as before within 0.2 uV. cg at tt read 26.60 dB (26.33 dB before), and nf_dsb rose by 0.37 to 0.57 dB, to 7.24 dB at ss_cold. The whole channel (bench channel, three corners) settled at 324.05, 351.03 and 375.48 ns with conversion gains of 26.66, 26.13 and 26.38 dB, and drew 8.39 mW at tt.
 
 The attempt was kept. The model bench at tt then read FEEDBACK_CAPACITANCE = 6.58 pF in place of 9.41 pF, because the TIA fed through 330 Ohm a side now falls less between 100 kHz and 4 MHz, and TIA_A3 = -5.6e-3, GM_P_A1 = 24.2 mS, cg_error_db = 0.66 dB and iip3_dbm = 1.65 dBm. The model's defaults were moved to these tt figures (the two gm sides kept equal), so the model's 4 MHz gain rose from 26.84 to 27.29 dB.
+
+### Attempt 2: common-mode capacitors on the summing nodes
+
+CSH shunts only the difference of the summing nodes, which are the sources of the switches, and leaves their common mode to the TIA's input stage. A common mode there moves the gate-source voltage of all four switches together, and a switch mismatch can turn that into IM2. CGP and CGN, 20 pF each from sum_p and sum_n to vss, were added to the TIA's feedback network, with CSH back at 10 pF.
+
+The screen on sample 9 gave them no mismatch of their own, so that every other draw stayed the same. The 2 f_LO common mode on the summing nodes fell from 3.1 to 0.21 mV and the IM2 from 221 to 68 uV, while the 4 MHz common mode moved only from 21.2 to 18.0 mV, which points to the 2 f_LO common mode as the main path. 5 and 10 pF a side gave 151 and 111 uV. In the schematic the two capacitors come last in tia_net and draw their own mismatch, which shifts the draws of trim_dac and the comparator but not those of the bias, the lo_buffer, the core or the rest of the TIA. Over the ten samples IIP2 runs from 44.19 dBm at sample 2 to 72.64 dBm at sample 6, so the row is met by 4.19 dB. Samples 2 and 5 are now the lowest (44.19 and 44.95 dBm), and the IM2 of sample 5 rose from 97 to 114 uV, so a second path with another phase remains.
+
+The capacitors also load the input common-mode loop and add 10 pF to the differential input. At tt, ss_cold and ff_hot the differential margin is 68.3, 71.0 and 63.9 degrees, the output common-mode loop 59.9, 63.3 and 58.1 degrees (from 62.0, 64.7 and 63.3) and the input common-mode loop 67.4, 65.2 and 73.6 degrees (from 89.4, 87.3 and 95.4). At the crossings the lowest margins are 60.2 degrees (differential, ss_cold_bcs), 56.5 degrees (output common mode, ff_hot_low) and 62.7 degrees (input common mode, ff_hot_wcs). cg at tt reads 26.43 dB (26.33 dB before) and nf_dsb 6.46, 6.79 and 6.48 dB (from 6.38, 6.67 and 6.42). tia_start reads 2.73, 4.78 and 2.71 mV at the outputs and 0.11, 0.16 and 3.48 mV at the summing nodes. The two capacitors take about 27,000 um2 in the TIA.
+
+The whole channel (bench channel, three corners) then printed no settle_ns. Over the last 100 ns before rst_n the smoothed output common mode still moved by 5.6, 10.6 and 5.5 mV about its mean at tt, ss_cold and ff_hot, where the measure allows 2.5 mV. At tt it rose from 429 mV at 250 ns to 517 mV at 450 ns and fell back to 511 mV by 500 ns, a slow swing that the baseline, settled at 324 ns, does not show, and the input common-mode loop had lost 22 degrees of margin. The startup row would be lost, so the attempt was not kept.
