@@ -409,6 +409,7 @@ A copy of the transistor deck that also saved the summing and quad nodes was run
 |---|---|---|---|---|---|
 | 1 | CSH from 10 to 40 pF (164 by 164 um) | 43.99 | 42.85 (sample 6) | 61.4, 63.3, 58.4 | yes |
 | 2 | CSH at 10 pF, and CGP and CGN of 20 pF (116 by 116 um) from sum_p and sum_n to vss | 49.29 | 44.19 (sample 2) | 68.3, 71.0, 63.9 | no |
+| 3 | attempt 2 with CSH at 40 pF | 54.43 | 50.03 (sample 2) | 59.5, 61.2, 56.9 | no |
 
 Before the attempts the margins were 72.6, 75.2 and 67.9 degrees.
 
@@ -429,3 +430,9 @@ The screen on sample 9 gave them no mismatch of their own, so that every other d
 The capacitors also load the input common-mode loop and add 10 pF to the differential input. At tt, ss_cold and ff_hot the differential margin is 68.3, 71.0 and 63.9 degrees, the output common-mode loop 59.9, 63.3 and 58.1 degrees (from 62.0, 64.7 and 63.3) and the input common-mode loop 67.4, 65.2 and 73.6 degrees (from 89.4, 87.3 and 95.4). At the crossings the lowest margins are 60.2 degrees (differential, ss_cold_bcs), 56.5 degrees (output common mode, ff_hot_low) and 62.7 degrees (input common mode, ff_hot_wcs). cg at tt reads 26.43 dB (26.33 dB before) and nf_dsb 6.46, 6.79 and 6.48 dB (from 6.38, 6.67 and 6.42). tia_start reads 2.73, 4.78 and 2.71 mV at the outputs and 0.11, 0.16 and 3.48 mV at the summing nodes. The two capacitors take about 27,000 um2 in the TIA.
 
 The whole channel (bench channel, three corners) then printed no settle_ns. Over the last 100 ns before rst_n the smoothed output common mode still moved by 5.6, 10.6 and 5.5 mV about its mean at tt, ss_cold and ff_hot, where the measure allows 2.5 mV. At tt it rose from 429 mV at 250 ns to 517 mV at 450 ns and fell back to 511 mV by 500 ns, a slow swing that the baseline, settled at 324 ns, does not show, and the input common-mode loop had lost 22 degrees of margin. The startup row would be lost, so the attempt was not kept.
+
+### Attempt 3: both shunts
+
+CSH went back to 40 pF with CGP and CGN in place, to take the remaining path of samples 2 and 5. Screened with the netlists of attempt 2's run, sample 2 gave 50.03 dBm and sample 5 50.15 dBm, and 45.82 and 46.28 dBm with CSH at 20 pF. The draws are those of attempt 2. Over the ten samples IIP2 runs from 50.03 dBm at sample 2 to 71.77 dBm at sample 6.
+
+The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot, which holds the row, but it reads 54.1 degrees at the ss_cold_bcs crossing, below 55. The attempt carries the capacitors of attempt 2, whose channel run missed the startup row, and its own channel run was not made. It was not kept.
