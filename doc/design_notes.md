@@ -403,7 +403,7 @@ Each transistor run took 117 to 125 s of CPU and the five model runs of a sample
 
 The first ten-sample run missed the row at samples 9 and 4 (IIP2 over the mismatch samples). Each attempt was screened on the worst sample with the bench's own script, the header of that seed and a netlist edited from the run's, and then run over the ten samples with the command of `make iip2` into its own folder. tia_loop was run at tt, ss_cold and ff_hot and at the three crossings of benches/crossings.toml, and cg at tt. The model kept its previous tt defaults through the three attempts.
 
-A copy of the transistor deck that also saved the summing and quad nodes was run on sample 9 first. Over the window the summing nodes carried 26.8 mV differential at 20 MHz, 21.2 mV of common mode at 4 MHz and 3.1 mV of common mode at 2 f_LO (4.88 GHz), and the quad nodes 35.8 mV differential at 2.46 GHz. The IF output common mode moved by 21.7 mV at 4 MHz, against the 0.22 mV of differential IM2. With the summing-node sinks M9P and M9N drawn without mismatch the IM2 read 217 against 221 uV, so the sinks do not turn that common mode into a difference.
+A copy of the transistor deck that also saved the summing and quad nodes was run on sample 9 first. Over the window the summing nodes carried 26.8 mV differential at 20 MHz, 21.2 mV of common mode at 4 MHz and 3.1 mV of common mode at 2 f_LO (4.88 GHz), and the quad nodes 35.8 mV differential at 2.46 GHz. The IF output common mode moved by 21.7 mV at 4 MHz, against the 0.22 mV of differential IM2. With the summing-node sinks M9P and M9N drawn without mismatch (which also moves the draws of trim_dac and the comparator) the IM2 read 217 against 221 uV, so the sinks do not turn that common mode into a difference.
 
 | Attempt | Change | Sample 9 (dBm) | Worst of ten (dBm) | tia_phase_margin at tt, ss_cold, ff_hot (deg) | Kept |
 |---|---|---|---|---|---|
@@ -436,3 +436,22 @@ The whole channel (bench channel, three corners) then printed no settle_ns. Over
 CSH went back to 40 pF with CGP and CGN in place, to take the remaining path of samples 2 and 5. Screened with the netlists of attempt 2's run, sample 2 gave 50.03 dBm and sample 5 50.15 dBm, and 45.82 and 46.28 dBm with CSH at 20 pF. The draws are those of attempt 2. Over the ten samples IIP2 runs from 50.03 dBm at sample 2 to 71.77 dBm at sample 6.
 
 The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot, which holds the row, but it reads 54.1 degrees at the ss_cold_bcs crossing, below 55. The attempt carries the capacitors of attempt 2, whose channel run missed the startup row, and its own channel run was not made. It was not kept.
+
+### Ten samples with the kept TIA
+
+`make iip2` on the kept design, with the model's new defaults (mixer_core extracted, the other cells from their schematics):
+
+| Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
+|---|---|---|---|---|---|
+| 1 | 53.27 | 52.55 | 46.9 | +0.551 | +0.00201 |
+| 2 | 46.43 | 45.63 | 103.4 | -1.199 | +0.00828 |
+| 3 | 48.30 | 47.28 | 83.5 | +0.974 | +0.00306 |
+| 4 | 47.95 | 47.40 | 86.0 | -1.006 | +0.01102 |
+| 5 | 48.23 | 47.46 | 84.1 | -0.975 | -0.00074 |
+| 6 | 43.29 | 42.51 | 147.9 | -1.724 | -0.00554 |
+| 7 | 55.92 | 55.13 | 34.5 | -0.400 | +0.00327 |
+| 8 | 49.96 | 49.12 | 68.8 | +0.805 | -0.00352 |
+| 9 | 44.44 | 43.50 | 130.1 | +1.517 | +0.00446 |
+| 10 | 50.91 | 49.82 | 62.1 | -0.715 | -0.00003 |
+
+The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor figures are 0.5 to 1.1 dB lower, because the model's 4 MHz gain of 27.28 dB lies above the transistors' estimate of 26.19 to 26.73 dB. The IM2 of every sample is that of attempt 1's run, and the model now gives +96.65 dBm without the switch term. Each transistor run took 125 to 173 s of CPU and the model runs of a sample 12.1 to 20.0 s, while other simulations shared the machine. The whole run took 7.9 minutes of wall time and 26.2 CPU minutes on 4 cores. With the kept TIA, trim, offset_mult, tia_twotone, cmp_offset and dac_search were not rerun, nor the model bench at ss_cold and ff_hot or the crossings beyond tia_loop.
