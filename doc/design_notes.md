@@ -322,7 +322,7 @@ The model bench (benches/model/model.py) runs three transistor decks at each cor
 | DAC_STEP, OUTPUT_COMMON_MODE | tia.sp, operating points at codes 0 and 31 | a 31st of the IF difference between the two codes; the output common mode at code 0 |
 | LO_DUTY_ERROR, LO_DELAY | cg.sp, last 10 ns of the conversion-gain run | half the difference of the gate_p and gate_n duty cycles, which is the mean of the quad's square wave; the delay from the rising crossing of lo_p - lo_n to the gate_p rising edge, within one period |
 
-QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults are the tt figures below. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
+QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults were the tt figures below until the IIP2 attempts. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
 
 ### Figures at each corner
 
@@ -414,3 +414,101 @@ At 35 % core utilisation the core was 52.9 um wide and the kit's power grid stop
 ### Planted fault
 
 tests/faults/search_one_cycle.patch sets second_cycle in the decision branch where it should clear it, so after the first bit trim_search decides one bit every clock cycle. Each decision then reads a strobe taken 25 ns after its trial code was set, when the IF has covered about 80 % of the step. The logic bench on a patched copy of the project (`make cosim`, then `signoff sim signoff/tumbler_quad.toml logic --corner tt`) printed failures = 112, so the row logic_bench was missed. Every search that passed the first bit broke the strobe check, and five cases ended one or two codes away (19 for 20, 12 for 11, 11 for 10 in the 5 mV case, 24 for 22 and 7 for 8 after the resets). reset_unknowns stayed 0.
+
+## IIP2 over the mismatch samples
+
+The row iip2 is judged on the model, whose quad carries the switches' own second-order term SWITCH_A2 and the LO duty-cycle error LO_DUTY_ERROR. Both come from one two-tone transistor run of the whole channel for each mismatch sample (bench model_mismatch, benches/model_mismatch/mismatch.py).
+
+### Transistor run
+
+The deck instantiates tumbler_quad as xq with the ports and instance name of the trim deck, and nothing placed ahead of it draws mismatch, so sample k of this bench is trim sample k. This was checked at seeds 8 and 9 with operating points of both decks: the bias, vcm and lo_buffer output nodes agreed within 0.1 nV at each seed and differed between the seeds. The trim code is held at 16 with half low through 100 Ohm, the clock is parked low through 50 Ohm so that no comparator kick lands on the 20 MHz tone, and the IF outputs carry 1 pF and the comparator. The summing nodes are left to the TIA, because summing nodes held by a source show the switches only their on-resistance (design review, R15).
+
+Two tones at 2.460 and 2.464 GHz of 12.5 mV peak each, from 50 Ohm a side, reach the pads at -26.9 dBm each (differential, 100 Ohm, -26.88 to -26.96 dBm over the samples). With the LO at 2.44 GHz they land at 20 and 24 MHz and their IM2 at 4 MHz. A third source of 0.625 mV a side at 2.442 GHz (-52.8 dBm at the pads) gives the gain of a wanted signal at 2 MHz in the same run. The run lasts 800 ns, and every figure is a DFT over 300 to 800 ns, which holds two periods of 4 MHz and one of 2 MHz. The gate duty cycles are read over the last 10 ns, as the model bench reads them, and LO_DUTY_ERROR is half the difference of the gate_p and gate_n errors.
+
+At 25 mV a side the tones reach the pads at -20.9 dBm and the IF tones 0.37 V peak differential. From 12.5 to 25 mV the IM2 of sample 1 grew from 70 to 538 uV (3 dB/dB), from 6.25 to 12.5 mV from 19.4 to 70 uV (1.85 dB/dB), and at 25 mV the model clipped at its output swing, with 2.96 mV of IM2 before any switch term. The bench therefore uses 12.5 mV, where the IM2 is near square law. The IM2 of sample 1 over 250 ns windows starting at 250 to 550 ns stayed within 2 % of its mean. The wanted signal moved the IM2 of sample 2 by 0.6 % over the kept window (183.5 against 184.7 uV without it).
+
+### Model runs
+
+The model keeps its tt defaults, takes LO_DUTY_ERROR from the run and gets the pad amplitudes of the two tones. Its IM2 phasor is taken at SWITCH_A2 = 0 and 1, and SWITCH_A2 is solved on that line so that the size of the model's IM2 equals the transistors'. Of the two roots, the one whose IM2 lies nearer the transistors' in phase is kept, with both phasors referred to the product of the tones at the pads. A third run with the solved term must then give the transistors' IM2 within 1 %, or the bench fails. The solved run is also the row's two-tone run.
+
+IIP2 is 2 P_tone - P_IM2, where P_IM2 is the IM2 at the IF referred to the pads through the conversion gain of a wanted signal at 4 MHz, since that is the channel on which the IM2 falls. The model's gain is taken from a model run at 2.444 GHz. The transistor run holds no 4 MHz tone, so the transistors' gain at 4 MHz is their gain at 2 MHz less the model's own step from 2 to 4 MHz (0.47 dB with the model's first defaults). This reads 25.7 to 26.2 dB over the samples, against 26.33 dB from the cg bench at tt. The bench also prints iip2_tone_referred_dbm, in which the IM2 is referred through the model's gain at the tones' own IF of 20 and 24 MHz. The TIA's roll-off makes that figure 6.9 dB lower, and it does not describe the wanted channel.
+
+Without the switch term the model's IM2 comes from its TIA cubic acting on the two tones with the output offset of the mid code, because the two gm sides carry the same a2. With its first defaults that gives about +102.4 dBm, and the model's 4 MHz gain is 26.84 dB, 0.6 to 1.2 dB above the transistors' estimate, so iip2_dbm reads 0.6 to 1.2 dB above iip2_transistor_dbm.
+
+### Ten samples
+
+The figures below are those of the TIA before the IIP2 attempts. They come from `make iip2`, which runs `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out build/signoff/mismatch` and writes doc/iip2_samples.csv, with mixer_core extracted and the other cells from their schematics:
+
+| Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
+|---|---|---|---|---|---|
+| 1 | 48.98 | 48.20 | 71.0 | +0.913 | +0.00201 |
+| 2 | 40.76 | 39.90 | 183.5 | -2.344 | +0.00828 |
+| 3 | 43.79 | 42.71 | 129.4 | +1.657 | +0.00304 |
+| 4 | 39.66 | 39.02 | 206.0 | -2.662 | +0.01102 |
+| 5 | 46.29 | 45.46 | 97.0 | -1.240 | -0.00074 |
+| 6 | 40.84 | 39.99 | 180.7 | -2.323 | -0.00553 |
+| 7 | 51.35 | 50.48 | 53.9 | +0.696 | +0.00326 |
+| 8 | 52.95 | 52.05 | 45.1 | -0.575 | -0.00352 |
+| 9 | 39.12 | 38.10 | 221.3 | +2.837 | +0.00446 |
+| 10 | 41.97 | 40.82 | 160.9 | -2.041 | -0.00003 |
+
+The worst is sample 9 at 39.12 dBm, and sample 4 misses as well at 39.66 dBm, so the row is missed by 0.88 dB. The IM2 follows the duty-cycle error only loosely: sample 10 has almost none and the fifth largest IM2. The model's IM2 lies within 28 degrees of the transistors' in phase for eight samples, and 63 and 88 degrees off for samples 8 and 7, whose IM2 is the smallest.
+
+Each transistor run took 117 to 125 s of CPU and the five model runs of a sample 10.5 to 13.4 s. The whole run took 6.6 minutes of wall time and 22.2 CPU minutes on 4 cores.
+
+## IIP2 attempts
+
+The first ten-sample run missed the row at samples 9 and 4 (IIP2 over the mismatch samples). Each attempt was screened on the worst sample with the bench's own script, the header of that seed and a netlist edited from the run's, and then run over the ten samples with the command of `make iip2` into its own folder. tia_loop was run at tt, ss_cold and ff_hot and at the three crossings of benches/crossings.toml, and cg at tt. The model kept its previous tt defaults through the three attempts.
+
+A copy of the transistor deck that also saved the summing and quad nodes was run on sample 9 first. Over the window the summing nodes carried 26.8 mV differential at 20 MHz, 21.2 mV of common mode at 4 MHz and 3.1 mV of common mode at 2 f_LO (4.88 GHz), and the quad nodes 35.8 mV differential at 2.46 GHz. The IF output common mode moved by 21.7 mV at 4 MHz, against the 0.22 mV of differential IM2. With the summing-node sinks M9P and M9N drawn without mismatch (which also moves the draws of trim_dac and the comparator) the IM2 read 217 against 221 uV, so the sinks do not turn that common mode into a difference.
+
+| Attempt | Change | Sample 9 (dBm) | Worst of ten (dBm) | tia_phase_margin at tt, ss_cold, ff_hot (deg) | Kept |
+|---|---|---|---|---|---|
+| 1 | CSH from 10 to 40 pF (164 by 164 um) | 43.99 | 42.85 (sample 6) | 61.4, 63.3, 58.4 | yes |
+| 2 | CSH at 10 pF, and CGP and CGN of 20 pF (116 by 116 um) from sum_p and sum_n to vss | 49.29 | 44.19 (sample 2) | 68.3, 71.0, 63.9 | no |
+| 3 | attempt 2 with CSH at 40 pF | 54.43 | 50.03 (sample 2) | 59.5, 61.2, 56.9 | no |
+
+Before the attempts the margins were 72.6, 75.2 and 67.9 degrees.
+
+### Attempt 1: a larger differential shunt
+
+CSH went from 82 by 82 um to 164 by 164 um (10 to 40 pF), to lower the impedance that the summing nodes show the tones at 20 and 24 MHz and so the swing that the switches see. On sample 9 the summing-node difference at 20 MHz fell from 26.8 to 22.1 mV, the quad difference at 2.46 GHz from 35.8 to 28.7 mV and the IM2 from 221 to 130 uV, which gave 43.99 dBm. CSH of 20 pF gave only 40.08 dBm there. A size change draws the same mismatch, so the ten samples are those of the first run. They gave 42.85 dBm at sample 6 and 55.48 dBm at sample 7, so the row was met by 2.85 dB.
+
+The larger input capacitance lowers the differential loop's feedback factor, and its phase margin fell by 9.5 to 11.9 degrees, to 58.4 degrees at ff_hot and 55.2 degrees at the ss_cold_bcs crossing. The common-mode margins did not move, and tia_start read the same as before within 0.2 uV. cg at tt read 26.60 dB (26.33 dB before), and nf_dsb rose by 0.37 to 0.57 dB, to 7.24 dB at ss_cold. The whole channel (bench channel, three corners) settled at 324.05, 351.03 and 375.48 ns with conversion gains of 26.66, 26.13 and 26.38 dB, and drew 8.39 mW at tt.
+
+The attempt was kept. The model bench at tt then read FEEDBACK_CAPACITANCE = 6.58 pF in place of 9.41 pF, because the TIA fed through 330 Ohm a side now falls less between 100 kHz and 4 MHz, and TIA_A3 = -5.6e-3, GM_P_A1 = 24.2 mS, cg_error_db = 0.66 dB and iip3_dbm = 1.65 dBm. The model's defaults were moved to these tt figures (the two gm sides kept equal), so the model's 4 MHz gain rose from 26.84 to 27.29 dB.
+
+### Attempt 2: common-mode capacitors on the summing nodes
+
+CSH shunts only the difference of the summing nodes, which are the sources of the switches, and leaves their common mode to the TIA's input stage. A common mode there moves the gate-source voltage of all four switches together, and a switch mismatch can turn that into IM2. CGP and CGN, 20 pF each from sum_p and sum_n to vss, were added to the TIA's feedback network, with CSH back at 10 pF.
+
+The screen on sample 9 gave them no mismatch of their own, so that every other draw stayed the same. The 2 f_LO common mode on the summing nodes fell from 3.1 to 0.21 mV and the IM2 from 221 to 68 uV, while the 4 MHz common mode moved only from 21.2 to 18.0 mV, which points to the 2 f_LO common mode as the main path. 5 and 10 pF a side gave 151 and 111 uV. In the schematic the two capacitors come last in tia_net and draw their own mismatch, which shifts the draws of trim_dac and the comparator but not those of the bias, the lo_buffer, the core or the rest of the TIA. Over the ten samples IIP2 runs from 44.19 dBm at sample 2 to 72.64 dBm at sample 6, so the row is met by 4.19 dB. Samples 2 and 5 are now the lowest (44.19 and 44.95 dBm), and the IM2 of sample 5 rose from 97 to 114 uV, so a second path with another phase remains.
+
+The capacitors also load the input common-mode loop and add 10 pF to the differential input. At tt, ss_cold and ff_hot the differential margin is 68.3, 71.0 and 63.9 degrees, the output common-mode loop 59.9, 63.3 and 58.1 degrees (from 62.0, 64.7 and 63.3) and the input common-mode loop 67.4, 65.2 and 73.6 degrees (from 89.4, 87.3 and 95.4). At the crossings the lowest margins are 60.2 degrees (differential, ss_cold_bcs), 56.5 degrees (output common mode, ff_hot_low) and 62.7 degrees (input common mode, ff_hot_wcs). cg at tt reads 26.43 dB (26.33 dB before) and nf_dsb 6.46, 6.79 and 6.48 dB (from 6.38, 6.67 and 6.42). tia_start reads 2.73, 4.78 and 2.71 mV at the outputs and 0.11, 0.16 and 3.48 mV at the summing nodes. The two capacitors take about 27,000 um2 in the TIA.
+
+The whole channel (bench channel, three corners) then printed no settle_ns. Over the last 100 ns before rst_n the smoothed output common mode still moved by 5.6, 10.6 and 5.5 mV about its mean at tt, ss_cold and ff_hot, where the measure allows 2.5 mV. At tt it rose from 429 mV at 250 ns to 517 mV at 450 ns and fell back to 511 mV by 500 ns, a slow swing that the baseline, settled at 324 ns, does not show, and the input common-mode loop had lost 22 degrees of margin. The startup row would be lost, so the attempt was not kept.
+
+### Attempt 3: both shunts
+
+CSH went back to 40 pF with CGP and CGN in place, to take the remaining path of samples 2 and 5. Screened with the netlists of attempt 2's run, sample 2 gave 50.03 dBm and sample 5 50.15 dBm, and 45.82 and 46.28 dBm with CSH at 20 pF. The draws are those of attempt 2. Over the ten samples IIP2 runs from 50.03 dBm at sample 2 to 71.77 dBm at sample 6.
+
+The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot, which holds the row, but it reads 54.1 degrees at the ss_cold_bcs crossing, below 55. The attempt carries the capacitors of attempt 2, whose channel run missed the startup row, and its own channel run was not made. It was not kept.
+
+### Ten samples with the kept TIA
+
+`make iip2` on the kept design, with the model's new defaults (mixer_core extracted, the other cells from their schematics):
+
+| Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
+|---|---|---|---|---|---|
+| 1 | 53.27 | 52.55 | 46.9 | +0.551 | +0.00201 |
+| 2 | 46.43 | 45.63 | 103.4 | -1.199 | +0.00828 |
+| 3 | 48.30 | 47.28 | 83.5 | +0.974 | +0.00306 |
+| 4 | 47.95 | 47.40 | 86.0 | -1.006 | +0.01102 |
+| 5 | 48.23 | 47.46 | 84.1 | -0.975 | -0.00074 |
+| 6 | 43.29 | 42.51 | 147.9 | -1.724 | -0.00554 |
+| 7 | 55.92 | 55.13 | 34.5 | -0.400 | +0.00327 |
+| 8 | 49.96 | 49.12 | 68.8 | +0.805 | -0.00352 |
+| 9 | 44.44 | 43.50 | 130.1 | +1.517 | +0.00446 |
+| 10 | 50.91 | 49.82 | 62.1 | -0.715 | -0.00003 |
+
+The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor figures are 0.5 to 1.1 dB lower, because the model's 4 MHz gain of 27.28 dB lies above the transistors' estimate of 26.19 to 26.73 dB. The IM2 of every sample is that of attempt 1's run, and the model now gives +96.65 dBm without the switch term. Each transistor run took 125 to 173 s of CPU and the model runs of a sample 12.1 to 20.0 s, while other simulations shared the machine. The whole run took 7.9 minutes of wall time and 26.2 CPU minutes on 4 cores. With the kept TIA, trim, offset_mult, tia_twotone, cmp_offset and dac_search were not rerun, nor the model bench at ss_cold and ff_hot or the crossings beyond tia_loop.
