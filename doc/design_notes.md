@@ -291,17 +291,17 @@ cmp_offset ramped the differential input from -8 to +8 mV and back over 10.4 us,
 
 ## Conversion gain across the band
 
-`make band` runs the cg bench with the LO at 2.400, 2.420, 2.440, 2.460 and 2.476 GHz and RF 4 MHz above it, at the three corners, on the extracted core (commit 82e6b00). The gain falls by 0.03 to 0.11 dB from the bottom of the band to the top, and ss_cold is the lowest everywhere.
+`make band` runs the cg bench with the LO at 2.400, 2.420, 2.440, 2.460 and 2.476 GHz and RF 4 MHz above it, at the three corners, on the extracted core. The figures below come from the same runs started with `-j 7` in place of the target's `-j 2`, at commit 732730f with the 40 pF TIA shunt. The gain falls by 0.04 to 0.11 dB from the bottom of the band to the top, and ss_cold is the lowest everywhere.
 
 | RF (GHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
-| 2.404 | 26.34 | 25.74 | 26.23 |
-| 2.424 | 26.33 | 25.71 | 26.21 |
-| 2.444 | 26.33 | 25.68 | 26.20 |
-| 2.464 | 26.32 | 25.65 | 26.19 |
-| 2.480 | 26.31 | 25.63 | 26.18 |
+| 2.404 | 26.62 | 26.05 | 26.48 |
+| 2.424 | 26.61 | 26.02 | 26.47 |
+| 2.444 | 26.60 | 25.99 | 26.45 |
+| 2.464 | 26.59 | 25.96 | 26.44 |
+| 2.480 | 26.58 | 25.94 | 26.44 |
 
-The cg deck takes its LO from the corner parameter flo, 2.44 GHz by default. At 2.444 GHz the three corners give exactly the figures of the CI run of 83f247d, in which the deck still had its frequencies written out. doc/cg_band.png is drawn from this run by doc/plots/cg_band.py.
+The cg deck takes its LO from the corner parameter flo, 2.44 GHz by default. With the 10 pF shunt (commit 82e6b00) the same runs read 26.34 to 26.31 dB at tt, 25.74 to 25.63 dB at ss_cold and 26.23 to 26.18 dB at ff_hot, and at 2.444 GHz they gave exactly the figures of the CI run of 83f247d, in which the deck still had its frequencies written out. doc/cg_band.png is drawn from the later run by doc/plots/cg_band.py.
 
 ## Real-number model and its bench
 
