@@ -291,7 +291,7 @@ cmp_offset ramped the differential input from -8 to +8 mV and back over 10.4 us,
 
 ## Conversion gain across the band
 
-`make band` runs the cg bench with the LO at 2.400, 2.420, 2.440, 2.460 and 2.476 GHz and RF 4 MHz above it, at the three corners, on the extracted core. The figures below come from the same runs started with `-j 7` in place of the target's `-j 2`, at commit 732730f with the 40 pF TIA shunt. The gain falls by 0.04 to 0.11 dB from the bottom of the band to the top, and ss_cold is the lowest everywhere.
+`make band` runs the cg bench with the LO at 2.400, 2.420, 2.440, 2.460 and 2.476 GHz and RF 4 MHz above it, at the three corners, on the extracted core. The figures below come from the same runs started with `-j 7` in place of the target's `-j 2`, on the circuits of commit 7aca589, with the 40 pF TIA shunt. The gain falls by 0.04 to 0.11 dB from the bottom of the band to the top, and ss_cold is the lowest everywhere.
 
 | RF (GHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
