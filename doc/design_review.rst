@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 and S10 while the IIP2 row was closed.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The model's quad is a linear resistance and a square wave with duty-cycle error. A switch-threshold mismatch makes a difference-frequency current after the blocking capacitor that the model leaves out, so the IIP2 row could pass a quad at +30 dBm.
      - serious
      - For each sample, the difference-frequency current of a short two-tone transistor run of the mismatched gm, quad and LO driver enters the model's quad as a second-order term.
-     - row ``iip2`` once the model exists (open)
+     - row ``iip2`` (bench ``model_mismatch``, ten samples), whose SWITCH_A2 of each sample is solved from a two-tone run of the whole channel on transistors; without it the model reads about +97 dBm
    * - S2
      - With the comparator stuck at 1, the search clears every bit and ends at -15.25 mV, inside the trim range, so the channel printed a gain and the function row passed.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A two-tone run of the core with the summing nodes held by a source shows the switches only their on-resistance, so the switch IM2 term reads 10 dB or more low, and a deck holding only mixer_core draws each seed's mismatch in another order than trim.
      - serious
      - The per-sample two-tone run instantiates tumbler_quad as trim does and reads IM2 at the IF.
-     - row ``iip2`` once the model exists (open)
+     - row ``iip2`` (bench ``model_mismatch``), whose deck instantiates tumbler_quad as trim does; operating points of both decks agreed within 0.1 nV at seeds 8 and 9
    * - R16
      - Merging fingers leaves each edge finger apart and keeps the dummies, about 35 devices where the schematic has 13, and the statistical reason given for merging was wrong.
      - minor
@@ -132,4 +132,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - minor
      - Couplers of 4 pF, four units each in a common centroid.
      - row ``gm_transconductance`` at every corner, and the crossing runs
-
+   * - S9
+     - With the 10 pF TIA input shunt the summing nodes carried 26.8 mV at 20 MHz from two -26.9 dBm tones, and the switch mismatch of two of the ten samples turned it into IM2 at the IF. IIP2 read 39.12 dBm at sample 9, below the specification's +40 dBm.
+     - serious
+     - The shunt is 40 pF (164 by 164 um). Two other attempts, 20 pF from each summing node to vss with and without the larger shunt, are recorded in the design notes and were not kept.
+     - row ``iip2`` (bench ``model_mismatch``, ten samples)
+   * - S10
+     - The 40 pF shunt lowers the TIA's differential feedback factor, and the differential phase margin at the ss_cold_bcs crossing falls from 65.6 to 55.2 degrees, 0.2 degrees above the row's limit.
+     - minor
+     - None yet. The row holds at the three sign-off corners with 58.4 degrees or more, and the crossing is run again with any change of the TIA.
+     - row ``tia_phase_margin`` (bench ``tia_loop``, every corner); the crossing run of tia_loop

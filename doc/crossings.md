@@ -8,6 +8,18 @@ The sign-off corners pair slow transistors with slow passives at the low supply 
 | ff_hot_low | ff | 1.08 | 85 | bcs |
 | ff_hot_wcs | ff | 1.32 | 85 | wcs |
 
+## TIA loops with the 40 pF shunt
+
+The TIA's differential input shunt grew from 10 to 40 pF for IIP2 (design notes, IIP2 attempts). tia_loop was then run again at the three crossings (`signoff sim benches/crossings.toml tia_loop --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs`), with the extracted core and the schematics of the other cells.
+
+| Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|---|
+| tia_phase_margin | min 55 | 55.2 | 58.2 | 67.0 | deg |
+| cmfb_phase_margin | min 45 | 62.3 | 61.4 | 63.9 | deg |
+| in_cm_phase_margin | min 45 | 94.7 | 94.2 | 87.5 | deg |
+
+Every row holds, but the differential margin at ss_cold_bcs is now 0.2 degrees above its limit, where it had 10.6 degrees before. The other benches below were run with the 10 pF shunt and have not been run at the crossings since.
+
 ## Results on the extracted core
 
 The figures below come from `make crossings` at commit 4bf761b, with the drawn mixer_core simulated from its extraction and every other block from its schematic. The comparator runs with two mismatch samples at each crossing and every other bench without mismatch.
