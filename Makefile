@@ -66,7 +66,7 @@ band: all
 RUN := build/signoff/tumbler_quad/spec
 SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
 
-plots: doc/search.png doc/cg_band.png doc/iip2_samples.png
+plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png
 
 build/matplotlib.stamp:
 	@mkdir -p $(@D)
@@ -80,6 +80,9 @@ doc/cg_band.png: doc/plots/cg_band.py build/signoff/band/spec/values.csv | build
 	$(PYTHON) $^ $@
 
 doc/iip2_samples.png: doc/plots/iip2_samples.py $(RUN)/values.csv | build/matplotlib.stamp
+	$(PYTHON) $^ $@
+
+doc/im3_level.png: doc/plots/im3_level.py doc/linearity.md | build/matplotlib.stamp
 	$(PYTHON) $^ $@
 
 # the real-number model's own testbench in Icarus: a trim step, two comparator decisions and a converted tone

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 and S10 while the IIP2 row was closed.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - minor
      - None yet. The row holds at the three sign-off corners with 58.4 degrees or more, and the crossing is run again with any change of the TIA.
      - row ``tia_phase_margin`` (bench ``tia_loop``, every corner); the crossing run of tia_loop
+   * - S11
+     - The model's RF and CF are taken with the TIA fed through 330 Ohm a side, where the running quad presents about 250 Ohm. With the 40 pF shunt the model's conversion gain reads 0.91 dB above the transistors at ff_hot, 0.09 dB inside the row.
+     - minor
+     - None yet. Taking RF and CF through the quad's resistance would remove most of the difference, but the same run sets TIA_A3, whose 330 Ohm source follows S5.
+     - row ``model_agreement`` (bench ``model``, every corner)

@@ -52,9 +52,82 @@ An offset outside the trim range ends at code 0 or 31 with done high. The trim r
 
 ## Curves
 
+Each curve is drawn by a script in doc/plots from the run named below it. `make plots` draws them again from the runs in build/.
+
+![Conversion gain against RF frequency](cg_band.png)
+
+Conversion gain against RF frequency with the IF at 4 MHz, at the three corners, on transistors with the extracted core (`make band`, design notes, conversion gain across the band). The gain falls by 0.04 to 0.11 dB across the band, and ss_cold is the lowest at 25.94 dB.
+
+![Offset search in time](search.png)
+
+The power-up search of trim sample 4, whose offset before trim (+5.00 mV) is the largest of the ten, on transistors with the extracted core and trim_search cosimulated (bench trim of the CI run below). rst_n rises at 162.5 ns after the channel has settled from its operating point. The code holds 16 for the wait, then falls to 8, rises to 12, 10 and 11, and done rises with 1.34 mV left.
+
+![IIP2 over the mismatch samples](iip2_samples.png)
+
+IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatch of the CI run below), with two tones of -26.9 dBm each at 2.460 and 2.464 GHz and the IM2 at 4 MHz. Each sample's switch term is taken from a two-tone run of the whole channel on transistors with the same mismatch draw as trim sample k. doc/iip2_samples.csv holds the figures.
+
+![IM3 and fundamental against tone level](im3_level.png)
+
+Fundamental and IM3 of the model at tt against the level of each of two tones at 2.4430 and 2.4435 GHz (`make linearity`, doc/linearity.md). Below -30 dBm a tone the lines have slopes of 1.000 and 3.000 and cross at an IIP3 of 1.6 dBm. Above it the model's output clip sets in. The transistors' compression above -30 dBm has not been simulated.
+
 ## Performance
 
+The figures below come from the CI run of commit 47fea92 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for both configurations. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain of the channel after its search | min 20 | 26.66 | 26.13 | 26.38 | ss_cold | 6.13 | dB | channel, extracted core |
+| Start-up, supply ramp to settled IF and bias | max 500 | 324 | 351 | 375 | ff_hot | 124.5 | ns | channel, extracted core |
+| Power with the LO running | max 10 | 8.39 | | | tt | 1.61 | mW | channel, extracted core |
+| Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.60 | 25.99 | 26.45 | ss_cold | 5.99 | dB | cg, extracted core |
+| IF offset after trim, ten samples | max 4 | 0.26 to 1.34 | | | sample 4 | 2.66 | mV | trim, extracted core |
+| IF offset before trim, ten samples | printed | 0.41 to 5.00 | | | | | mV | trim, extracted core |
+| IIP2, worst of ten samples | min 40 | 43.29 to 55.92 | | | sample 6 | 3.29 | dBm | model_mismatch, model |
+| IIP2 on transistors, ten samples | printed | 42.51 to 55.13 | | | sample 6 | | dBm | model_mismatch, extracted core |
+| IIP3 | min -12 | 1.65 | 0.10 | -0.07 | ff_hot | 11.93 | dBm | model, model |
+| Model against transistors, conversion gain | max 1 | 0.66 | 0.48 | 0.91 | ff_hot | 0.09 | dB | model, model and extracted core |
+| TIA differential phase margin | min 55 | 61.4 | 63.3 | 58.4 | ff_hot | 3.4 | deg | tia_loop, extracted core |
+| TIA common-mode phase margin, lower of two loops | min 45 | 62.0 | 64.7 | 63.3 | tt | 17.0 | deg | tia_loop, extracted core |
+| Noise figure, DSB, estimate | max 12, stretch | 6.83 | 7.24 | 6.79 | ss_cold | 4.76 | dB | noise, extracted core |
+| Logic bench failures | max 0 | 0 | | | | 0 | | logic, RTL and model |
+| Unknown outputs after reset | max 0 | 0 | | | | 0 | | logic, RTL |
+| Routing violations of trim_search | max 0 | 0 | | | | 0 | | flow |
+| Setup slack, slow corner, 5 % derate | min 0 | 9.73 | | | | 9.73 | ns | flow |
+| Hold slack, fast corner, 5 % derate | min 0 | 0.131 | | | | 0.131 | ns | flow |
+
+The noise figure is an estimate from .noise with the switches held in each state, to which the square-wave folding term is added by hand, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The logic and flow figures are taken at one corner, since the logic bench runs on the RTL and the model, and the flow takes its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The IIP2 and IIP3 levels are in dBm of the differential voltage at rf_p and rf_n across 100 Ohm. IIP3 is taken from two tones of -40 dBm each at 2.4430 and 2.4435 GHz. IIP2 refers the IM2 at 4 MHz to the input through the gain that a wanted signal at 4 MHz sees. The model reads 0.5 to 0.9 dB above the transistors, mostly because its TIA parameters are taken through 330 Ohm a side, where the running quad presents about 250 Ohm, so the ff_hot margin of 0.09 dB on model agreement is known and stated.
+
+The project's own block rows, from the design review, were met in the same run.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
+|---|---|---|---|---|---|---|---|---|
+| gm current, one side | 1.0 to 1.5 | 1.30 | 1.15 | 1.43 | ff_hot | 0.07 | mA | gm_bias, extracted core |
+| gm transconductance, one side, at 2.444 GHz | min 20 | 22.57 | 21.51 | 22.49 | ss_cold | 1.51 | mS | gm_bias, extracted core |
+| gm current, mixer_core alone | 1.0 to 1.5 | 1.27 | 1.17 | 1.34 | ff_hot | 0.16 | mA | core_current, extracted core |
+| Switch gate swing, fraction of vdd | min 0.9 | 1.04 | 1.05 | 1.03 | ff_hot | 0.13 | | lo_gates, extracted core |
+| Switch gate duty-cycle error | max 2 | 0.49 | 1.18 | 0.18 | ss_cold | 0.82 | % | lo_gates, extracted core |
+| Switch gate duty-cycle error, ten samples | max 2 | 0.29 to 1.63 | | | sample 4 | 0.37 | % | lo_gates, extracted core |
+| Comparator offset, ten samples | max 3 | 0.00 to 1.00 | | | sample 8 | 2.00 | mV | cmp_offset, schematic |
+| TIA input common-mode phase margin | min 45 | 89.4 | 87.3 | 95.4 | ss_cold | 42.3 | deg | tia_loop, extracted core |
+| TIA output common mode 1 us after a start at vdd | max 20 | 2.97 | 5.27 | 2.47 | ss_cold | 14.7 | mV | tia_start, extracted core |
+| TIA summing-node common mode 1 us after a start at vdd | max 20 | 0.82 | 0.48 | 4.33 | ff_hot | 15.7 | mV | tia_start, extracted core |
+| TIA IM3, 0.1 V a tone, through 330 Ohm a side | max -54 | -84.4 | | | tt | 30.4 | dBc | tia_twotone, schematic |
+| Offset multiplier with the LO running | max 10 | 7.79 | | | tt | 2.21 | | offset_mult, extracted core |
+
+mixer_core is signed off on its own as a drawn block: DRC clean, LVS matched, its current row met, and its planted layout fault caught. Four planted faults are caught in all: the gm sink of the bias cell drawn at half its length (row gm_current), the TIA input pair's tail source drawn with a quarter of its fingers (row iip3), a lo_driver unit wired to the other LO phase in the layout (LVS of mixer_core) and a search that decides one bit a cycle (row logic_bench).
+
 ## Offset after trim
+
+The residual after the search is set by the half step that the search leaves, by the comparator's own offset, and by the ripple of the IF at the strobe. The table compares the plan's budget with the ten trim samples of the CI run above.
+
+| Part | Budget | Measured |
+|---|---|---|
+| half step | 0.5 mV | 0.52 mV at tt (DAC step 1.037 mV, model bench), 0.47 mV at ss_cold and 0.56 mV at ff_hot |
+| comparator | 0.9 mV sigma, 2.6 sigma for the worst of ten | 0.67 mV rms and 1.00 mV at most over ten samples (cmp_offset, schematic) |
+| ripple and noise | 0.3 mV | 0.05 mV peak to peak of the IF difference in the 50 ns after the search (trim run of commit 83f247d); transient noise is not simulated |
+| worst of ten | 3.1 mV | 1.34 mV at sample 4, against 4 mV allowed |
+
+The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 4, whose offset of 5.00 mV before trim is the largest, ends at code 11 with 1.34 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
 
 ## Model for SoC simulation
 

@@ -350,6 +350,8 @@ The gm's IM3 is not symmetric. At tt the product at 2.48 GHz is 10 dB above the 
 
 The model reads 0.3 to 0.7 dB above the transistors at every corner. RF and CF are taken with the TIA fed through 330 Ohm a side, while the offset multiplier of the running quad points to about 250 Ohm. The TIA deck at tt through 250 Ohm a side gives a transimpedance at 4 MHz of 1472 Ohm against 1551 Ohm through 330 Ohm, 0.45 dB lower, which accounts for most of the difference. The 330 Ohm source was kept, since the row holds at every corner with it.
 
+With the 40 pF TIA shunt the difference grew. The CI run of commit 47fea92 reads cg_error_db = 0.66, 0.48 and 0.91 dB at tt, ss_cold and ff_hot (model 27.29, 26.55 and 27.34 dB against 26.63, 26.07 and 26.44 dB on transistors), so the row holds by 0.09 dB at ff_hot. Taking RF and CF through the resistance of the running quad would remove most of it. That run also sets TIA_A3, which the design review ties to the 330 Ohm source of the TIA two-tone row, so the change has not been made, and the small margin is stated in the datasheet.
+
 A linear drift fitted together with the IF tone was tried, so that the conversion-gain window could start before the offset settles. Over one IF period a sine and a ramp are not orthogonal, and a plain linear detrend removed part of the tone (19.0 dB in place of 26.35 dB). The fit with the tone in it read 26.24, 26.32 and 26.34 dB for windows from 50, 75 and 100 ns, no closer than the plain DFT (26.30, 26.35 and 26.35 dB). The bench uses the plain DFT from 80 ns, which cut the transistor run from 400 to 330 ns.
 
 $SIGNOFF_HEADER of a command bench holds the corner's .lib lines, seed, temperature, options and vdd, but no osdi or set lines. signoff points SPICE_USERINIT_DIR at a .spiceinit of its own that holds them, and the bench's ngspice runs read it there. The bench also moves any control command found in the header into a .spiceinit of its run folder.
