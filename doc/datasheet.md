@@ -19,7 +19,7 @@ ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_d
 | blocking capacitor | 4 pF cap_cmim a side between the gm outputs and the quad |
 | switch quad | four sg13_lv NMOS switches at the TIA input common mode, gates driven rail to rail |
 | lo_buffer and lo_driver | a gain stage biased like the gm, unit inverters at a fan-out near 1, a taper and cross-coupled inverters at the driven end |
-| TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors and cap_cmim feedback capacitors, a shunt capacitor across the inputs, output and input common-mode loops |
+| TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 40 pF shunt capacitor across the inputs that lowers the blocker swing at the switches, and output and input common-mode loops |
 | trim_dac | 5-bit binary current DAC into the summing nodes, with a half-step cell |
 | comparator | preamplifier and latch strobed on the falling clk edge |
 | trim_search | synthesisable SystemVerilog SAR |
