@@ -48,7 +48,7 @@ At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. 
 
 While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from -0.25 mV to +0.25 mV, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples show 0.37 to 4.94 mV before trim.
+An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.41 to 5.00 mV before trim.
 
 ## Curves
 
