@@ -55,14 +55,14 @@ C {lab_pin.sym} 1220 -570 0 0 {name=l18 sig_type=std_logic lab=tail_ic}
 C {lab_pin.sym} 1180 -600 0 0 {name=l19 sig_type=std_logic lab=ib_tia}
 C {lab_pin.sym} 1220 -600 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {10 uA} 1240 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MP5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MP5 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {lab_pin.sym} 1520 -630 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -570 0 0 {name=l22 sig_type=std_logic lab=tail_oc}
 C {lab_pin.sym} 1480 -600 0 0 {name=l23 sig_type=std_logic lab=ib_tia}
 C {lab_pin.sym} 1520 -600 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {20 uA} 1540 -620 0 0 0.2 0.2 {}
+T {40 uA: the outer cmfb loop keeps its 4.7 MHz crossing beside the feedforward} 1540 -620 0 0 0.2 0.2 {}
 T {input pair} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1P l=1.2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -136,42 +136,42 @@ C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=CCP model=cap_cmim w=2.4e-05 l=2.4e-0
 C {lab_pin.sym} 0 320 0 0 {name=l61 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 0 380 0 0 {name=l62 sig_type=std_logic lab=zp}
 T {miller 0.9 pF} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RZP w=5e-07 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RZP w=5e-07 l=1.4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 420 0 0 {name=l63 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 480 0 0 {name=l64 sig_type=std_logic lab=a_p}
-T {5k: zero cancels the output pole} 30 440 0 0 0.2 0.2 {}
+T {7k: zero cancels the output pole with the feedforward load} 30 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=CCN model=cap_cmim w=2.4e-05 l=2.4e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 320 0 0 {name=l65 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 300 380 0 0 {name=l66 sig_type=std_logic lab=zn}
-C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=RZN w=5e-07 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=RZN w=5e-07 l=1.4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 420 0 0 {name=l67 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 300 480 0 0 {name=l68 sig_type=std_logic lab=a_n}
 T {output common mode error amplifier} 1200 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M5A l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M5A l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {lab_pin.sym} 1220 -130 0 0 {name=l69 sig_type=std_logic lab=tail_oc}
 C {lab_pin.sym} 1220 -70 0 0 {name=l70 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 1180 -100 0 0 {name=l71 sig_type=std_logic lab=ocs}
 C {lab_pin.sym} 1220 -100 0 0 {name=l72 sig_type=std_logic lab=tail_oc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M5B l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M5B l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {lab_pin.sym} 1520 -130 0 0 {name=l73 sig_type=std_logic lab=tail_oc}
 C {lab_pin.sym} 1520 -70 0 0 {name=l74 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1480 -100 0 0 {name=l75 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 -100 0 0 {name=l76 sig_type=std_logic lab=tail_oc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M6A l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M6A l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.04p ps=25.36u pd=12.68u}
 C {lab_pin.sym} 1220 70 0 0 {name=l77 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 1220 130 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l79 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 1220 100 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {current density of M4P} 1240 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M6B l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M6B l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.04p ps=25.36u pd=12.68u}
 C {lab_pin.sym} 1520 70 0 0 {name=l81 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1520 130 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 100 0 0 {name=l83 sig_type=std_logic lab=xo}
@@ -184,6 +184,14 @@ C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RY2 w=5e-07 l=5e-06 model=rppd body=vs
 C {lab_pin.sym} 1800 220 0 0 {name=l87 sig_type=std_logic lab=yo}
 C {lab_pin.sym} 1800 280 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {lead zero} 1830 240 0 0 0.2 0.2 {}
+T {output common mode feedforward} 2100 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=CFFP model=cap_cmim w=2.58e-05 l=2.58e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 70 0 0 {name=l200 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2100 130 0 0 {name=l201 sig_type=std_logic lab=out_p}
+T {1 pF a side: holds the output common mode at twice the if, which the summing nodes would otherwise follow into the quad} 2130 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=CFFN model=cap_cmim w=2.58e-05 l=2.58e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 220 0 0 {name=l202 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2100 280 0 0 {name=l203 sig_type=std_logic lab=out_n}
 T {input common mode error amplifier} 1200 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M7A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -514,3 +514,97 @@ The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot
 | 10 | 50.91 | 49.82 | 62.1 | -0.715 | -0.00003 |
 
 The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor figures are 0.5 to 1.1 dB lower, because the model's 4 MHz gain of 27.28 dB lies above the transistors' estimate of 26.19 to 26.73 dB. The IM2 of every sample is that of attempt 1's run, and the model now gives +96.65 dBm without the switch term. Each transistor run took 125 to 173 s of CPU and the model runs of a sample 12.1 to 20.0 s, while other simulations shared the machine. The whole run took 7.9 minutes of wall time and 26.2 CPU minutes on 4 cores. With the kept TIA, trim, offset_mult, tia_twotone, cmp_offset and dac_search were not rerun, nor the model bench at ss_cold and ff_hot or the crossings beyond tia_loop.
+
+## IIP3 on transistors
+
+The IM3 of the channel on transistors is made by the common mode of the summing nodes at the second-order frequencies of the IF signal, which the switch quad mixes with the differential signal. The TIA's pseudo-differential output stage (M3P and M3N, near weak inversion) draws a common-mode current at 2 f1, f1 + f2, 2 f2 and f2 - f1 from the differential swing. The output common-mode loop has no gain left at 12 to 16 MHz, so the outputs carry about 1 to 2 mV of that common mode, and the summing nodes follow it through RF and CF, because nothing holds their common mode at those frequencies. The input common-mode loop crosses near 1.9 MHz, and the blocking capacitors are 3.3 kOhm at 12 MHz. The switches turn on where their gate passes the summing-node voltage plus a threshold, near 0.75 V at tt, while the two LO phases cross near 0.58 V. Each side of the quad therefore has a gap of about 9 % of the period in which both its switches are off, and the width of that gap moves with the summing-node common mode. The conversion gain moves with it by 6.2e-4 per mV, and a common mode at 2 f1 times the tone at f2 lands on 2 f1 - f2.
+
+### Two-tone run
+
+The deck instantiates tumbler_quad as the model_mismatch bench does, with the trim code held at 16 with half low through 100 Ohm, the clock parked low through 50 Ohm, and 1 pF and the comparator on each IF output. The LO is 0.3 V peak a side from 50 Ohm at 2.44 GHz. Each tone is 2.236 mV peak a side from 50 Ohm, which reaches the pads at -41.5 to -42.2 dBm (difference of rf_p and rf_n across 100 Ohm). Pair A is 2.4430 and 2.4435 GHz, with its IM3 at 2.5 and 4.0 MHz and a DFT over 300 ns to 2.3 us. Pair C is 2.446 and 2.448 GHz, with the IM3 read at 4.0 MHz (2 f1 - f2) and a DFT over 300 to 800 ns. IIP3 is P_in + (P_tone - P_IM3) / 2, with P_in the pad power of one tone (geometric mean of the two) and P_tone the output tone (geometric mean), and for pair A the lower of the two products' figures. For pair C a second figure refers the IM3 to the pads through the 4 MHz gain of the cg bench, as the IIP2 bench does, and the tone-referred figure is the one used. The core is extracted and the other cells come from their schematics. A pair C run takes 125 to 135 s of CPU.
+
+| Pair | tt (dBm) | ss_cold (dBm) | ff_hot (dBm) |
+|---|---|---|---|
+| A | -7.50 | -11.07 | not run |
+| C, tone-referred | -6.72 | -11.82 | -4.82 |
+| C, 4 MHz gain | -6.16 | -11.23 | -4.30 |
+
+Pair A at tt and ss_cold and pair C at tt and ss_cold agree with the earlier runs (-7.7 and -11.1 dBm, -6.9 and -11.7 dBm). Pair C at ff_hot reads 2.0 dB above the earlier -6.8 dBm.
+
+### Swings
+
+At tt with pair C (pads at -41.8 dBm a tone), before the change:
+
+| Node | Tones | IM3 at 2 f1 - f2 | Common mode at f2 - f1, 2 f1, f1 + f2, 2 f2 | Common mode at 2 f_LO |
+|---|---|---|---|---|
+| gm outputs | 6.4 and 6.6 mV differential at RF | 1.3 uV at 2.444 GHz | | 5.7 mV |
+| quad nodes | 6.1 and 6.2 mV differential at RF | 1.5 uV at 2.444 GHz | 0.36, 0.84, 1.46, 0.51 mV | 6.1 mV |
+| summing nodes | 3.7 and 4.2 mV differential at 6 and 8 MHz | 1.8 uV at 4 MHz | 0.36, 0.84, 1.46, 0.51 mV | 3.2 mV |
+| IF outputs | 72.4 and 64.7 mV differential | 21.4 uV at 4 MHz | 0.46, 1.15, 2.12, 0.78 mV | 2.7 mV |
+
+The IM3 at the gm outputs and quad nodes lies 74 dB below the tones, and at the IF outputs 70 dB below them.
+
+### Changes one block at a time
+
+Each change was made on a copy of the pair C deck at tt. Ideal elements were used in these runs only, to trace the mechanism.
+
+| Change | IM3 at 4 MHz (dBV) | Move (dB) | IIP3 (dBm) |
+|---|---|---|---|
+| none | -93.40 | | -6.72 |
+| TIA replaced by ideal amplifiers of gain 1e4 on each side, with linear RF, CF and CSH | -119.51 | -26.1 | +7.43 |
+| the same with a gain of 20, so that the summing nodes show about 80 Ohm as the real TIA does | -121.67 | -28.3 | +6.51 |
+| pads driven from 1 mOhm | -88.82 (pads at -40.1 dBm) | | -6.42 |
+| gates driven by ideal square waves, 20 ps edges crossing at vdd/2 | -96.97 | -3.6 | -4.78 |
+| gates as ideal trapezoids with 60 ps edges crossing at 0.6, 0.75 and 0.9 V | -94.58, -93.20, -76.98 | -1.2, +0.2, +16.4 | -6.05, -6.69, -14.82 |
+| gm output held at its DC level, its current copied into the blocking capacitors | -80.68 | +12.7 | -10.62 |
+| 10 pF from each summing node to ground | -104.01 | -10.6 | -1.39 |
+| series traps at 2 f_LO (1 pF, 1.06 nH, 1 Ohm) from each summing node to ground | -95.78 | -2.4 | -5.52 |
+| 50 Ohm to the common mode only, at the IF outputs | -103.92 | -10.5 | -1.46 |
+| 50 Ohm to the common mode only, at the summing nodes | -111.24 | -17.8 | +2.20 |
+
+The ideal TIA removes the IM3 even where it leaves the summing nodes the real TIA's impedance, so the gm output swing and the switch resistance are not the source. Holding the gm output adds IM3, because the quad then sees an ideal current source and the quad nodes lose their path at the IF. Removing the 2 f_LO common mode from the summing nodes (3.15 to 0.38 mV) moves the IM3 by only 2.4 dB. The TIA alone with 7.8 mV of 2 f_LO common mode on its inputs showed the same IM3 as without it (4.92 against 5.00 uV). The common mode at the second-order IF frequencies is what counts. The 10 pF capacitors bring it at 12 MHz from 0.84 to 0.33 mV, and holding either common mode removes most of the product.
+
+The TIA alone at 6 and 8 MHz, fed through 330 Ohm a side from grounded sources, gives -84 dBc, and its summing nodes carry 0.14 mV at 12 MHz because the sources hold their common mode. Fed from a floating source with 4 pF from each summing node to ground, as the blocking capacitors load them in the channel, it gives -74 dBc with 1.23 mV at 12 MHz. The conversion was then placed with a common mode of 1 mV at 2 MHz forced on the summing nodes and one tone at 6 MHz. With the TIA replaced by an ideal amplifier that senses the difference only, the channel gave 59.9 uV at 4 MHz against 96.8 mV, which is 6.2e-4 per mV. The TIA alone gave 0.98 uV against 83 mV, 1.2e-5 per mV. At tt the switch gates rise and fall with 10 to 90 % times near 69 ps (18 to 25 mV/ps), the phases cross at 0.57 to 0.58 V, and both gates of a side sit below 0.75 V for 8.9 % of the period. A shift of the turn-on level by 1 mV widens that gap by about 4.9e-4 of the period, close to the measured 6.2e-4. The two paths, 0.84 mV at 12 MHz times the 8 MHz tone and 0.36 mV at 2 MHz times the 6 MHz tone, give 16.8 and 8.1 uV at 6.2e-4 per mV, against the 21.4 uV that the run shows.
+
+### Attempts
+
+The summing nodes' common mode belongs to the input common-mode loop and its shunts, so the changes were made at the output common mode, which drives it. TIA changes were screened with tia_loop and with the floating TIA deck above, then run in the channel.
+
+| Attempt | Change | Figures | Kept |
+|---|---|---|---|
+| 1 | CY2 halved with RY2 doubled, for a faster output loop | output loop margin 40.2 deg at tt; common mode at 14 and 16 MHz up by 1.5 and 2.9 dB | no |
+| 2 | CY2 quartered with RY2 four times | output loop margin 22.4 deg at tt | no |
+| 3 | M3P and M3N at half width, nearer strong inversion | differential loop gain at 4 MHz from 5.9 to 3.6; floating TIA deck -64.7 dBc | no |
+| 4 | CFFP and CFFN from each output to cmfb, 0.25, 0.5 and 1 pF | summing-node common mode at 12 MHz down 4.4, 6.8 and 9.3 dB; differential margin at ff_hot 57.4 deg (0.5 pF) and 56.3 deg (1 pF); pair C at ss_cold -8.70 (0.5 pF) and -7.95 dBm (1 pF), at tt -1.54 dBm (1 pF) | 1 pF |
+| 5 | attempt 4 with RZP and RZN from 5 to 7 kOhm (l 10 to 14 um) | differential margin 64.1, 66.5 and 60.3 deg at tt, ss_cold and ff_hot | yes |
+| 6 | attempt 5 in the channel bench | settle_ns 290.95 at tt; no settle_ns at ss_cold, where the output common mode still fell from 466.9 to 460.8 mV over 400 to 500 ns (3.0 mV about its mean, 2.5 mV allowed) | no |
+| 7 | attempt 5 with the output error amplifier at twice its width and current (MP5 16 um, M5A and M5B 16 um, M6A and M6B 12 um, 40 uA) | output loop crossing 4.7 MHz and margin 80 deg at every corner | yes |
+
+The feedforward capacitors close a local loop from the output common mode through cmfb and M4P and M4N. It holds the output common mode at 12 to 16 MHz where the error amplifier has no gain, while the difference sees cmfb as a virtual ground and gains 1 pF of load on each output. That load took 2.1 deg from the differential margin at ff_hot, which the larger RZ gives back. The capacitors also hold cmfb for the outer loop, whose crossing fell from 8.9 to 2.3 MHz, next to the input loop at 1.9 MHz, and the start-up at ss_cold then crept. Doubling the error amplifier's gm moves that crossing back to 4.7 MHz.
+
+### Kept change
+
+tia_amp gains CFFP and CFFN (cap_cmim, 25.8 by 25.8 um, 1.0 pF) from out_p and out_n to cmfb, RZP and RZN go from 10 to 14 um (7 kOhm), and the output common-mode error amplifier is doubled: MP5 16 um in 4 fingers (40 uA), M5A and M5B 16 um by 2 um in 4 fingers, M6A and M6B 12 um by 2 um in 2 fingers, at the same current densities. The supply rises by 20 uA. mixer_core, tia_net and the input common-mode loop are unchanged.
+
+### Figures after the change
+
+Each figure comes from mixer_core extracted and the other cells from their schematics. The two-tone figures come from the deck above, and the others from the project's benches (`signoff sim signoff/tumbler_quad.toml BENCH --corner C`).
+
+| Figure | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| IIP3, pair A (dBm) | -4.27 | -8.02 | -5.60 | -7.50, -11.07, not run |
+| IIP3, pair C, tone-referred (dBm) | -0.64 | -7.63 | -5.72 | -6.72, -11.82, -4.82 |
+| IIP3, pair C, 4 MHz gain (dBm) | -0.04 | -7.00 | -5.17 | -6.16, -11.23, -4.30 |
+| cg_db (cg) | 26.55 | 25.93 | 26.42 | 26.60, 25.99, 26.46 |
+| pm_deg (tia_loop) | 64.08 | 66.32 | 60.47 | 61.43, 63.32, 58.44 |
+| out_cm_pm_deg (tia_loop) | 79.75 | 80.62 | 81.92 | 62.03, 64.73, 63.34 |
+| in_cm_pm_deg (tia_loop) | 84.93 | 83.23 | 89.83 | 89.40, 87.30, 95.36 |
+| settle_ns (channel) | 341.49 | 346.52 | 285.65 | 324.05, 351.03, 375.48 |
+| cg_db (channel) | 26.61 | 26.07 | 26.34 | 26.66, 26.13, 26.38 |
+| power_mw (channel) | 8.41 | 6.49 | 10.53 | 8.39 at tt |
+
+Pair A at ss_cold is the lowest at -8.02 dBm, where the product at 2.5 MHz sets it (-6.52 dBm from the one at 4 MHz). At ff_hot the change moved pair C from -4.82 to -5.72 dBm while pair A reads -5.60 dBm, so at that corner another product of similar size remains. The summing nodes now carry 0.27, 0.30, 0.54 and 0.23 mV at f2 - f1, 2 f1, f1 + f2 and 2 f2 at tt, and 0.30, 0.30, 0.54 and 0.23 mV at ss_cold (0.40, 0.83, 1.52 and 0.61 mV before). gm_bias at tt reads 1.3043 mA, as before, since mixer_core and bias are unchanged. The model bench reads cg_error_db = 0.68 dB and iip3_dbm = 1.13 dBm at tt, and 0.93 dB and 0.05 dBm at ff_hot. The crossings, tia_start, noise, trim and the model bench at ss_cold were not rerun.
+
+### Model
+
+The model's quad multiplies the difference current by the LO square wave alone, and its TIA has a cubic term only, so it cannot make this product. The mechanism needs two terms. The TIA block gets a common-mode state, tia_common, driven by TIA_COMMON_A2 times the square of tia_linear through a first-order low-pass at the corner of the summing-node common mode. The quad block multiplies its output by (1 + QUAD_COMMON_GAIN * tia_common). At tt the summing nodes carry 0.118 V^-1 times the product of the two output tone amplitudes at f1 + f2, and 0.118 V^-1 times half the square of a tone at 2 f1, after the change (0.31 before), and 0.060 V^-1 at f2 - f1 (0.077 before). QUAD_COMMON_GAIN has a size of about 0.62 V^-1 (6.2e-4 per mV) at tt, with its sign set by the fit. Both come from the pair C run of the channel on transistors with the summing nodes saved, held as this run holds the blocks (tumbler_quad instantiated as in trim, code 16, clock parked, tones from 50 Ohm). TIA_COMMON_A2 is read from the common mode of the summing nodes at 2 f1 and f1 + f2 against the output tones, and QUAD_COMMON_GAIN is then solved so that the model's IM3 at 4 MHz matches the transistors', as SWITCH_A2 is solved for IM2. Pair A then checks the fit at the model's own tones.
