@@ -603,7 +603,7 @@ Each figure comes from mixer_core extracted and the other cells from their schem
 | cg_db (channel) | 26.61 | 26.07 | 26.34 | 26.66, 26.13, 26.38 |
 | power_mw (channel) | 8.41 | 6.49 | 10.53 | 8.39 at tt |
 
-Pair A at ss_cold is the lowest at -8.02 dBm, where the product at 2.5 MHz sets it (-6.52 dBm from the one at 4 MHz). At ff_hot the change moved pair C from -4.82 to -5.72 dBm while pair A reads -5.60 dBm, so at that corner another product of similar size remains. The summing nodes now carry 0.27, 0.30, 0.54 and 0.23 mV at f2 - f1, 2 f1, f1 + f2 and 2 f2 at tt, and 0.30, 0.30, 0.54 and 0.23 mV at ss_cold (0.40, 0.83, 1.52 and 0.61 mV before). gm_bias at tt reads 1.3043 mA, as before, since mixer_core and bias are unchanged. The model bench reads cg_error_db = 0.68 dB and iip3_dbm = 1.13 dBm at tt, and 0.93 dB and 0.05 dBm at ff_hot. The crossings, tia_start, noise, trim and the model bench at ss_cold were not rerun.
+Pair A at ss_cold is the lowest at -8.02 dBm, where the product at 2.5 MHz sets it (-6.52 dBm from the one at 4 MHz). At ff_hot the change moved pair C from -4.82 to -5.72 dBm while pair A reads -5.60 dBm, so at that corner another product of similar size remains. The summing nodes now carry 0.27, 0.30, 0.54 and 0.23 mV at f2 - f1, 2 f1, f1 + f2 and 2 f2 at tt, and 0.30, 0.30, 0.54 and 0.23 mV at ss_cold (0.40, 0.83, 1.52 and 0.61 mV before). gm_bias at tt reads 1.3043 mA, as before, since mixer_core and bias are unchanged. The model bench reads cg_error_db = 0.68 dB and iip3_dbm = 1.13 dBm at tt, and 0.93 dB and 0.05 dBm at ff_hot. model_mismatch at tt over samples 1 and 2 gives iip2_dbm = 60.49 and 46.99 dBm and iip2_transistor_dbm = 59.87 and 46.24 dBm (53.27 and 46.43, 52.55 and 45.63 dBm before), so the change does not lower the IIP2 of those samples. The other eight samples, the crossings, tia_start, noise, trim and the model bench at ss_cold were not rerun.
 
 ### Model
 
