@@ -237,3 +237,13 @@ def test_bench_without_its_environment_exits_non_zero(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         model.main()
     assert stop.value.code == 1
+
+
+def test_one_reader_and_one_error_for_every_bench(tmp_path):
+    import waveform
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n0 2\n1e-9 3\n")
+    assert measure.MeasureError is waveform.MeasureError
+    assert list(waveform.load(path, ["v(a)"])["v(a)"]) == [1, 2, 3]
+    with pytest.raises(waveform.MeasureError):
+        measure.read_columns(path, ["v(a)"])

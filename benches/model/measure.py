@@ -3,14 +3,16 @@
 import cmath
 import math
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
+# one reader and one error class for every bench
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "post"))
+from waveform import MeasureError, load  # noqa: E402
+
 LOAD_OHM = 100.0
-
-
-class MeasureError(Exception):
-    pass
 
 
 # parsing
@@ -42,28 +44,8 @@ def parse_figures(text, names):
 
 
 def read_columns(path, names):
-    """Columns of a whitespace table whose first line names them, with time rising."""
-    try:
-        lines = open(path).read().strip().split("\n")
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    header = [word.lower() for word in lines[0].split()]
-    if len(lines) < 3 or not header or header[0] != "time":
-        raise MeasureError(f"{path} has no header line starting with time")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not have the {len(header)} columns of the header")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path}: values that are not finite, or time that does not rise")
-    columns = {"time": rows[:, 0]}
-    for name in names:
-        if name.lower() not in header:
-            raise MeasureError(f"{path} has no column {name}")
-        columns[name] = rows[:, header.index(name.lower())]
-    return columns
+    """Columns of a wrdata table by name, with time strictly rising."""
+    return load(path, names, strictly_rising=True)
 
 
 # tones

@@ -33,9 +33,9 @@ def read_table(path, scale, strictly_rising=False):
     return header, rows
 
 
-def load(path, names):
+def load(path, names, strictly_rising=False):
     """The named vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
-    header, rows = read_table(path, "time")
+    header, rows = read_table(path, "time", strictly_rising)
     columns = {name: rows[:, index] for index, name in enumerate(header)}
     found = {"time": columns["time"]}
     for name in names:
