@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity logic flow iip2 check test clean
+.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity im3_transistors logic flow iip2 check test clean
 
 all: netlists cosim layout
 
@@ -108,12 +108,23 @@ $(MODEL_PARAMETERS):
 linearity: $(MODEL_PARAMETERS)
 	$(PYTHON) benches/model/linearity.py $(MODEL_PARAMETERS) doc/linearity.md doc/im3_vs_level.png --run "$(MODEL_RUN)"
 
-# the ten iip2 samples at tt and their table, outside CI
-IIP2_RUN := build/signoff/mismatch
+# the channel's IM3 on transistors against tone level at the three corners, and its table, outside CI
+IM3_RUN := build/signoff/im3_level
+
+im3_transistors: all
+	signoff sim benches/linearity.toml im3_level --corner tt,ss_cold,ff_hot -j 3 --out $(IM3_RUN)
+	$(PYTHON) doc/plots/im3_table.py $(IM3_RUN) doc/im3_transistors.md
+
+# iip2 samples at tt and their table in doc/, outside CI: CI's draw by default, another with SEED and SAMPLES
+# the table is written after a failed sample too, and the target then fails
+SAMPLES ?= 10
+IIP2_NAME := $(if $(SEED),iip2_seed$(SEED),iip2_samples)
+IIP2_RUN := build/signoff/$(IIP2_NAME)
 
 iip2: all
-	signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 -j 4 --out $(IIP2_RUN)
-	$(PYTHON) doc/plots/iip2_csv.py $(IIP2_RUN)/spec/values.csv doc/iip2_samples.csv
+	status=0; signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples $(SAMPLES) \
+		$(if $(SEED),--seed $(SEED)) -j 4 --out $(IIP2_RUN) || status=$$?; \
+	$(PYTHON) doc/plots/iip2_csv.py $(IIP2_RUN)/spec/values.csv doc/$(IIP2_NAME).csv && exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

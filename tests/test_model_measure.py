@@ -247,3 +247,51 @@ def test_one_reader_and_one_error_for_every_bench(tmp_path):
     assert list(waveform.load(path, ["v(a)"])["v(a)"]) == [1, 2, 3]
     with pytest.raises(waveform.MeasureError):
         measure.read_columns(path, ["v(a)"])
+
+
+# channel two-tone runs
+
+def channel_pair(pair, gain=20.0, products=(50e-6, 50e-6), level_dbm=-40.0, step=5e-12):
+    low, high = model.PAIRS[pair]["tones"]
+    stop = model.PAIRS[pair]["window"][1]
+    time = np.arange(0, stop + 1e-9, step)
+    amplitude = measure.peak_from_dbm(level_dbm)
+    pad = amplitude * (np.cos(2 * math.pi * low * time) + np.cos(2 * math.pi * high * time))
+    output = 0.01 * np.cos(2 * math.pi * 2e6 * time)
+    for rf in (low, high):
+        output = output + gain * amplitude * np.cos(2 * math.pi * abs(rf - model.LO_HZ) * time)
+    for rf, product in zip((2 * low - high, 2 * high - low), products):
+        output = output + product * np.cos(2 * math.pi * abs(rf - model.LO_HZ) * time + 0.4)
+    return time, pad, output
+
+
+def test_pair_intercepts_of_known_products():
+    level, intercepts = model.pair_intercepts(*channel_pair("a"), "a")
+    tone = 20.0 * measure.peak_from_dbm(-40.0)
+    assert level == pytest.approx(-40.0, abs=0.01)
+    assert intercepts["low"] == pytest.approx(-40.0 + 10 * math.log10(tone / 50e-6), abs=0.02)
+    assert intercepts["high"] == pytest.approx(intercepts["low"], abs=0.02)
+
+
+@pytest.mark.parametrize("products", [(50e-6, 100e-6), (100e-6, 50e-6)])
+def test_pair_a_reads_both_products_in_either_order(products):
+    _, intercepts = model.pair_intercepts(*channel_pair("a", products=products), "a")
+    assert min(intercepts.values()) == pytest.approx(max(intercepts.values()) - 10 * math.log10(2), abs=0.02)
+    larger = "low" if products[0] > products[1] else "high"
+    assert intercepts[larger] == min(intercepts.values())
+
+
+def test_pair_c_reads_only_its_lower_product():
+    level, intercepts = model.pair_intercepts(*channel_pair("c", products=(50e-6, 5e-3), level_dbm=-45.0), "c")
+    assert level == pytest.approx(-45.0, abs=0.01)
+    assert list(intercepts) == ["low"]
+    assert intercepts["low"] == pytest.approx(-45.0 + 10 * math.log10(20.0 * measure.peak_from_dbm(-45.0) / 50e-6),
+                                              abs=0.02)
+
+
+def test_pair_without_its_product_or_cut_short_fails():
+    time, pad, output = channel_pair("c", products=(0.0, 0.0))
+    with pytest.raises(MeasureError):
+        model.pair_intercepts(time, pad, np.round(output, 3) * 0 + 0.5, "c")
+    with pytest.raises(MeasureError):
+        model.pair_intercepts(time[: len(time) // 2], pad[: len(time) // 2], output[: len(time) // 2], "c")

@@ -26,7 +26,9 @@ GM_TONES = (2.44e9, 2.46e9)
 GM_SOURCE = 25e-3
 GM_WINDOW = (20e-9, 70e-9)
 
-# tia block run: tones behind 330 Ohm a side, sized for 0.1 V peak differential output each at tt
+# tia block run: the transimpedance through the resistance of the running quad, RF over the offset multiplier less
+# one (offset_mult, tt), and tones behind 330 Ohm a side, sized for 0.1 V peak differential output each at tt
+QUAD_RESISTANCE = 246.0
 TIA_TONES = (3.0e6, 3.5e6)
 TIA_SOURCE = 10.6e-3
 TIA_WINDOW = (1e-6, 3e-6)
@@ -40,6 +42,15 @@ MODEL_TONES = (2.443e9, 2.4435e9)
 MODEL_TONE_DBM = -40.0
 MODEL_WINDOW = (200e-9, 2.2e-6)
 LO_HZ = 2.44e9
+
+# channel two-tone runs on transistors, -40 dBm a tone at the pads. Pair A is the model's, in band. Pair C lies
+# above the band and is read only at 2 f1 - f2 (4 MHz), because its IM2 at f2 - f1 would share a bin with the
+# IM3 of a pair 2 MHz lower.
+PAIRS = {
+    "a": {"tones": MODEL_TONES, "window": (250e-9, 2.25e-6), "products": ("low", "high")},
+    "c": {"tones": (2.446e9, 2.448e9), "window": (250e-9, 750e-9), "products": ("low",)},
+}
+PAIR_SOURCE = 2.72e-3
 
 CONTROL_WORDS = ("osdi", "set", "setcs", "unset", "source")
 
@@ -198,6 +209,48 @@ def gate_figures(wave, vdd, window):
             "gate_n_duty_error_pct": duty_n * 100}
 
 
+def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, wanted_hz=F_RF):
+    low, high = PAIRS[pair]["tones"]
+    return spice_deck("twotone", {**values, "TONE": source, "TONE1_HZ": low, "TONE2_HZ": high, "WANTED": wanted,
+                                  "WANTED_HZ": wanted_hz, "STOP": PAIRS[pair]["window"][1] + 2e-9,
+                                  "OUTPUT": f"{name or 'twotone_' + pair}.txt"}, header, netlist)
+
+
+def pair_tones(time, pad, output, pair):
+    """Pad amplitudes of the two tones, and the if amplitudes at the tones and at both third-order products."""
+    low, high = PAIRS[pair]["tones"]
+    start, stop = PAIRS[pair]["window"]
+    inputs = [abs(measure.phasor(time, pad, tone, start, stop, 64 * round(tone * (stop - start)))) for tone in (low, high)]
+    points = round((stop - start) / 1e-9)
+    at = {rf: abs(measure.phasor(time, output, abs(rf - LO_HZ), start, stop, points))
+          for rf in (low, high, 2 * low - high, 2 * high - low)}
+    return inputs, at
+
+
+def pair_intercepts(time, pad, output, pair):
+    """Pad level of the tones (dBm, their geometric mean) and the IIP3 of each product that the pair reads, each
+    referred through the output of the tone next to it."""
+    low, high = PAIRS[pair]["tones"]
+    inputs, at = pair_tones(time, pad, output, pair)
+    level = measure.power_dbm(math.sqrt(inputs[0] * inputs[1]))
+    if min(at[low] / inputs[0], at[high] / inputs[1]) < 1:
+        raise MeasureError(f"pair {pair}: a tone reaches the if with less than unit gain, so the channel did not run")
+    references = {"low": (low, 2 * low - high), "high": (high, 2 * high - low)}
+    intercepts = {side: measure.intercept_dbm(level, at[references[side][0]], at[references[side][1]])
+                  for side in PAIRS[pair]["products"]}
+    return level, intercepts
+
+
+def channel_wave(runner, name):
+    wave = measure.read_columns(runner.folder / f"{name}.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"])
+    return wave["time"], wave["v(rf_p)"] - wave["v(rf_n)"], wave["v(if_p)"] - wave["v(if_n)"]
+
+
+def transistor_iip3(runner, pair, source, values, header, netlist):
+    runner.spice(f"twotone_{pair}", twotone_deck(pair, source, values, header, netlist))
+    return pair_intercepts(*channel_wave(runner, f"twotone_{pair}"), pair)
+
+
 def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg"):
     wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": rf, "TONE1_AMPLITUDE": rf_amplitude,
                                           "STOP_TIME": window[1] + 2e-9})
@@ -234,13 +287,23 @@ def run():
     gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
     parameters = gm_parameters(gm_log, gm_wave)
 
-    tia_log = runner.spice("tia", spice_deck("tia", {**values, "TONE": TIA_SOURCE}, header, env["SIGNOFF_NETLIST"]))
+    tia_values = {**values, "TONE": TIA_SOURCE, "QUAD_OHM": QUAD_RESISTANCE}
+    tia_log = runner.spice("tia", spice_deck("tia", tia_values, header, env["SIGNOFF_NETLIST"]))
+    parameters["QUAD_RESISTANCE"] = QUAD_RESISTANCE
     parameters.update(tia_parameters(tia_log, measure.read_columns(folder / "tia.txt", ["v(if_p)", "v(if_n)"])))
 
     runner.spice("cg", spice_deck("cg", values, header, env["SIGNOFF_NETLIST"]))
     cg_wave = measure.read_columns(folder / "cg.txt", ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)",
                                                       "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
     parameters.update(cg_figures(cg_wave, vdd))
+
+    transistor_iip3s = {}
+    for pair in PAIRS:
+        level, intercepts = transistor_iip3(runner, pair, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
+        transistor_iip3s[pair] = min(intercepts.values())
+        parameters[f"pair_{pair}_pad_dbm"] = level
+        for side, value in intercepts.items():
+            parameters[f"iip3_{pair}_{side}_transistor_dbm"] = value
 
     overrides = {name: value for name, value in parameters.items() if name.isupper()}
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in overrides.items()))
@@ -251,6 +314,7 @@ def run():
         "cg_error_db": abs(cg_model - parameters["cg_transistors_db"]),
         "iip3_dbm": iip3,
         "iip3_tone_dbm": MODEL_TONE_DBM,
+        "iip3_transistor_dbm": min(transistor_iip3s.values()),
         "cg_model_db": cg_model,
         "cg_transistors_db": parameters["cg_transistors_db"],
         "twotone_gain_db": twotone_gain,
@@ -258,10 +322,11 @@ def run():
         "tia_im3_dbc": parameters["tia_im3_dbc"],
         "tia_tone_v": parameters["tia_tone_v"],
     }
+    figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_"))})
     for name, value in overrides.items():
         figures[name.lower()] = value
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
-    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg"))
+    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in PAIRS)))
     return figures
 
 

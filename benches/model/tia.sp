@@ -1,5 +1,5 @@
-model parameters of the tia and trim dac, with the tia fed through the 330 ohm a side that the running quad presents
-* the bench script fills in the supply, the code levels and the tone amplitude
+model parameters of the tia and trim dac, with the tia fed through the resistance that the running quad presents
+* the bench script fills in the supply, the code levels, the quad resistance and the tone amplitude
 
 vsup vdd 0 @VDD@
 iref ibias 0 10u
@@ -61,25 +61,30 @@ op
 let difference = v(if_p) - v(if_n)
 echo "if_code31 = $&difference"
 
-* transimpedance from the current of each 330 ohm source, at mid code
+* transimpedance at mid code from the current of each source, which has the running quad's resistance
 alter vt3 dc=0
 alter vt2 dc=0
 alter vt1 dc=0
 alter vt0 dc=0
+alter rsp @QUAD_OHM@
+alter rsn @QUAD_OHM@
 ac lin 1 100k 100k
-let transimpedance = 330*(v(if_p) - v(if_n))/(v(tp2) - v(tn2))
+let transimpedance = @QUAD_OHM@*(v(if_p) - v(if_n))/(v(tp2) - v(tn2))
 let low_re = real(transimpedance)
 let low_im = imag(transimpedance)
 echo "transimpedance_low_re = $&low_re"
 echo "transimpedance_low_im = $&low_im"
 ac lin 1 4meg 4meg
-let transimpedance = 330*(v(if_p) - v(if_n))/(v(tp2) - v(tn2))
+let transimpedance = @QUAD_OHM@*(v(if_p) - v(if_n))/(v(tp2) - v(tn2))
 let if_re = real(transimpedance)
 let if_im = imag(transimpedance)
 echo "transimpedance_if_re = $&if_re"
 echo "transimpedance_if_im = $&if_im"
 
-* two tones, 1 us to settle and one 2 us period of their 0.5 MHz spacing
+* two tones through 330 ohm, where the tia row and its third-order term are taken
+* 1 us to settle and one 2 us period of their 0.5 MHz spacing
+alter rsp 330
+alter rsn 330
 tran 1n 3u 0 1n
 set wr_vecnames
 set wr_singlescale

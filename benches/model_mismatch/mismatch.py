@@ -84,8 +84,8 @@ def run():
 
     # transistors
     values = {"VDD": vdd, "ROOT": ROOT, "TONE": TONE_SOURCE, "TONE1_HZ": TONES[0], "TONE2_HZ": TONES[1],
-              "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1]}
-    runner.spice("twotone", model.spice_deck("twotone", values, header, env["SIGNOFF_NETLIST"], BENCH))
+              "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1], "OUTPUT": "twotone.txt"}
+    runner.spice("twotone", model.spice_deck("twotone", values, header, env["SIGNOFF_NETLIST"]))
     wave = measure.read_columns(folder / "twotone.txt", WAVES)
     (*pads, wanted_pad), (*tones, wanted_output), product = transistor_tones(wave)
     gates = model.gate_figures(wave, vdd, GATE_WINDOW)

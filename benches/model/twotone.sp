@@ -1,5 +1,5 @@
-tumbler-quad two tones at 2.460 and 2.464 GHz against a 2.44 GHz lo, IM2 at 4 MHz, mid code
-* the bench script fills in the supply, the project's root, the tones and the run's length
+tumbler-quad two tones and a weak wanted signal against a 2.44 GHz lo, mid code
+* the bench script fills in the supply, the project's root, the tones, the run's length and its output file
 * xq is instantiated as in trim.sp, and nothing ahead of it draws mismatch, so each seed gives trim's sample
 
 .include @ROOT@/spice/tumbler_quad.spice
@@ -13,7 +13,7 @@ vlon lo_n_src 0 sin(0 0.3 2.44g 0 0 180)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
-* two tones and a weak wanted signal at 2 MHz if, from 50 ohm a side
+* two tones and a weak wanted signal, from 50 ohm a side
 vrfp1 rf_p_tone1 0 sin(0 @TONE@ @TONE1_HZ@ 0 0 0)
 vrfp2 rf_p_tone2 rf_p_tone1 sin(0 @TONE@ @TONE2_HZ@ 0 0 0)
 vrfp3 rf_p_src rf_p_tone2 sin(0 @WANTED@ @WANTED_HZ@ 0 0 0)
@@ -32,7 +32,7 @@ rt1 trim1 0 100
 rt0 trim0 0 100
 rhalf half 0 100
 
-* clock parked low, so no comparator kick lands on the 20 MHz tone
+* clock parked low, so no comparator kick lands on the if
 rclk clk 0 50
 
 xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp tumbler_quad
@@ -48,6 +48,6 @@ option trtol=14
 tran 5p @STOP@ 0 20p
 set wr_vecnames
 set wr_singlescale
-wrdata twotone.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
+wrdata @OUTPUT@ v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 .endc
 .end

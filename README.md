@@ -70,7 +70,7 @@ make check      # unit tests of the measurements, then signoff run on each confi
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
 make logic      # trim_search around the channel model and its reset test, in Icarus
 make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
-make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI
+make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI; SEED=2 SAMPLES=30 for another draw
 make band       # conversion gain across the band at the three corners, outside CI
 make linearity  # the model's fundamental and IM3 against tone level, outside CI
 make crossings  # each block's shortest bench at the three crossings, outside CI
