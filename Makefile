@@ -64,9 +64,10 @@ band: all
 
 # datasheet plots from the runs that make them; matplotlib is needed for these alone
 RUN := build/signoff/tumbler_quad/spec
+IM3_RUN := build/signoff/im3_level
 SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
 
-plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png
+plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png
 
 build/matplotlib.stamp:
 	@mkdir -p $(@D)
@@ -84,6 +85,9 @@ doc/iip2_samples.png: doc/plots/iip2_samples.py $(RUN)/values.csv | build/matplo
 
 doc/im3_level.png: doc/plots/im3_level.py doc/linearity.md | build/matplotlib.stamp
 	$(PYTHON) $^ $@
+
+doc/im3_transistors.png: doc/plots/im3_transistors.py $(IM3_RUN)/spec/im3_level/tt/command.log | build/matplotlib.stamp
+	$(PYTHON) $< $(IM3_RUN) $@
 
 # the real-number model's own testbench in Icarus: a trim step, two comparator decisions and a converted tone
 model_smoke:
@@ -109,8 +113,6 @@ linearity: $(MODEL_PARAMETERS)
 	$(PYTHON) benches/model/linearity.py $(MODEL_PARAMETERS) doc/linearity.md doc/im3_vs_level.png --run "$(MODEL_RUN)"
 
 # the channel's IM3 on transistors against tone level at the three corners, and its table, outside CI
-IM3_RUN := build/signoff/im3_level
-
 im3_transistors: all
 	signoff sim benches/linearity.toml im3_level --corner tt,ss_cold,ff_hot -j 3 --out $(IM3_RUN)
 	$(PYTHON) doc/plots/im3_table.py $(IM3_RUN) doc/im3_transistors.md
