@@ -514,3 +514,25 @@ The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot
 | 10 | 50.91 | 49.82 | 62.1 | -0.715 | -0.00003 |
 
 The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor figures are 0.5 to 1.1 dB lower, because the model's 4 MHz gain of 27.28 dB lies above the transistors' estimate of 26.19 to 26.73 dB. The IM2 of every sample is that of attempt 1's run, and the model now gives +96.65 dBm without the switch term. Each transistor run took 125 to 173 s of CPU and the model runs of a sample 12.1 to 20.0 s, while other simulations shared the machine. The whole run took 7.9 minutes of wall time and 26.2 CPU minutes on 4 cores. With the kept TIA, trim, offset_mult, tia_twotone, cmp_offset and dac_search were not rerun, nor the model bench at ss_cold and ff_hot or the crossings beyond tia_loop.
+
+## Linearity on transistors
+
+### Two-tone runs of the whole channel
+
+The model bench now also runs the whole channel on transistors with two tones, through the deck that model_mismatch uses (benches/model/twotone.sp): code 16 with half low through 100 Ohm, the clock parked low through 50 Ohm, 1 pF and the comparator on each IF output, and the tones from 50 Ohm a side. A source of 2.72 mV a side puts each tone at -40.0 dBm on the pads at tt (-39.8 to -40.5 dBm over the corners). Pair A (2.4430 and 2.4435 GHz) is the model's own pair, with both tones and both IM3 products in band, and is read over 250 ns to 2.25 us. Pair C (2.446 and 2.448 GHz) puts the tones at 6 and 8 MHz and is read only at 2 f1 - f2 (4 MHz) over 250 to 750 ns, because its IM2 at 2 MHz would otherwise share a bin with the IM3 of a pair 2 MHz lower. Each product is referred through the output of the tone next to it, with the geometric mean of the two pad levels as the tone level. iip3_transistor_dbm is the lowest of the three intercepts and is held by the row iip3_transistors (at least -12 dBm at every corner).
+
+A copy of the pair C deck at tt that ran to 800 ns gave -4.72, -6.63, -6.77, -6.85 and -6.85 dBm for windows starting at 100, 150, 200, 250 and 300 ns, so the offset's settling leaks into the 4 MHz bin before about 200 ns and the windows start at 250 ns.
+
+`signoff sim signoff/tumbler_quad.toml model --corner tt`, then `--corner ss_cold,ff_hot -j 2`, on the design as signed off (extracted mixer_core, the other cells from their schematics):
+
+| Corner | Pair A, 2 f1 - f2 (dBm) | Pair A, 2 f2 - f1 (dBm) | Pair C (dBm) | Model, pair A (dBm) | CPU of the two runs (s) |
+|---|---|---|---|---|---|
+| tt | -7.68 | -7.71 | -6.85 | +1.95 | 358 and 110 |
+| ss_cold | -11.13 | -10.79 | -11.70 | +0.88 | 360 and 117 |
+| ff_hot | -1.41 | -4.59 | -2.03 | +0.35 | 396 and 131 |
+
+At tt and ss_cold these agree with the architecture's figures within 0.1 dB. At ff_hot the architecture gives -2.8 dBm at pair A and -6.8 dBm at pair C, which these runs do not reproduce. The model reads 5 to 12.6 dB above the transistors.
+
+### Model conversion gain through the quad's resistance
+
+The TIA run of the model bench now takes RF and CF from its transimpedance through 246 Ohm a side, the model's QUAD_RESISTANCE (RF over the offset multiplier less one, offset_mult at tt), and keeps 330 Ohm a side for the two-tone run that sets TIA_A3. The same runs as above gave cg_error_db = 0.147, 0.060 and 0.372 dB at tt, ss_cold and ff_hot, where the CI run of commit 47fea92 read 0.66, 0.48 and 0.91 dB. FEEDBACK_RESISTANCE and FEEDBACK_CAPACITANCE read 1599 Ohm and 8.42 pF at tt (1668 Ohm and 6.58 pF through 330 Ohm).
