@@ -20,6 +20,9 @@ module tumbler_quad_model #(
   parameter real SWITCH_RESISTANCE = 25.9,
   parameter real SWITCH_A2 = 0.0,
   parameter real QUAD_RESISTANCE = 246.0,
+  // relative change of the quad's current per square volt of if output, from the even-order common mode that the
+  // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)
+  parameter real QUAD_MODULATION = 0.0,
 
   // lo, with the duty error as a fraction of the period and the delay from the lo crossing to the gate_p edge
   parameter real LO_HYSTERESIS = 10e-3,
@@ -248,7 +251,7 @@ module tumbler_quad_model #(
     detect_lo_edges;
     advance_quad;
     quad_difference = quad_p_current - quad_n_current;
-    tia_current = (2.0 * high_fraction - 1.0) * quad_difference
+    tia_current = (2.0 * high_fraction - 1.0) * quad_difference * (1.0 + QUAD_MODULATION * tia_output * tia_output)
                   + SWITCH_A2 * (quad_difference / 2.0) * (quad_difference / 2.0);
 
     // offset, multiplied by the running quad, and the trim dac, both as currents into RF

@@ -52,6 +52,11 @@ PAIRS = {
 }
 PAIR_SOURCE = 2.72e-3
 
+# the model's quad modulation is fitted at pair C on the transistors' product, and held against them at pair A
+FIT_PAIR = "c"
+CHECK_PAIR = "a"
+PROBE_MODULATION = 0.05
+
 CONTROL_WORDS = ("osdi", "set", "setcs", "unset", "source")
 
 
@@ -216,15 +221,28 @@ def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, w
                                   "OUTPUT": f"{name or 'twotone_' + pair}.txt"}, header, netlist)
 
 
-def pair_tones(time, pad, output, pair):
-    """Pad amplitudes of the two tones, and the if amplitudes at the tones and at both third-order products."""
+def pair_phasors(time, pad, output, pair):
+    """Pad phasors of the two tones, and the if phasors at the tones and at both third-order products."""
     low, high = PAIRS[pair]["tones"]
     start, stop = PAIRS[pair]["window"]
-    inputs = [abs(measure.phasor(time, pad, tone, start, stop, 64 * round(tone * (stop - start)))) for tone in (low, high)]
+    inputs = [measure.phasor(time, pad, tone, start, stop, 64 * round(tone * (stop - start))) for tone in (low, high)]
     points = round((stop - start) / 1e-9)
-    at = {rf: abs(measure.phasor(time, output, abs(rf - LO_HZ), start, stop, points))
+    at = {rf: measure.phasor(time, output, abs(rf - LO_HZ), start, stop, points)
           for rf in (low, high, 2 * low - high, 2 * high - low)}
     return inputs, at
+
+
+def pair_tones(time, pad, output, pair):
+    """Pad amplitudes of the two tones, and the if amplitudes at the tones and at both third-order products."""
+    inputs, at = pair_phasors(time, pad, output, pair)
+    return [abs(value) for value in inputs], {rf: abs(value) for rf, value in at.items()}
+
+
+def lower_product(inputs, at, pair):
+    """The if phasor at 2 f1 - f2 over the product of the pad phasors that makes it, so that runs with tones of other
+    phases compare."""
+    low, high = PAIRS[pair]["tones"]
+    return at[2 * low - high] / (inputs[0] ** 2 * inputs[1].conjugate())
 
 
 def pair_intercepts(time, pad, output, pair):
@@ -247,8 +265,33 @@ def channel_wave(runner, name):
 
 
 def transistor_iip3(runner, pair, source, values, header, netlist):
+    """Pad level, intercepts and the normalised lower product of a pair on transistors."""
     runner.spice(f"twotone_{pair}", twotone_deck(pair, source, values, header, netlist))
-    return pair_intercepts(*channel_wave(runner, f"twotone_{pair}"), pair)
+    wave = channel_wave(runner, f"twotone_{pair}")
+    return (*pair_intercepts(*wave, pair), lower_product(*pair_phasors(*wave, pair), pair))
+
+
+def model_pair(runner, name, overrides, vdd, pair, amplitudes):
+    """The model's normalised lower product of a pair, with the tones at the given pad amplitudes."""
+    low, high = PAIRS[pair]["tones"]
+    start, stop = PAIRS[pair]["window"]
+    wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitudes[0],
+                                          "TONE2_FREQUENCY": high, "TONE2_AMPLITUDE": amplitudes[1],
+                                          "STOP_TIME": stop + 2e-9})
+    # the bench's sines start at zero phase, so each pad phasor is -j times its amplitude
+    inputs = [-1j * amplitude for amplitude in amplitudes]
+    points = round((stop - start) / 1e-9)
+    at = {rf: measure.phasor(wave["time"], wave["if_diff"], abs(rf - LO_HZ), start, stop, points)
+          for rf in (low, high, 2 * low - high, 2 * high - low)}
+    return lower_product(inputs, at, pair)
+
+
+def fit_modulation(runner, overrides, vdd, amplitudes, target):
+    """QUAD_MODULATION that gives the model the transistors' lower product at the fitting pair."""
+    at_zero = model_pair(runner, "model_fit_zero", {**overrides, "QUAD_MODULATION": 0.0}, vdd, FIT_PAIR, amplitudes)
+    at_probe = model_pair(runner, "model_fit_probe", {**overrides, "QUAD_MODULATION": PROBE_MODULATION}, vdd,
+                          FIT_PAIR, amplitudes)
+    return measure.switch_term(at_zero, at_probe, PROBE_MODULATION, target)
 
 
 def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg"):
@@ -297,15 +340,19 @@ def run():
                                                       "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
     parameters.update(cg_figures(cg_wave, vdd))
 
-    transistor_iip3s = {}
+    transistor_iip3s, products = {}, {}
     for pair in PAIRS:
-        level, intercepts = transistor_iip3(runner, pair, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
+        level, intercepts, products[pair] = transistor_iip3(runner, pair, PAIR_SOURCE, values, header,
+                                                            env["SIGNOFF_NETLIST"])
         transistor_iip3s[pair] = min(intercepts.values())
         parameters[f"pair_{pair}_pad_dbm"] = level
         for side, value in intercepts.items():
             parameters[f"iip3_{pair}_{side}_transistor_dbm"] = value
 
     overrides = {name: value for name, value in parameters.items() if name.isupper()}
+    fit_amplitudes = [measure.peak_from_dbm(parameters[f"pair_{FIT_PAIR}_pad_dbm"])] * 2
+    overrides["QUAD_MODULATION"], parameters["modulation_phase_error_deg"] = fit_modulation(
+        runner, overrides, vdd, fit_amplitudes, products[FIT_PAIR])
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in overrides.items()))
     cg_model = model_cg(runner, overrides, vdd, parameters["rf_pad_v"])
     iip3, twotone_gain, twotone_peak = model_iip3(runner, overrides, vdd)
@@ -315,6 +362,7 @@ def run():
         "iip3_dbm": iip3,
         "iip3_tone_dbm": MODEL_TONE_DBM,
         "iip3_transistor_dbm": min(transistor_iip3s.values()),
+        "model_iip3_error_db": abs(iip3 - transistor_iip3s[CHECK_PAIR]),
         "cg_model_db": cg_model,
         "cg_transistors_db": parameters["cg_transistors_db"],
         "twotone_gain_db": twotone_gain,
@@ -322,7 +370,7 @@ def run():
         "tia_im3_dbc": parameters["tia_im3_dbc"],
         "tia_tone_v": parameters["tia_tone_v"],
     }
-    figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_"))})
+    figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_", "modulation_"))})
     for name, value in overrides.items():
         figures[name.lower()] = value
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
