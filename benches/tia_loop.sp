@@ -35,7 +35,7 @@ iref ibias 0 10u
 rref ibias 0 1meg
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
 xamp vdd 0 sum_p sum_n out_p out_n ib_tia vcm ocs_b sink_a tia_amp
-xnet 0 sum_p sum_n if_p if_n ocs_a sink_b tia_net
+xnet 0 sum_p sum_n if_p if_n ocs_a sink_b vdd tia_net
 xload vdd sum_p sum_n if_p if_n ib_gm ib_dac ib_cmp next_stage
 
 vbdp out_p if_p dc 0 ac 0

@@ -31,4 +31,5 @@ C {lab_pin.sym} -60 170 0 0 {name=l14 sig_type=std_logic lab=if_p}
 C {lab_pin.sym} -60 190 0 0 {name=l15 sig_type=std_logic lab=if_n}
 C {lab_pin.sym} -60 210 0 0 {name=l16 sig_type=std_logic lab=ocs}
 C {lab_pin.sym} -60 230 0 0 {name=l17 sig_type=std_logic lab=sink}
+C {lab_pin.sym} -60 250 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {tia_loop rebuilds this wiring from tia_amp and tia_net with breaks in if_p, if_n, ocs and sink, so change both together} 100 -300 0 0 0.2 0.2 {}

@@ -223,7 +223,7 @@ C {lab_pin.sym} 1480 600 0 0 {name=l107 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 1520 600 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CY1 model=cap_cmim w=8e-05 l=8e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l109 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1800 630 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 630 0 0 {name=l110 sig_type=std_logic lab=y1}
 T {9.6 pF: input loop well below the cmfb loop, so the two do not ring together} 1830 590 0 0 0.2 0.2 {}
 T {start-up clamps} 1200 700 0 0 0.3 0.3 {}
 T {these lift cmfb and sink while the summing nodes sit near vdd, since the error amplifiers alone take about 150 ns to charge them} 1200 740 0 0 0.2 0.2 {}
@@ -256,3 +256,7 @@ C {lab_pin.sym} 1820 770 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 830 0 0 {name=l124 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1780 800 0 0 {name=l125 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 1820 800 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RY1 w=5e-07 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 570 0 0 {name=l127 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 2100 630 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {lead zero near 3 MHz: the summing-node shunts add a common-mode pole to the input loop; 10 um, because a larger resistor slows the recovery from a start at vdd} 2130 590 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {iopin.sym} -600 -480 0 0 {name=p4 lab=if_p}
 C {iopin.sym} -600 -440 0 0 {name=p5 lab=if_n}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=ocs}
 C {iopin.sym} -600 -360 0 0 {name=p7 lab=sink}
+C {iopin.sym} -600 -320 0 0 {name=p8 lab=vdd}
 T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -600 -680 0 0 0.2 0.2 {}
 T {feedback} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=RFP w=5e-07 l=0.0001444 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -27,10 +28,10 @@ T {6.6 pF: if pole near 12 MHz} 30 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=CFN model=cap_cmim w=6.6e-05 l=6.6e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 0 {name=l7 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 sig_type=std_logic lab=if_p}
-C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CSH model=cap_cmim w=1.64e-04 l=1.64e-04 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CSH model=cap_cmim w=1.42e-04 l=1.42e-04 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=l9 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 600 -120 0 0 {name=l10 sig_type=std_logic lab=sum_n}
-T {40 pF across the inputs: less blocker swing on the switches, for IIP2} 630 -160 0 0 0.2 0.2 {}
+T {30 pF across the inputs: less blocker swing on the switches, for IIP2} 630 -160 0 0 0.2 0.2 {}
 T {output common mode sense} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RSP w=5e-07 l=7.7e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l11 sig_type=std_logic lab=if_p}
@@ -73,3 +74,11 @@ T {wire to the comparator and pads} 630 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWON model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l31 sig_type=std_logic lab=if_n}
 C {lab_pin.sym} 900 630 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {common mode shunts} 1200 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=CGP model=cap_cmim w=1.16e-04 l=1.16e-04 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -180 0 0 {name=l33 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 1200 -120 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {20 pF a side: lowers the summing-node common mode that the amplifier's mismatch turns into IM2; to vdd, so the summing nodes rise with the supply at start-up} 1230 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=CGN model=cap_cmim w=1.16e-04 l=1.16e-04 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -180 0 0 {name=l35 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 1500 -120 0 0 {name=l36 sig_type=std_logic lab=vdd}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 150 40 150 {}
-L 4 -40 -10 -40 150 {}
-L 4 40 -10 40 150 {}
+L 4 -40 170 40 170 {}
+L 4 -40 -10 -40 170 {}
+L 4 40 -10 40 170 {}
 T {@symname} -30 -30 0 0 0.25 0.25 {}
-T {@name} -30 155 0 0 0.2 0.2 {}
+T {@name} -30 175 0 0 0.2 0.2 {}
 B 5 -62.5 7.5 -57.5 12.5 {name=vss dir=inout}
 L 4 -60 10 -40 10 {}
 T {vss} -35 4 0 0 0.15 0.15 {}
@@ -34,3 +34,6 @@ T {ocs} -35 104 0 0 0.15 0.15 {}
 B 5 -62.5 127.5 -57.5 132.5 {name=sink dir=inout}
 L 4 -60 130 -40 130 {}
 T {sink} -35 124 0 0 0.15 0.15 {}
+B 5 -62.5 147.5 -57.5 152.5 {name=vdd dir=inout}
+L 4 -60 150 -40 150 {}
+T {vdd} -35 144 0 0 0.15 0.15 {}

@@ -514,3 +514,122 @@ The differential margin is 59.5, 61.2 and 56.9 degrees at tt, ss_cold and ff_hot
 | 10 | 50.91 | 49.82 | 62.1 | -0.715 | -0.00003 |
 
 The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor figures are 0.5 to 1.1 dB lower, because the model's 4 MHz gain of 27.28 dB lies above the transistors' estimate of 26.19 to 26.73 dB. The IM2 of every sample is that of attempt 1's run, and the model now gives +96.65 dBm without the switch term. Each transistor run took 125 to 173 s of CPU and the model runs of a sample 12.1 to 20.0 s, while other simulations shared the machine. The whole run took 7.9 minutes of wall time and 26.2 CPU minutes on 4 cores. With the kept TIA, trim, offset_mult, tia_twotone, cmp_offset and dac_search were not rerun, nor the model bench at ss_cold and ff_hot or the crossings beyond tia_loop.
+
+## IM2 over mismatch
+
+The IM2 of a mismatch sample is made by the mismatch of the TIA's amplifier and, less often, of the quad. It reaches the output through the common mode of the summing nodes, which the TIA's amplifier turns into a difference. The gm, the LO buffer, the LO driver and the TIA's input common-mode loop add nothing that the runs can resolve. Common-mode shunts on the summing nodes lower the IM2 by about 3 dB over ten samples and keep every row, which is less than the median of +55 dBm that the work aims at, so the last part of this section plans a trim.
+
+### Tracing by block
+
+The transistor deck of model_mismatch (twotone.sp, extracted core) was run directly with ngspice, with the header that signoff writes for `--seed 3` (`.option seed=30000+k` for sample k) and mm_ok = 0 added to every MOS, rppd, rsil and cap_cmim instance outside the block under test. The blocks are the quad with its dummy (X43 to X47 of the extracted core), the LO driver (X7 to X10, X39, X40), the gm with its bias mirror, feedback resistors, couplers and blocking capacitors, the lo_buffer cell, and the tia cell (tia_amp with tia_net). Each run of a block is a draw of that block alone, so the blocks are compared as distributions.
+
+The runs last 500 ns and read the IM2 over 250 to 500 ns, one period of 4 MHz, with the wanted signal removed because its 2 MHz tone has no whole period in that window. IIP2 is referred through the gain at 4 MHz, taken as the mean in dB of the two tone gains plus 9.91 dB, the step between them that the bench showed on samples 1 to 4 of seed 3 (9.86 to 9.96 dB). On samples 1 and 2 with full mismatch, 800 ns runs without the wanted signal gave 47.14 and 40.92 dBm over 300 to 800 ns against the bench's 47.11 and 40.90 dBm, and 46.81 and 41.11 dBm over 250 to 500 ns. Samples 3 and 4 read 41.68 and 42.04 dBm in the short window against the bench's 42.12 and 41.68 dBm, so the short window is within 0.44 dB of the bench. A window from 150 to 400 ns was 3.6 dB off on sample 1, because the input common-mode loop has not settled there.
+
+Seed 3, samples 1 to 20, 250 to 500 ns:
+
+| Block with mismatch | Samples | Median IIP2 (dBm) | Standard deviation (dB) | Worst IIP2 (dBm) | Median IM2 (uV) | Largest IM2 (uV) |
+|---|---|---|---|---|---|---|
+| every block | 20 | 43.6 | 4.3 | 36.7 | 129 | 295 |
+| quad | 20 | 56.1 | 4.4 | 44.4 | 31 | 119 |
+| LO driver | 20 | 57.7 | 0.1 | 57.5 | 26 | 26 |
+| gm and blocking capacitors | 20 | 57.7 | 0.2 | 57.4 | 26 | 28 |
+| lo_buffer | 20 | 57.6 | 0.7 | 55.9 | 26 | 32 |
+| TIA (tia_amp and tia_net) | 20 | 45.4 | 7.5 | 33.9 | 106 | 397 |
+| none | 1 | 57.8 | | | 25.7 | |
+
+The TIA alone spreads as widely as the whole channel, and the quad alone reaches 101 and 119 uV in two samples of twenty. The LO driver, the gm and the lo_buffer stay within 6 uV of the channel without mismatch.
+
+Within the TIA, three groups were drawn alone in the same way. The input common-mode loop (M7A, M7B, M7C, M8A, M8B, MP4, CY1, M10P, M10N, M11P, M11N) gave 25.5 to 25.8 uV over five samples, the figure of the channel without mismatch (25.7 uV, +57.8 dBm in this window), so its mismatch makes no IM2. tia_net (RFP, RFN, CFP, CFN, CSH, RSP, RSN, RSB, M9P, M9N) gave a median of 29 uV and at most 64 uV over eight samples, and the rest of tia_amp (bias, input pair, loads, output stage, compensation and output common-mode amplifier) a median of 55 uV and at most 269 uV over eight samples.
+
+### Direction of the IM2
+
+Referred to the product of the two tones at the pads, the IM2 of the samples lies along one line. Over the ten samples of seed 3 with the kept design (below), the seven samples above 60 uV lie within 15 degrees of -16 or +164 degrees and sample 3 (41.6 uV) within 39 degrees, and the two smallest (13.4 and 19.8 uV) sit near the IM2 of the channel without mismatch. The IM2 of a sample therefore behaves as one signed quantity, and the four samples of the earlier design at seed 3 lie on the same line.
+
+Small deliberate asymmetries were put into the channel without mismatch (kept design, 250 to 500 ns) to find which of them moves the IM2 along that line. Each row gives the change of the IM2 phasor from the channel without mismatch, which reads 23.5 uV at 166 degrees in this window.
+
+| Asymmetry | IM2 change (uV) | Direction (deg) |
+|---|---|---|
+| 1 pF more from sum_p to vdd (5 % of CGP) | 333 | 83 |
+| RFP 1 % shorter | 51 | -144 |
+| one quad switch (X46) 2 % wider | 30 | 171 |
+| M9P 1 % wider (about 1 uA more from sum_p) | 86 | -45 |
+| one LO driver pull-down (X39) 5 % wider | 0.6 | |
+
+An asymmetry of the common-mode shunts or of the feedback resistors turns the summing-node common mode at 4 MHz into a difference, at its own phase. The quad switch moves the IM2 along the line of the samples, and a difference of the sink currents moves it 29 degrees off that line. The LO driver's edges do not matter at this level, which agrees with the loose tie between the IM2 and LO_DUTY_ERROR.
+
+### Attempts
+
+The screens used the trace deck with the shunts added without mismatch (mm_ok = 0), so that every draw stayed that of the sample. Startup was screened on a copy of the channel deck that stops at 530 ns, read with the channel bench's own settle measure.
+
+| Attempt | Change | IM2, sample 2 full / sample 4 TIA only (uV) | Startup (ns) at tt, ss_cold, ff_hot | Kept |
+|---|---|---|---|---|
+| | kept design before this work | 173 / 397 | 324, 351, 375 | |
+| 1 | CGP and CGN of 20 pF from sum_p and sum_n to vss, CSH at 40 pF | 57.5 / 117 | | no |
+| 2 | CGP and CGN of 20 pF to vss, CSH 40 to 30 pF | 66.1 / 156 | none at tt | no |
+| 3 | CGP and CGN of 40 pF to vss, CSH 20 pF | 94.3 / 98 | | no |
+| 4 | attempt 2 with CY1 of 56 or 110 um, or with CGP and CGN of 10 pF and CSH of 35 pF | | none at tt | no |
+| 5 | attempt 2 with RY1 (rppd, 20 um) in series with CY1 | | 378, none, 359 | no |
+| 6 | attempt 5 with CGP and CGN to vdd | | 355, 365, 358 | no |
+| 7 | attempt 6 with RY1 of 10 um | | 368, 381, 386 | yes |
+
+CSH and the two shunts load the differential input with CSH plus half of one shunt, so CSH of 30 pF with 20 pF shunts keeps the differential loop of the 40 pF design, and its margins read those of the 40 pF design within 0.1 degree. The shunts add a pole of about 4 MHz to the input common-mode loop through RF/2. With them to vss and CY1 alone the output common mode crept by 5 to 10 mV over the last 100 ns before rst_n at tt. A lead resistor under CY1 (RY1) cancels that pole and lifts the input loop's margin from 67 to 89 degrees at tt (RY1 of 10 um). At ss_cold the channel still rang with the shunts to vss, because their summing nodes start at 0 V and the TIA's outputs at vdd, while shunts to vdd start with the supply, as the outputs do. With attempt 6 (RY1 of 20 um, about 10 kOhm), tia_start read 39.2 mV of summing-node common-mode error at the ff_hot_wcs crossing, against a limit of 20 mV. The summing nodes fell to 0 V after the start from vdd and were still 40 mV low after 1 us, where the same shunts without RY1 read 0.68 mV. RY1 of 10 um brings that to 15.5 mV. Neither a smaller clamp (M11P and M11N of 1 um), nor a second capacitor from sink to vss, nor twice the error amplifier's tail current helped there.
+
+Over the ten samples of seed 3, attempt 6 gave transistor IIP2 from 42.66 to 65.24 dBm, with a median of 46.09 dBm (run of `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 3 -j 3`).
+
+### Kept change
+
+CSH is 30 pF (142 by 142 um), and CGP and CGN are 20 pF each (116 by 116 um) from sum_p and sum_n to vdd, which gives tia_net a vdd port. The input common-mode loop's CY1 now goes to vss through RY1, an rppd of 0.5 by 10 um (about 5 kOhm). The two shunts take about 27,000 um2 and no current. CGP and CGN come last in tia_net, but RY1 comes last in tia_amp, so the draws of tia_net, trim_dac and the comparator differ from those of the design before, and the seed's samples are compared as distributions.
+
+Figures of the kept design (mixer_core extracted, the other cells from their schematics):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| channel settle_ns | 368.08 | 380.60 | 386.13 |
+| channel cg_db | 26.67 | 26.14 | 26.39 |
+| channel power_mw | 8.39 | 6.47 | 10.50 |
+| tia_loop pm_deg | 61.43 | 63.33 | 58.43 |
+| tia_loop out_cm_pm_deg | 64.32 | 67.30 | 63.77 |
+| tia_loop in_cm_pm_deg | 89.39 | 90.62 | 92.37 |
+| tia_start out_cm_error_mv | 3.53 | 5.91 | 1.92 |
+| tia_start in_cm_error_mv | 3.14 | 3.81 | 5.84 |
+
+| Crossing | ss_cold_bcs | ff_hot_low | ff_hot_wcs |
+|---|---|---|---|
+| tia_loop pm_deg | 55.19 | 58.22 | 67.03 |
+| tia_loop out_cm_pm_deg | 63.26 | 61.16 | 65.75 |
+| tia_loop in_cm_pm_deg | 96.85 | 91.81 | 86.72 |
+| tia_start out_cm_error_mv | 4.42 | 2.18 | 2.32 |
+| tia_start in_cm_error_mv | 0.00 | 5.85 | 15.50 |
+
+The differential margins are those of the design before, the common-mode margins are higher, and power is unchanged. The summing-node start error at ff_hot_wcs is 15.5 mV where the design before read 8.28 mV. cg at tt (bench cg) read 26.61 dB with attempt 6, against 26.60 dB before.
+
+Ten samples of seed 3, `signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 3 -j 3`:
+
+| Sample | iip2_dbm (model) | iip2_transistor_dbm | IM2 (uV) | SWITCH_A2 (1/A) | LO_DUTY_ERROR |
+|---|---|---|---|---|---|
+| 1 | 45.86 | 45.19 | 110.4 | -1.281 | -0.00245 |
+| 2 | 46.96 | 46.43 | 96.6 | +1.135 | +0.00983 |
+| 3 | 54.37 | 53.54 | 41.6 | -0.479 | -0.00597 |
+| 4 | 49.97 | 49.26 | 69.0 | +0.805 | -0.00486 |
+| 5 | 64.18 | 63.44 | 13.4 | +0.160 | +0.00229 |
+| 6 | 43.71 | 43.11 | 141.2 | +1.649 | -0.00529 |
+| 7 | 47.85 | 47.10 | 87.9 | -1.018 | +0.00541 |
+| 8 | 45.31 | 44.81 | 117.2 | -1.365 | -0.00523 |
+| 9 | 60.78 | 60.21 | 19.8 | +0.234 | +0.00294 |
+| 10 | 42.77 | 42.36 | 156.8 | -1.831 | +0.00588 |
+
+The transistor IIP2 has a median of 46.77 dBm and a worst of 42.36 dBm (sample 10), where the first ten samples of the trace with full mismatch, the design before, read a median of 43.02 dBm and a worst of 40.22 dBm (sample 9). The median aim of +55 dBm is missed by about 8 dB and the worst would fall near +37 dBm over thirty samples at this spread, so sizing and shunts do not reach the aim. Larger shunts are not the way to it either. Attempt 3, with twice the common-mode capacitance, left more IM2 on sample 2 than attempt 2 (94 against 66 uV), and a larger CSH lowers the differential margin, which reads 55.19 degrees at ss_cold_bcs.
+
+The model kept its defaults. The thirty-sample record, CI's ten samples, trim (offset_after_trim), offset_mult, tia_twotone, noise, cmp_offset, dac_search and the model bench were not run with the kept design.
+
+### IM2 trim plan
+
+The trim adjusts the conductance of one quad switch against another, since a switch asymmetry moves the IM2 along the line on which the samples lie (Direction of the IM2). The other asymmetries move it at their own phase and would leave a residue at right angles to the line.
+
+Range. Along the line the ten samples of the kept design spread over about -155 to +141 uV, with a standard deviation of about 100 uV. The worst of thirty samples lies near 2.4 standard deviations, so the trim must reach about +-250 uV. One switch 2 % wider moved the IM2 by 30 uV, so 15 uV for each percent of one switch, if the response stays linear. A range of +-250 uV then asks for about +-17 % of one switch's conductance. The linearity over that range, and which of X44, X45 and X47 moves the IM2 the other way along the line, are to be found by runs of the channel without mismatch before the trim is drawn.
+
+Step. After trimming, the residue is the part of each sample's IM2 across the line, at most 28 uV over the ten samples, plus up to half a step. At 26.5 dB of gain a median of +55 dBm needs about 35 uV or less and a worst of +43 dBm about 140 uV or less. With a step of 20 uV (about 1.3 % of one switch) the residue is at most about 38 uV over the ten samples (+54 dBm) and about 20 uV at the median (+60 dBm). A 5-bit code, one sign bit and four magnitude bits, covers +-300 uV in steps of 20 uV.
+
+Means. Two switches of opposite effect each get four binary-weighted fingers in parallel (L of 0.13 um, 0.53 to 4.27 um, so 20 to 160 uV), whose gates stay on their switch's LO gate. Each finger is enabled by a wide static NMOS in series with it, driven by its code bit, so that no logic enters the LO path and the LO load does not depend on the code. The fingers add at most 16 um of gate, 10 % of the quad's 160 um, to the LO driver, which costs well under 0.2 mW at 2.44 GHz. The fingers are drawn in the quad rows of mixer_core, which then gains the code inputs. The port on tumbler_quad is a 5-bit input bus im2_trim[4:0] (sign and four magnitude bits), held static by the SoC.
+
+Setting. At production test two tones of -27 dBm each at 2.460 and 2.464 GHz are applied with the LO at 2.44 GHz and the offset trim at code 16, and the tester reads the IF at 4 MHz as a phasor against the tones' product. The IM2 is read at codes 0 and +8, the code that cancels its part along the line is computed from the two readings, and the IM2 is read again at that code and its two neighbours to keep the lowest. The SoC stores the code in its own non-volatile memory. At power-up the SoC writes im2_trim before it releases rst_n, so the offset search runs with the switches as they will be used, since the trim also moves the offset. A command bench (im2_trim, on the pattern of model_mismatch) runs the transistor deck at each code of the search for each sample, prints the code found and the IIP2 before and after, and is run on the ten samples of seed 3 before the thirty-sample record.
