@@ -517,13 +517,13 @@ The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor
 
 ## IM2 over mismatch
 
-The IM2 of a mismatch sample is made by the mismatch of the TIA's amplifier and, less often, of the quad. It reaches the output through the common mode of the summing nodes, which the TIA's amplifier turns into a difference. The gm, the LO buffer, the LO driver and the TIA's input common-mode loop add nothing that the runs can resolve. Common-mode shunts on the summing nodes lower the IM2 by about 3 dB over ten samples and keep every row, which is less than the median of +55 dBm that the work aims at, so the last part of this section plans a trim.
+The IM2 of a mismatch sample is made by the mismatch of the TIA's amplifier and, less often, of the quad. Shunts that hold the common mode of the summing nodes lower it, so that common mode is its main path, which the TIA's amplifier turns into a difference. The gm, the LO buffer, the LO driver and the TIA's input common-mode loop add nothing that the runs can resolve. Common-mode shunts on the summing nodes lower the IM2 by about 3 dB over ten samples and keep every row, which is less than the median of +55 dBm that the work aims at, so the last part of this section plans a trim.
 
 ### Tracing by block
 
 The transistor deck of model_mismatch (twotone.sp, extracted core) was run directly with ngspice, with the header that signoff writes for `--seed 3` (`.option seed=30000+k` for sample k) and mm_ok = 0 added to every MOS, rppd, rsil and cap_cmim instance outside the block under test. The blocks are the quad with its dummy (X43 to X47 of the extracted core), the LO driver (X7 to X10, X39, X40), the gm with its bias mirror, feedback resistors, couplers and blocking capacitors, the lo_buffer cell, and the tia cell (tia_amp with tia_net). Each run of a block is a draw of that block alone, so the blocks are compared as distributions.
 
-The runs last 500 ns and read the IM2 over 250 to 500 ns, one period of 4 MHz, with the wanted signal removed because its 2 MHz tone has no whole period in that window. IIP2 is referred through the gain at 4 MHz, taken as the mean in dB of the two tone gains plus 9.91 dB, the step between them that the bench showed on samples 1 to 4 of seed 3 (9.86 to 9.96 dB). On samples 1 and 2 with full mismatch, 800 ns runs without the wanted signal gave 47.14 and 40.92 dBm over 300 to 800 ns against the bench's 47.11 and 40.90 dBm, and 46.81 and 41.11 dBm over 250 to 500 ns. Samples 3 and 4 read 41.68 and 42.04 dBm in the short window against the bench's 42.12 and 41.68 dBm, so the short window is within 0.44 dB of the bench. A window from 150 to 400 ns was 3.6 dB off on sample 1, because the input common-mode loop has not settled there.
+The runs last 500 ns and read the IM2 over 250 to 500 ns, one period of 4 MHz, with the wanted signal removed because its 2 MHz tone has no whole period in that window. IIP2 is referred through the gain at 4 MHz, taken as the mean in dB of the two tone gains plus 9.91 dB, the step between them that the bench showed on samples 1 to 4 of seed 3 (9.86 to 9.96 dB). On samples 1 and 2 with full mismatch, 800 ns runs without the wanted signal gave 47.14 and 40.92 dBm over 300 to 800 ns against the bench's 47.11 and 40.90 dBm, and 46.81 and 41.11 dBm over 250 to 500 ns. Samples 3 and 4 read 41.68 and 42.04 dBm in the short window against the bench's 42.12 and 41.68 dBm, so the short window is within 0.44 dB of the bench. A window from 150 to 400 ns read 3.6 dB high on sample 1 and was not used.
 
 Seed 3, samples 1 to 20, 250 to 500 ns:
 
