@@ -136,14 +136,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=CCP model=cap_cmim w=2.4e-05 l=2.4e-0
 C {lab_pin.sym} 0 320 0 0 {name=l61 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 0 380 0 0 {name=l62 sig_type=std_logic lab=zp}
 T {miller 0.9 pF} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RZP w=5e-07 l=1.4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RZP w=5e-07 l=1.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 420 0 0 {name=l63 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 480 0 0 {name=l64 sig_type=std_logic lab=a_p}
-T {7k: zero cancels the output pole with the feedforward load} 30 440 0 0 0.2 0.2 {}
+T {9k: zero cancels the output pole with the feedforward load, for 58 deg at the ss, bcs, -20 C crossing} 30 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=CCN model=cap_cmim w=2.4e-05 l=2.4e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 320 0 0 {name=l65 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 300 380 0 0 {name=l66 sig_type=std_logic lab=zn}
-C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=RZN w=5e-07 l=1.4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=RZN w=5e-07 l=1.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 420 0 0 {name=l67 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 300 480 0 0 {name=l68 sig_type=std_logic lab=a_n}
 T {output common mode error amplifier} 1200 -400 0 0 0.3 0.3 {}
