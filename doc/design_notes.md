@@ -749,3 +749,21 @@ Step. After trimming, the residue is the part of each sample's IM2 across the li
 Means. Two switches of opposite effect each get four binary-weighted fingers in parallel (L of 0.13 um, 0.53 to 4.27 um, so 20 to 160 uV), whose gates stay on their switch's LO gate. Each finger is enabled by a wide static NMOS in series with it, driven by its code bit, so that no logic enters the LO path and the LO load does not depend on the code. The fingers add at most 16 um of gate, 10 % of the quad's 160 um, to the LO driver, which costs well under 0.2 mW at 2.44 GHz. The fingers are drawn in the quad rows of mixer_core, which then gains the code inputs. The port on tumbler_quad is a 5-bit input bus im2_trim[4:0] (sign and four magnitude bits), held static by the SoC.
 
 Setting. At production test two tones of -27 dBm each at 2.460 and 2.464 GHz are applied with the LO at 2.44 GHz and the offset trim at code 16, and the tester reads the IF at 4 MHz as a phasor against the tones' product. The IM2 is read at codes 0 and +8, the code that cancels its part along the line is computed from the two readings, and the IM2 is read again at that code and its two neighbours to keep the lowest. The SoC stores the code in its own non-volatile memory. At power-up the SoC writes im2_trim before it releases rst_n, so the offset search runs with the switches as they will be used, since the trim also moves the offset. A command bench (im2_trim, on the pattern of model_mismatch) runs the transistor deck at each code of the search for each sample, prints the code found and the IIP2 before and after, and is run on the ten samples of seed 3 before the thirty-sample record.
+
+### Review of the trim plan
+
+The plan above was read by one reviewer who had only the specification and the plan, with the brief to break it by working concrete cases through it. The arithmetic of range, step, finger widths and LO power was recomputed and holds. The findings:
+
+| No. | Severity | Failing case | Fix or settling run |
+|---|---|---|---|
+| T1 | serious | The offset search runs with each sample's trim code applied, and the trim moves the offset, but the codes come only from the transistor bench that searches them. The ten offset samples in CI would run at code 0, and no part of the +-16 mV trim range is set aside for the offset shift of a code of +-15. | Commit each CI sample's code as a test input, apply it in the offset bench, and print it beside the offset before trim. Three runs of the channel without mismatch at codes -15, 0 and +15 give the shift, and the worst offset before trim plus that shift must stay inside 15 mV. |
+| T2 | serious | IIP2 is judged on the model, and the plan gives the model no im2_trim input, so the row never sees the trim and the model loses the ports of tumbler_quad. | Add the bus and the trim's IM2 phasor per code (from a block run at codes +-8 at each corner) to the model, run the production search in the model, and check that the model's codes match the transistor bench's within one step on seed 3. |
+| T3 | minor | The command bench's CPU time is not budgeted: five transients a sample over forty samples. | Measure the trim's step once on the channel without mismatch, take each sample's code from one run at code 0 and confirm it with a second run, and keep the bench outside CI. |
+| T4 | minor | Choosing a code needs the 4 MHz phasor to about 10 uV beside 0.42 V tones, and no numerical floor is shown at reltol 1e-3. | The channel without mismatch at code 0 must read 3 uV or less, and codes +-1 one step within 3 uV, at the bench's tolerances. |
+| T5 | minor | Each finger is in series with its enable device, so a branch conducts k/(1+k) of its finger. With an enable three times the finger the full scale is 225 uV, short of 250 uV, and single narrow fingers skew the binary weights. | Size finger and enable together (enable at least five times the finger), build the bits from 1, 2, 4 and 8 unit fingers, and sweep the codes from -15 to +15 on the channel without mismatch. |
+| T6 | minor | Two switches have the opposite effect, and either choice unbalances either the LO load or the RF junctions. | Put dummy finger sets with their enables off on the other two switches, and check that the offset, IM2 and LO crossing of the channel without mismatch stay at their previous values. |
+| T7 | minor | Five sign-magnitude bits drive eight enables, which needs a decoder that the plan does not have, and enables driven from the SoC's logic supply would move the step with that supply. | Place the decoder in tumbler_quad on its own vdd, include it in LVS and in the channel runs, and state that -0 equals +0. |
+| T8 | minor | The code is found at typical, while the trimmed IIP2 must hold from 1.08 to 1.32 V and -20 to 85 C. | Apply the typical codes of seed 3 at the slow and fast corners and print the model's IIP2, with transistor checks. |
+| T9 | minor | The production-test state of code 16 is held only while rst_n is low, which the plan does not say. | State it, and have the reset test check code 16 while rst_n is low. |
+
+The trim was not built. T1 and T2 must be settled before it is drawn, because the offset row and the IIP2 row are the channel's two matching figures, and a trim that neither bench sees would leave both unverified. The IM2 aims therefore stand unmet on the thirty-sample record below, and the trim with these findings is the next step of the IM2 work.
