@@ -21,10 +21,8 @@ module tumbler_quad_model #(
   parameter real SWITCH_A2 = 0.0,
   parameter real QUAD_RESISTANCE = 246.0,
   // relative change of the quad's current per square volt of if output, from the even-order common mode that the
-  // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2), through a
-  // low-pass at MODULATION_CORNER (Hz; 0 leaves it out)
+  // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)
   parameter real QUAD_MODULATION = 0.0,
-  parameter real MODULATION_CORNER = 0.0,
 
   // lo, with the duty error as a fraction of the period and the delay from the lo crossing to the gate_p edge
   parameter real LO_HYSTERESIS = 10e-3,
@@ -72,8 +70,6 @@ module tumbler_quad_model #(
   localparam real BLOCKING_DECAY =
     $exp(-TIME_STEP / ((GM_OUTPUT_RESISTANCE + SWITCH_RESISTANCE) * BLOCKING_CAPACITANCE));
   localparam real TIA_DECAY = $exp(-TIME_STEP / (FEEDBACK_RESISTANCE * FEEDBACK_CAPACITANCE));
-  localparam real MODULATION_DECAY =
-    MODULATION_CORNER > 0.0 ? $exp(-2.0 * 3.14159265358979 * MODULATION_CORNER * TIME_STEP) : 0.0;
 
   localparam integer EDGE_SLOTS = 16;
 
@@ -101,7 +97,6 @@ module tumbler_quad_model #(
 
   // tia
   real tia_current;
-  real modulation;
   real tia_linear;
   real tia_output;
   real dac_shift;
@@ -163,7 +158,6 @@ module tumbler_quad_model #(
     quad_n_current = 0.0;
     tia_linear = 0.0;
     tia_output = 0.0;
-    modulation = 0.0;
   endtask
 
   // a queue of quad edges, since the lo path may delay them by more than a period
@@ -257,9 +251,7 @@ module tumbler_quad_model #(
     detect_lo_edges;
     advance_quad;
     quad_difference = quad_p_current - quad_n_current;
-    modulation = QUAD_MODULATION * tia_output * tia_output + (modulation - QUAD_MODULATION * tia_output * tia_output)
-                 * MODULATION_DECAY;
-    tia_current = (2.0 * high_fraction - 1.0) * quad_difference * (1.0 + modulation)
+    tia_current = (2.0 * high_fraction - 1.0) * quad_difference * (1.0 + QUAD_MODULATION * tia_output * tia_output)
                   + SWITCH_A2 * (quad_difference / 2.0) * (quad_difference / 2.0);
 
     // offset, multiplied by the running quad, and the trim dac, both as currents into RF

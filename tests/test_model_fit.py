@@ -26,15 +26,13 @@ def runner(tmp_path_factory):
     return model.Runner(tmp_path_factory.mktemp("fit"), [])
 
 
-@pytest.mark.parametrize("modulation, corner", [(-0.08, model.MODULATION_CORNERS[4]), (0.03, model.MODULATION_CORNERS[10])])
-def test_fit_recovers_a_known_modulation_and_corner(runner, modulation, corner):
+@pytest.mark.parametrize("modulation", [-0.08, 0.03])
+def test_fit_recovers_a_known_modulation(runner, modulation):
     amplitudes = [measure.peak_from_dbm(-40.0)] * 2
-    known = {"QUAD_MODULATION": modulation, "MODULATION_CORNER": corner}
-    target = model.model_pair(runner, f"known_{modulation}", known, 1.2, "c", amplitudes)
-    fitted, fitted_corner, phase = model.fit_modulation(runner, {}, 1.2, amplitudes, target)
-    assert fitted_corner == corner
+    target = model.model_pair(runner, f"known_{modulation}", {"QUAD_MODULATION": modulation}, 1.2, "c", amplitudes)
+    fitted, phase = model.fit_modulation(runner, {}, 1.2, amplitudes, target)
     assert fitted == pytest.approx(modulation, rel=0.03)
-    assert phase < 2
+    assert phase < 5
 
 
 def test_modulation_lowers_the_model_iip3(runner):

@@ -52,12 +52,10 @@ PAIRS = {
 }
 PAIR_SOURCE = 2.72e-3
 
-# the model's quad modulation and its low-pass corner are fitted at pair C on the transistors' product, and held
-# against them at pair A
+# the model's quad modulation is fitted at pair C on the transistors' product, and held against them at pair A
 FIT_PAIR = "c"
 CHECK_PAIR = "a"
 PROBE_MODULATION = 0.05
-MODULATION_CORNERS = tuple(0.25e6 * 2 ** (step / 2) for step in range(15))
 
 CONTROL_WORDS = ("osdi", "set", "setcs", "unset", "source")
 
@@ -289,23 +287,11 @@ def model_pair(runner, name, overrides, vdd, pair, amplitudes):
 
 
 def fit_modulation(runner, overrides, vdd, amplitudes, target):
-    """QUAD_MODULATION and MODULATION_CORNER that give the model the transistors' lower product at the fitting pair.
-    The size is solved at each corner of the grid, and the corner whose product lies nearest the transistors' in phase
-    is kept. Returns the modulation, the corner and that phase difference in degrees."""
+    """QUAD_MODULATION that gives the model the transistors' lower product at the fitting pair."""
     at_zero = model_pair(runner, "model_fit_zero", {**overrides, "QUAD_MODULATION": 0.0}, vdd, FIT_PAIR, amplitudes)
-    best = None
-    for corner in MODULATION_CORNERS:
-        probe = {**overrides, "QUAD_MODULATION": PROBE_MODULATION, "MODULATION_CORNER": corner}
-        at_probe = model_pair(runner, f"model_fit_{corner / 1e6:g}", probe, vdd, FIT_PAIR, amplitudes)
-        try:
-            modulation, phase = measure.switch_term(at_zero, at_probe, PROBE_MODULATION, target)
-        except MeasureError:
-            continue
-        if best is None or phase < best[2]:
-            best = (modulation, corner, phase)
-    if best is None:
-        raise MeasureError("no modulation corner brings the model's product to the transistors' size")
-    return best
+    at_probe = model_pair(runner, "model_fit_probe", {**overrides, "QUAD_MODULATION": PROBE_MODULATION}, vdd,
+                          FIT_PAIR, amplitudes)
+    return measure.switch_term(at_zero, at_probe, PROBE_MODULATION, target)
 
 
 def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg"):
@@ -365,8 +351,8 @@ def run():
 
     overrides = {name: value for name, value in parameters.items() if name.isupper()}
     fit_amplitudes = [measure.peak_from_dbm(parameters[f"pair_{FIT_PAIR}_pad_dbm"])] * 2
-    overrides["QUAD_MODULATION"], overrides["MODULATION_CORNER"], parameters["modulation_phase_error_deg"] = \
-        fit_modulation(runner, overrides, vdd, fit_amplitudes, products[FIT_PAIR])
+    overrides["QUAD_MODULATION"], parameters["modulation_phase_error_deg"] = fit_modulation(
+        runner, overrides, vdd, fit_amplitudes, products[FIT_PAIR])
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in overrides.items()))
     cg_model = model_cg(runner, overrides, vdd, parameters["rf_pad_v"])
     iip3, twotone_gain, twotone_peak = model_iip3(runner, overrides, vdd)
