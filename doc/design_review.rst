@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed. R17 to R21 come from the third round, on the linearity that the transistors back, and S12 and S13 from the runs of that work.
 
 .. list-table::
    :header-rows: 1
@@ -140,10 +140,45 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S10
      - The 40 pF shunt lowers the TIA's differential feedback factor, and the differential phase margin at the ss_cold_bcs crossing falls from 65.6 to 55.2 degrees, 0.2 degrees above the row's limit.
      - minor
-     - None yet. The row holds at the three sign-off corners with 58.4 degrees or more, and the crossing is run again with any change of the TIA.
-     - row ``tia_phase_margin`` (bench ``tia_loop``, every corner); the crossing run of tia_loop
+     - The Miller zero resistors went from 5 to 9 kOhm, with the 1 pF output common-mode feedforward of S12 as part of the load they compensate. The margin is 61.0 degrees at ss_cold_bcs and 64.2 degrees or more at the three corners.
+     - row ``tia_phase_margin`` (bench ``tia_loop``, every corner); the crossing run of tia_loop in doc/crossings.md
    * - S11
      - The model's RF and CF are taken with the TIA fed through 330 Ohm a side, where the running quad presents about 250 Ohm. With the 40 pF shunt the model's conversion gain reads 0.91 dB above the transistors at ff_hot, 0.09 dB inside the row.
      - minor
-     - None yet. Taking RF and CF through the quad's resistance would remove most of the difference, but the same run sets TIA_A3, whose 330 Ohm source follows S5.
+     - RF and CF are taken through 246 Ohm a side, the model's QUAD_RESISTANCE, and TIA_A3 still through 330 Ohm (S5). The model now reads within 0.38 dB of the transistors at every corner.
      - row ``model_agreement`` (bench ``model``, every corner)
+   * - R17
+     - Tones at 2.444 and 2.446 GHz put the lower IM3 at 2 MHz in the bin of the IM2 at f2 - f1, so with mismatch the IIP3 reading mixes both orders. The slope of the IM3 was also written against the tones, which reads as 2.
+     - serious
+     - Pair C at 2.446 and 2.448 GHz, read only at 2 f1 - f2 (4 MHz). One level a corner in CI, and a level sweep at -50, -40 and -30 dBm with one tone alone outside CI, quoting an intercept only where the slope lies within 3 +- 0.3.
+     - row ``iip3_transistors`` (bench ``model``, every corner); ``make im3_transistors`` and its record in doc/im3_transistors.md
+   * - R18
+     - An instance with mm_ok = 0 takes no random number, so every later instance takes the draw of the one before, and a block's draw in a tracing run is not its draw in the full sample.
+     - serious
+     - The IM2 was traced block by block over twenty samples each and compared as distributions.
+     - the IM2 tracing record in the design notes (IM2 over mismatch)
+   * - R19
+     - With the IM2 a Gaussian draw in amplitude, the worst of thirty samples sits about 10.6 dB below the median, so a median of +50 dBm leaves the worst near +39.5 dBm.
+     - serious
+     - Aims of a median of +55 dBm and a worst of +43 dBm over thirty samples of another draw. Shunts on the summing nodes and a faster output common mode were kept, but sizes and shunts did not reach the aims. An IM2 trim was planned and its plan reviewed (T1 to T9 in the design notes), and it is not built.
+     - the thirty-sample record doc/iip2_seed2.csv (``make iip2 SEED=2 SAMPLES=30``); signoff/pending keeps the aims open
+   * - R20
+     - The model's IIP3 gap to the transistors was given in IIP3, which halves the IM3 gap that the new term must carry.
+     - minor
+     - The model's quad modulation is solved from the size of the transistors' IM3 phasor at pair C.
+     - row ``model_iip3_error`` (bench ``model``, every corner)
+   * - R21
+     - An IIP3 term fitted at pair A would make an agreement row at pair A compare the model with its own fit.
+     - minor
+     - The term is fitted at pair C and held at pair A. The second level is checked outside CI by the transistor level sweep only.
+     - row ``model_iip3_error`` (bench ``model``, every corner)
+   * - S12
+     - On transistors the channel's IIP3 was -11.7 dBm at ss_cold, 0.3 dB inside the row, while the model read +0.9 dBm. The TIA's output stage left a common mode at the second-order IF frequencies on the outputs and the summing nodes, and the width of the quad's LO gap followed it.
+     - serious
+     - 1 pF from each TIA output to the CMFB node holds the output common mode at 12 to 16 MHz, with the output error amplifier doubled to keep start-up, and the model carries the mechanism as a quad modulation by the square of the IF output.
+     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model``, every corner)
+   * - S13
+     - The IM2 of a mismatch sample comes mostly from the TIA amplifier's mismatch, which turns the summing-node common mode at the beat into a difference, and next from the quad. Over thirty samples the worst falls near +37 dBm at the spread of the ten-sample runs.
+     - serious
+     - 20 pF from each summing node to vdd and a 30 pF shunt in place of 40 pF, with a lead resistor in the input common-mode loop. The IM2 trim of R19 is the next step.
+     - row ``iip2`` (bench ``model_mismatch``, ten samples); the thirty-sample record
