@@ -67,7 +67,7 @@ RUN := build/signoff/tumbler_quad/spec
 IM3_RUN := build/signoff/im3_level
 SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
 
-plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png
+plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png doc/iip2_seed2.png
 
 build/matplotlib.stamp:
 	@mkdir -p $(@D)
@@ -84,6 +84,9 @@ doc/iip2_samples.png: doc/plots/iip2_samples.py $(RUN)/values.csv | build/matplo
 	$(PYTHON) $^ $@
 
 doc/im3_level.png: doc/plots/im3_level.py doc/linearity.md | build/matplotlib.stamp
+	$(PYTHON) $^ $@
+
+doc/iip2_seed2.png: doc/plots/iip2_record.py doc/iip2_seed2.csv | build/matplotlib.stamp
 	$(PYTHON) $^ $@
 
 doc/im3_transistors.png: doc/plots/im3_transistors.py $(IM3_RUN)/spec/im3_level/tt/command.log | build/matplotlib.stamp
