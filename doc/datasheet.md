@@ -19,7 +19,7 @@ ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_d
 | blocking capacitor | 4 pF cap_cmim a side between the gm outputs and the quad |
 | switch quad | four sg13_lv NMOS switches at the TIA input common mode, gates driven rail to rail |
 | lo_buffer and lo_driver | a gain stage biased like the gm, unit inverters at a fan-out near 1, a taper and cross-coupled inverters at the driven end |
-| TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 40 pF shunt capacitor across the inputs that lowers the blocker swing at the switches, and output and input common-mode loops |
+| TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 30 pF shunt across the inputs and 20 pF from each input to vdd that lower the blocker swing and the common mode at the switches, 1 pF from each output to the CMFB node that holds the output common mode at twice the IF, and output and input common-mode loops |
 | trim_dac | 5-bit binary current DAC into the summing nodes, with a half-step cell |
 | comparator | preamplifier and latch strobed on the falling clk edge |
 | trim_search | synthesisable SystemVerilog SAR |
@@ -139,12 +139,12 @@ Each step of the model follows the channel's equations:
 |---|---|
 | gm side | i = a1 v + a2 v^2 + a3 v^3 of the pad voltage about its own mean, as a Norton current with GM_OUTPUT_RESISTANCE |
 | blocking capacitor | the Norton current divides between GM_OUTPUT_RESISTANCE and BLOCKING_CAPACITANCE in series with SWITCH_RESISTANCE into the virtual ground |
-| quad | the difference of the two side currents times the LO square wave, whose edges follow the crossings of lo_p - lo_n after LO_DELAY, with LO_DUTY_ERROR, plus SWITCH_A2 times the square of half that difference |
+| quad | the difference of the two side currents times the LO square wave, whose edges follow the crossings of lo_p - lo_n after LO_DELAY, with LO_DUTY_ERROR, times 1 + QUAD_MODULATION y^2 of the last TIA output y, plus SWITCH_A2 times the square of half that difference |
 | TIA | FEEDBACK_RESISTANCE parallel FEEDBACK_CAPACITANCE, then y + TIA_A3 y^3, clipped at OUTPUT_SWING a side about OUTPUT_COMMON_MODE |
 | offset and trim | TIA_OFFSET times 1 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE while the LO runs, and DAC_STEP (code - 15.5 +- 0.25 from half) at the IF |
 | comparator | if_p - if_n > COMPARATOR_OFFSET, taken on each falling clk edge after COMPARATOR_DELAY |
 
-The defaults are the tt figures of the model bench (see the design notes for each parameter's run). The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
+The defaults are the tt figures of the model bench before the TIA changes of the linearity work, with QUAD_MODULATION at 0 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
 
 ## Layout
 
