@@ -8,6 +8,28 @@ The sign-off corners pair slow transistors with slow passives at the low supply 
 | ff_hot_low | ff | 1.08 | 85 | bcs |
 | ff_hot_wcs | ff | 1.32 | 85 | wcs |
 
+## Results with the linearity changes
+
+The figures below come from `make crossings` at commit f684495, after the linearity work changed the TIA: the shunt across the inputs went from 40 to 30 pF, 20 pF went from each input to vdd, 1 pF went from each output to the CMFB node with a doubled output error amplifier, a lead resistor went under the input loop's capacitor, and the Miller zero resistors went from 5 to 9 kOhm (design notes, IIP3 on transistors and IM2 over mismatch). The drawn mixer_core is simulated from its extraction and every other block from its schematic. The comparator runs with two mismatch samples at each crossing and every other bench without mismatch.
+
+| Block | Bench | Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|---|---|---|
+| mixer_core | gm_bias | gm_current | 1 to 1.5 | 1.150 | 1.285 | 1.427 | mA |
+| mixer_core | gm_bias | gm_transconductance | min 20 | 20.93 | 20.41 | 23.09 | mS |
+| lo_buffer | lo_gates | lo_gate_swing | min 0.9 | 1.056 | 1.037 | 1.032 | |
+| lo_buffer | lo_gates | lo_duty | max 2 | 1.24 | 0.66 | 0.21 | % |
+| tia | tia_loop | tia_phase_margin | min 55 | 61.0 | 63.4 | 74.6 | deg |
+| tia | tia_loop | cmfb_phase_margin | min 45 | 73.7 | 71.5 | 74.4 | deg |
+| tia | tia_loop | in_cm_phase_margin | min 45 | 92.2 | 88.0 | 83.6 | deg |
+| tia | tia_start | tia_start_out_cm | max 20 | 4.33 | 1.92 | 2.70 | mV |
+| tia | tia_start | tia_start_in_cm | max 20 | 0.18 | 5.23 | 13.64 | mV |
+| comparator | cmp_offset | comparator_offset (two samples) | max 3 | 0.60, 0.80 | 0.80, 0.60 | 0.80, 0.50 | mV |
+| channel | cg | conversion_gain | min 20 | 23.56 | 25.35 | 28.18 | dB |
+
+Every row holds at every crossing, and the TIA's differential margin is at least 61.0 degrees, at ss_cold_bcs. The smallest margins are now the transconductance at ff_hot_low (0.41 mS) and the summing-node start error at ff_hot_wcs (6.4 mV below its limit, where it read 8.28 mV before the lead resistor went in). dac_search ended at codes 8, 10 and 12 with residuals of -0.117, -0.452 and +0.197 mV, as before.
+
+With the Miller zero resistors at 7 kOhm the differential margin at ss_cold_bcs read 57.3 degrees and at 8 kOhm 59.2 degrees (tia_loop alone at the six corners), so 9 kOhm was kept for the margin of 58 degrees that the drawn TIA is to keep.
+
 ## TIA loops with the 40 pF shunt
 
 The TIA's differential input shunt grew from 10 to 40 pF for IIP2 (design notes, IIP2 attempts). tia_loop was then run again at the three crossings (`signoff sim benches/crossings.toml tia_loop --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs`), with the extracted core and the schematics of the other cells.
