@@ -66,9 +66,17 @@ The power-up search of trim sample 4, whose offset before trim (+5.00 mV) is the
 
 IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatch of the CI run below), with two tones of -26.9 dBm each at 2.460 and 2.464 GHz and the IM2 at 4 MHz. Each sample's switch term is taken from a two-tone run of the whole channel on transistors with the same mismatch draw as trim sample k. doc/iip2_samples.csv holds the figures.
 
+![IIP2 of thirty samples of another draw](iip2_seed2.png)
+
+IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on the model and on transistors with the extracted core (`make iip2 SEED=2 SAMPLES=30`, doc/iip2_seed2.csv). The transistor figures have a median of 51.25 dBm and a worst of 41.61 dBm, and the model's 51.77 and 42.53 dBm. Every sample meets the specification's +40 dBm. The design review's aims of a median of +55 dBm and a worst of +43 dBm over thirty samples are not met, and stand open in signoff/pending. The IM2 of a sample comes mostly from the mismatch of the TIA amplifier and next from the quad (design notes, IM2 over mismatch), and an IM2 trim of the quad switches is planned but not built.
+
+![Tone and IM3 on transistors against tone level](im3_transistors.png)
+
+Tone and IM3 at the IF of the whole channel on transistors against the level of each of two tones, at pairs A (2.4430 and 2.4435 GHz, IM3 at 4.0 MHz shown) and C (2.446 and 2.448 GHz, IM3 at 4.0 MHz) at the three corners (`make im3_transistors`, doc/im3_transistors.md), with the extracted core and the other cells from their schematics. At -40 dBm a tone the lowest intercept is -1.59 dBm at tt, -4.66 dBm at ss_cold and -3.05 dBm at ff_hot. From -50 to -30 dBm the products rise with slopes of 3.07 to 3.22 at tt pair A, 3.18 and 2.93 at ss_cold, and 1.72 to 2.33 at ff_hot and at tt pair C. Intercepts are quoted in the record only where the slope lies within 3 +- 0.3. At ff_hot one tone alone leaves the IM3 bins 87 to 92 dBc below it, close to the two-tone products at -50 dBm (about -106 dBV), so the products there are not all third order, and the -40 dBm figures of that corner are two-tone ratios rather than intercepts.
+
 ![IM3 and fundamental against tone level](im3_level.png)
 
-Fundamental and IM3 of the model at tt against the level of each of two tones at 2.4430 and 2.4435 GHz (`make linearity`, doc/linearity.md). Below -30 dBm a tone the lines have slopes of 1.000 and 3.000 and cross at an IIP3 of 1.6 dBm. Above it the model's output clip sets in. The transistors' compression above -30 dBm has not been simulated.
+Fundamental and IM3 of the model at tt against the level of each of two tones at 2.4430 and 2.4435 GHz (`make linearity`, doc/linearity.md). That record was made at commit f6bf4e5, before the model carried the quad modulation, and has not been made again, so its IIP3 of 1.6 dBm is that of the earlier model. The model with the fitted modulation reads the IIP3 in the performance table below.
 
 ## Performance
 
