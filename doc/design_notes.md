@@ -785,3 +785,31 @@ The model carries the mechanism of IIP3 on transistors as a modulation of the qu
 The first line comes from the runs of the signed-off design above, the others from `signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot -j 3` on each design, with the fit repeated on the saved transistor runs by a scratch copy of the bench's own functions. A low-pass whose corner follows the phase fits pair C within 10 degrees but misses pair A, because the summing-node common mode has two paths of different frequency response (the f2 - f1 beat through the input common-mode loop, and 2 f1 and f1 + f2 through the output loop and its feedforward), which one pole does not hold. The memoryless term was kept. It was chosen after both forms had been compared at pair A on the kept design, so the row's check is not independent of that choice, although the term's size is still fitted at pair C alone. On the kept design the model reads below the transistors at pair A at every corner.
 
 The model's defaults are still the tt figures of the design before this work (QUAD_MODULATION 0, FEEDBACK_CAPACITANCE 6.58 pF through 330 Ohm). The model bench overrides every parameter at each corner, but model_mismatch and the logic bench run on the defaults, so their model figures do not yet reflect the TIA changes of this work.
+
+## Figures of the kept design
+
+The kept design carries both changes of the linearity work and the Miller zero resistors at 9 kOhm. Each figure below comes from mixer_core extracted and the other cells from their schematics.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| IIP3 on transistors, pair A, 2 f1 - f2 and 2 f2 - f1 (dBm) | -1.23, -1.59 | -4.66, -2.89 | -0.65, -2.53 | model bench, three corners |
+| IIP3 on transistors, pair C (dBm) | -1.01 | -3.93 | -3.05 | model bench, three corners |
+| cg_error_db | 0.147 | 0.071 | 0.374 | model bench, three corners |
+| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 1.26 | fit repeated on the model bench's transistor runs |
+| startup settle_ns, with RZ at 7 kOhm | 326.5 | 385.1 | 303.2 | channel, three corners |
+| power_mw, with RZ at 7 kOhm | 8.41 | 6.49 | 10.53 | channel, three corners |
+| tia_phase_margin (deg) | 68.4 | 70.9 | 64.2 | tia_loop |
+
+At the crossings the differential margin is 61.0, 63.4 and 74.6 degrees (doc/crossings.md). tia_im3 reads -83.7 dBc and offset_multiplier 7.76 at tt.
+
+Against draws other than CI's, on transistors:
+
+| Draw | Bench | Figures |
+|---|---|---|
+| seed 2, thirty samples | model_mismatch (`make iip2 SEED=2 SAMPLES=30`) | transistor IIP2 median 51.25 dBm, worst 41.61 dBm; model median 51.77 dBm, worst 42.53 dBm |
+| seed 2, ten samples | trim (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`) | offset after trim 0.23 to 1.91 mV, before trim 0.28 to 6.43 mV |
+| CI's draw, ten samples | model_mismatch | model IIP2 46.10 to 70.97 dBm, transistors 45.50 to 70.47 dBm |
+
+The IIP2 of the thirty samples of seed 2 misses the review's aims of a median of +55 dBm and a worst of +43 dBm by 3.75 and 1.39 dB on transistors. Those aims stand open in signoff/pending, and the IM2 trim (IM2 trim plan, and its review) is the next step.
+
+The planted fault tia_tail_fingers, on a patched copy at commit 343c4a6, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
