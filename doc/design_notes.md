@@ -812,4 +812,4 @@ Against draws other than CI's, on transistors:
 
 The IIP2 of the thirty samples of seed 2 misses the review's aims of a median of +55 dBm and a worst of +43 dBm by 3.75 and 1.39 dB on transistors. Those aims stand open in signoff/pending, and the IM2 trim (IM2 trim plan, and its review) is the next step.
 
-The planted fault tia_tail_fingers, on a patched copy at commit 343c4a6, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
+The planted fault tia_tail_fingers, on a patched copy at commit f684495, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
