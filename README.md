@@ -70,7 +70,8 @@ make check      # unit tests of the measurements, then signoff run on each confi
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
 make logic      # trim_search around the channel model and its reset test, in Icarus
 make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
-make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI; SEED=2 SAMPLES=30 for another draw
+make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI; SEED=2 SAMPLES=30 writes doc/iip2_seed2.csv
+make im3_transistors  # the channel's IM3 on transistors at -50, -40 and -30 dBm and with one tone, three corners, outside CI
 make band       # conversion gain across the band at the three corners, outside CI
 make linearity  # the model's fundamental and IM3 against tone level, outside CI
 make crossings  # each block's shortest bench at the three crossings, outside CI
@@ -86,8 +87,8 @@ make plots      # the datasheet's curves from the runs in build/
 | xschem/ | leaf cells and sub-schematics, each size with its reason beside the device |
 | spice/ | tumbler_quad top level and the cosimulation wrapper of trim_search |
 | rtl/ | trim_search, its Verilator build, and the real-number model of the channel with its own testbench |
-| benches/ | ngspice testbenches and their measurement scripts (benches/post), the model benches (benches/model, benches/model_mismatch), the Icarus logic bench (benches/logic) and the flow script of trim_search (benches/flow) |
+| benches/ | ngspice testbenches and their measurement scripts (benches/post), the model benches with the channel's two-tone deck (benches/model, benches/model_mismatch), the Icarus logic bench (benches/logic), the flow script of trim_search (benches/flow), and the configurations of the runs outside CI (crossings.toml, band.toml, linearity.toml) |
 | layout/ | the Magic script of mixer_core, its extraction, and the GDS and netlist repairs |
 | tests/ | tests of the measurement, layout and logic scripts, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | datasheet, design notes, design review table, crossing runs, linearity record, and the plots with their generators in doc/plots |
+| doc/ | datasheet, design notes, design review table, crossing runs, the model's linearity record, the transistor IM3 record, the IIP2 records, and the plots and tables with their generators in doc/plots |
