@@ -781,8 +781,9 @@ The model carries the mechanism of IIP3 on transistors as a modulation of the qu
 | 2 | through a first-order low-pass whose corner (0.25 to 32 MHz, half-octave grid) is the one that brings the model's pair C product nearest the transistors' in phase | output common-mode feedforward, RZ 7 kOhm | 0.18, 1.69, 0.45 (grid of octaves) | |
 | 2 | as above | kept design | 2.60, 1.62, 3.00, with phase errors at pair C of 1.5, 9.1 and 2.9 degrees | no |
 | 1 | memoryless, size fitted at pair C | kept design | 0.77, 0.90, 1.26 | yes |
+| 1 | memoryless, size fitted at pair C | kept design, the CI run of a clean clone | 0.77, 0.90, 2.38 | yes |
 
-The first line comes from the runs of the signed-off design above, the others from `signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot -j 3` on each design, with the fit repeated on the saved transistor runs by a scratch copy of the bench's own functions. A low-pass whose corner follows the phase fits pair C within 10 degrees but misses pair A, because the summing-node common mode has two paths of different frequency response (the f2 - f1 beat through the input common-mode loop, and 2 f1 and f1 + f2 through the output loop and its feedforward), which one pole does not hold. The memoryless term was kept. It was chosen after both forms had been compared at pair A on the kept design, so the row's check is not independent of that choice, although the term's size is still fitted at pair C alone. On the kept design the model reads below the transistors at pair A at every corner.
+The first line comes from the runs of the signed-off design above, the others from `signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot -j 3` on each design, with the fit repeated on the saved transistor runs by a scratch copy of the bench's own functions. A low-pass whose corner follows the phase fits pair C within 10 degrees but misses pair A, because the summing-node common mode has two paths of different frequency response (the f2 - f1 beat through the input common-mode loop, and 2 f1 and f1 + f2 through the output loop and its feedforward), which one pole does not hold. The memoryless term was kept. It was chosen after both forms had been compared at pair A on the kept design, so the row's check is not independent of that choice, although the term's size is still fitted at pair C alone. On the kept design the model reads below the transistors at pair A at every corner. The row still misses at ff_hot in the CI run of a clean clone. Its build extracted the same core with the same capacitors listed in another order, and at tt and ss_cold every transistor figure of the two builds agreed to the last printed digit, while at ff_hot pair C read +0.38 dBm against -3.05 dBm and pair A -1.09 against -0.65 dBm. At ff_hot the product at -40 dBm a tone lies near the floor of the simulation: one tone alone leaves the IM3 bins 87 to 92 dBc below it, the products at -50 dBm read about -106 dBV on both pairs, and the level sweep's slopes there are 1.72 to 2.33 (IM3 on transistors against tone level). The fit at pair C then follows the floor as well as the product. The row stands in signoff/pending with these figures. A solver held tighter in the two-tone runs, or a level at which the products clear the floor, is the next attempt, and either must be weighed against the CI budget.
 
 The model's defaults are still the tt figures of the design before this work (QUAD_MODULATION 0, FEEDBACK_CAPACITANCE 6.58 pF through 330 Ohm). The model bench overrides every parameter at each corner, but model_mismatch and the logic bench run on the defaults, so their model figures do not yet reflect the TIA changes of this work.
 
@@ -795,7 +796,7 @@ The kept design carries both changes of the linearity work and the Miller zero r
 | IIP3 on transistors, pair A, 2 f1 - f2 and 2 f2 - f1 (dBm) | -1.23, -1.59 | -4.66, -2.89 | -0.65, -2.53 | model bench, three corners |
 | IIP3 on transistors, pair C (dBm) | -1.01 | -3.93 | -3.05 | model bench, three corners |
 | cg_error_db | 0.147 | 0.071 | 0.374 | model bench, three corners |
-| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 1.26 | fit repeated on the model bench's transistor runs |
+| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 1.26, and 2.38 on the CI build | fit repeated on the model bench's transistor runs, and the CI run |
 | startup settle_ns, with RZ at 7 kOhm | 326.5 | 385.1 | 303.2 | channel, three corners |
 | power_mw, with RZ at 7 kOhm | 8.41 | 6.49 | 10.53 | channel, three corners |
 | tia_phase_margin (deg) | 68.4 | 70.9 | 64.2 | tia_loop |
