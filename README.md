@@ -1,66 +1,56 @@
 # tumbler-quad
 
-tumbler-quad is a double-balanced current-commutating passive downconversion mixer with its transimpedance amplifier, for the 2.4 GHz low-IF receiver of a wearable health-monitor SoC. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). An RF input of 2.4 to 2.48 GHz is converted to an IF of 1 to 4 MHz with about 26 dB of gain. Its most important figure is the IF output offset after trim, so a 5-bit offset-trim DAC is set at power-up by a successive-approximation search through a clocked comparator.
+tumbler-quad is the downconversion channel of a 2.4 GHz low-IF receiver for a wearable health-monitor SoC: a double-balanced current-commutating passive mixer with its transimpedance amplifier, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). An RF input of 2.40 to 2.48 GHz is converted to an IF of 1 to 4 MHz with about 26 dB of gain. Its most important figure is the IF output offset after trim, so a 5-bit offset-trim DAC is set at power-up by a successive-approximation search through a clocked comparator.
 
-The datasheet (doc/datasheet.md) describes the blocks, ports, operation, results, offset budget, curves, layout, the real-number model for SoC simulation and the changes from the published architecture. The design notes (doc/design_notes.md) keep each design decision, failure and attempt with the run that showed it, and doc/design_review.rst keeps the review table.
+```
+rf_p/rf_n ─┤├─ gm (ibias-set inverters, rppd feedback) ─┤├ blocking cap ─ switch quad ─ sum_p/sum_n ─ TIA ─ if_p/if_n
+lo_p/lo_n ─┤├─ lo_buffer (gain stage, unit stages, taper) ─ lo_driver ─────┘               │             │
+ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_dac ◀ trim[4:0], half      comparator ─ cmp
+                                                                          ▲                              │
+                                                                          └──────── trim_search ◀── clk ─┘
+```
 
-## Sign-off status
-
-`.ci/run` on a clean clone of commit 47fea92 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for both configurations:
-
-- signoff/mixer_core.toml: DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught.
-- signoff/tumbler_quad.toml: all 27 gating rows met at every corner and sample, the two stretch rows printed, and the three planted faults of the circuits and the logic caught.
-
-signoff/pending, the list of open items that CI prints, is empty.
-
-The commits after 47fea92 change only documents, plots, the plot generators in doc/plots and the Makefile's plot target.
-
-`signoff run --release` was then run once on each configuration in the same clone, and both ended in SIGNOFF PASS.
+The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves, offset budget, layout, the real-number model for SoC simulation and the changes from the published architecture. The design notes (doc/design_notes.md) keep each design decision, failure and attempt with the run that showed it, and doc/design_review.rst keeps the review table.
 
 ## Results
 
-Every figure below comes from that CI run. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit 50dfdf4 described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| function_tt, function (channel gain after its search) | min 20 dB | 26.13 dB | ss_cold | 6.13 dB | transistors |
-| startup | max 500 ns | 375 ns | ff_hot | 124.5 ns | transistors |
-| power | max 10 mW | 8.39 mW | tt | 1.61 mW | transistors |
-| conversion_gain | min 20 dB | 25.99 dB | ss_cold | 5.99 dB | transistors |
-| offset_after_trim, ten samples | max 4 mV | 1.34 mV | sample 4 | 2.66 mV | transistors |
-| offset_before_trim, ten samples | printed | 0.41 to 5.00 mV | | | transistors |
-| iip2, ten samples | min 40 dBm | 43.29 dBm | sample 6 | 3.29 dB | model |
-| iip3 | min -12 dBm | -0.07 dBm | ff_hot | 11.93 dB | model |
-| model_agreement | max 1 dB | 0.91 dB | ff_hot | 0.09 dB | model against transistors |
-| tia_phase_margin | min 55 deg | 58.4 deg | ff_hot | 3.4 deg | transistors |
-| cmfb_phase_margin | min 45 deg | 62.0 deg | tt | 17.0 deg | transistors |
+| function_tt, function (channel gain after its search) | min 20 dB | 26.01 dB | ss_cold | 6.01 dB | transistors |
+| startup | max 500 ns | 385.1 ns | ss_cold | 114.9 ns | transistors |
+| power | max 10 mW | 8.41 mW | tt | 1.59 mW | transistors |
+| conversion_gain | min 20 dB | 25.88 dB | ss_cold | 5.88 dB | transistors |
+| offset_after_trim, ten samples | max 4 mV | 1.45 mV | sample 4 | 2.55 mV | transistors |
+| offset_before_trim, ten samples | printed | 0.14 to 6.60 mV | | | transistors |
+| iip2, ten samples | min 40 dBm | 46.10 dBm | sample 5 | 6.10 dB | model |
+| iip3 | min -12 dBm | -5.56 dBm | ss_cold | 6.44 dB | model |
+| model_agreement | max 1 dB | 0.37 dB | ff_hot | 0.63 dB | model against transistors |
+| tia_phase_margin | min 55 deg | 64.2 deg | ff_hot | 9.2 deg | transistors |
+| cmfb_phase_margin | min 45 deg | 73.1 deg | ff_hot | 28.1 deg | transistors |
 | nf_dsb (stretch, estimate from .noise with held switches) | max 12 dB | 7.24 dB | ss_cold | 4.76 dB | transistors |
 | logic_bench, logic_reset | max 0 | 0 and 0 | | | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, min 0 ns, min 0 ns | 0, 9.73 ns, 0.131 ns | | | stock OpenROAD flow |
-| eleven rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
+| iip3_transistors (own row, lower of pairs A and C at -40 dBm a tone) | min -12 dBm | -4.66 dBm | ss_cold | 7.34 dB | transistors |
+| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 2.62 dB | ff_hot | missed, open | model against transistors |
+| eleven other rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
 
-The smallest margins are model_agreement at ff_hot and tia_phase_margin at ff_hot. The model reads above the transistors at every corner, mostly because its TIA parameters are taken through 330 Ohm a side where the running quad presents about 250 Ohm (design notes, real-number model). The 40 pF TIA shunt that closed the IIP2 row left the differential phase margin at 55.2 degrees at the ss_cold_bcs crossing, which is run outside CI (doc/crossings.md).
+model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold. At ff_hot the transistors' IM3 at -40 dBm a tone lies near the floor of the simulation, and that corner's figure moved from 1.26 to 2.62 dB between builds whose extracted cores list the same capacitors in another order (design notes, model of the IM3 mechanism). The row stands in signoff/pending. The transistor IIP3 at the three corners is -1.59, -4.66 and -3.81 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
+
+Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 read a median of 51.25 dBm and a worst of 41.61 dBm (model 51.77 and 42.53 dBm), and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending.
+
+## Sign-off status
+
+`.ci/run` on a clean clone of commit 50dfdf4 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its three recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+
+signoff/pending also holds three open items of the project's own that are not rows: the IIP2 aims of the design review over thirty samples of another draw (a median of +55 dBm and a worst of +43 dBm), and the IM3 slopes outside 3 +- 0.3 in the transistor level sweep.
+
+The commits after 50dfdf4 change only documents and the wording of the model_iip3_error reason in signoff/pending, whose key is unchanged.
 
 ## CI time
 
-The CI run above took 15.7 minutes of wall time and 96 CPU minutes (5,711 s user and 46 s system) on the development machine with 8 cores, against the budget of 35 minutes and 200 CPU minutes. The simulations are single-threaded and keep every core busy, so a machine with 2 cores would take about 50 to 55 minutes, inside CI's limit of 120. The CI run of commit 83f247d, before the model, the logic and the flow, took 142 CPU minutes on another machine, where the cg run at tt took 152 s against 68 s here. The per-run times below were read from the run folders of the release run, which ran the same benches at the same commit on the same machine, with eight runs sharing the eight cores.
-
-| Bench | Runs | Each run (s) | All runs (s) |
-|---|---|---|---|
-| trim | 10 samples at tt | 178 to 196 | 1,862 |
-| model_mismatch | 10 samples at tt | 145 to 161 | 1,525 |
-| channel | 3 corners | 295 to 327 | 920 |
-| model | 3 corners | 82 to 93 | 259 |
-| cmp_offset | 10 samples at tt | 22 to 25 | 230 |
-| cg | 3 corners | 68 to 77 | 217 |
-| lo_gates | 3 corners and 10 samples at tt | 12 to 15 | 162 |
-| logic | once | 110 | 110 |
-| offset_mult | tt | 65 | 65 |
-| flow | once | 57 | 57 |
-| tia_twotone, tia_loop, noise, tia_start, gm_bias | 13 runs | 1 to 15 | 46 |
-| planted faults | 3, the circuit faults at every corner | | 171 of wall time |
-
-In model_mismatch each sample's transistor run took 122 to 138 s of CPU and its model runs 11 to 12 s, and in model the transistor runs took 71 to 86 s at a corner, as the benches print them. The transient benches with the LO running set the total. They run with trapezoidal integration, reltol 1e-3, trtol 14 and a 20 ps step cap (design notes, solver settings and bench windows).
+The CI run of commit 50dfdf4 is recorded here when it ends.
 
 ## Build and check
 

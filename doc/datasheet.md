@@ -44,11 +44,11 @@ trim_search has the ports clk, rst_n, cmp, trim[4:0] and done. rst_n must stay l
 
 ## Operation
 
-At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. The IF output and the bias lines settle within 375 ns of the supply ramp at the worst corner. The output common mode is vcm/0.6, so it follows the supply (0.45 V at 1.08 V, 0.50 V at 1.2 V, 0.55 V at 1.32 V), and the comparator input common mode follows with it.
+At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. The IF output and the bias lines settle within 385 ns of the supply ramp at the worst corner. The output common mode is vcm/0.6, so it follows the supply (0.45 V at 1.08 V, 0.50 V at 1.2 V, 0.55 V at 1.32 V), and the comparator input common mode follows with it.
 
 While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from -0.25 mV to +0.25 mV, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.41 to 5.00 mV before trim.
+An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.14 to 6.60 mV before trim.
 
 ## Curves
 
@@ -60,11 +60,11 @@ Conversion gain against RF frequency with the IF at 4 MHz, at the three corners,
 
 ![Offset search in time](search.png)
 
-The power-up search of trim sample 4, whose offset before trim (+5.00 mV) is the largest of the ten, on transistors with the extracted core and trim_search cosimulated (bench trim of the CI run below). rst_n rises at 162.5 ns after the channel has settled from its operating point. The code holds 16 for the wait, then falls to 8, rises to 12, 10 and 11, and done rises with 1.34 mV left.
+The power-up search of trim sample 9, whose offset before trim (-6.60 mV) is the largest of the ten, on transistors with the extracted core and trim_search cosimulated (bench trim of the CI run below). The code holds 16 for the wait, then goes to 24, 20, 22 and 23, and done rises with 0.41 mV left.
 
 ![IIP2 over the mismatch samples](iip2_samples.png)
 
-IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatch of the CI run below), with two tones of -26.9 dBm each at 2.460 and 2.464 GHz and the IM2 at 4 MHz. Each sample's switch term is taken from a two-tone run of the whole channel on transistors with the same mismatch draw as trim sample k. doc/iip2_samples.csv holds the figures.
+IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatch of the CI run below), with two tones of -26.9 dBm each at 2.460 and 2.464 GHz and the IM2 at 4 MHz. Each sample's switch term is taken from a two-tone run of the whole channel on transistors with the same mismatch draw as trim sample k. The worst is sample 5 at 46.10 dBm (45.50 dBm on transistors), and doc/iip2_samples.csv holds the figures.
 
 ![IIP2 of thirty samples of another draw](iip2_seed2.png)
 
@@ -80,47 +80,49 @@ Fundamental and IM3 of the model at tt against the level of each of two tones at
 
 ## Performance
 
-The figures below come from the CI run of commit 47fea92 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for both configurations. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+The figures below come from the CI run of commit 50dfdf4 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain of the channel after its search | min 20 | 26.66 | 26.13 | 26.38 | ss_cold | 6.13 | dB | channel, extracted core |
-| Start-up, supply ramp to settled IF and bias | max 500 | 324 | 351 | 375 | ff_hot | 124.5 | ns | channel, extracted core |
-| Power with the LO running | max 10 | 8.39 | | | tt | 1.61 | mW | channel, extracted core |
-| Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.60 | 25.99 | 26.45 | ss_cold | 5.99 | dB | cg, extracted core |
-| IF offset after trim, ten samples | max 4 | 0.26 to 1.34 | | | sample 4 | 2.66 | mV | trim, extracted core |
-| IF offset before trim, ten samples | printed | 0.41 to 5.00 | | | | | mV | trim, extracted core |
-| IIP2, worst of ten samples | min 40 | 43.29 to 55.92 | | | sample 6 | 3.29 | dBm | model_mismatch, model |
-| IIP2 on transistors, ten samples | printed | 42.51 to 55.13 | | | sample 6 | | dBm | model_mismatch, extracted core |
-| IIP3 | min -12 | 1.65 | 0.10 | -0.07 | ff_hot | 11.93 | dBm | model, model |
-| Model against transistors, conversion gain | max 1 | 0.66 | 0.48 | 0.91 | ff_hot | 0.09 | dB | model, model and extracted core |
-| TIA differential phase margin | min 55 | 61.4 | 63.3 | 58.4 | ff_hot | 3.4 | deg | tia_loop, extracted core |
-| TIA common-mode phase margin, lower of two loops | min 45 | 62.0 | 64.7 | 63.3 | tt | 17.0 | deg | tia_loop, extracted core |
-| Noise figure, DSB, estimate | max 12, stretch | 6.83 | 7.24 | 6.79 | ss_cold | 4.76 | dB | noise, extracted core |
+| Conversion gain of the channel after its search | min 20 | 26.56 | 26.01 | 26.30 | ss_cold | 6.01 | dB | channel, extracted core |
+| Start-up, supply ramp to settled IF and bias | max 500 | 326 | 385 | 304 | ss_cold | 114.9 | ns | channel, extracted core |
+| Power with the LO running | max 10 | 8.41 | | | tt | 1.59 | mW | channel, extracted core |
+| Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.50 | 25.88 | 26.38 | ss_cold | 5.88 | dB | cg, extracted core |
+| IF offset after trim, ten samples | max 4 | 0.17 to 1.45 | | | sample 4 | 2.55 | mV | trim, extracted core |
+| IF offset before trim, ten samples | printed | 0.14 to 6.60 | | | | | mV | trim, extracted core |
+| IIP2, worst of ten samples | min 40 | 46.10 to 70.97 | | | sample 5 | 6.10 | dBm | model_mismatch, model |
+| IIP2 on transistors, ten samples | printed | 45.50 to 70.47 | | | | | dBm | model_mismatch, extracted core |
+| IIP3 | min -12 | -2.35 | -5.56 | -4.57 | ss_cold | 6.44 | dBm | model, model |
+| IIP3 on transistors, lower of pairs A and C | min -12 | -1.59 | -4.66 | -3.81 | ss_cold | 7.34 | dBm | model, extracted core |
+| Model against transistors, IIP3 at pair A | max 1.5 | 0.77 | 0.90 | 2.62 | ff_hot | missed | dB | model, model and extracted core |
+| Model against transistors, conversion gain | max 1 | 0.15 | 0.07 | 0.37 | ff_hot | 0.63 | dB | model, model and extracted core |
+| TIA differential phase margin | min 55 | 68.4 | 70.9 | 64.2 | ff_hot | 9.2 | deg | tia_loop, extracted core |
+| TIA common-mode phase margin, lower of two loops | min 45 | 73.6 | 75.5 | 73.1 | ff_hot | 28.1 | deg | tia_loop, extracted core |
+| Noise figure, DSB, estimate | max 12, stretch | 6.83 | 7.24 | 6.80 | ss_cold | 4.76 | dB | noise, extracted core |
 | Logic bench failures | max 0 | 0 | | | | 0 | | logic, RTL and model |
 | Unknown outputs after reset | max 0 | 0 | | | | 0 | | logic, RTL |
 | Routing violations of trim_search | max 0 | 0 | | | | 0 | | flow |
 | Setup slack, slow corner, 5 % derate | min 0 | 9.73 | | | | 9.73 | ns | flow |
 | Hold slack, fast corner, 5 % derate | min 0 | 0.131 | | | | 0.131 | ns | flow |
 
-The noise figure is an estimate from .noise with the switches held in each state, to which the square-wave folding term is added by hand, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The logic and flow figures are taken at one corner, since the logic bench runs on the RTL and the model, and the flow takes its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The IIP2 and IIP3 levels are in dBm of the differential voltage at rf_p and rf_n across 100 Ohm. IIP3 is taken from two tones of -40 dBm each at 2.4430 and 2.4435 GHz. IIP2 refers the IM2 at 4 MHz to the input through the gain that a wanted signal at 4 MHz sees. The model reads 0.5 to 0.9 dB above the transistors, mostly because its TIA parameters are taken through 330 Ohm a side, where the running quad presents about 250 Ohm, so the ff_hot margin of 0.09 dB on model agreement is known and stated.
+The noise figure is an estimate from .noise with the switches held in each state, to which the square-wave folding term is added by hand, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The logic and flow figures are taken at one corner, since the logic bench runs on the RTL and the model, and the flow takes its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The IIP2 and IIP3 levels are in dBm of the differential voltage at rf_p and rf_n across 100 Ohm. IIP3 is taken from two tones of -40 dBm each, at 2.4430 and 2.4435 GHz (pair A) and at 2.446 and 2.448 GHz (pair C, read at 4 MHz), each product referred through the output of the tone next to it. IIP2 refers the IM2 at 4 MHz to the input through the gain that a wanted signal at 4 MHz sees. At ff_hot the transistors' IM3 at -40 dBm lies near the floor of the simulation, so that corner's IIP3 on transistors and the model's error there are not intercepts in the sense of the level sweep (curves above), and the error row stands open.
 
 The project's own block rows, from the design review, were met in the same run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
 | gm current, one side | 1.0 to 1.5 | 1.30 | 1.15 | 1.43 | ff_hot | 0.07 | mA | gm_bias, extracted core |
-| gm transconductance, one side, at 2.444 GHz | min 20 | 22.57 | 21.51 | 22.49 | ss_cold | 1.51 | mS | gm_bias, extracted core |
+| gm transconductance, one side, at 2.444 GHz | min 20 | 22.57 | 21.50 | 22.49 | ss_cold | 1.50 | mS | gm_bias, extracted core |
 | gm current, mixer_core alone | 1.0 to 1.5 | 1.27 | 1.17 | 1.34 | ff_hot | 0.16 | mA | core_current, extracted core |
 | Switch gate swing, fraction of vdd | min 0.9 | 1.04 | 1.05 | 1.03 | ff_hot | 0.13 | | lo_gates, extracted core |
-| Switch gate duty-cycle error | max 2 | 0.49 | 1.18 | 0.18 | ss_cold | 0.82 | % | lo_gates, extracted core |
-| Switch gate duty-cycle error, ten samples | max 2 | 0.29 to 1.63 | | | sample 4 | 0.37 | % | lo_gates, extracted core |
+| Switch gate duty-cycle error | max 2 | 0.45 | 1.16 | 0.22 | ss_cold | 0.84 | % | lo_gates, extracted core |
+| Switch gate duty-cycle error, ten samples | max 2 | 0.26 to 1.60 | | | sample 4 | 0.40 | % | lo_gates, extracted core |
 | Comparator offset, ten samples | max 3 | 0.00 to 1.00 | | | sample 8 | 2.00 | mV | cmp_offset, schematic |
-| TIA input common-mode phase margin | min 45 | 89.4 | 87.3 | 95.4 | ss_cold | 42.3 | deg | tia_loop, extracted core |
-| TIA output common mode 1 us after a start at vdd | max 20 | 2.97 | 5.27 | 2.47 | ss_cold | 14.7 | mV | tia_start, extracted core |
-| TIA summing-node common mode 1 us after a start at vdd | max 20 | 0.82 | 0.48 | 4.33 | ff_hot | 15.7 | mV | tia_start, extracted core |
-| TIA IM3, 0.1 V a tone, through 330 Ohm a side | max -54 | -84.4 | | | tt | 30.4 | dBc | tia_twotone, schematic |
-| Offset multiplier with the LO running | max 10 | 7.79 | | | tt | 2.21 | | offset_mult, extracted core |
+| TIA input common-mode phase margin | min 45 | 86.0 | 87.5 | 87.9 | tt | 41.0 | deg | tia_loop, extracted core |
+| TIA output common mode 1 us after a start at vdd | max 20 | 3.28 | 5.69 | 1.21 | ss_cold | 14.3 | mV | tia_start, extracted core |
+| TIA summing-node common mode 1 us after a start at vdd | max 20 | 2.68 | 3.38 | 5.26 | ff_hot | 14.7 | mV | tia_start, extracted core |
+| TIA IM3, 0.1 V a tone, through 330 Ohm a side | max -54 | -83.7 | | | tt | 29.7 | dBc | tia_twotone, schematic |
+| Offset multiplier with the LO running | max 10 | 7.76 | | | tt | 2.24 | | offset_mult, extracted core |
 
 mixer_core is signed off on its own as a drawn block: DRC clean, LVS matched, its current row met, and its planted layout fault caught. Four planted faults are caught in all: the gm sink of the bias cell drawn at half its length (row gm_current), the TIA input pair's tail source drawn with a quarter of its fingers (row iip3), a lo_driver unit wired to the other LO phase in the layout (LVS of mixer_core) and a search that decides one bit a cycle (row logic_bench).
 
@@ -133,9 +135,9 @@ The residual after the search is set by the half step that the search leaves, by
 | half step | 0.5 mV | 0.52 mV at tt (DAC step 1.037 mV, model bench), 0.47 mV at ss_cold and 0.56 mV at ff_hot |
 | comparator | 0.9 mV sigma, 2.6 sigma for the worst of ten | 0.67 mV rms and 1.00 mV at most over ten samples (cmp_offset, schematic) |
 | ripple and noise | 0.3 mV | 0.05 mV peak to peak of the IF difference in the 50 ns after the search (trim run of commit 83f247d); transient noise is not simulated |
-| worst of ten | 3.1 mV | 1.34 mV at sample 4, against 4 mV allowed |
+| worst of ten | 3.1 mV | 1.45 mV at sample 4, against 4 mV allowed; 1.91 mV over ten samples of seed 2 (design notes, figures of the kept design) |
 
-The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 4, whose offset of 5.00 mV before trim is the largest, ends at code 11 with 1.34 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
+The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 4 (3.90 mV before trim) ends at code 9 with 1.45 mV left, and sample 9, whose 6.60 mV before trim is the largest, ends at code 23 with 0.41 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
 
 ## Model for SoC simulation
 
