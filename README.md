@@ -50,7 +50,7 @@ The commits after 50dfdf4 change only documents and the wording of the model_iip
 
 ## CI time
 
-The CI run of commit 50dfdf4 is recorded here when it ends.
+The CI run of commit 50dfdf4 took 38.9 minutes of wall time and 141 CPU minutes (8,396 s user and 54 s system) on the development machine with 8 cores. The CPU time is inside the budget of 200 CPU minutes, but the wall time is 3.9 minutes over the budget of 35 minutes. The spec stage took 1,125 s, and the planted faults then took 1,171 s, because the fault tia_tail_fingers reruns the model bench at every corner, and each corner's run holds the channel's two-tone runs on transistors (pair A alone is 2.25 us of transient, 360 to 400 s of CPU). Most of that time runs on three cores only. A machine with 2 cores would take about 75 to 85 minutes, inside CI's limit of 120. The budget is to be won back by starting the model bench first among the benches and by shortening the fault's share of the two-tone runs, which this run does not yet do.
 
 ## Build and check
 
