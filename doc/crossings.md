@@ -26,7 +26,7 @@ The figures below come from `make crossings` at commit f684495, after the linear
 | comparator | cmp_offset | comparator_offset (two samples) | max 3 | 0.60, 0.80 | 0.80, 0.60 | 0.80, 0.50 | mV |
 | channel | cg | conversion_gain | min 20 | 23.56 | 25.35 | 28.18 | dB |
 
-Every row holds at every crossing, and the TIA's differential margin is at least 61.0 degrees, at ss_cold_bcs. The smallest margins are now the transconductance at ff_hot_low (0.41 mS) and the summing-node start error at ff_hot_wcs (6.4 mV below its limit, where it read 8.28 mV before the lead resistor went in). dac_search ended at codes 8, 10 and 12 with residuals of -0.117, -0.452 and +0.197 mV, as before.
+Every row holds at every crossing, and the TIA's differential margin is at least 61.0 degrees, at ss_cold_bcs. The smallest margins are now the transconductance at ff_hot_low (0.41 mS) and the summing-node start error at ff_hot_wcs (6.4 mV below its limit, where it read 8.28 mV before RY1 went in). dac_search ended at codes 8, 10 and 12 with residuals of -0.117, -0.452 and +0.197 mV, as before.
 
 With the Miller zero resistors at 7 kOhm the differential margin at ss_cold_bcs read 57.3 degrees and at 8 kOhm 59.2 degrees (tia_loop alone at the six corners), so 9 kOhm was kept for the margin of 58 degrees that the drawn TIA is to keep.
 

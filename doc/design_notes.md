@@ -752,7 +752,7 @@ Setting. At production test two tones of -27 dBm each at 2.460 and 2.464 GHz are
 
 ### Review of the trim plan
 
-The plan above was read by one reviewer who had only the specification and the plan, with the brief to break it by working concrete cases through it. The arithmetic of range, step, finger widths and LO power was recomputed and holds. The findings:
+The plan above was read by one reviewer who had only the specification and the plan, with the task of breaking it by working concrete cases through it. The arithmetic of range, step, finger widths and LO power was recomputed and holds. The findings:
 
 | No. | Severity | Failing case | Fix or settling run |
 |---|---|---|---|
