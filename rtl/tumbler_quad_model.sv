@@ -1,28 +1,31 @@
 `timescale 1ps/1fs
 
 module tumbler_quad_model #(
+  // defaults: the model bench's fit at tt on the extracted core (signoff sim signoff/tumbler_quad.toml model
+  // --corner tt); every run of the model bench overrides them at its corner, and model_mismatch and the logic bench
+  // run on them
   // solver and supply
   parameter real TIME_STEP = 10e-12,
   parameter real SUPPLY_MINIMUM = 0.9,
 
   // gm sides, Norton current about the input common mode (A/V, A/V^2, A/V^3)
   parameter real INPUT_COUPLING_TIME = 2e-9,
-  parameter real GM_P_A1 = 24.2e-3,
-  parameter real GM_P_A2 = 0.027,
-  parameter real GM_P_A3 = -0.145,
-  parameter real GM_N_A1 = 24.2e-3,
-  parameter real GM_N_A2 = 0.027,
-  parameter real GM_N_A3 = -0.145,
-  parameter real GM_OUTPUT_RESISTANCE = 372.0,
+  parameter real GM_P_A1 = 24.1e-3,
+  parameter real GM_P_A2 = 0.0345,
+  parameter real GM_P_A3 = -0.0991,
+  parameter real GM_N_A1 = 24.1e-3,
+  parameter real GM_N_A2 = 0.0343,
+  parameter real GM_N_A3 = -0.0977,
+  parameter real GM_OUTPUT_RESISTANCE = 380.0,
 
   // blocking capacitor and switch quad; the quad resistance is what the running quad shows the tia at the if
-  parameter real BLOCKING_CAPACITANCE = 4.63e-12,
-  parameter real SWITCH_RESISTANCE = 25.9,
+  parameter real BLOCKING_CAPACITANCE = 4.69e-12,
+  parameter real SWITCH_RESISTANCE = 25.5,
   parameter real SWITCH_A2 = 0.0,
   parameter real QUAD_RESISTANCE = 246.0,
   // relative change of the quad's current per square volt of if output, from the even-order common mode that the
   // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)
-  parameter real QUAD_MODULATION = 0.0,
+  parameter real QUAD_MODULATION = 0.0331,
 
   // lo, with the duty error as a fraction of the period and the delay from the lo crossing to the gate_p edge
   parameter real LO_HYSTERESIS = 10e-3,
@@ -31,9 +34,9 @@ module tumbler_quad_model #(
   parameter real LO_IDLE_TIME = 2e-9,
 
   // tia
-  parameter real FEEDBACK_RESISTANCE = 1668.0,
-  parameter real FEEDBACK_CAPACITANCE = 6.58e-12,
-  parameter real TIA_A3 = -5.6e-3,
+  parameter real FEEDBACK_RESISTANCE = 1599.0,
+  parameter real FEEDBACK_CAPACITANCE = 9.32e-12,
+  parameter real TIA_A3 = -6.66e-3,
   parameter real TIA_OFFSET = 0.0,
   parameter real OUTPUT_COMMON_MODE = 0.503,
   parameter real OUTPUT_SWING = 0.38,

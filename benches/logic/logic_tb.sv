@@ -9,8 +9,9 @@ module logic_tb;
   localparam real RELEASE_AT = 212.5e-9;
   localparam real TIME_LIMIT = 3e-6;
 
-  // nominal offset gain of the running quad and dac step, which only place the cases; each case checks its margin
-  localparam real OFFSET_GAIN = 1.0 + 1668.0 / 246.0;
+  // nominal offset gain of the running quad and dac step, from the model's defaults (FEEDBACK_RESISTANCE,
+  // QUAD_RESISTANCE, DAC_STEP), which only place the cases; each case checks its margin from the model it holds
+  localparam real OFFSET_GAIN = 1.0 + 1599.0 / 246.0;
   localparam real STEP_AT_INPUT = 1.037e-3 / OFFSET_GAIN;
   localparam integer CASES = 17;
 

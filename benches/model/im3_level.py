@@ -37,9 +37,9 @@ def pair_sweep(runner, pair, values, header, netlist):
     for level_dbm in LEVELS_DBM:
         name = f"{pair}_{-level_dbm:.0f}"
         runner.spice(name, model.twotone_deck(pair, source_for(level_dbm), values, header, netlist, name))
-        wave = model.channel_wave(runner, name)
-        pad, intercepts = model.pair_intercepts(*wave, pair)
-        _, at = model.pair_tones(*wave, pair)
+        inputs, phasors = model.pair_phasors(*model.channel_wave(runner, name), pair)
+        pad, intercepts = model.pair_levels(inputs, phasors, pair)
+        at = {rf: abs(value) for rf, value in phasors.items()}
         levels.append(pad)
         figures[f"{name}_pad_dbm"] = pad
         figures[f"{name}_tone_dbv"] = dbv(min(at[low], at[high]))

@@ -42,15 +42,10 @@ def read_parameters(path):
 def level_run(runner, parameters, vdd, level_dbm):
     amplitude = measure.peak_from_dbm(level_dbm)
     low, high = model.MODEL_TONES
-    wave = runner.model(f"level_{-level_dbm:.0f}", parameters, {
-        "VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitude, "TONE2_FREQUENCY": high,
-        "TONE2_AMPLITUDE": amplitude, "STOP_TIME": model.MODEL_WINDOW[1] + 2e-9})
-    start, stop = model.MODEL_WINDOW
-    points = round((stop - start) / 1e-9)
-    at = {frequency: abs(measure.phasor(wave["time"], wave["if_diff"], abs(frequency - model.LO_HZ), start, stop, points))
-          for frequency in (low, high, 2 * low - high, 2 * high - low)}
-    fundamental = min(at[low], at[high])
-    product = max(at[2 * low - high], at[2 * high - low])
+    _, at, _ = model.model_run(runner, f"level_{-level_dbm:.0f}", parameters, vdd, model.CHECK_PAIR,
+                               [amplitude, amplitude])
+    fundamental = min(abs(at[low]), abs(at[high]))
+    product = max(abs(at[2 * low - high]), abs(at[2 * high - low]))
     if fundamental <= 0 or product <= 0:
         raise MeasureError("no fundamental or no product at the if")
     return {"fundamental_dbv": 20 * math.log10(fundamental), "im3_dbv": 20 * math.log10(product),

@@ -5,9 +5,9 @@ whole channel on transistors is compared with the model's, and a two-tone run of
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -37,10 +37,9 @@ TIA_WINDOW = (1e-6, 3e-6)
 CG_WINDOW = (80e-9, 330e-9)
 LO_WINDOW = (320e-9, 330e-9)
 
-# model two-tone run, both tones and both products inside the bands
+# model two-tone run at pair A, both tones and both products inside the bands
 MODEL_TONES = (2.443e9, 2.4435e9)
 MODEL_TONE_DBM = -40.0
-MODEL_WINDOW = (200e-9, 2.2e-6)
 LO_HZ = 2.44e9
 
 # channel two-tone runs on transistors, -40 dBm a tone at the pads. Pair A is the model's, in band. Pair C lies
@@ -106,14 +105,17 @@ class Runner:
             self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
 
     def _run(self, name, command, log, folder=None):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(command, cwd=folder or self.folder, env=self.environment, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        (self.folder / log).write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"{name} exited with {result.returncode}; see {log}")
-        return result.stdout + result.stderr
+        """Runs one command with its output in the log, and keeps that child's own CPU time, so that two runs may
+        overlap."""
+        with open(self.folder / log, "w") as output:
+            process = subprocess.Popen(command, cwd=folder or self.folder, env=self.environment, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
+            raise MeasureError(f"{name} exited with {process.returncode}; see {log}")
+        return (self.folder / log).read_text()
 
     def spice(self, name, deck):
         (self.folder / f"{name}.sp").write_text(deck)
@@ -221,21 +223,21 @@ def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, w
                                   "OUTPUT": f"{name or 'twotone_' + pair}.txt"}, header, netlist)
 
 
-def pair_phasors(time, pad, output, pair):
-    """Pad phasors of the two tones, and the if phasors at the tones and at both third-order products."""
+def if_phasors(time, output, pair):
+    """The if phasors of a run of a pair at its two tones and at both third-order products."""
     low, high = PAIRS[pair]["tones"]
     start, stop = PAIRS[pair]["window"]
-    inputs = [measure.phasor(time, pad, tone, start, stop, 64 * round(tone * (stop - start))) for tone in (low, high)]
     points = round((stop - start) / 1e-9)
-    at = {rf: measure.phasor(time, output, abs(rf - LO_HZ), start, stop, points)
-          for rf in (low, high, 2 * low - high, 2 * high - low)}
-    return inputs, at
+    return {rf: measure.phasor(time, output, abs(rf - LO_HZ), start, stop, points)
+            for rf in (low, high, 2 * low - high, 2 * high - low)}
 
 
-def pair_tones(time, pad, output, pair):
-    """Pad amplitudes of the two tones, and the if amplitudes at the tones and at both third-order products."""
-    inputs, at = pair_phasors(time, pad, output, pair)
-    return [abs(value) for value in inputs], {rf: abs(value) for rf, value in at.items()}
+def pair_phasors(time, pad, output, pair):
+    """Pad phasors of the two tones, and the if phasors at the tones and at both third-order products."""
+    start, stop = PAIRS[pair]["window"]
+    inputs = [measure.phasor(time, pad, tone, start, stop, 64 * round(tone * (stop - start)))
+              for tone in PAIRS[pair]["tones"]]
+    return inputs, if_phasors(time, output, pair)
 
 
 def lower_product(inputs, at, pair):
@@ -245,18 +247,24 @@ def lower_product(inputs, at, pair):
     return at[2 * low - high] / (inputs[0] ** 2 * inputs[1].conjugate())
 
 
-def pair_intercepts(time, pad, output, pair):
+def pair_levels(inputs, at, pair):
     """Pad level of the tones (dBm, their geometric mean) and the IIP3 of each product that the pair reads, each
-    referred through the output of the tone next to it."""
+    referred through the output of the tone next to it, from the phasors of pair_phasors."""
     low, high = PAIRS[pair]["tones"]
-    inputs, at = pair_tones(time, pad, output, pair)
-    level = measure.power_dbm(math.sqrt(inputs[0] * inputs[1]))
-    if min(at[low] / inputs[0], at[high] / inputs[1]) < 1:
+    pads = [abs(value) for value in inputs]
+    outputs = {rf: abs(value) for rf, value in at.items()}
+    level = measure.power_dbm(math.sqrt(pads[0] * pads[1]))
+    if min(outputs[low] / pads[0], outputs[high] / pads[1]) < 1:
         raise MeasureError(f"pair {pair}: a tone reaches the if with less than unit gain, so the channel did not run")
     references = {"low": (low, 2 * low - high), "high": (high, 2 * high - low)}
-    intercepts = {side: measure.intercept_dbm(level, at[references[side][0]], at[references[side][1]])
+    intercepts = {side: measure.intercept_dbm(level, outputs[references[side][0]], outputs[references[side][1]])
                   for side in PAIRS[pair]["products"]}
     return level, intercepts
+
+
+def pair_intercepts(time, pad, output, pair):
+    """Pad level and intercepts of a pair's run, as pair_levels gives them."""
+    return pair_levels(*pair_phasors(time, pad, output, pair), pair)
 
 
 def channel_wave(runner, name):
@@ -267,22 +275,25 @@ def channel_wave(runner, name):
 def transistor_iip3(runner, pair, source, values, header, netlist):
     """Pad level, intercepts and the normalised lower product of a pair on transistors."""
     runner.spice(f"twotone_{pair}", twotone_deck(pair, source, values, header, netlist))
-    wave = channel_wave(runner, f"twotone_{pair}")
-    return (*pair_intercepts(*wave, pair), lower_product(*pair_phasors(*wave, pair), pair))
+    inputs, at = pair_phasors(*channel_wave(runner, f"twotone_{pair}"), pair)
+    return (*pair_levels(inputs, at, pair), lower_product(inputs, at, pair))
+
+
+def model_run(runner, name, overrides, vdd, pair, amplitudes):
+    """A run of the model at a pair, with the tones at the given pad amplitudes: the pad phasors, the if phasors and
+    the model's output."""
+    low, high = PAIRS[pair]["tones"]
+    wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitudes[0],
+                                          "TONE2_FREQUENCY": high, "TONE2_AMPLITUDE": amplitudes[1],
+                                          "STOP_TIME": PAIRS[pair]["window"][1] + 2e-9})
+    # the bench's sines start at zero phase, so each pad phasor is -j times its amplitude
+    inputs = [-1j * amplitude for amplitude in amplitudes]
+    return inputs, if_phasors(wave["time"], wave["if_diff"], pair), wave
 
 
 def model_pair(runner, name, overrides, vdd, pair, amplitudes):
     """The model's normalised lower product of a pair, with the tones at the given pad amplitudes."""
-    low, high = PAIRS[pair]["tones"]
-    start, stop = PAIRS[pair]["window"]
-    wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitudes[0],
-                                          "TONE2_FREQUENCY": high, "TONE2_AMPLITUDE": amplitudes[1],
-                                          "STOP_TIME": stop + 2e-9})
-    # the bench's sines start at zero phase, so each pad phasor is -j times its amplitude
-    inputs = [-1j * amplitude for amplitude in amplitudes]
-    points = round((stop - start) / 1e-9)
-    at = {rf: measure.phasor(wave["time"], wave["if_diff"], abs(rf - LO_HZ), start, stop, points)
-          for rf in (low, high, 2 * low - high, 2 * high - low)}
+    inputs, at, _ = model_run(runner, name, overrides, vdd, pair, amplitudes)
     return lower_product(inputs, at, pair)
 
 
@@ -303,19 +314,15 @@ def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, na
 
 
 def model_iip3(runner, overrides, vdd):
+    """The model's IIP3 at the check pair with MODEL_TONE_DBM a tone, the lower of its two products, read as
+    pair_levels reads the transistors; the gain of the weaker tone; and the peak of the output."""
     amplitude = measure.peak_from_dbm(MODEL_TONE_DBM)
-    low, high = MODEL_TONES
-    wave = runner.model("model_twotone", overrides, {
-        "VDD": vdd, "TONE1_FREQUENCY": low, "TONE1_AMPLITUDE": amplitude, "TONE2_FREQUENCY": high,
-        "TONE2_AMPLITUDE": amplitude, "STOP_TIME": MODEL_WINDOW[1] + 2e-9})
-    start, stop = MODEL_WINDOW
-    points = round((stop - start) / 1e-9)
-    at = {frequency: measure.phasor(wave["time"], wave["if_diff"], abs(frequency - LO_HZ), start, stop, points)
-          for frequency in (low, high, 2 * low - high, 2 * high - low)}
-    intercepts = [measure.intercept_dbm(MODEL_TONE_DBM, abs(at[tone]), abs(at[product]))
-                  for tone, product in ((low, 2 * low - high), (high, 2 * high - low))]
+    inputs, at, wave = model_run(runner, "model_twotone", overrides, vdd, CHECK_PAIR, [amplitude, amplitude])
+    _, intercepts = pair_levels(inputs, at, CHECK_PAIR)
+    low, high = PAIRS[CHECK_PAIR]["tones"]
     gain = 20 * math.log10(min(abs(at[low]), abs(at[high])) / amplitude)
-    return min(intercepts), gain, float(max(abs(wave["if_diff"][wave["time"] > start])))
+    start = PAIRS[CHECK_PAIR]["window"][0]
+    return min(intercepts.values()), gain, float(max(abs(wave["if_diff"][wave["time"] > start])))
 
 
 def run():
@@ -325,6 +332,10 @@ def run():
     header, control = split_header(Path(env["SIGNOFF_HEADER"]).read_text())
     runner = Runner(folder, control)
     values = {"VDD": vdd, "ROOT": ROOT, "TONE": GM_SOURCE}
+
+    # pair A, the longest run, goes beside the block runs and pair C; each is one ngspice thread
+    pool = ThreadPoolExecutor(max_workers=1)
+    check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
 
     gm_log = runner.spice("gm", spice_deck("gm", values, header, env["SIGNOFF_NETLIST"]))
     gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
@@ -340,10 +351,14 @@ def run():
                                                       "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
     parameters.update(cg_figures(cg_wave, vdd))
 
-    transistor_iip3s, products = {}, {}
+    transistor_iip3s, products, runs = {}, {}, {}
+    runs[FIT_PAIR] = transistor_iip3(runner, FIT_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
+    try:
+        runs[CHECK_PAIR] = check_run.result()
+    finally:
+        pool.shutdown()
     for pair in PAIRS:
-        level, intercepts, products[pair] = transistor_iip3(runner, pair, PAIR_SOURCE, values, header,
-                                                            env["SIGNOFF_NETLIST"])
+        level, intercepts, products[pair] = runs[pair]
         transistor_iip3s[pair] = min(intercepts.values())
         parameters[f"pair_{pair}_pad_dbm"] = level
         for side, value in intercepts.items():

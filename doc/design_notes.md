@@ -774,7 +774,7 @@ The model carries the mechanism of IIP3 on transistors as a modulation of the qu
 
 ### Attempts
 
-| Attempt | Term | Design | model_iip3_error at tt, ss_cold, ff_hot (dB) | Kept |
+| Form of the term | Term | Design | model_iip3_error at tt, ss_cold, ff_hot (dB) | Kept |
 |---|---|---|---|---|
 | 1 | memoryless, size fitted at pair C | signed-off design | 0.03, 1.71, 2.02 | |
 | 1 | memoryless, size fitted at pair C | output common-mode feedforward, RZ 7 kOhm | 2.19, 0.68, 1.26 | |
@@ -782,10 +782,55 @@ The model carries the mechanism of IIP3 on transistors as a modulation of the qu
 | 2 | as above | kept design | 2.60, 1.62, 3.00, with phase errors at pair C of 1.5, 9.1 and 2.9 degrees | no |
 | 1 | memoryless, size fitted at pair C | kept design | 0.77, 0.90, 1.26 | yes |
 | 1 | memoryless, size fitted at pair C | kept design, the CI run of a clean clone | 0.77, 0.90, 2.38 | yes |
+| 1 | memoryless, size fitted at pair C | kept design, two-tone runs on even 20 ps steps (below) | 0.77, 0.90, 3.31 | yes |
+| 3 | memoryless and through a low-pass, both sizes fitted to the complex product at pair C, corner on a grid | kept design, even steps, scratch model | best corner 1 MHz: 2.36, 0.23, 0.49; no corner meets all three (below) | no |
 
-The first line comes from the runs of the signed-off design above, the others from `signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot -j 3` on each design, with the fit repeated on the saved transistor runs by a scratch copy of the bench's own functions. A low-pass whose corner follows the phase fits pair C within 10 degrees but misses pair A, because the summing-node common mode has two paths of different frequency response (the f2 - f1 beat through the input common-mode loop, and 2 f1 and f1 + f2 through the output loop and its feedforward), which one pole does not hold. The memoryless term was kept. It was chosen after both forms had been compared at pair A on the kept design, so the row's check is not independent of that choice, although the term's size is still fitted at pair C alone. On the kept design the model reads below the transistors at pair A at every corner. The row still misses at ff_hot in the CI run of a clean clone. Its build extracted the same core with the same capacitors listed in another order, and at tt and ss_cold every transistor figure of the two builds agreed to the last printed digit, while at ff_hot pair C read +0.38 dBm against -3.05 dBm and pair A -1.09 against -0.65 dBm. At ff_hot the product at -40 dBm a tone lies near the floor of the simulation: one tone alone leaves the IM3 bins 87 to 92 dBc below it, the products at -50 dBm read about -106 dBV on both pairs, and the level sweep's slopes there are 1.72 to 2.33 (IM3 on transistors against tone level). The fit at pair C then follows the floor as well as the product. The row stands in signoff/pending with these figures. A solver held tighter in the two-tone runs, or a level at which the products clear the floor, is the next attempt, and either must be weighed against the CI budget.
+The first line comes from the runs of the signed-off design above, the others from `signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot -j 3` on each design, with the fit repeated on the saved transistor runs by a scratch copy of the bench's own functions. A low-pass whose corner follows the phase fits pair C within 10 degrees but misses pair A, because the summing-node common mode has two paths of different frequency response (the f2 - f1 beat through the input common-mode loop, and 2 f1 and f1 + f2 through the output loop and its feedforward), which one pole does not hold. The memoryless term was kept. It was chosen after both forms had been compared at pair A on the kept design, so the row's check is not independent of that choice, although the term's size is still fitted at pair C alone. On the kept design the model reads below the transistors at pair A at tt and ss_cold, and above them at ff_hot once the two-tone runs take even steps. The row missed at ff_hot in the CI run of a clean clone, 2.38 dB where an earlier build had given 1.26 dB. That build extracted the same core with the same capacitors listed in another order, and at tt and ss_cold every transistor figure of the two builds agreed to the last printed digit, while at ff_hot pair C read +0.38 dBm against -3.05 dBm and pair A -1.09 against -0.65 dBm. A later CI run read under 1.5 dB at ff_hot, so the listed row failed that run with nothing under it. The cause was the simulation, and is written below.
 
-The model's defaults are still the tt figures of the design before this work (QUAD_MODULATION 0, FEEDBACK_CAPACITANCE 6.58 pF through 330 Ohm). The model bench overrides every parameter at each corner, but model_mismatch and the logic bench run on the defaults, so their model figures do not yet reflect the TIA changes of this work.
+### Even time steps in the two-tone runs
+
+At ff_hot the truncation-error control of the two-tone deck (trtol 14) shortened 18 % of the steps below the 20 ps cap, at the LO edges, where tt and ss_cold ran every step at the cap. Under trapezoidal integration the uneven steps leave a broadband floor. The first tone of pair C alone at ff_hot (one_tone of the level sweep, 250 to 750 ns) gave these levels at the IF bins of the products (4 MHz and 10 MHz) and at 2 MHz, referred to the tone at 6 MHz. The 18 MHz bin, the third harmonic of the tone, sits near -71 dBc in every run:
+
+| Deck at ff_hot | Steps off the cap | 2 MHz (dBc) | 4 MHz (dBc) | 10 MHz (dBc) | CPU (s) |
+|---|---|---|---|---|---|
+| trtol 14, 20 ps cap (as it was) | 6908 | -89.5 | -86.8 | -91.7 | 123 |
+| trtol 7 (the default) | 26722 | -66.4 | -55.8 | -62.0 | 159 |
+| trtol 14, reltol 1e-4 | 91751 | -78.0 | -74.0 | -78.0 | 389 |
+| trtol 14, gear | 43964 | -87.0 | -82.7 | -78.9 | 194 |
+| trtol 14, 10 ps cap | 10 | -109.9 | -108.0 | -111.8 | 216 |
+| trtol 40, 20 ps cap (kept) | 11 | -110.3 | -107.7 | -110.7 | 118 |
+
+A tighter solver made the floor worse, because it cut more steps. With trtol 40 every step after the first few is the 20 ps cap, the floor falls by 21 dB, and the run is no slower. Against a 10 ps cap at trtol 40, pair C at ff_hot read +1.62 and +1.72 dBm, and pair A -1.76 and -2.21 dBm against -1.61 and -2.06 dBm (20 and 10 ps). The step is therefore converged within 0.15 dB. benches/model/twotone.sp, which the model bench, model_mismatch and the level sweep share, now sets trtol 40. At tt and ss_cold every figure of the model bench is unchanged to the last printed digit, because those runs had no shortened steps. Every ff_hot figure from a trtol 14 deck earlier in these notes (IIP3 on transistors, the level sweep) carries that floor.
+
+With even steps the model bench (`signoff sim signoff/tumbler_quad.toml model --corner ff_hot`) reads pair A at -1.76 and -2.21 dBm and pair C at +1.62 dBm on transistors, and the model +1.10 dBm at pair A, so model_iip3_error is 3.31 dB at ff_hot. The fourth attempt therefore removes the spread between builds, but not the miss.
+
+### Why one memoryless term misses
+
+From the saved transistor runs of the three model benches above, a scratch script ran the model at each pair at the pads' levels, with QUAD_MODULATION 0 and 0.05, and solved for the complex term that would give the transistors' lower product, referred to the pad phasors:
+
+| Corner | Term that pair C needs | Term that pair A needs | Fitted real term |
+|---|---|---|---|
+| tt | 0.0335 at 9 degrees | 0.0104 at -135 degrees | 0.0331 |
+| ss_cold | 0.0532 at -67 degrees | 0.0662 at -146 degrees | 0.0412 |
+| ff_hot | 0.0186 at 51 degrees | 0.0084 at 161 degrees | 0.0015 |
+
+The two pairs need terms 79 to 144 degrees apart in phase and 0.31 to 1.24 times apart in size, so the real term fitted at pair C meets pair A's size only as far as the line of real terms passes near it. At tt and ss_cold it comes within 0.9 dB. At ff_hot it does not. The model's product without the term also lies 11 to 174 degrees from the transistors', and the fitted term leaves pair C 13, 54 and 99 degrees off in phase at tt, ss_cold and ff_hot. A term that carries the two paths of the summing-node common mode, the f2 - f1 beat through the input common-mode loop and 2 f1 and f1 + f2 through the output loop, with each path's response from a block run of the TIA at the corner, is the next attempt. The row stays in signoff/pending with 3.31 dB at ff_hot.
+
+A fifth attempt tried such a term in its simplest form on the same saved runs, in a scratch copy of the model: the memoryless term beside a second one on y^2 through a first-order low-pass, 1 + Q y^2 + Q_slow LP(y^2), with the low-pass corner on an octave grid from 0.25 to 16 MHz. With two real sizes the complex product at pair C is met exactly, and pair A is then predicted:
+
+| Corner of the low-pass (MHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| 0.25 | 2.79 | 1.89 | 2.18 |
+| 0.5 | 2.61 | 1.58 | 1.66 |
+| 1 | 2.36 | 0.23 | 0.49 |
+| 2 | 2.01 | 4.53 | 1.51 |
+| 4 | 1.85 | 10.99 | 2.64 |
+| 8 | 2.24 | 3.40 | 0.05 |
+| 16 | 4.41 | 5.07 | 7.05 |
+
+The figures are the error of IIP3 at pair A (half the error of the product in dB). No corner holds all three corners within 1.5 dB, and at tt the predicted product at pair A lies 140 to 157 degrees from the transistors' for every corner of the grid. The model's own path from a pair's tones to its IF product therefore differs from the transistors' in phase by more than one low-pass can carry, and the term was not taken into the model. Before a next form is tried, the phase of the model's product without the term should be brought to the transistors' at one pair, from the gm and TIA block runs.
+
+The model's defaults are now the model bench's fit at tt on the kept design, taken when the two-tone runs moved to even steps: QUAD_MODULATION 0.0331 1/V^2, FEEDBACK_RESISTANCE 1599 Ohm and FEEDBACK_CAPACITANCE 9.32 pF through 246 Ohm, TIA_A3 -6.66e-3, and the gm and quad terms of the same run. model_mismatch and the logic bench run on them. The logic bench placed its cases from the old RF of 1668 Ohm, and with 1599 Ohm three cases (codes 0, 1 and 30) sat within 0.05 steps of a decision level, which the bench reports as a failure of its own placing. Its offset gain now comes from the same defaults, and it reads 0 failures. The planted fault search_one_cycle, on a patched copy, still gives 108 failures.
 
 ## Figures of the kept design
 
