@@ -182,3 +182,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - 20 pF from each summing node to vdd and a 30 pF shunt in place of 40 pF, with a lead resistor in the input common-mode loop. The IM2 trim of R19 is the next step.
      - row ``iip2`` (bench ``model_mismatch``, ten samples); the thirty-sample record
+   * - S14
+     - At ff_hot the truncation-error control of the two-tone transistor runs cut 18 % of the steps below the 20 ps cap, and the uneven steps left a broadband floor 87 dB under one tone at the IM3 bins. The ff_hot IM3 at -40 dBm a tone lay about 10 dB above it, so model_iip3_error there moved between 1.26 and 2.62 dB with the order in which the extraction listed the core's capacitors.
+     - serious
+     - benches/model/twotone.sp sets trtol 40, so every step is the 20 ps cap: the floor falls to 107 dB under the tone, a 10 ps cap moves the ff_hot intercepts by 0.15 dB at most, and every tt and ss_cold figure is unchanged. model_iip3_error then reads 3.31 dB at ff_hot on every build, and stays listed as missed.
+     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model``, every corner); the one-tone run of the level sweep (doc/im3_transistors.md)

@@ -72,11 +72,11 @@ IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on the 
 
 ![Tone and IM3 on transistors against tone level](im3_transistors.png)
 
-Tone and IM3 at the IF of the whole channel on transistors against the level of each of two tones, at pairs A (2.4430 and 2.4435 GHz, IM3 at 4.0 MHz shown) and C (2.446 and 2.448 GHz, IM3 at 4.0 MHz) at the three corners (`make im3_transistors`, doc/im3_transistors.md), with the extracted core and the other cells from their schematics. At -40 dBm a tone the lowest intercept is -1.59 dBm at tt, -4.66 dBm at ss_cold and -3.05 dBm at ff_hot. From -50 to -30 dBm the products rise with slopes of 3.07 to 3.22 at tt pair A, 3.18 and 2.93 at ss_cold, and 1.72 to 2.33 at ff_hot and at tt pair C. Intercepts are quoted in the record only where the slope lies within 3 +- 0.3. At ff_hot one tone alone leaves the IM3 bins 87 to 92 dBc below it, close to the two-tone products at -50 dBm (about -106 dBV), so the products there are not all third order, and the -40 dBm figures of that corner are two-tone ratios rather than intercepts.
+Tone and IM3 at the IF of the whole channel on transistors against the level of each of two tones, at pairs A (2.4430 and 2.4435 GHz, IM3 at 4.0 MHz shown) and C (2.446 and 2.448 GHz, IM3 at 4.0 MHz) at the three corners (`make im3_transistors`, doc/im3_transistors.md), with the extracted core and the other cells from their schematics. At -40 dBm a tone the lowest intercept is -1.59 dBm at tt, -4.66 dBm at ss_cold and -2.21 dBm at ff_hot. From -50 to -30 dBm the products rise with slopes of 3.07 to 3.22 at tt pair A, 3.18 and 2.93 at ss_cold, 3.14 to 3.20 at ff_hot pair A and 2.72 at ff_hot pair C, and 2.33 at tt pair C and 3.91 at ss_cold pair A's lower product. Intercepts are quoted in the record only where the slope lies within 3 +- 0.3. One tone alone leaves the IM3 bins 108 to 123 dBc below it at every corner, with the two-tone runs on even 20 ps steps (design notes, even time steps in the two-tone runs).
 
 ![IM3 and fundamental against tone level](im3_level.png)
 
-Fundamental and IM3 of the model at tt against the level of each of two tones at 2.4430 and 2.4435 GHz (`make linearity`, doc/linearity.md). That record was made at commit f6bf4e5, before the model carried the quad modulation, and has not been made again, so its IIP3 of 1.6 dBm is that of the earlier model. The model with the fitted modulation reads the IIP3 in the performance table below.
+Fundamental and IM3 of the model at tt against the level of each of two tones at 2.4430 and 2.4435 GHz (`make linearity`, doc/linearity.md), with the parameters of the model bench at tt, the fitted quad modulation included. Below compression the lines of slope 1 and 3 cross at an IIP3 of -2.41 dBm, against -1.59 dBm on transistors at -40 dBm a tone. The model holds its IIP3 up to -30 dBm a tone, where the transistors' falls to -4.2 and -5.0 dBm at pair A, and clips at the TIA's output swing above -30 dBm.
 
 ## Performance
 

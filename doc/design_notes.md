@@ -768,6 +768,33 @@ The plan above was read by one reviewer who had only the specification and the p
 
 The trim was not built. T1 and T2 must be settled before it is drawn, because the offset row and the IIP2 row are the channel's two matching figures, and a trim that neither bench sees would leave both unverified. The IM2 aims therefore stand unmet on the thirty-sample record below, and the trim with these findings is the next step of the IM2 work.
 
+### Runs before the trim is drawn
+
+The plan asks, before the trim is drawn, which switches move the IM2 the other way along the line, how linear the response is over the range, and (T4) how low the floor of the 4 MHz reading is. These runs take the transistor deck of model_mismatch (benches/model/twotone.sp with its tones, 300 to 800 ns, trtol 40) at tt on the channel without mismatch, with the extracted core and the width of one or two quad switches scaled in a scratch copy of the extracted netlist (junction areas left as extracted). The IM2 at 4 MHz is referred to the phase of the tones' product at the pads, as model_mismatch does. The channel without mismatch reads 8.3 uV at 122 degrees.
+
+| Change | IM2 change (uV) | Direction (deg) |
+|---|---|---|
+| X46 2 % wider | 9.5 | 142 |
+| X46 5 % wider | 25.3 | 143 |
+| X46 10 % wider | 55.6 | 144 |
+| X46 17 % wider | 104.7 | 145 |
+| X46 5 % narrower | 20.1 | -39 |
+| X46 10 % narrower | 33.6 | -42 |
+| X46 17 % narrower | 37.3 | -48 |
+| X45 10 % wider | 54.9 | 142 |
+| X44 10 % wider | 56.9 | -36 |
+| X47 10 % wider | 55.4 | -38 |
+| X45 and X46 10 % wider | 112.3 | 144 |
+| first tone alone, 4 MHz bin | 0.87 | |
+
+The two switches on sum_p (X45 and X46) move the IM2 one way and the two on sum_n (X44 and X47) the other, along 142 to 145 degrees, and the two switches of a side add. Widening moves it by 4.8 uV per percent of one switch at 2 % and 6.2 uV per percent at 17 %, while narrowing saturates near 37 uV, so the trim should only widen: fingers on X45 and X46 for one sign and on X44 and X47 for the other. The plan's 15 uV per percent (30 uV for X46 2 % wider, Direction of the IM2) is not reproduced: on the design as it is now the same step reads 8.7 to 9.5 uV over every window of 250 ns from 250 to 800 ns, with the wanted signal of the deck switched off as in that run, and the cause of the earlier figure was not found. The floor is 0.87 uV, inside the 3 uV that T4 asks.
+
+The samples' IM2 does not lie exactly along the switches' direction. The ten samples of CI's draw lie near 169 to 177 and -3 to 3 degrees for the larger ones, 25 to 35 degrees off. Sample 5 of CI's draw (107.6 uV at -177 degrees, 83.3 uV along 144 degrees and 68.2 uV across) was run again with X44 and X47 7.5 % wider, which the table puts at -82 uV along the line. It read 68.9 uV at -135 degrees, the part across the line, so the trim adds to a sample's mismatch as the runs without mismatch predict, within 1 uV, and that sample's IIP2 rises by 3.9 dB.
+
+From the saved runs of the thirty samples of seed 2, with each sample's IM2 split along and across 144 degrees and the part along taken out in steps of 20 uV (codes -7 to +7 were needed), the record would move from a median of 51.25 dBm and a worst of 41.61 dBm to a median of 56.19 dBm and a worst of 46.81 dBm, against the aims of +55 and +43 dBm. This is a prediction from superposition, not a run of trimmed samples, and the median's margin is 1.2 dB. Along the samples' own line (172 degrees) the same trim would give 60.86 and 50.44 dBm, so a second trim at another phase, for example on the sink currents of M9P and M9N, would widen the margin.
+
+The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, and the LO power has to be taken again before the fingers are sized. The trim is still not drawn. T1, T2, T3 and T5 to T9 stand as written.
+
 ## Model of the IM3 mechanism
 
 The model carries the mechanism of IIP3 on transistors as a modulation of the quad's current by the square of the IF output, QUAD_MODULATION (1/V^2): the quad's output is multiplied by 1 + QUAD_MODULATION y^2, where y is the TIA output of the step before. The term stands for the summing-node common mode at the second-order IF frequencies, which moves the LO gap of every switch. The model bench fits it at pair C and holds it against the transistors at pair A (row model_iip3_error, at most 1.5 dB), so the agreement at pair A is not a fit to itself. The model runs pair C at the transistors' pad level, once without the term and once with a probe of 0.05 1/V^2. QUAD_MODULATION is solved on that line so that the size of the model's IM3 at 4 MHz, referred to the product of the pad phasors that makes it, equals the transistors', and of the two roots the one nearer the transistors in phase is kept, as SWITCH_A2 is solved for IM2. The locked iip3 row is the model's IIP3 at pair A with the fitted term.
@@ -804,6 +831,10 @@ A tighter solver made the floor worse, because it cut more steps. With trtol 40 
 
 With even steps the model bench (`signoff sim signoff/tumbler_quad.toml model --corner ff_hot`) reads pair A at -1.76 and -2.21 dBm and pair C at +1.62 dBm on transistors, and the model +1.10 dBm at pair A, so model_iip3_error is 3.31 dB at ff_hot. The fourth attempt therefore removes the spread between builds, but not the miss.
 
+### Time of the model bench
+
+The CI run of commit 50dfdf4 took 38.9 minutes on 8 cores, over the budget of 35. The model bench ran its transistor runs one after another (gm 14 s, tia 4 s, cg 50 s, pair A 350 to 370 s, pair C 110 to 122 s of CPU at the three corners) and took 540 to 580 s of wall time a corner. It started about eight minutes into the spec stage, because signoff starts the benches in the order of their rows and the locked rows of trim, channel and model_mismatch come first, and it ended the stage. The planted fault tia_tail_fingers, which fails the row iip3, ran the same bench at the three corners, two at a time, and took 1,169 s. Pair A now runs in a second thread beside gm, tia, cg and pair C, each run still one ngspice thread, so the bench takes the length of pair A: 358 s of wall time at tt on an idle machine, against 539 s in that CI run. Its CPU time and every figure are unchanged. Each run's CPU time is now read from that child alone (os.wait4), so two overlapping runs do not count each other's time.
+
 ### Why one memoryless term misses
 
 From the saved transistor runs of the three model benches above, a scratch script ran the model at each pair at the pads' levels, with QUAD_MODULATION 0 and 0.05, and solved for the complex term that would give the transistors' lower product, referred to the pad phasors:
@@ -828,7 +859,7 @@ A fifth attempt tried such a term in its simplest form on the same saved runs, i
 | 8 | 2.24 | 3.40 | 0.05 |
 | 16 | 4.41 | 5.07 | 7.05 |
 
-The figures are the error of IIP3 at pair A (half the error of the product in dB). No corner holds all three corners within 1.5 dB, and at tt the predicted product at pair A lies 140 to 157 degrees from the transistors' for every corner of the grid. The model's own path from a pair's tones to its IF product therefore differs from the transistors' in phase by more than one low-pass can carry, and the term was not taken into the model. Before a next form is tried, the phase of the model's product without the term should be brought to the transistors' at one pair, from the gm and TIA block runs.
+The figures are the error of IIP3 at pair A (half the error of the product in dB). No corner holds all three corners within 1.5 dB, and at tt the predicted product at pair A lies 140 to 157 degrees from the transistors' for every corner of the grid. The model's own path from a pair's tones to its IF product therefore differs from the transistors' in phase by more than one low-pass can carry, and the term was not taken into the model. The model's fundamentals lead the transistors' by 40 to 57 degrees at tt, more at 8 MHz than at 3 MHz, so the transistors' IF path holds a pole that the model lacks. In the same scratch copy a second pole on the TIA output at 18 MHz brings the model's four tones to the transistors' within 2.5 % in size and to a near-constant lead of 31 to 33 degrees at tt (the LO's share, common to tones and products), but the terms that the two pairs need stay 142, 91 and 118 degrees apart at tt, ss_cold and ff_hot (144, 79 and 110 without the pole). The miss is therefore in the frequency response of the mechanism itself, the summing-node common mode at f2 - f1 (0.5 MHz for pair A, 2 MHz for pair C) and at 2 f1 and f1 + f2, and not in the model's IF path. A next form would take that response from a block run of the TIA with a common-mode current injected at the output stage over 0.25 to 16 MHz, at each corner.
 
 The model's defaults are now the model bench's fit at tt on the kept design, taken when the two-tone runs moved to even steps: QUAD_MODULATION 0.0331 1/V^2, FEEDBACK_RESISTANCE 1599 Ohm and FEEDBACK_CAPACITANCE 9.32 pF through 246 Ohm, TIA_A3 -6.66e-3, and the gm and quad terms of the same run. model_mismatch and the logic bench run on them. The logic bench placed its cases from the old RF of 1668 Ohm, and with 1599 Ohm three cases (codes 0, 1 and 30) sat within 0.05 steps of a decision level, which the bench reports as a failure of its own placing. Its offset gain now comes from the same defaults, and it reads 0 failures. The planted fault search_one_cycle, on a patched copy, still gives 108 failures.
 
