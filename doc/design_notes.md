@@ -793,7 +793,18 @@ The samples' IM2 does not lie exactly along the switches' direction. The ten sam
 
 From the saved runs of the thirty samples of seed 2, with each sample's IM2 split along and across 144 degrees and the part along taken out in steps of 20 uV (codes -7 to +7 were needed), the record would move from a median of 51.25 dBm and a worst of 41.61 dBm to a median of 56.19 dBm and a worst of 46.81 dBm, against the aims of +55 and +43 dBm. This is a prediction from superposition, not a run of trimmed samples, and the median's margin is 1.2 dB. Along the samples' own line (172 degrees) the same trim would give 60.86 and 50.44 dBm, so a second trim at another phase, for example on the sink currents of M9P and M9N, would widen the margin.
 
-The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, and the LO power has to be taken again before the fingers are sized. The trim is still not drawn. T1, T2, T3 and T5 to T9 stand as written.
+Fingers in series with enables were then put beside the four switches in the same scratch netlist, each finger 10.8 um (27 % of a switch, the full scale that the step above asks) with ng 4, in series with a static enable of 54 um, the finger on the quad side and the enable on the summing side, without junction areas. The trim bench (benches/trim.sp, tt, no mismatch) and the channel bench (benches/channel.sp, tt) ran on them:
+
+| Fingers | Offset before trim (mV) | Offset after trim (mV) | Final code | Power (mW) | Gain (dB) |
+|---|---|---|---|---|---|
+| none | 0.39 | 0.01 | 15 | 8.414 | 26.56 |
+| all present, every enable off (code 0) | 0.38 | 0.02 | 15 | 8.588 | 26.43 |
+| X45 and X46 fingers on (full scale, one sign) | -16.12 | -3.22 | 31 | | |
+| X44 and X47 fingers on (full scale, the other sign) | +16.88 | +4.00 | 0 | | |
+
+A first try with the X44 and X47 stacks the other way round (enable on the quad side) read 44.9 mV before trim with every enable off, because a finger whose channel reaches a summing node directly pumps LO charge into it. The stacks must be placed alike on all four switches. Placed alike, the fingers cost 0.17 mW of LO power and 0.13 dB of gain at code 0. At full scale the trim moves the IF offset by 16 to 17 mV, as much as the offset DAC's whole range, and the offset after trim then reads 3.2 and 4.0 mV against the row's 4 mV. This confirms T1 as a blocking fault of the plan: about 0.6 mV of offset for each percent of a side's two switches, so a code of 7 steps, the largest of seed 2, moves the offset by about 7.5 mV on top of the sample's own offset. Before the trim is drawn, either the offset DAC's range must grow, or the trim must leave the summing nodes' share of LO charge unchanged with its code.
+
+The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, which the channel bench above puts at 0.17 mW. The trim is still not drawn. T1 is confirmed by the runs above and blocks the plan as it stands, T4 is settled, T6 gains the rule that the stacks are placed alike, and T2, T3, T5 and T7 to T9 stand as written.
 
 ## Model of the IM3 mechanism
 
