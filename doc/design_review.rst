@@ -166,17 +166,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The model's IIP3 gap to the transistors was given in IIP3, which halves the IM3 gap that the new term must carry.
      - minor
      - The model's quad modulation is solved from the size of the transistors' IM3 phasor at pair C.
-     - row ``model_iip3_error`` (bench ``model``, every corner)
+     - row ``model_iip3_error`` (bench ``model_check``, every corner)
    * - R21
      - An IIP3 term fitted at pair A would make an agreement row at pair A compare the model with its own fit.
      - minor
      - The term is fitted at pair C and held at pair A. The second level is checked outside CI by the transistor level sweep only.
-     - row ``model_iip3_error`` (bench ``model``, every corner)
+     - row ``model_iip3_error`` (bench ``model_check``, every corner)
    * - S12
      - On transistors the channel's IIP3 was -11.7 dBm at ss_cold, 0.3 dB inside the row, while the model read +0.9 dBm. The TIA's output stage left a common mode at the second-order IF frequencies on the outputs and the summing nodes, and the width of the quad's LO gap followed it.
      - serious
      - 1 pF from each TIA output to the CMFB node holds the output common mode at 12 to 16 MHz, with the output error amplifier doubled to keep start-up, and the model carries the mechanism as a quad modulation by the square of the IF output.
-     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model``, every corner)
+     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model_check``, every corner)
    * - S13
      - The IM2 of a mismatch sample comes mostly from the TIA amplifier's mismatch, which turns the summing-node common mode at the beat into a difference, and next from the quad. Over thirty samples the worst falls near +37 dBm at the spread of the ten-sample runs.
      - serious
@@ -186,4 +186,4 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At ff_hot the truncation-error control of the two-tone transistor runs cut 18 % of the steps below the 20 ps cap, and the uneven steps left a broadband floor 87 dB under one tone at the IM3 bins. The ff_hot IM3 at -40 dBm a tone lay about 10 dB above it, so model_iip3_error there moved between 1.26 and 2.62 dB with the order in which the extraction listed the core's capacitors.
      - serious
      - benches/model/twotone.sp sets trtol 40, so every step is the 20 ps cap: the floor falls to 107 dB under the tone, a 10 ps cap moves the ff_hot intercepts by 0.15 dB at most, and every tt and ss_cold figure is unchanged. model_iip3_error then reads 3.31 dB at ff_hot on every build, and stays listed as missed.
-     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model``, every corner); the one-tone run of the level sweep (doc/im3_transistors.md)
+     - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model_check``, every corner); the one-tone run of the level sweep (doc/im3_transistors.md)

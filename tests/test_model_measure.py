@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -295,3 +296,13 @@ def test_pair_without_its_product_or_cut_short_fails():
         model.pair_intercepts(time, pad, np.round(output, 3) * 0 + 0.5, "c")
     with pytest.raises(MeasureError):
         model.pair_intercepts(time[: len(time) // 2], pad[: len(time) // 2], output[: len(time) // 2], "c")
+
+
+def test_check_bench_and_a_wrong_argument_fail_without_their_environment():
+    import subprocess
+    script = str(Path(__file__).parent.parent / "benches" / "model" / "model.py")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    check = subprocess.run([sys.executable, script, "--check"], env=environment, capture_output=True, text=True)
+    assert check.returncode == 1 and "model_check bench failed" in check.stderr
+    wrong = subprocess.run([sys.executable, script, "--chek"], env=environment, capture_output=True, text=True)
+    assert wrong.returncode == 2 and "unknown arguments --chek" in wrong.stderr

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Model bench: block runs on transistors give the model's parameters at the corner, a conversion-gain run of the
-whole channel on transistors is compared with the model's, and a two-tone run of the model gives its IIP3."""
+whole channel on transistors is compared with the model's, two tones at pair C on transistors set the model's quad
+modulation, and a two-tone run of the model gives its IIP3. With --check (bench model_check) pair A also runs on
+transistors, and the bench prints the channel's IIP3 there and the model's error against it."""
 
 import math
 import os
@@ -325,7 +327,9 @@ def model_iip3(runner, overrides, vdd):
     return min(intercepts.values()), gain, float(max(abs(wave["if_diff"][wave["time"] > start])))
 
 
-def run():
+def run(check=False):
+    """The model's parameters, conversion gain and IIP3 at the corner. With check, pair A also runs on transistors, and
+    the figures add the channel's IIP3 on transistors and the model's error against it there."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
@@ -335,7 +339,8 @@ def run():
 
     # pair A, the longest run, goes beside the block runs and pair C; each is one ngspice thread
     pool = ThreadPoolExecutor(max_workers=1)
-    check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
+    if check:
+        check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
 
     gm_log = runner.spice("gm", spice_deck("gm", values, header, env["SIGNOFF_NETLIST"]))
     gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
@@ -354,10 +359,11 @@ def run():
     transistor_iip3s, products, runs = {}, {}, {}
     runs[FIT_PAIR] = transistor_iip3(runner, FIT_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
     try:
-        runs[CHECK_PAIR] = check_run.result()
+        if check:
+            runs[CHECK_PAIR] = check_run.result()
     finally:
         pool.shutdown()
-    for pair in PAIRS:
+    for pair in runs:
         level, intercepts, products[pair] = runs[pair]
         transistor_iip3s[pair] = min(intercepts.values())
         parameters[f"pair_{pair}_pad_dbm"] = level
@@ -376,8 +382,6 @@ def run():
         "cg_error_db": abs(cg_model - parameters["cg_transistors_db"]),
         "iip3_dbm": iip3,
         "iip3_tone_dbm": MODEL_TONE_DBM,
-        "iip3_transistor_dbm": min(transistor_iip3s.values()),
-        "model_iip3_error_db": abs(iip3 - transistor_iip3s[CHECK_PAIR]),
         "cg_model_db": cg_model,
         "cg_transistors_db": parameters["cg_transistors_db"],
         "twotone_gain_db": twotone_gain,
@@ -385,11 +389,14 @@ def run():
         "tia_im3_dbc": parameters["tia_im3_dbc"],
         "tia_tone_v": parameters["tia_tone_v"],
     }
+    if check:
+        figures["iip3_transistor_dbm"] = min(transistor_iip3s.values())
+        figures["model_iip3_error_db"] = abs(iip3 - transistor_iip3s[CHECK_PAIR])
     figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_", "modulation_"))})
     for name, value in overrides.items():
         figures[name.lower()] = value
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
-    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in PAIRS)))
+    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in runs)))
     return figures
 
 
@@ -407,4 +414,12 @@ def main(bench=run, name="model"):
 
 
 if __name__ == "__main__":
-    main()
+    # model: the locked rows' figures; model --check: the same with pair A on transistors, for the rows of the
+    # project's own, so that a fault of a locked row does not rerun pair A
+    if sys.argv[1:] == ["--check"]:
+        main(lambda: run(check=True), "model_check")
+    elif sys.argv[1:]:
+        print(f"model bench: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        sys.exit(2)
+    else:
+        main()

@@ -846,6 +846,8 @@ With even steps the model bench (`signoff sim signoff/tumbler_quad.toml model --
 
 The CI run of commit 50dfdf4 took 38.9 minutes on 8 cores, over the budget of 35. The model bench ran its transistor runs one after another (gm 14 s, tia 4 s, cg 50 s, pair A 350 to 370 s, pair C 110 to 122 s of CPU at the three corners) and took 540 to 580 s of wall time a corner. It started about eight minutes into the spec stage, because signoff starts the benches in the order of their rows and the locked rows of trim, channel and model_mismatch come first, and it ended the stage. The planted fault tia_tail_fingers, which fails the row iip3, ran the same bench at the three corners, two at a time, and took 1,169 s. Pair A now runs in a second thread beside gm, tia, cg and pair C, each run still one ngspice thread, so the bench takes the length of pair A: 358 s of wall time at tt on an idle machine, against 539 s in that CI run. Its CPU time and every figure are unchanged. Each run's CPU time is now read from that child alone (os.wait4), so two overlapping runs do not count each other's time.
 
+With that change the CI run of commit 423850b on a clean clone took 35.7 minutes of wall time and 175 CPU minutes: the spec stage 1,167 s and the planted faults 872 s, with every run of the same decks 15 to 30 % longer than in the run of 50dfdf4 (a trim sample 205 to 250 s against 171 to 187 s). signoff runs the fault's corners two at a time, so the fault still took two runs of the model bench end to end. The check at pair A therefore has its own bench now. model_check (`python3 benches/model/model.py --check`) holds the two rows of the project's own, iip3_transistors and model_iip3_error, and runs gm, tia, cg and pair C with pair A beside them. The model bench keeps pair C for the fit and no longer runs pair A, so the fault of the locked iip3 row reruns only that bench: 219 s of wall time at tt (195 s of transistor CPU), against 358 s. The price is a second run of gm, tia, cg and pair C at each corner, about 200 s of CPU a corner. Every figure is unchanged (model at tt, model_check at ff_hot: iip3 -2.354 dBm, cg_error 0.146 dB at tt; iip3_transistor -2.207 dBm, model_iip3_error 3.309 dB at ff_hot). The two rows come first among the rows of the project's own, because signoff starts the benches in the order of their rows.
+
 ### Why one memoryless term misses
 
 From the saved transistor runs of the three model benches above, a scratch script ran the model at each pair at the pads' levels, with QUAD_MODULATION 0 and 0.05, and solved for the complex term that would give the transistors' lower product, referred to the pad phasors:
