@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 50dfdf4 described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit c92756f described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from the CI run of commit 50dfdf4 described under sign-
 | conversion_gain | min 20 dB | 25.88 dB | ss_cold | 5.88 dB | transistors |
 | offset_after_trim, ten samples | max 4 mV | 1.45 mV | sample 4 | 2.55 mV | transistors |
 | offset_before_trim, ten samples | printed | 0.14 to 6.60 mV | | | transistors |
-| iip2, ten samples | min 40 dBm | 46.10 dBm | sample 5 | 6.10 dB | model |
+| iip2, ten samples | min 40 dBm | 45.51 dBm | sample 5 | 5.51 dB | model |
 | iip3 | min -12 dBm | -5.56 dBm | ss_cold | 6.44 dB | model |
 | model_agreement | max 1 dB | 0.37 dB | ff_hot | 0.63 dB | model against transistors |
 | tia_phase_margin | min 55 deg | 64.2 deg | ff_hot | 9.2 deg | transistors |
@@ -33,24 +33,26 @@ Every figure below comes from the CI run of commit 50dfdf4 described under sign-
 | logic_bench, logic_reset | max 0 | 0 and 0 | | | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, min 0 ns, min 0 ns | 0, 9.73 ns, 0.131 ns | | | stock OpenROAD flow |
 | iip3_transistors (own row, lower of pairs A and C at -40 dBm a tone) | min -12 dBm | -4.66 dBm | ss_cold | 7.34 dB | transistors |
-| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 2.62 dB | ff_hot | missed, open | model against transistors |
+| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 3.31 dB | ff_hot | missed, open | model against transistors |
 | eleven other rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
 
-model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold. At ff_hot the transistors' IM3 at -40 dBm a tone lies near the floor of the simulation, and that corner's figure moved from 1.26 to 2.62 dB between builds whose extracted cores list the same capacitors in another order (design notes, model of the IM3 mechanism). The row stands in signoff/pending. The transistor IIP3 at the three corners is -1.59, -4.66 and -3.81 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
+model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold, and 3.31 dB at ff_hot, where the transistors read -2.21 dBm at pair A and +1.62 dBm at pair C and the model +1.10 dBm at pair A. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 read a median of 51.25 dBm and a worst of 41.61 dBm (model 51.77 and 42.53 dBm), and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending.
+Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 read a median of 51.25 dBm and a worst of 41.61 dBm (model 51.77 and 42.53 dBm), and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending. The IM2 trim of the quad switches that would reach them is planned and reviewed but not built: runs before it is drawn predict 56.19 and 46.81 dBm for that record, but show that the trim at full scale moves the IF offset by 16 to 17 mV, the offset DAC's whole range (design notes, runs before the trim is drawn).
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit 50dfdf4 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its three recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+`.ci/run` on a clean clone of commit c92756f with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds three open items of the project's own that are not rows: the IIP2 aims of the design review over thirty samples of another draw (a median of +55 dBm and a worst of +43 dBm), and the IM3 slopes outside 3 +- 0.3 in the transistor level sweep.
+signoff/pending also holds three open items of the project's own that are not rows: the IIP2 aims of the design review over thirty samples of another draw (a median of +55 dBm and a worst of +43 dBm), and the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
 
-The commits after 50dfdf4 change only documents and the wording of the model_iip3_error reason in signoff/pending, whose key is unchanged.
+The commits after c92756f change only documents.
 
 ## CI time
 
-The CI run of commit 50dfdf4 took 38.9 minutes of wall time and 141 CPU minutes (8,396 s user and 54 s system) on the development machine with 8 cores. The CPU time is inside the budget of 200 CPU minutes, but the wall time is 3.9 minutes over the budget of 35 minutes. The spec stage took 1,125 s, and the planted faults then took 1,171 s, because the fault tia_tail_fingers reruns the model bench at every corner, and each corner's run holds the channel's two-tone runs on transistors (pair A alone is 2.25 us of transient, 360 to 400 s of CPU). Most of that time runs on three cores only. A machine with 2 cores would take about 75 to 85 minutes, inside CI's limit of 120. The budget is to be won back by starting the model bench first among the benches and by shortening the fault's share of the two-tone runs, which this run does not yet do.
+The CI run of commit c92756f took 28.5 minutes of wall time and 149 CPU minutes (8,881 s user and 59 s system) on the development machine with 8 cores, inside the budget of 35 minutes and 200 CPU minutes. The spec stage took 1,129 s and the planted faults 466 s. A machine with 2 cores would take about 75 to 85 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120.
+
+The run of 50dfdf4 had taken 38.9 minutes, because the model bench ran its transistor runs one after another and the planted fault of the locked iip3 row reran it, pair A's 2.25 us of two-tone transient included, at every corner, two corners at a time. The model bench now runs pair A beside its other runs, and the check at pair A has its own bench, model_check, so that fault reruns only the model bench (design notes, time of the model bench). A run of commit 423850b with pair A beside the other runs but still in the model bench took 35.7 minutes and 175 CPU minutes. Both runs of this day found the same decks 15 to 30 % slower than the run of 50dfdf4 did (a trim sample 200 to 250 s against 171 to 187 s), so the CPU time of a whole run moves by that much from day to day on this machine, and the 149 CPU minutes of this run leave 51 minutes of the budget.
 
 ## Build and check
 

@@ -80,7 +80,7 @@ Fundamental and IM3 of the model at tt against the level of each of two tones at
 
 ## Performance
 
-The figures below come from the CI run of commit 50dfdf4 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+The figures below come from the CI run of commit c92756f (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -90,11 +90,11 @@ The figures below come from the CI run of commit 50dfdf4 (`.ci/run` on a clean c
 | Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.50 | 25.88 | 26.38 | ss_cold | 5.88 | dB | cg, extracted core |
 | IF offset after trim, ten samples | max 4 | 0.17 to 1.45 | | | sample 4 | 2.55 | mV | trim, extracted core |
 | IF offset before trim, ten samples | printed | 0.14 to 6.60 | | | | | mV | trim, extracted core |
-| IIP2, worst of ten samples | min 40 | 46.10 to 70.97 | | | sample 5 | 6.10 | dBm | model_mismatch, model |
-| IIP2 on transistors, ten samples | printed | 45.50 to 70.47 | | | | | dBm | model_mismatch, extracted core |
-| IIP3 | min -12 | -2.35 | -5.56 | -4.57 | ss_cold | 6.44 | dBm | model, model |
-| IIP3 on transistors, lower of pairs A and C | min -12 | -1.59 | -4.66 | -3.81 | ss_cold | 7.34 | dBm | model, extracted core |
-| Model against transistors, IIP3 at pair A | max 1.5 | 0.77 | 0.90 | 2.62 | ff_hot | missed | dB | model, model and extracted core |
+| IIP2, worst of ten samples | min 40 | 45.51 to 70.38 | | | sample 5 | 5.51 | dBm | model_mismatch, model |
+| IIP2 on transistors, ten samples | printed | 45.36 to 70.33 | | | | | dBm | model_mismatch, extracted core |
+| IIP3 | min -12 | -2.35 | -5.56 | +1.10 | ss_cold | 6.44 | dBm | model, model |
+| IIP3 on transistors, lower of pairs A and C | min -12 | -1.59 | -4.66 | -2.21 | ss_cold | 7.34 | dBm | model_check, extracted core |
+| Model against transistors, IIP3 at pair A | max 1.5 | 0.77 | 0.90 | 3.31 | ff_hot | missed | dB | model_check, model and extracted core |
 | Model against transistors, conversion gain | max 1 | 0.15 | 0.07 | 0.37 | ff_hot | 0.63 | dB | model, model and extracted core |
 | TIA differential phase margin | min 55 | 68.4 | 70.9 | 64.2 | ff_hot | 9.2 | deg | tia_loop, extracted core |
 | TIA common-mode phase margin, lower of two loops | min 45 | 73.6 | 75.5 | 73.1 | ff_hot | 28.1 | deg | tia_loop, extracted core |
@@ -105,7 +105,7 @@ The figures below come from the CI run of commit 50dfdf4 (`.ci/run` on a clean c
 | Setup slack, slow corner, 5 % derate | min 0 | 9.73 | | | | 9.73 | ns | flow |
 | Hold slack, fast corner, 5 % derate | min 0 | 0.131 | | | | 0.131 | ns | flow |
 
-The noise figure is an estimate from .noise with the switches held in each state, to which the square-wave folding term is added by hand, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The logic and flow figures are taken at one corner, since the logic bench runs on the RTL and the model, and the flow takes its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The IIP2 and IIP3 levels are in dBm of the differential voltage at rf_p and rf_n across 100 Ohm. IIP3 is taken from two tones of -40 dBm each, at 2.4430 and 2.4435 GHz (pair A) and at 2.446 and 2.448 GHz (pair C, read at 4 MHz), each product referred through the output of the tone next to it. IIP2 refers the IM2 at 4 MHz to the input through the gain that a wanted signal at 4 MHz sees. At ff_hot the transistors' IM3 at -40 dBm lies near the floor of the simulation, so that corner's IIP3 on transistors and the model's error there are not intercepts in the sense of the level sweep (curves above), and the error row stands open.
+The noise figure is an estimate from .noise with the switches held in each state, to which the square-wave folding term is added by hand, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The logic and flow figures are taken at one corner, since the logic bench runs on the RTL and the model, and the flow takes its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. The IIP2 and IIP3 levels are in dBm of the differential voltage at rf_p and rf_n across 100 Ohm. IIP3 is taken from two tones of -40 dBm each, at 2.4430 and 2.4435 GHz (pair A) and at 2.446 and 2.448 GHz (pair C, read at 4 MHz), each product referred through the output of the tone next to it. IIP2 refers the IM2 at 4 MHz to the input through the gain that a wanted signal at 4 MHz sees. The two-tone runs on transistors take every step at the 20 ps cap, which keeps the floor of the simulation 108 dB or more under one tone at every corner. At ff_hot the model reads 3.3 dB above the transistors at pair A: its quad modulation, fitted at pair C, does not carry the mechanism's frequency response, and the row stands open (design notes, model of the IM3 mechanism).
 
 The project's own block rows, from the design review, were met in the same run.
 
@@ -154,7 +154,7 @@ Each step of the model follows the channel's equations:
 | offset and trim | TIA_OFFSET times 1 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE while the LO runs, and DAC_STEP (code - 15.5 +- 0.25 from half) at the IF |
 | comparator | if_p - if_n > COMPARATOR_OFFSET, taken on each falling clk edge after COMPARATOR_DELAY |
 
-The defaults are the tt figures of the model bench before the TIA changes of the linearity work, with QUAD_MODULATION at 0 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
+The defaults are the model bench's fit at tt on the kept design, with QUAD_MODULATION at 0.0331 1/V^2 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
 
 ## Layout
 

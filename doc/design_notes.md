@@ -789,7 +789,7 @@ The plan asks, before the trim is drawn, which switches move the IM2 the other w
 
 The two switches on sum_p (X45 and X46) move the IM2 one way and the two on sum_n (X44 and X47) the other, along 142 to 145 degrees, and the two switches of a side add. Widening moves it by 4.8 uV per percent of one switch at 2 % and 6.2 uV per percent at 17 %, while narrowing saturates near 37 uV, so the trim should only widen: fingers on X45 and X46 for one sign and on X44 and X47 for the other. The plan's 15 uV per percent (30 uV for X46 2 % wider, Direction of the IM2) is not reproduced: on the design as it is now the same step reads 8.7 to 9.5 uV over every window of 250 ns from 250 to 800 ns, with the wanted signal of the deck switched off as in that run, and the cause of the earlier figure was not found. The floor is 0.87 uV, inside the 3 uV that T4 asks.
 
-The samples' IM2 does not lie exactly along the switches' direction. The ten samples of CI's draw lie near 169 to 177 and -3 to 3 degrees for the larger ones, 25 to 35 degrees off. Sample 5 of CI's draw (107.6 uV at -177 degrees, 83.3 uV along 144 degrees and 68.2 uV across) was run again with X44 and X47 7.5 % wider, which the table puts at -82 uV along the line. It read 68.9 uV at -135 degrees, the part across the line, so the trim adds to a sample's mismatch as the runs without mismatch predict, within 1 uV, and that sample's IIP2 rises by 3.9 dB.
+The samples' IM2 does not lie exactly along the switches' direction. Of the ten samples of CI's draw, samples 2 to 6 (39 to 108 uV) lie within 11 degrees of 172 or -8 degrees, 25 to 35 degrees off that direction, and sample 9 (94 uV) lies at -59 degrees. Sample 5 of CI's draw (107.6 uV at -177 degrees, 83.3 uV along 144 degrees and 68.2 uV across) was run again with X44 and X47 7.5 % wider, which the table puts at about -80 uV along the line. It read 68.9 uV at -135 degrees, the part across the line, so the trim adds to a sample's mismatch as the runs without mismatch predict, within 1 uV, and that sample's IIP2 rises by 3.9 dB.
 
 From the saved runs of the thirty samples of seed 2, with each sample's IM2 split along and across 144 degrees and the part along taken out in steps of 20 uV (codes -7 to +7 were needed), the record would move from a median of 51.25 dBm and a worst of 41.61 dBm to a median of 56.19 dBm and a worst of 46.81 dBm, against the aims of +55 and +43 dBm. This is a prediction from superposition, not a run of trimmed samples, and the median's margin is 1.2 dB. Along the samples' own line (172 degrees) the same trim would give 60.86 and 50.44 dBm, so a second trim at another phase, for example on the sink currents of M9P and M9N, would widen the margin.
 
@@ -802,7 +802,7 @@ Fingers in series with enables were then put beside the four switches in the sam
 | X45 and X46 fingers on (full scale, one sign) | -16.12 | -3.22 | 31 | | |
 | X44 and X47 fingers on (full scale, the other sign) | +16.88 | +4.00 | 0 | | |
 
-A first try with the X44 and X47 stacks the other way round (enable on the quad side) read 44.9 mV before trim with every enable off, because a finger whose channel reaches a summing node directly pumps LO charge into it. The stacks must be placed alike on all four switches. Placed alike, the fingers cost 0.17 mW of LO power and 0.13 dB of gain at code 0. At full scale the trim moves the IF offset by 16 to 17 mV, as much as the offset DAC's whole range, and the offset after trim then reads 3.2 and 4.0 mV against the row's 4 mV. This confirms T1 as a blocking fault of the plan: about 0.6 mV of offset for each percent of a side's two switches, so a code of 7 steps, the largest of seed 2, moves the offset by about 7.5 mV on top of the sample's own offset. Before the trim is drawn, either the offset DAC's range must grow, or the trim must leave the summing nodes' share of LO charge unchanged with its code.
+A first try with the X44 and X47 stacks the other way round (enable on the quad side) read 44.9 mV before trim with every enable off, because a finger whose channel reaches a summing node directly pumps LO charge into it. The stacks must be placed alike on all four switches. Placed alike, the fingers cost 0.17 mW of LO power and 0.13 dB of gain at code 0. At full scale the trim moves the IF offset by 16 to 17 mV, as much as the offset DAC's whole range, and the offset after trim then reads 3.2 and 4.0 mV against the row's 4 mV. This confirms T1 as a blocking fault of the plan: about 0.6 mV of offset for each percent of a side's two switches, so a code of 7 steps, the largest of seed 2, moves the offset by about 7.7 mV on top of the sample's own offset. Before the trim is drawn, either the offset DAC's range must grow, or the trim must leave the summing nodes' share of LO charge unchanged with its code.
 
 The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, which the channel bench above puts at 0.17 mW. The trim is still not drawn. T1 is confirmed by the runs above and blocks the plan as it stands, T4 is settled, T6 gains the rule that the stacks are placed alike, and T2, T3, T5 and T7 to T9 stand as written.
 
