@@ -882,10 +882,10 @@ The kept design carries both changes of the linearity work and the Miller zero r
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| IIP3 on transistors, pair A, 2 f1 - f2 and 2 f2 - f1 (dBm) | -1.23, -1.59 | -4.66, -2.89 | -0.65, -2.53 | model bench, three corners |
-| IIP3 on transistors, pair C (dBm) | -1.01 | -3.93 | -3.05 | model bench, three corners |
+| IIP3 on transistors, pair A, 2 f1 - f2 and 2 f2 - f1 (dBm) | -1.23, -1.59 | -4.66, -2.89 | -1.76, -2.21 (-0.65, -2.53 before even steps) | model bench, three corners; ff_hot from model_check after even steps |
+| IIP3 on transistors, pair C (dBm) | -1.01 | -3.93 | +1.62 (-3.05 before even steps) | model bench, three corners; ff_hot after even steps |
 | cg_error_db | 0.147 | 0.071 | 0.374 | model bench, three corners |
-| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 1.26, and 2.38 on the CI build | fit repeated on the model bench's transistor runs, and the CI run |
+| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 3.31 (1.26 and 2.38 on two builds before even steps) | CI run of c92756f |
 | startup settle_ns, with RZ at 7 kOhm | 326.5 | 385.1 | 303.2 | channel, three corners |
 | power_mw, with RZ at 7 kOhm | 8.41 | 6.49 | 10.53 | channel, three corners |
 | tia_phase_margin (deg) | 68.4 | 70.9 | 64.2 | tia_loop |
