@@ -519,7 +519,7 @@ The worst is sample 6 at 43.29 dBm, so the row is met by 3.29 dB. The transistor
 
 ### Two-tone runs of the whole channel
 
-The model bench now also runs the whole channel on transistors with two tones, through the deck that model_mismatch uses (benches/model/twotone.sp): code 16 with half low through 100 Ohm, the clock parked low through 50 Ohm, 1 pF and the comparator on each IF output, and the tones from 50 Ohm a side. A source of 2.72 mV a side puts each tone at -40.0 dBm on the pads at tt (-39.8 to -40.5 dBm over the corners). Pair A (2.4430 and 2.4435 GHz) is the model's own pair, with both tones and both IM3 products in band, and is read over 250 ns to 2.25 us. Pair C (2.446 and 2.448 GHz) puts the tones at 6 and 8 MHz and is read only at 2 f1 - f2 (4 MHz) over 250 to 750 ns, because its IM2 at 2 MHz would otherwise share a bin with the IM3 of a pair 2 MHz lower. Each product is referred through the output of the tone next to it, with the geometric mean of the two pad levels as the tone level. iip3_transistor_dbm is the lowest of the three intercepts and is held by the row iip3_transistors (at least -12 dBm at every corner).
+The model bench now also runs the whole channel on transistors with two tones, through the deck that model_mismatch uses (benches/model/twotone.sp): code 16 with half low through 100 Ohm, the clock parked low through 50 Ohm, 1 pF and the comparator on each IF output, and the tones from 50 Ohm a side. A source of 2.72 mV a side puts each tone at -40.0 dBm on the pads at tt (-39.8 to -40.5 dBm over the corners). Pair A (2.4430 and 2.4435 GHz) is the model's own pair, with both tones and both IM3 products in band, and is read over 250 ns to 2.25 us. Pair C (2.446 and 2.448 GHz) puts the tones at 6 and 8 MHz and is read only at 2 f1 - f2 (4 MHz) over 250 to 750 ns, because its IM2 at 2 MHz would otherwise share a bin with the IM3 of a pair 2 MHz lower. Each product is referred through the output of the tone next to it, with the geometric mean of the two pad levels as the tone level. iip3_transistor_dbm is the lowest of the three intercepts and is held by the row iip3_transistors (at least -12 dBm at every corner). Pair A and the two rows later moved to a bench of their own, model_check, and the model bench kept pair C for its fit (Time of the model bench).
 
 A copy of the pair C deck at tt that ran to 800 ns gave -4.72, -6.63, -6.77, -6.85 and -6.85 dBm for windows starting at 100, 150, 200, 250 and 300 ns, so the offset's settling leaks into the 4 MHz bin before about 200 ns and the windows start at 250 ns.
 
