@@ -185,5 +185,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S14
      - At ff_hot the truncation-error control of the two-tone transistor runs cut 18 % of the steps below the 20 ps cap, and the uneven steps left a broadband floor 87 dB under one tone at the IM3 bins. The ff_hot IM3 at -40 dBm a tone lay about 10 dB above it, so model_iip3_error there moved between 1.26 and 2.62 dB with the order in which the extraction listed the core's capacitors.
      - serious
-     - benches/model/twotone.sp sets trtol 40, so every step is the 20 ps cap: the floor falls to 107 dB under the tone, a 10 ps cap moves the ff_hot intercepts by 0.15 dB at most, and every tt and ss_cold figure is unchanged. model_iip3_error then reads 3.31 dB at ff_hot on every build, and stays listed as missed.
+     - benches/model/twotone.sp sets trtol 40, so every step is the 20 ps cap: the floor falls to 107 dB under the tone, a 10 ps cap moves the ff_hot intercepts by 0.15 dB at most, and every tt and ss_cold figure is unchanged. model_iip3_error then reads 3.31 dB at ff_hot on every build, and stays listed as missed. The benches fail a two-tone run in which more than 1 % of the steps fall short of the cap.
      - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model_check``, every corner); the one-tone run of the level sweep (doc/im3_transistors.md)

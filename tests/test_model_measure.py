@@ -306,3 +306,38 @@ def test_check_bench_and_a_wrong_argument_fail_without_their_environment():
     assert check.returncode == 1 and "model_check bench failed" in check.stderr
     wrong = subprocess.run([sys.executable, script, "--chek"], env=environment, capture_output=True, text=True)
     assert wrong.returncode == 2 and "unknown arguments --chek" in wrong.stderr
+
+
+def test_even_steps_pass_and_shortened_steps_fail():
+    time = np.arange(0, 1001) * 20e-12
+    assert measure.even_steps(time, 2e-9, 18e-9) == 0
+    # 5 % of the steps inside the window halved, as the truncation-error control did at ff_hot
+    shortened = [0.0]
+    for index in range(1000):
+        step = 10e-12 if index % 20 == 7 else 20e-12
+        shortened.append(shortened[-1] + step)
+    with pytest.raises(MeasureError, match="fall short"):
+        measure.even_steps(np.array(shortened), 1e-9, 15e-9)
+    # one short step, the last one before the stop time, passes
+    last = np.append(time, time[-1] + 14.4e-12)
+    assert measure.even_steps(last, 2e-9, last[-1]) == 1
+
+
+def test_even_steps_need_a_window_with_points():
+    time = np.arange(0, 101) * 20e-12
+    with pytest.raises(MeasureError, match="under three"):
+        measure.even_steps(time, 5e-9, 6e-9)
+
+
+@pytest.mark.parametrize("every, fails", [(50, True), (200, False)])
+def test_even_steps_share_of_short_steps(every, fails):
+    # one step in 50 (2 %) or in 200 (0.5 %) halved, either side of the 1 % bound
+    time = [0.0]
+    for index in range(2000):
+        time.append(time[-1] + (10e-12 if index % every == 3 else 20e-12))
+    time = np.array(time)
+    if fails:
+        with pytest.raises(MeasureError):
+            measure.even_steps(time, 0.0, time[-1])
+    else:
+        assert measure.even_steps(time, 0.0, time[-1]) == 10

@@ -48,6 +48,27 @@ def read_columns(path, names):
     return load(path, names, strictly_rising=True)
 
 
+# time steps
+
+# under trapezoidal integration, steps that the truncation-error control shortens leave a broadband floor at the
+# products' bins (design notes, even time steps in the two-tone runs); at most this share of the steps inside a window
+# may fall short of the longest one
+SHORT_STEP_SHARE = 0.01
+
+
+def even_steps(time, start, stop):
+    """The number of steps inside the window shorter than 0.99 of the longest; fails above SHORT_STEP_SHARE of them."""
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(inside)
+    if len(steps) < 2:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds under three time points")
+    short = int(np.count_nonzero(steps < 0.99 * steps.max()))
+    if short > SHORT_STEP_SHARE * len(steps):
+        raise MeasureError(f"{short} of {len(steps)} time steps from {start:.4g} to {stop:.4g} s fall short of "
+                           f"{steps.max():.4g} s, so the simulation's floor would enter the products")
+    return short
+
+
 # tones
 
 def phasor(time, value, frequency, start, stop, points):

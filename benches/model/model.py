@@ -277,7 +277,9 @@ def channel_wave(runner, name):
 def transistor_iip3(runner, pair, source, values, header, netlist):
     """Pad level, intercepts and the normalised lower product of a pair on transistors."""
     runner.spice(f"twotone_{pair}", twotone_deck(pair, source, values, header, netlist))
-    inputs, at = pair_phasors(*channel_wave(runner, f"twotone_{pair}"), pair)
+    wave = channel_wave(runner, f"twotone_{pair}")
+    measure.even_steps(wave[0], *PAIRS[pair]["window"])
+    inputs, at = pair_phasors(*wave, pair)
     return (*pair_levels(inputs, at, pair), lower_product(inputs, at, pair))
 
 

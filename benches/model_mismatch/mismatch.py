@@ -87,6 +87,7 @@ def run():
               "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1], "OUTPUT": "twotone.txt"}
     runner.spice("twotone", model.spice_deck("twotone", values, header, env["SIGNOFF_NETLIST"]))
     wave = measure.read_columns(folder / "twotone.txt", WAVES)
+    measure.even_steps(wave["time"], *WINDOW)
     (*pads, wanted_pad), (*tones, wanted_output), product = transistor_tones(wave)
     gates = model.gate_figures(wave, vdd, GATE_WINDOW)
 

@@ -840,6 +840,8 @@ At ff_hot the truncation-error control of the two-tone deck (trtol 14) shortened
 
 A tighter solver made the floor worse, because it cut more steps. With trtol 40 every step after the first few is the 20 ps cap, the floor falls by 21 dB, and the run is no slower. Against a 10 ps cap at trtol 40, pair C at ff_hot read +1.62 and +1.72 dBm, and pair A -1.76 and -2.21 dBm against -1.61 and -2.06 dBm (20 and 10 ps). The step is therefore converged within 0.15 dB. benches/model/twotone.sp, which the model bench, model_mismatch and the level sweep share, now sets trtol 40. At tt and ss_cold every figure of the model bench is unchanged to the last printed digit, because those runs had no shortened steps. Every ff_hot figure from a trtol 14 deck earlier in these notes (IIP3 on transistors, the level sweep) carries that floor.
 
+The benches now refuse a two-tone run with uneven steps. measure.even_steps fails a run when more than 1 % of the steps inside its window fall short of the longest, and the model, model_check, model_mismatch and level-sweep benches call it on each transistor run before reading a product. The ff_hot one-tone run at trtol 14 above fails it (4,439 of 25,346 steps short), and every two-tone run of the CI run of c92756f passes it with one short step, the last one before the stop time.
+
 `make im3_transistors` was run again on the even steps (doc/im3_transistors.md). tt and ss_cold read as before to the last digit. At ff_hot the slopes from -50 to -30 dBm are now 3.20 and 3.14 at pair A and 2.72 at pair C, inside 3 +- 0.3, and one tone leaves the product bins 108 and 111 dBc down. Two slopes stay outside. At ss_cold pair A's lower product reads 3.91, because at -50 dBm it lies 107 dBc under the tone, near the floor that one tone shows at ss_cold (111 dBc at 4 MHz), while from -40 to -30 dBm it rises by 3.26. At tt pair C reads 2.33 on both steps of 10 dB, 21 dB or more above the floor, so there the product is not of third order alone, and its intercept is not quoted.
 
 With even steps the model bench (`signoff sim signoff/tumbler_quad.toml model --corner ff_hot`) reads pair A at -1.76 and -2.21 dBm and pair C at +1.62 dBm on transistors, and the model +1.10 dBm at pair A, so model_iip3_error is 3.31 dB at ff_hot. The fourth attempt therefore removes the spread between builds, but not the miss.
