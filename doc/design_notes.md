@@ -889,7 +889,7 @@ The kept design carries both changes of the linearity work and the Miller zero r
 | IIP3 on transistors, pair A, 2 f1 - f2 and 2 f2 - f1 (dBm) | -1.23, -1.59 | -4.66, -2.89 | -1.76, -2.21 (-0.65, -2.53 before even steps) | model bench, three corners; ff_hot from model_check after even steps |
 | IIP3 on transistors, pair C (dBm) | -1.01 | -3.93 | +1.62 (-3.05 before even steps) | model bench, three corners; ff_hot after even steps |
 | cg_error_db | 0.147 | 0.071 | 0.374 | model bench, three corners |
-| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 3.31 (1.26 and 2.38 on two builds before even steps) | CI run of c92756f |
+| model_iip3_error_db, memoryless term | 0.77 | 0.90 | 3.31 (1.26 and 2.38 on two builds before even steps) | CI runs of c92756f and c50e89b |
 | startup settle_ns, with RZ at 7 kOhm | 326.5 | 385.1 | 303.2 | channel, three corners |
 | power_mw, with RZ at 7 kOhm | 8.41 | 6.49 | 10.53 | channel, three corners |
 | tia_phase_margin (deg) | 68.4 | 70.9 | 64.2 | tia_loop |
