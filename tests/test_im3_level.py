@@ -94,4 +94,14 @@ def test_empty_level_and_missing_run_fail(tmp_path):
     with pytest.raises(MeasureError):
         im3_level.dbv(0.0)
     with pytest.raises(MeasureError):
-        model.channel_wave(ChannelRunner(tmp_path), "none")
+        model.channel_wave(ChannelRunner(tmp_path), "none", "c")
+
+
+def test_a_run_with_uneven_steps_is_refused(tmp_path):
+    # every tenth step halved inside pair C's window, as the truncation-error control did at ff_hot
+    steps = np.where(np.arange(40000) % 10 == 3, 10e-12, 20e-12)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    write_wave(tmp_path / "uneven.txt", {"time": time, "v(rf_p)": np.zeros_like(time), "v(rf_n)": np.zeros_like(time),
+                                         "v(if_p)": np.zeros_like(time), "v(if_n)": np.zeros_like(time)})
+    with pytest.raises(MeasureError, match="fall short"):
+        model.channel_wave(ChannelRunner(tmp_path), "uneven", "c")

@@ -37,9 +37,7 @@ def pair_sweep(runner, pair, values, header, netlist):
     for level_dbm in LEVELS_DBM:
         name = f"{pair}_{-level_dbm:.0f}"
         runner.spice(name, model.twotone_deck(pair, source_for(level_dbm), values, header, netlist, name))
-        wave = model.channel_wave(runner, name)
-        measure.even_steps(wave[0], *model.PAIRS[pair]["window"])
-        inputs, phasors = model.pair_phasors(*wave, pair)
+        inputs, phasors = model.pair_phasors(*model.channel_wave(runner, name, pair), pair)
         pad, intercepts = model.pair_levels(inputs, phasors, pair)
         at = {rf: abs(value) for rf, value in phasors.items()}
         levels.append(pad)
@@ -59,9 +57,8 @@ def one_tone(runner, values, header, netlist):
     """The first tone of pair C alone, at -40 dBm; its products' bins must stay empty."""
     low, high = model.PAIRS["c"]["tones"]
     runner.spice("one_tone", model.twotone_deck("c", 0.0, values, header, netlist, "one_tone", model.PAIR_SOURCE, low))
-    time, pad, output = model.channel_wave(runner, "one_tone")
+    time, pad, output = model.channel_wave(runner, "one_tone", "c")
     start, stop = model.PAIRS["c"]["window"]
-    measure.even_steps(time, start, stop)
     points = round((stop - start) / 1e-9)
     tone = abs(measure.phasor(time, output, abs(low - model.LO_HZ), start, stop, points))
     figures = {"one_tone_pad_dbm": measure.power_dbm(abs(measure.phasor(time, pad, low, start, stop,

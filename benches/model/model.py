@@ -269,17 +269,18 @@ def pair_intercepts(time, pad, output, pair):
     return pair_levels(*pair_phasors(time, pad, output, pair), pair)
 
 
-def channel_wave(runner, name):
+def channel_wave(runner, name, pair):
+    """Time, pad difference and if difference of a channel run read over a pair's window, which must hold even time
+    steps."""
     wave = measure.read_columns(runner.folder / f"{name}.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"])
+    measure.even_steps(wave["time"], *PAIRS[pair]["window"])
     return wave["time"], wave["v(rf_p)"] - wave["v(rf_n)"], wave["v(if_p)"] - wave["v(if_n)"]
 
 
 def transistor_iip3(runner, pair, source, values, header, netlist):
     """Pad level, intercepts and the normalised lower product of a pair on transistors."""
     runner.spice(f"twotone_{pair}", twotone_deck(pair, source, values, header, netlist))
-    wave = channel_wave(runner, f"twotone_{pair}")
-    measure.even_steps(wave[0], *PAIRS[pair]["window"])
-    inputs, at = pair_phasors(*wave, pair)
+    inputs, at = pair_phasors(*channel_wave(runner, f"twotone_{pair}", pair), pair)
     return (*pair_levels(inputs, at, pair), lower_product(inputs, at, pair))
 
 
@@ -340,7 +341,7 @@ def run(check=False):
     values = {"VDD": vdd, "ROOT": ROOT, "TONE": GM_SOURCE}
 
     # pair A, the longest run, goes beside the block runs and pair C; each is one ngspice thread
-    pool = ThreadPoolExecutor(max_workers=1)
+    pool = ThreadPoolExecutor(max_workers=1) if check else None
     if check:
         check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
 
@@ -360,11 +361,11 @@ def run(check=False):
 
     transistor_iip3s, products, runs = {}, {}, {}
     runs[FIT_PAIR] = transistor_iip3(runner, FIT_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
-    try:
-        if check:
+    if check:
+        try:
             runs[CHECK_PAIR] = check_run.result()
-    finally:
-        pool.shutdown()
+        finally:
+            pool.shutdown()
     for pair in runs:
         level, intercepts, products[pair] = runs[pair]
         transistor_iip3s[pair] = min(intercepts.values())
