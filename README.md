@@ -38,7 +38,7 @@ Every figure below comes from the CI run of commit c50e89b described under sign-
 
 model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold, and 3.31 dB at ff_hot, where the transistors read -2.21 dBm at pair A and +1.62 dBm at pair C and the model +1.10 dBm at pair A. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 read a median of 51.25 dBm and a worst of 41.61 dBm (model 51.77 and 42.53 dBm), and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending. The IM2 trim of the quad switches that would reach them is planned and reviewed but not built: runs before it is drawn predict 56.19 and 46.81 dBm for that record, but show that the trim at full scale moves the IF offset by 16 to 17 mV, the offset DAC's whole range (design notes, runs before the trim is drawn).
+Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 (`make iip2 SEED=2 SAMPLES=30` at commit 87463d8) read a median of 51.10 dBm and a worst of 41.47 dBm (model 51.17 and 41.94 dBm), so the iip2 row's margin on that draw is 1.47 dB on transistors and 1.94 dB on the model, against 5.51 dB on CI's draw; and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim, a margin of 2.09 mV against 2.55 mV on CI's draw. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending. The IM2 trim of the quad switches that would reach them is planned and reviewed but not built: runs before it is drawn predict 56.05 and 46.66 dBm for that record, but show that the trim at full scale moves the IF offset by 16 to 17 mV, the offset DAC's whole range (design notes, runs before the trim is drawn).
 
 ## Sign-off status
 

@@ -68,7 +68,7 @@ IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatc
 
 ![IIP2 of thirty samples of another draw](iip2_seed2.png)
 
-IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on the model and on transistors with the extracted core (`make iip2 SEED=2 SAMPLES=30`, doc/iip2_seed2.csv). The transistor figures have a median of 51.25 dBm and a worst of 41.61 dBm, and the model's 51.77 and 42.53 dBm. Every sample meets the specification's +40 dBm. The design review's aims of a median of +55 dBm and a worst of +43 dBm over thirty samples are not met, and stand open in signoff/pending. The IM2 of a sample comes mostly from the mismatch of the TIA amplifier and next from the quad (design notes, IM2 over mismatch), and an IM2 trim of the quad switches is planned but not built.
+IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on the model and on transistors with the extracted core (`make iip2 SEED=2 SAMPLES=30` at commit 87463d8, doc/iip2_seed2.csv). The transistor figures have a median of 51.10 dBm and a worst of 41.47 dBm, and the model's 51.17 and 41.94 dBm. Every sample meets the specification's +40 dBm. The design review's aims of a median of +55 dBm and a worst of +43 dBm over thirty samples are not met, and stand open in signoff/pending. The IM2 of a sample comes mostly from the mismatch of the TIA amplifier and next from the quad (design notes, IM2 over mismatch), and an IM2 trim of the quad switches is planned but not built.
 
 ![Tone and IM3 on transistors against tone level](im3_transistors.png)
 

@@ -791,7 +791,7 @@ The two switches on sum_p (X45 and X46) move the IM2 one way and the two on sum_
 
 The samples' IM2 does not lie exactly along the switches' direction. Of the ten samples of CI's draw, samples 2 to 6 (39 to 108 uV) lie within 11 degrees of 172 or -8 degrees, 25 to 35 degrees off that direction, and sample 9 (94 uV) lies at -59 degrees. Sample 5 of CI's draw (107.6 uV at -177 degrees, 83.3 uV along 144 degrees and 68.2 uV across) was run again with X44 and X47 7.5 % wider, which the table puts at about -80 uV along the line. It read 68.9 uV at -135 degrees, the part across the line, so the trim adds to a sample's mismatch as the runs without mismatch predict, within 1 uV, and that sample's IIP2 rises by 3.9 dB.
 
-From the saved runs of the thirty samples of seed 2, with each sample's IM2 split along and across 144 degrees and the part along taken out in steps of 20 uV (codes -7 to +7 were needed), the record would move from a median of 51.25 dBm and a worst of 41.61 dBm to a median of 56.19 dBm and a worst of 46.81 dBm, against the aims of +55 and +43 dBm. This is a prediction from superposition, not a run of trimmed samples, and the median's margin is 1.2 dB. Along the samples' own line (172 degrees) the same trim would give 60.86 and 50.44 dBm, so a second trim at another phase, for example on the sink currents of M9P and M9N, would widen the margin.
+From the saved runs of the thirty samples of seed 2 (the record run again at commit 87463d8), with each sample's IM2 split along and across 144 degrees and the part along taken out in steps of 20 uV (codes -6 to +7 were needed), the record would move from a median of 51.10 dBm and a worst of 41.47 dBm to a median of 56.05 dBm and a worst of 46.66 dBm, against the aims of +55 and +43 dBm. This is a prediction from superposition, not a run of trimmed samples, and the median's margin is 1.05 dB. Along the samples' own line (172 degrees) the same trim would give 60.72 and 50.30 dBm, so a second trim at another phase, for example on the sink currents of M9P and M9N, would widen the margin.
 
 Fingers in series with enables were then put beside the four switches in the same scratch netlist, each finger 10.8 um (27 % of a switch, the full scale that the step above asks) with ng 4, in series with a static enable of 54 um, the finger on the quad side and the enable on the summing side, without junction areas. The trim bench (benches/trim.sp, tt, no mismatch) and the channel bench (benches/channel.sp, tt) ran on them:
 
@@ -902,10 +902,10 @@ Against draws other than CI's, on transistors:
 
 | Draw | Bench | Figures |
 |---|---|---|
-| seed 2, thirty samples | model_mismatch (`make iip2 SEED=2 SAMPLES=30`) | transistor IIP2 median 51.25 dBm, worst 41.61 dBm; model median 51.77 dBm, worst 42.53 dBm |
+| seed 2, thirty samples | model_mismatch (`make iip2 SEED=2 SAMPLES=30`, run again at commit 87463d8 with the model's defaults of the tt fit) | transistor IIP2 median 51.10 dBm, worst 41.47 dBm; model median 51.17 dBm, worst 41.94 dBm (with the earlier defaults 51.25 and 41.61 dBm, model 51.77 and 42.53 dBm) |
 | seed 2, ten samples | trim (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`) | offset after trim 0.23 to 1.91 mV, before trim 0.28 to 6.43 mV |
-| CI's draw, ten samples | model_mismatch | model IIP2 46.10 to 70.97 dBm, transistors 45.50 to 70.47 dBm |
+| CI's draw, ten samples | model_mismatch, CI run of c50e89b | model IIP2 45.51 to 70.38 dBm, transistors 45.36 to 70.33 dBm |
 
-The IIP2 of the thirty samples of seed 2 misses the review's aims of a median of +55 dBm and a worst of +43 dBm by 3.75 and 1.39 dB on transistors. Those aims stand open in signoff/pending, and the IM2 trim (IM2 trim plan, and its review) is the next step.
+The IIP2 of the thirty samples of seed 2 misses the review's aims of a median of +55 dBm and a worst of +43 dBm by 3.90 and 1.53 dB on transistors. Its worst sample (20027) meets the specification's +40 dBm by 1.47 dB on transistors and 1.94 dB on the model, against 5.51 dB on CI's draw. Those aims stand open in signoff/pending, and the IM2 trim (IM2 trim plan, and its review) is the next step.
 
 The planted fault tia_tail_fingers, on a patched copy at commit f684495, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
