@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit c50e89b described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit 91d25bf described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -42,17 +42,17 @@ Draws other than CI's, on transistors with the extracted core (design notes, fig
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit c50e89b with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+`.ci/run` on a clean clone of commit 91d25bf with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
 signoff/pending also holds three open items of the project's own that are not rows: the IIP2 aims of the design review over thirty samples of another draw (a median of +55 dBm and a worst of +43 dBm), and the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
 
-The commits after c50e89b change only documents.
+The commits after 91d25bf change only documents.
 
 ## CI time
 
-The CI run of commit c50e89b took 29.2 minutes of wall time and 155 CPU minutes (9,239 s user and 63 s system) on the development machine with 8 cores, inside the budget of 35 minutes and 200 CPU minutes. The spec stage took 1,190 s and the planted faults 469 s. A machine with 2 cores would take about 80 to 90 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120.
+The CI run of commit 91d25bf took 28.7 minutes of wall time and 154 CPU minutes (9,159 s user and 59 s system) on the development machine with 8 cores, inside the budget of 35 minutes and 200 CPU minutes. The spec stage took 1,170 s and the planted faults 464 s. A machine with 2 cores would take about 80 to 90 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120.
 
-The run of 50dfdf4 had taken 38.9 minutes, because the model bench ran its transistor runs one after another and the planted fault of the locked iip3 row reran it, pair A's 2.25 us of two-tone transient included, at every corner, two corners at a time. The model bench now runs pair A beside its other runs, and the check at pair A has its own bench, model_check, so that fault reruns only the model bench (design notes, time of the model bench). A run of commit 423850b with pair A beside the other runs but still in the model bench took 35.7 minutes and 175 CPU minutes. The runs of this day found the same decks 15 to 30 % slower than the run of 50dfdf4 did (a trim sample 200 to 250 s against 171 to 187 s), so the CPU time of a whole run moves by that much from day to day on this machine. The 155 CPU minutes of this run leave 45 minutes of the budget.
+The run of 50dfdf4 had taken 38.9 minutes, because the model bench ran its transistor runs one after another and the planted fault of the locked iip3 row reran it, pair A's 2.25 us of two-tone transient included, at every corner, two corners at a time. The model bench now runs pair A beside its other runs, and the check at pair A has its own bench, model_check, so that fault reruns only the model bench (design notes, time of the model bench). The run of c50e89b, before the last change to the benches' code, took 29.2 minutes and 155 CPU minutes. A run of commit 423850b with pair A beside the other runs but still in the model bench took 35.7 minutes and 175 CPU minutes. The runs of this day found the same decks 15 to 30 % slower than the run of 50dfdf4 did (a trim sample 200 to 250 s against 171 to 187 s), so the CPU time of a whole run moves by that much from day to day on this machine. The 154 CPU minutes of this run leave 46 minutes of the budget.
 
 ## Build and check
 
