@@ -1,4 +1,4 @@
-CELLS := bias lo_buffer mixer_core tia trim_dac comparator
+CELLS := bias lo_buffer mixer_core tia trim_dac comparator im2_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC := xschem/xschemrc
@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity im3_transistors logic flow iip2 check test clean
+.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity im3_transistors logic flow iip2 im2_trim check test clean
 
 all: netlists cosim layout
 
@@ -67,7 +67,8 @@ RUN := build/signoff/tumbler_quad/spec
 IM3_RUN := build/signoff/im3_level
 SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
 
-plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png doc/iip2_seed2.png
+plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png doc/iip2_seed2.png \
+	doc/im2_trim_seed2.png
 
 build/matplotlib.stamp:
 	@mkdir -p $(@D)
@@ -87,6 +88,9 @@ doc/im3_level.png: doc/plots/im3_level.py doc/linearity.md | build/matplotlib.st
 	$(PYTHON) $^ $@
 
 doc/iip2_seed2.png: doc/plots/iip2_record.py doc/iip2_seed2.csv | build/matplotlib.stamp
+	$(PYTHON) $^ $@
+
+doc/im2_trim_seed2.png: doc/plots/im2_record.py doc/im2_trim_seed2.csv | build/matplotlib.stamp
 	$(PYTHON) $^ $@
 
 doc/im3_transistors.png: doc/plots/im3_transistors.py $(IM3_RUN)/spec/im3_level/tt/command.log | build/matplotlib.stamp
@@ -130,6 +134,16 @@ iip2: all
 	status=0; signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples $(SAMPLES) \
 		$(if $(SEED),--seed $(SEED)) -j 4 --out $(IIP2_RUN) || status=$$?; \
 	$(PYTHON) doc/plots/iip2_csv.py $(IIP2_RUN)/spec/values.csv doc/$(IIP2_NAME).csv && exit $$status
+
+# production im2 trim search at tt, outside CI: CI's draw by default, another with SEED and SAMPLES. Its table goes
+# to doc/ and its codes into the committed code table, which the trim and model_mismatch benches read
+IM2_NAME := $(if $(SEED),im2_trim_seed$(SEED),im2_trim_samples)
+IM2_RUN := build/signoff/$(IM2_NAME)
+
+im2_trim: all
+	status=0; signoff sim benches/im2.toml im2_search --corner tt --samples $(SAMPLES) \
+		$(if $(SEED),--seed $(SEED)) -j 4 --out $(IM2_RUN) || status=$$?; \
+	$(PYTHON) doc/plots/im2_table.py $(IM2_RUN)/spec doc/$(IM2_NAME).csv tests/cases/im2_codes.csv && exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

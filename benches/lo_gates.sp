@@ -25,16 +25,21 @@ rt0 trim0 0 100
 rhalf half 0 100
 rclk clk 0 50
 
-xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp tumbler_quad
+xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp im2_sign im2_mag2 im2_mag1 im2_mag0 tumbler_quad
+* im2 trim code held at zero by the soc
+rim2s im2_sign 0 1k
+rim22 im2_mag2 0 1k
+rim21 im2_mag1 0 1k
+rim20 im2_mag0 0 1k
 cloadp if_p 0 1p
 cloadn if_n 0 1p
 ccmp cmp 0 10f
 
 .control
-save v(vdd) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
+save v(vdd) v(xq.gate_p) v(xq.gate_n)
 tran 2p 9.5n 0 2p
 set wr_vecnames
 set wr_singlescale
-wrdata lo_gates.txt v(vdd) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
+wrdata lo_gates.txt v(vdd) v(xq.gate_p) v(xq.gate_n)
 .endc
 .end

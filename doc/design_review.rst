@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed. R17 to R21 come from the third round, on the linearity that the transistors back, and S12 and S13 from the runs of that work.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed. R17 to R21 come from the third round, on the linearity that the transistors back, and S12 to S14 from the runs of that work. T1 to T9 come from the review of the IM2 trim's plan and V1 to V9 from the review of the plan as revised after the runs that T1 asked for.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R19
      - With the IM2 a Gaussian draw in amplitude, the worst of thirty samples sits about 10.6 dB below the median, so a median of +50 dBm leaves the worst near +39.5 dBm.
      - serious
-     - Aims of a median of +55 dBm and a worst of +43 dBm over thirty samples of another draw. Shunts on the summing nodes and a faster output common mode were kept, but sizes and shunts did not reach the aims. An IM2 trim was planned and its plan reviewed (T1 to T9 in the design notes), and it is not built.
-     - the thirty-sample record doc/iip2_seed2.csv (``make iip2 SEED=2 SAMPLES=30``); signoff/pending keeps the aims open
+     - Aims of a median of +55 dBm and a worst of +43 dBm over thirty samples of another draw. Shunts on the summing nodes and a faster output common mode were kept, but sizes and shunts did not reach the aims. An IM2 trim was then planned, reviewed (T1 to T9, V1 to V9) and built.
+     - the thirty-sample record of the trim, doc/im2_trim_seed2.csv (``make im2_trim SEED=2 SAMPLES=30``)
    * - R20
      - The model's IIP3 gap to the transistors was given in IIP3, which halves the IM3 gap that the new term must carry.
      - minor
@@ -180,10 +180,100 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - S13
      - The IM2 of a mismatch sample comes mostly from the TIA amplifier's mismatch, which turns the summing-node common mode at the beat into a difference, and next from the quad. Over thirty samples the worst falls near +37 dBm at the spread of the ten-sample runs.
      - serious
-     - 20 pF from each summing node to vdd and a 30 pF shunt in place of 40 pF, with a lead resistor in the input common-mode loop. The IM2 trim of R19 is the next step.
+     - 20 pF from each summing node to vdd and a 30 pF shunt in place of 40 pF, with a lead resistor in the input common-mode loop, and the IM2 trim of R19.
      - row ``iip2`` (bench ``model_mismatch``, ten samples); the thirty-sample record
    * - S14
      - At ff_hot the truncation-error control of the two-tone transistor runs cut 18 % of the steps below the 20 ps cap, and the uneven steps left a broadband floor 87 dB under one tone at the IM3 bins. The ff_hot IM3 at -40 dBm a tone lay about 10 dB above it, so model_iip3_error there moved between 1.26 and 2.62 dB with the order in which the extraction listed the core's capacitors.
      - serious
      - benches/model/twotone.sp sets trtol 40, so every step is the 20 ps cap: the floor falls to 107 dB under the tone, a 10 ps cap moves the ff_hot intercepts by 0.15 dB at most, and every tt and ss_cold figure is unchanged. model_iip3_error then reads 3.31 dB at ff_hot on every build, and stays listed as missed. The benches fail a two-tone run in which more than 1 % of the steps fall short of the cap.
      - rows ``iip3_transistors`` and ``model_iip3_error`` (bench ``model_check``, every corner); the one-tone run of the level sweep (doc/im3_transistors.md)
+   * - T1
+     - The offset search runs with each sample's trim code applied and the trim moves the offset, but CI's offset samples would run at code 0, and no part of the DAC's range is set aside for the trim's shift.
+     - serious
+     - The IM2 code is limited to +-7, whose shift of at most 7.7 mV leaves the DAC's +-16.1 mV room for the samples' 6.6 mV. Each CI sample's production code is committed as a test input, and the offset bench applies it before rst_n.
+     - rows ``offset_after_trim`` and ``offset_before_trim`` (bench ``trim``, ten samples at their codes)
+   * - T2
+     - IIP2 is judged on the model, and the plan gave the model no trim input.
+     - serious
+     - The model has im2_sign and im2_mag2 to im2_mag0, with TRIM_SWITCH_A2 and TRIM_OFFSET fitted at every corner from transistor runs at codes -7 and +7. The search bench prints the model's own code beside the transistors'.
+     - bench ``model_check`` (every corner), the model's testbench (``make model_smoke``), the seed-2 record
+   * - T3
+     - The search bench's CPU time was not budgeted.
+     - minor
+     - The search reads code 0, runs the code that cancels it along the step and at most one neighbour, about 2.1 runs of 160 s a sample, outside CI.
+     - ``make im2_trim``
+   * - T4
+     - The 4 MHz reading needs a floor of a few microvolts.
+     - minor
+     - One tone alone leaves 0.87 uV in the IM2 bin.
+     - design notes, runs before the trim is built
+   * - T5
+     - Fingers in series with enables conduct k/(1+k) of a finger, and single narrow fingers skew the binary weights.
+     - minor
+     - Enables five times their fingers, bits of 1, 2 and 4 unit fingers, and a sweep of every code from -7 to +7, which lies within 4.2 uV of a line.
+     - design notes, the IM2 trim as built
+   * - T6
+     - Fingers on two switches only unbalance the LO load or the RF junctions.
+     - minor
+     - Stacks on all four switches, placed alike, with the finger on the quad side. The stacks of the side that is off are the dummies.
+     - rows ``offset_after_trim``, ``lo_duty`` and ``power``
+   * - T7
+     - Sign-magnitude bits need a decoder, and enables from the SoC's logic supply would move the step with that supply.
+     - minor
+     - A decoder on the channel's analog supply inside im2_trim. -0 equals +0.
+     - the model's testbench (-0 against +0); the decoder's truth table at three corners (design notes)
+   * - T8
+     - The code is found at typical, while the trimmed IIP2 must hold over supply and temperature.
+     - minor
+     - Typical codes were applied at ss_cold and ff_hot on transistors.
+     - design notes, the trim at the other corners
+   * - T9
+     - Code 16 for production test is held only while rst_n is low.
+     - minor
+     - The datasheet states it, and the reset test stops when reset holds any other code.
+     - row ``logic_reset`` (bench ``logic``)
+   * - V1
+     - A real trim term in the model moves its IM2 along one line, so the model would cancel IM2 that the transistors leave.
+     - serious
+     - The stacks move the IM2 along 173 degrees, near the samples' own line. model_mismatch solves each sample's switch term at its code on transistors, so the row's figure is the transistors' IM2 at the code. The model's IIP2 at code 0 is printed only.
+     - row ``iip2`` (bench ``model_mismatch``, ten samples at their codes)
+   * - V2
+     - Sample k of one bench is sample k of another only if the draws follow the same instances in order.
+     - serious
+     - im2_trim is the last instance of tumbler_quad, the offset and two-tone decks instantiate the channel alike, and the codes come from model_mismatch's own deck.
+     - row ``im2_code`` (bench ``model_mismatch``, ten samples)
+   * - V3
+     - The plan's step came from a widened switch.
+     - minor
+     - Every code from -7 to +7 was run on the channel without mismatch.
+     - design notes, the IM2 trim as built
+   * - V4
+     - A committed code one step off would pass a one-step row.
+     - minor
+     - The row allows the search's own rounding. The record runs the search afresh on its draw.
+     - row ``im2_code``; ``make im2_trim``
+   * - V5
+     - The neighbour of +-7 lies outside the range, and magnitudes near the floor are noisy.
+     - minor
+     - The search clips at +-7 and chooses its next code from the projection on the step.
+     - tests of benches/im2/codes.py
+   * - V6
+     - The enables' channels load one summing node at a code.
+     - minor
+     - tia_loop was run at code +7.
+     - design notes, the IM2 trim as built
+   * - V7
+     - The new runs' CPU time was not given.
+     - minor
+     - About 160 s a two-tone run at tt, two a corner in model_check.
+     - the README's CI time
+   * - V8
+     - A code set at typical is held over supply and temperature.
+     - minor
+     - As T8.
+     - as T8
+   * - V9
+     - The trim's transistor figures mix the extracted core with an undrawn cell.
+     - minor
+     - Each figure says so. The step, the codes and the record are run again once the cell is drawn.
+     - README and design notes

@@ -22,6 +22,10 @@ module tumbler_quad_model #(
   parameter real BLOCKING_CAPACITANCE = 4.69e-12,
   parameter real SWITCH_RESISTANCE = 25.5,
   parameter real SWITCH_A2 = 0.0,
+  // im2 trim: switch term and if offset with the lo running, each for one step of code (1/A, V), from the
+  // model_check bench, which runs the trim on transistors
+  parameter real TRIM_SWITCH_A2 = -0.122,
+  parameter real TRIM_OFFSET = -1.104e-3,
   parameter real QUAD_RESISTANCE = 246.0,
   // relative change of the quad's current per square volt of if output, from the even-order common mode that the
   // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)
@@ -65,7 +69,11 @@ module tumbler_quad_model #(
   input logic trim0,
   input logic half,
   input logic clk,
-  output logic cmp
+  output logic cmp,
+  input logic im2_sign,
+  input logic im2_mag2,
+  input logic im2_mag1,
+  input logic im2_mag0
 );
 
   localparam real PICOSECOND = 1e-12;
@@ -103,6 +111,7 @@ module tumbler_quad_model #(
   real tia_linear;
   real tia_output;
   real dac_shift;
+  real trim_shift;
   real offset_gain;
 
   // comparator
@@ -224,6 +233,13 @@ module tumbler_quad_model #(
     capacitor_voltage = updated;
   endtask
 
+  // sign and magnitude, so -0 is 0
+  function automatic real im2_code;
+    real magnitude;
+    magnitude = 4.0 * bit_set(im2_mag2) + 2.0 * bit_set(im2_mag1) + 1.0 * bit_set(im2_mag0);
+    return bit_set(im2_sign) ? -magnitude : magnitude;
+  endfunction
+
   function automatic real dac_code;
     return 16.0 * bit_set(trim4) + 8.0 * bit_set(trim3) + 4.0 * bit_set(trim2) + 2.0 * bit_set(trim1)
            + 1.0 * bit_set(trim0);
@@ -255,14 +271,17 @@ module tumbler_quad_model #(
     advance_quad;
     quad_difference = quad_p_current - quad_n_current;
     tia_current = (2.0 * high_fraction - 1.0) * quad_difference * (1.0 + QUAD_MODULATION * tia_output * tia_output)
-                  + SWITCH_A2 * (quad_difference / 2.0) * (quad_difference / 2.0);
+                  + (SWITCH_A2 + TRIM_SWITCH_A2 * im2_code()) * (quad_difference / 2.0) * (quad_difference / 2.0);
 
     // offset, multiplied by the running quad, and the trim dac, both as currents into RF
     offset_gain = 1.0;
-    if (last_lo_edge >= 0.0 && time_now - last_lo_edge < LO_IDLE_TIME)
+    trim_shift = 0.0;
+    if (last_lo_edge >= 0.0 && time_now - last_lo_edge < LO_IDLE_TIME) begin
       offset_gain = 1.0 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE;
+      trim_shift = TRIM_OFFSET * im2_code();
+    end
     dac_shift = DAC_STEP * (dac_code() - DAC_ZERO_CODE) + (bit_set(half) ? 0.25 : -0.25) * DAC_STEP;
-    tia_current += (TIA_OFFSET * offset_gain + dac_shift) / FEEDBACK_RESISTANCE;
+    tia_current += (TIA_OFFSET * offset_gain + trim_shift + dac_shift) / FEEDBACK_RESISTANCE;
 
     // tia, RF parallel CF, with its output held inside the swing so it cannot wind up
     swing = 2.0 * OUTPUT_SWING;

@@ -12,13 +12,15 @@ module tumbler_quad_model_tb;
   real vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, ibias;
   logic [4:0] trim;
   logic half, clk, cmp;
+  logic [3:0] im2;
   real rf_amplitude;
   integer failures;
 
   tumbler_quad_model dut (
     .vdd(vdd), .vss(vss), .rf_p(rf_p), .rf_n(rf_n), .lo_p(lo_p), .lo_n(lo_n), .if_p(if_p), .if_n(if_n),
     .ibias(ibias), .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
-    .half(half), .clk(clk), .cmp(cmp)
+    .half(half), .clk(clk), .cmp(cmp), .im2_sign(im2[3]), .im2_mag2(im2[2]), .im2_mag1(im2[1]),
+    .im2_mag0(im2[0])
   );
 
   // sources offset by half their step from the model's own steps, so the two never race
@@ -65,7 +67,7 @@ module tumbler_quad_model_tb;
   endtask
 
   initial begin
-    real at_code_16, at_code_17, step_mv, real_part, imaginary_part, t, if_amplitude, gain_db;
+    real at_code_16, at_code_17, at_im2_code, step_mv, real_part, imaginary_part, t, if_amplitude, gain_db;
     logic decision;
     failures = 0;
     vdd = 1.2;
@@ -73,6 +75,7 @@ module tumbler_quad_model_tb;
     ibias = 0.0;
     rf_amplitude = 0.0;
     trim = 5'd16;
+    im2 = 4'd0;
     half = 1'b0;
     clk = 1'b0;
 
@@ -86,6 +89,20 @@ module tumbler_quad_model_tb;
     $display("if difference %.4f mV at code 16, %.4f mV at code 17", at_code_16 * 1e3, at_code_17 * 1e3);
     check("one code step is the dac step", $abs(step_mv / (dut.DAC_STEP * 1e3) - 1.0) < 0.02);
     check("code 16 with half low sits at a quarter step up", $abs(at_code_16 / dut.DAC_STEP - 0.25) < 0.01);
+
+    // im2 trim at +7, then -0, which must equal +0
+    trim = 5'd16;
+    im2 = 4'b0111;
+    #100000;
+    mean_difference(50e-9, at_im2_code);
+    $display("if difference %.4f mV at im2 code +7", at_im2_code * 1e3);
+    check("im2 code +7 moves the offset by seven trim steps",
+          $abs((at_im2_code - at_code_16) / (7.0 * dut.TRIM_OFFSET) - 1.0) < 0.02);
+    im2 = 4'b1000;
+    #100000;
+    mean_difference(50e-9, at_im2_code);
+    check("im2 code -0 leaves the offset of code 0", $abs(at_im2_code - at_code_16) < 0.02 * $abs(dut.TRIM_OFFSET));
+    im2 = 4'd0;
 
     strobe(decision);
     check("comparator reads 1 above zero", decision === 1'b1);

@@ -73,3 +73,13 @@ def test_clocked_synchroniser_is_unknown_until_the_first_edge(tmp_path):
     text = logic.simulate("reset", [copy / "rtl" / "trim_search.sv", *RESET_SOURCES], tmp_path)
     assert logic.count(text, "reset_unknowns") == 3
     assert text.count("after reset assertion") == 3
+
+
+def test_reset_to_another_code_stops_the_reset_test(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "trim_search.sv", copy / "rtl")
+    with open(CASES / "reset_code_eight.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(copy)], stdin=patch, check=True)
+    with pytest.raises(logic.BenchError, match="code 16"):
+        logic.simulate("reset", [copy / "rtl" / "trim_search.sv", *RESET_SOURCES], tmp_path)

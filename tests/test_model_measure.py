@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import sys
@@ -341,3 +342,24 @@ def test_even_steps_share_of_short_steps(every, fails):
             measure.even_steps(time, 0.0, time[-1])
     else:
         assert measure.even_steps(time, 0.0, time[-1]) == 10
+
+
+# scaled term
+
+@pytest.mark.parametrize("slope, target, size, phase", [
+    (2 + 0j, 6 + 0j, 3.0, 0.0),
+    (2 + 0j, -6 + 0j, -3.0, 0.0),
+    (1j, 2j, 2.0, 0.0),
+    (1 + 0j, 2 * cmath.exp(1j * math.radians(30)), 2.0, 30.0),
+    (1 + 0j, 2 * cmath.exp(1j * math.radians(150)), -2.0, 30.0),
+])
+def test_scaled_term_of_known_targets(slope, target, size, phase):
+    term, left = measure.scaled_term(slope, target)
+    assert term == pytest.approx(size)
+    assert left == pytest.approx(phase, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope, target", [(0j, 1 + 0j), (1 + 0j, 0j), (complex(math.nan, 0), 1 + 0j)])
+def test_scaled_term_without_an_answer_fails(slope, target):
+    with pytest.raises(MeasureError):
+        measure.scaled_term(slope, target)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import iip2_csv  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -86,7 +87,7 @@ def channel_wave(path, im2=50e-6, im2_phase=0.3):
               + 0.02 * np.cos(2 * math.pi * 2e6 * time) + im2 * np.cos(2 * math.pi * 4e6 * time + im2_phase))
     columns = {"time": time, "v(if_p)": 0.5 + output / 2, "v(if_n)": 0.5 - output / 2, "v(rf_p)": pad / 2,
                "v(rf_n)": -pad / 2}
-    for name in ("v(lo_p)", "v(lo_n)", "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"):
+    for name in ("v(lo_p)", "v(lo_n)", "v(xq.gate_p)", "v(xq.gate_n)"):
         columns[name] = np.zeros_like(time)
     return write_wave(path, columns)
 
@@ -198,3 +199,28 @@ def test_table_refuses_a_log_of_another_run(tmp_path):
     source.write_text(source.read_text().replace("41.5", "42.5"))
     with pytest.raises(SystemExit):
         iip2_csv.read(source)
+
+
+# im2 trim code on the deck's pins
+
+@pytest.mark.parametrize("code, high", [(0, set()), (1, {"CODE_ONE"}), (-1, {"CODE_SIGN", "CODE_ONE"}),
+                                        (6, {"CODE_FOUR", "CODE_TWO"}), (-7, {"CODE_SIGN", "CODE_FOUR", "CODE_TWO", "CODE_ONE"})])
+def test_code_bits_on_the_deck(code, high):
+    nodes = model.code_nodes(code)
+    assert {name for name, node in nodes.items() if node == "im2_high"} == high
+    assert {name for name, node in nodes.items() if node == "0"} == set(nodes) - high
+
+
+@pytest.mark.parametrize("code", [8, -8, 1.0, "3"])
+def test_code_outside_the_bus_fails(code):
+    with pytest.raises(MeasureError):
+        model.code_nodes(code)
+
+
+def test_im2_referred_to_the_tones_product():
+    pads = [0.02 * cmath.exp(1j * 0.5), 0.015 * cmath.exp(1j * 1.25)]
+    im2 = mismatch.referred(30e-6 * cmath.exp(1j * 1.0), pads)
+    assert abs(im2) == pytest.approx(30e-6)
+    assert cmath.phase(im2) == pytest.approx(1.0 - (1.25 - 0.5))
+    # the other order of the tones turns the reference the other way
+    assert cmath.phase(mismatch.referred(30e-6 * cmath.exp(1j * 1.0), pads[::-1])) == pytest.approx(1.0 + 0.75)

@@ -68,13 +68,28 @@ module reset_tb;
     end
   endtask
 
+  // production test reads the im2 trim with the offset dac at code 16, which reset must hold until the release;
+  // an unknown output is counted by count and not judged here
+  task automatic held(input string moment);
+    if (unknown({trim_unknown, done_unknown}) || unknown({trim_floating, done_floating})
+        || unknown({trim_driven, done_driven}))
+      return;
+    if (trim_unknown !== 5'd16 || trim_floating !== 5'd16 || trim_driven !== 5'd16
+        || done_unknown !== 1'b0 || done_floating !== 1'b0 || done_driven !== 1'b0)
+      $fatal(1, "reset does not hold code 16 %0s: trim %b %b %b, done %b %b %b", moment, trim_unknown, trim_floating,
+             trim_driven, done_unknown, done_floating, done_driven);
+  endtask
+
   // after the assertion at time 0, then after every clock edge until the searches have ended
   initial begin
     integer cycles;
     unknowns = 0;
     #1;
     count("after reset assertion");
-    #(RELEASE_AT * 1e12 - 1);
+    held("after reset assertion");
+    #(RELEASE_AT * 1e12 - 2);
+    held("before the release");
+    #1;
     rst_n = 1'b1;
     cycles = 0;
     while (cycles < SEARCH_CYCLES) begin

@@ -31,7 +31,7 @@ module search_case #(
   ) channel (
     .vdd(vdd), .vss(vss), .rf_p(rf_p), .rf_n(rf_n), .lo_p(lo_p), .lo_n(lo_n), .if_p(if_p), .if_n(if_n),
     .ibias(ibias), .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
-    .half(done), .clk(clk), .cmp(cmp)
+    .half(done), .clk(clk), .cmp(cmp), .im2_sign(1'b0), .im2_mag2(1'b0), .im2_mag1(1'b0), .im2_mag0(1'b0)
   );
 
   trim_search search (

@@ -214,6 +214,20 @@ def switch_term(at_zero, at_probe, probe, target):
     return roots[best], phases[best]
 
 
+def scaled_term(slope, target):
+    """Real coefficient s whose product s * slope has the size of target, with the sign that brings it nearer target
+    in phase; returned with the phase left between the two, in degrees."""
+    if not all(math.isfinite(abs(value)) for value in (slope, target)):
+        raise MeasureError("a slope or target is not finite")
+    if slope == 0 or target == 0:
+        raise MeasureError("the slope or the target is zero")
+    size = abs(target) / abs(slope)
+    phase = math.degrees(abs(cmath.phase(target / slope)))
+    if phase > 90:
+        return -size, 180 - phase
+    return size, phase
+
+
 # lo
 
 def lo_timing(time, lo_difference, gate, vdd, start, stop):

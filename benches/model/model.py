@@ -212,15 +212,25 @@ def cg_figures(wave, vdd):
 
 def gate_figures(wave, vdd, window):
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
-    error, delay, duty_p, duty_n = measure.quad_duty(wave["time"], lo, wave["v(xq.xmix.gate_p)"],
-                                                     wave["v(xq.xmix.gate_n)"], vdd, *window)
+    error, delay, duty_p, duty_n = measure.quad_duty(wave["time"], lo, wave["v(xq.gate_p)"],
+                                                     wave["v(xq.gate_n)"], vdd, *window)
     return {"LO_DUTY_ERROR": error, "LO_DELAY": delay, "gate_p_duty_error_pct": duty_p * 100,
             "gate_n_duty_error_pct": duty_n * 100}
 
 
-def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, wanted_hz=F_RF):
+def code_nodes(code):
+    """The node that each bit of an im2 trim code (sign and magnitude, -7 to +7) is tied to in twotone.sp."""
+    if not isinstance(code, int) or abs(code) > 7:
+        raise MeasureError(f"im2 trim code {code!r} is not an integer from -7 to +7")
+    level = lambda on: "im2_high" if on else "0"
+    magnitude = abs(code)
+    return {"CODE_SIGN": level(code < 0), "CODE_FOUR": level(magnitude & 4), "CODE_TWO": level(magnitude & 2),
+            "CODE_ONE": level(magnitude & 1)}
+
+
+def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, wanted_hz=F_RF, code=0):
     low, high = PAIRS[pair]["tones"]
-    return spice_deck("twotone", {**values, "TONE": source, "TONE1_HZ": low, "TONE2_HZ": high, "WANTED": wanted,
+    return spice_deck("twotone", {**values, **code_nodes(code), "TONE": source, "TONE1_HZ": low, "TONE2_HZ": high, "WANTED": wanted,
                                   "WANTED_HZ": wanted_hz, "STOP": PAIRS[pair]["window"][1] + 2e-9,
                                   "OUTPUT": f"{name or 'twotone_' + pair}.txt"}, header, netlist)
 
@@ -310,9 +320,9 @@ def fit_modulation(runner, overrides, vdd, amplitudes, target):
     return measure.switch_term(at_zero, at_probe, PROBE_MODULATION, target)
 
 
-def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg"):
+def model_cg(runner, overrides, vdd, rf_amplitude, rf=F_RF, window=CG_WINDOW, name="model_cg", code=0):
     wave = runner.model(name, overrides, {"VDD": vdd, "TONE1_FREQUENCY": rf, "TONE1_AMPLITUDE": rf_amplitude,
-                                          "STOP_TIME": window[1] + 2e-9})
+                                          "STOP_TIME": window[1] + 2e-9, "IM2_CODE": code})
     start, stop = window
     if_ = measure.phasor(wave["time"], wave["if_diff"], abs(rf - LO_HZ), start, stop, round((stop - start) / 125e-12))
     return 20 * math.log10(abs(if_) / rf_amplitude)
@@ -340,10 +350,15 @@ def run(check=False):
     runner = Runner(folder, control)
     values = {"VDD": vdd, "ROOT": ROOT, "TONE": GM_SOURCE}
 
-    # pair A, the longest run, goes beside the block runs and pair C; each is one ngspice thread
-    pool = ThreadPoolExecutor(max_workers=1) if check else None
+    # pair A, the longest run, and the im2 trim's two runs go beside the block runs and pair C; each is one ngspice
+    # thread
+    pool = ThreadPoolExecutor(max_workers=3) if check else None
     if check:
+        sys.path.insert(0, str(ROOT / "benches" / "im2"))
+        import step
         check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
+        trim_runs = {code: pool.submit(step.transistor_read, runner, vdd, header, env["SIGNOFF_NETLIST"], code)
+                     for code in step.CODES}
 
     gm_log = runner.spice("gm", spice_deck("gm", values, header, env["SIGNOFF_NETLIST"]))
     gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
@@ -356,7 +371,7 @@ def run(check=False):
 
     runner.spice("cg", spice_deck("cg", values, header, env["SIGNOFF_NETLIST"]))
     cg_wave = measure.read_columns(folder / "cg.txt", ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)",
-                                                      "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
+                                                      "v(xq.gate_p)", "v(xq.gate_n)"])
     parameters.update(cg_figures(cg_wave, vdd))
 
     transistor_iip3s, products, runs = {}, {}, {}
@@ -364,6 +379,7 @@ def run(check=False):
     if check:
         try:
             runs[CHECK_PAIR] = check_run.result()
+            trim_reads = {code: run.result() for code, run in trim_runs.items()}
         finally:
             pool.shutdown()
     for pair in runs:
@@ -377,6 +393,10 @@ def run(check=False):
     fit_amplitudes = [measure.peak_from_dbm(parameters[f"pair_{FIT_PAIR}_pad_dbm"])] * 2
     overrides["QUAD_MODULATION"], parameters["modulation_phase_error_deg"] = fit_modulation(
         runner, overrides, vdd, fit_amplitudes, products[FIT_PAIR])
+    if check:
+        trim_amplitudes, trim_step, trim_offset = step.per_code(trim_reads)
+        trim_terms, trim_phase_error = step.model_terms(runner, overrides, vdd, trim_amplitudes, trim_step, trim_offset)
+        overrides.update(trim_terms)
     (folder / "model_parameters.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in overrides.items()))
     cg_model = model_cg(runner, overrides, vdd, parameters["rf_pad_v"])
     iip3, twotone_gain, twotone_peak = model_iip3(runner, overrides, vdd)
@@ -395,6 +415,7 @@ def run(check=False):
     if check:
         figures["iip3_transistor_dbm"] = min(transistor_iip3s.values())
         figures["model_iip3_error_db"] = abs(iip3 - transistor_iip3s[CHECK_PAIR])
+        figures.update(step.figures(trim_step, trim_offset, trim_phase_error))
     figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_", "modulation_"))})
     for name, value in overrides.items():
         figures[name.lower()] = value

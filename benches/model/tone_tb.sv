@@ -11,6 +11,7 @@ module tone_bench;
   parameter real TONE2_FREQUENCY = 2.4435e9;
   parameter real TONE2_AMPLITUDE = 0.0;
   parameter integer CODE = 16;
+  parameter integer IM2_CODE = 0;
   parameter real STOP_TIME = 350e-9;
   parameter real SAMPLE_TIME = 1e-9;
   parameter real SOURCE_STEP = 5e-12;
@@ -20,6 +21,7 @@ module tone_bench;
   real vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, ibias;
   logic [4:0] trim;
   logic half, clk, cmp;
+  logic [3:0] im2;
   real sum;
   integer count, output_file;
 
@@ -28,7 +30,8 @@ module tone_bench;
   ) dut (
     .vdd(vdd), .vss(vss), .rf_p(rf_p), .rf_n(rf_n), .lo_p(lo_p), .lo_n(lo_n), .if_p(if_p), .if_n(if_n),
     .ibias(ibias), .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
-    .half(half), .clk(clk), .cmp(cmp)
+    .half(half), .clk(clk), .cmp(cmp), .im2_sign(im2[3]), .im2_mag2(im2[2]), .im2_mag1(im2[1]),
+    .im2_mag0(im2[0])
   );
 
   // sources offset by half their step from the model's own steps, so the two never race
@@ -38,6 +41,8 @@ module tone_bench;
     vss = 0.0;
     ibias = 0.0;
     trim = CODE;
+    im2[3] = IM2_CODE < 0;
+    im2[2:0] = IM2_CODE < 0 ? -IM2_CODE : IM2_CODE;
     half = 1'b0;
     clk = 1'b0;
     #(SOURCE_STEP * 1e12 / 2.0);

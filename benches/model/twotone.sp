@@ -35,14 +35,20 @@ rhalf half 0 100
 * clock parked low, so no comparator kick lands on the if
 rclk clk 0 50
 
-xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp tumbler_quad
+xq vdd 0 rf_p rf_n lo_p lo_n if_p if_n ibias trim4 trim3 trim2 trim1 trim0 half clk cmp im2_sign im2_mag2 im2_mag1 im2_mag0 tumbler_quad
+* im2 trim code held by the soc, each bit on vdd or ground through 1k
+vim2 im2_high 0 @VDD@
+rim2s im2_sign @CODE_SIGN@ 1k
+rim22 im2_mag2 @CODE_FOUR@ 1k
+rim21 im2_mag1 @CODE_TWO@ 1k
+rim20 im2_mag0 @CODE_ONE@ 1k
 cloadp if_p 0 1p
 cloadn if_n 0 1p
 ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
 * every step is the 20 ps cap: trtol 40 keeps the truncation-error control from shortening steps at the lo edges,
 * as it did at ff_hot with trtol 14 (18 % of steps), where the uneven steps left a broadband floor 87 dB under one
 * tone at the if bins of its products; with even steps the floor is 107 dB down, as with a 10 ps cap
@@ -50,6 +56,6 @@ option trtol=40
 tran 5p @STOP@ 0 20p
 set wr_vecnames
 set wr_singlescale
-wrdata @OUTPUT@ v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
+wrdata @OUTPUT@ v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
 .endc
 .end

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""IIP2 of one mismatch sample: a two-tone run of the whole channel on transistors sets the model's switch term and LO
-duty-cycle error, and the model with them gives the row's IIP2."""
+"""IIP2 of one mismatch sample at the im2 trim code that production test gave it: a two-tone run of the whole channel
+on transistors sets the model's switch term and LO duty-cycle error, and the model with them gives the row's IIP2."""
 
+import cmath
 import math
+import os
 import sys
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "im2"))
+import codes  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -32,7 +36,7 @@ IF_POINTS = 100000
 PROBE_SWITCH_A2 = 1.0
 AGREEMENT = 0.01
 
-WAVES = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)", "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"]
+WAVES = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)", "v(xq.gate_p)", "v(xq.gate_n)"]
 
 
 def if_frequency(rf):
@@ -53,10 +57,25 @@ def transistor_tones(wave):
     return inputs, outputs, product
 
 
-def model_tones(runner, name, overrides, vdd, amplitudes):
+def referred(product, pads):
+    """The im2 phasor turned by the phase of the tones' product at the pads, so that samples and codes compare."""
+    reference = pads[1] * pads[0].conjugate()
+    return product * abs(reference) / reference
+
+
+def transistor_run(runner, name, values, header, netlist, code):
+    """Pad phasors of the tones and the wanted signal, their if phasors and the im2 of a two-tone run at a code."""
+    runner.spice(name, model.spice_deck("twotone", {**values, "OUTPUT": f"{name}.txt", **model.code_nodes(code)},
+                                        header, netlist))
+    wave = measure.read_columns(runner.folder / f"{name}.txt", WAVES)
+    measure.even_steps(wave["time"], *WINDOW)
+    return wave, *transistor_tones(wave)
+
+
+def model_tones(runner, name, overrides, vdd, amplitudes, code=0):
     wave = runner.model(name, overrides, {
         "VDD": vdd, "TONE1_FREQUENCY": TONES[0], "TONE1_AMPLITUDE": amplitudes[0], "TONE2_FREQUENCY": TONES[1],
-        "TONE2_AMPLITUDE": amplitudes[1], "STOP_TIME": WINDOW[1] + 2e-9})
+        "TONE2_AMPLITUDE": amplitudes[1], "STOP_TIME": WINDOW[1] + 2e-9, "IM2_CODE": code})
     start, stop = WINDOW
     points = round((stop - start) / 1e-9)
     tones = [measure.phasor(wave["time"], wave["if_diff"], if_frequency(tone), start, stop, points) for tone in TONES]
@@ -75,46 +94,73 @@ def confirm(solved, wanted):
                            f"{wanted:.4g} V, so it is not linear in SWITCH_A2")
 
 
-def run():
+def transistor_values(vdd):
+    return {"VDD": vdd, "ROOT": ROOT, "TONE": TONE_SOURCE, "TONE1_HZ": TONES[0], "TONE2_HZ": TONES[1],
+            "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1]}
+
+
+def sample_code():
+    try:
+        return codes.code_for(os.environ.get("SIGNOFF_SEED"))
+    except codes.CodeError as error:
+        raise MeasureError(str(error)) from None
+
+
+def run(code=None):
+    """Figures of one sample at its production code, or at the code given."""
     env = model.environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     header, control = model.split_header(Path(env["SIGNOFF_HEADER"]).read_text())
     runner = model.Runner(folder, control)
+    if code is None:
+        code = sample_code()
+    return sample(runner, vdd, header, env["SIGNOFF_NETLIST"], code)[0]
 
-    # transistors
-    values = {"VDD": vdd, "ROOT": ROOT, "TONE": TONE_SOURCE, "TONE1_HZ": TONES[0], "TONE2_HZ": TONES[1],
-              "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1], "OUTPUT": "twotone.txt"}
-    runner.spice("twotone", model.spice_deck("twotone", values, header, env["SIGNOFF_NETLIST"]))
-    wave = measure.read_columns(folder / "twotone.txt", WAVES)
-    measure.even_steps(wave["time"], *WINDOW)
-    (*pads, wanted_pad), (*tones, wanted_output), product = transistor_tones(wave)
+
+def sample(runner, vdd, header, netlist, code):
+    """The figures of a sample at a code, and what a further run of it at another code needs: the pad amplitudes, the
+    transistors' gain at the im2's frequency and the model's overrides."""
+    wave, (*pads, wanted_pad), (*tones, wanted_output), product = transistor_run(
+        runner, "twotone", transistor_values(vdd), header, netlist, code)
     gates = model.gate_figures(wave, vdd, GATE_WINDOW)
 
     # model at the pad levels of the run; its sines start at zero phase, so the tones' product is real
     amplitudes = [abs(pad) for pad in pads]
     reference = amplitudes[0] * amplitudes[1]
     overrides = {"LO_DUTY_ERROR": gates["LO_DUTY_ERROR"]}
-    _, at_zero = model_tones(runner, "model_without_switch", {**overrides, "SWITCH_A2": 0.0}, vdd, amplitudes)
-    _, at_probe = model_tones(runner, "model_probe", {**overrides, "SWITCH_A2": PROBE_SWITCH_A2}, vdd, amplitudes)
+    _, at_zero = model_tones(runner, "model_without_switch", {**overrides, "SWITCH_A2": 0.0}, vdd, amplitudes, code)
+    _, at_probe = model_tones(runner, "model_probe", {**overrides, "SWITCH_A2": PROBE_SWITCH_A2}, vdd, amplitudes, code)
     switch_a2, phase_error = measure.switch_term(at_zero / reference, at_probe / reference, PROBE_SWITCH_A2,
                                                  product / (pads[1] * pads[0].conjugate()))
     overrides["SWITCH_A2"] = switch_a2
-    tones_model, product_model = model_tones(runner, "model_twotone", overrides, vdd, amplitudes)
+    tones_model, product_model = model_tones(runner, "model_twotone", overrides, vdd, amplitudes, code)
     confirm(abs(product_model), abs(product))
+    _, product_untrimmed = model_tones(runner, "model_untrimmed", overrides, vdd, amplitudes, 0)
 
     # every intercept refers the IM2 to the gain of a wanted signal at 4 MHz. The transistors' gain at 4 MHz is their own
     # at 2 MHz moved by the model's step from 2 to 4 MHz, because their 4 MHz bin holds the IM2.
-    gain_db = model.model_cg(runner, overrides, vdd, math.sqrt(reference))
-    wanted_model_db = model.model_cg(runner, overrides, vdd, abs(wanted_pad), WANTED_HZ, WANTED_WINDOW, "model_wanted")
+    gain_db = model.model_cg(runner, overrides, vdd, math.sqrt(reference), code=code)
+    wanted_model_db = model.model_cg(runner, overrides, vdd, abs(wanted_pad), WANTED_HZ, WANTED_WINDOW, "model_wanted",
+                                     code)
     wanted_db = 20 * math.log10(abs(wanted_output) / abs(wanted_pad))
     gain_transistors_db = gain_db - wanted_model_db + wanted_db
     tone_gains_model = [abs(tone) / level for tone, level in zip(tones_model, amplitudes)]
 
+    im2 = referred(product, pads)
+    try:
+        code_error = codes.best_code(im2, code) - code
+    except codes.CodeError as error:
+        raise MeasureError(str(error)) from None
     figures = {
         "iip2_dbm": intercept(amplitudes, 10 ** (gain_db / 20), abs(product_model)),
         "iip2_transistor_dbm": intercept(amplitudes, 10 ** (gain_transistors_db / 20), abs(product)),
+        "iip2_untrimmed_dbm": intercept(amplitudes, 10 ** (gain_db / 20), abs(product_untrimmed)),
         "iip2_without_switch_dbm": intercept(amplitudes, 10 ** (gain_db / 20), abs(at_zero)),
+        "im2_code": code,
+        "im2_code_error": code_error,
+        "im2_along_step_uv": (im2 / codes.STEP * abs(codes.STEP)).real * 1e6,
+        "im2_across_step_uv": (im2 / codes.STEP * abs(codes.STEP)).imag * 1e6,
         "iip2_tone_referred_dbm": intercept(amplitudes, math.sqrt(tone_gains_model[0] * tone_gains_model[1]),
                                             abs(product_model)),
         "switch_a2": switch_a2,
@@ -138,7 +184,9 @@ def run():
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
     figures["cpu_transistors_s"] = runner.cpu["twotone"]
     figures["cpu_model_s"] = sum(seconds for name, seconds in runner.cpu.items() if name.startswith("model"))
-    return figures
+    state = {"amplitudes": amplitudes, "gain_transistors_db": gain_transistors_db, "overrides": overrides,
+             "im2": im2, "product_model": product_model, "product_untrimmed": product_untrimmed}
+    return figures, state
 
 
 if __name__ == "__main__":

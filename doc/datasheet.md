@@ -6,7 +6,8 @@ tumbler-quad is the downconversion channel of a 2.4 GHz low-IF receiver. It take
 
 ```
 rf_p/rf_n ─┤├─ gm (ibias-set inverters, rppd feedback) ─┤├ blocking cap ─ switch quad ─ sum_p/sum_n ─ TIA ─ if_p/if_n
-lo_p/lo_n ─┤├─ lo_buffer (gain stage, unit stages, taper) ─ lo_driver ─────┘               │             │
+lo_p/lo_n ─┤├─ lo_buffer (gain stage, unit stages, taper) ─ lo_driver ─────┤               │             │
+im2_sign, im2_mag[2:0] ──────────────────────────────────────────── im2_trim fingers ──────┤             │
 ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_dac ◀ trim[4:0], half      comparator ─ cmp
                                                                           ▲                              │
                                                                           └──────── trim_search ◀── clk ─┘
@@ -20,6 +21,7 @@ ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_d
 | switch quad | four sg13_lv NMOS switches at the TIA input common mode, gates driven rail to rail |
 | lo_buffer and lo_driver | a gain stage biased like the gm, unit inverters at a fan-out near 1, a taper and cross-coupled inverters at the driven end |
 | TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 30 pF shunt across the inputs and 20 pF from each input to vdd that lower the blocker swing and the common mode at the switches, 1 pF from each output to the CMFB node that holds the output common mode at twice the IF, and output and input common-mode loops |
+| im2_trim | beside each quad switch, stacks of 1, 2 and 4 unit fingers (0.86 um) on the switch's LO gate, each in series with a static enable five times as wide, and a sign-magnitude decoder on vdd; a schematic cell beside the drawn core |
 | trim_dac | 5-bit binary current DAC into the summing nodes, with a half-step cell |
 | comparator | preamplifier and latch strobed on the falling clk edge |
 | trim_search | synthesisable SystemVerilog SAR |
@@ -39,6 +41,7 @@ The blocking capacitor is 16 Ohm at 2.444 GHz and 10 to 40 kOhm at the differenc
 | half | input | half-step cell, driven by done; low shifts v(if_p) - v(if_n) by -0.25 mV, high by +0.25 mV |
 | clk | input | 20 MHz clock for the comparator and trim_search |
 | cmp | output | comparator decision, 1 when if_p is above if_n |
+| im2_sign, im2_mag2 to im2_mag0 | input | IM2 trim code from -7 to +7 in sign and magnitude, held static by the SoC, -0 equal to +0. A positive code enables the fingers beside the two switches on sum_p |
 
 trim_search has the ports clk, rst_n, cmp, trim[4:0] and done. rst_n must stay low until the LO is running, the channel has settled and the RF input is idle. The search trims the offset of the quad as it is switched at that moment, and a static quad shows the TIA a multiplier near 1 where the running quad shows about 8. A search that ran before the LO started must be repeated with a new reset.
 
@@ -141,7 +144,7 @@ The comparator bench draws its own mismatch, so the comparator of trim sample k 
 
 ## Model for SoC simulation
 
-rtl/tumbler_quad_model.sv is a real-number SystemVerilog model of the channel with the ports of tumbler_quad in the same order. vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n and ibias are `real` voltages, and trim4 to trim0, half, clk and cmp are `logic`. It advances every TIME_STEP (10 ps) and runs in Icarus Verilog with `-g2012`. Only Icarus is used in this project's benches, and the model has not been built in Verilator. `make model_smoke` runs its own testbench, and trim_search connects to it as it does to the transistor channel.
+rtl/tumbler_quad_model.sv is a real-number SystemVerilog model of the channel with the ports of tumbler_quad in the same order. vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n and ibias are `real` voltages, and trim4 to trim0, half, clk, cmp, im2_sign and im2_mag2 to im2_mag0 are `logic`. It advances every TIME_STEP (10 ps) and runs in Icarus Verilog with `-g2012`. Only Icarus is used in this project's benches, and the model has not been built in Verilator. `make model_smoke` runs its own testbench, and trim_search connects to it as it does to the transistor channel.
 
 Each step of the model follows the channel's equations:
 
@@ -149,18 +152,18 @@ Each step of the model follows the channel's equations:
 |---|---|
 | gm side | i = a1 v + a2 v^2 + a3 v^3 of the pad voltage about its own mean, as a Norton current with GM_OUTPUT_RESISTANCE |
 | blocking capacitor | the Norton current divides between GM_OUTPUT_RESISTANCE and BLOCKING_CAPACITANCE in series with SWITCH_RESISTANCE into the virtual ground |
-| quad | the difference of the two side currents times the LO square wave, whose edges follow the crossings of lo_p - lo_n after LO_DELAY, with LO_DUTY_ERROR, times 1 + QUAD_MODULATION y^2 of the last TIA output y, plus SWITCH_A2 times the square of half that difference |
+| quad | the difference of the two side currents times the LO square wave, whose edges follow the crossings of lo_p - lo_n after LO_DELAY, with LO_DUTY_ERROR, times 1 + QUAD_MODULATION y^2 of the last TIA output y, plus SWITCH_A2 + TRIM_SWITCH_A2 c times the square of half that difference, with c the IM2 trim code |
 | TIA | FEEDBACK_RESISTANCE parallel FEEDBACK_CAPACITANCE, then y + TIA_A3 y^3, clipped at OUTPUT_SWING a side about OUTPUT_COMMON_MODE |
-| offset and trim | TIA_OFFSET times 1 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE while the LO runs, and DAC_STEP (code - 15.5 +- 0.25 from half) at the IF |
+| offset and trim | TIA_OFFSET times 1 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE and TRIM_OFFSET c while the LO runs, and DAC_STEP (code - 15.5 +- 0.25 from half) at the IF |
 | comparator | if_p - if_n > COMPARATOR_OFFSET, taken on each falling clk edge after COMPARATOR_DELAY |
 
-The defaults are the model bench's fit at tt on the kept design, with QUAD_MODULATION at 0.0331 1/V^2 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
+The defaults are the model bench's fit at tt on the kept design, with QUAD_MODULATION at 0.0331 1/V^2 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model_check bench adds TRIM_SWITCH_A2 and TRIM_OFFSET at each corner from two-tone runs of the channel without mismatch at IM2 codes -7 and +7. Its switch term is real, so the model moves its IM2 along one line with the code, while on transistors the code moves the IM2 along 173 degrees of the tones' product and a sample's IM2 can lie off that line; a sample's IIP2 at its code is therefore taken with its switch term solved on transistors at that code. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
 
 ## Layout
 
 ![mixer_core layout](mixer_core_layout.png)
 
-mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. The other blocks are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the routes between the blocks are estimated at the top level.
+mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. The other blocks, the IM2 trim cell among them, are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the routes between the blocks are estimated at the top level.
 
 ## Changes from the published architecture
 

@@ -766,7 +766,7 @@ The plan above was read by one reviewer who had only the specification and the p
 | T8 | minor | The code is found at typical, while the trimmed IIP2 must hold from 1.08 to 1.32 V and -20 to 85 C. | Apply the typical codes of seed 3 at the slow and fast corners and print the model's IIP2, with transistor checks. |
 | T9 | minor | The production-test state of code 16 is held only while rst_n is low, which the plan does not say. | State it, and have the reset test check code 16 while rst_n is low. |
 
-The trim was not built. T1 and T2 must be settled before it is drawn, because the offset row and the IIP2 row are the channel's two matching figures, and a trim that neither bench sees would leave both unverified. The IM2 aims therefore stand unmet on the thirty-sample record below, and the trim with these findings is the next step of the IM2 work.
+T1 and T2 had to be settled before the trim was built, because the offset row and the IIP2 row are the channel's two matching figures, and a trim that neither bench sees would leave both unverified. The runs below settled them, and the revised plan after them is the one that was built.
 
 ### Runs before the trim is drawn
 
@@ -804,9 +804,9 @@ Fingers in series with enables were then put beside the four switches in the sam
 
 A first try with the X44 and X47 stacks the other way round (enable on the quad side) read 44.9 mV before trim with every enable off, because a finger whose channel reaches a summing node directly pumps LO charge into it. The stacks must be placed alike on all four switches. Placed alike, the fingers cost 0.17 mW of LO power and 0.13 dB of gain at code 0. At full scale the trim moves the IF offset by 16 to 17 mV, as much as the offset DAC's whole range, and the offset after trim then reads 3.2 and 4.0 mV against the row's 4 mV. This confirms T1 as a blocking fault of the plan: about 0.6 mV of offset for each percent of a side's two switches, so a code of 7 steps, the largest of seed 2, moves the offset by about 7.7 mV on top of the sample's own offset. Before the trim is drawn, either the offset DAC's range must grow, or the trim must leave the summing nodes' share of LO charge unchanged with its code.
 
-The second way is not open with switch fingers. Every finger that moves the IM2 one way sits on the same summing node (X45 and X46 on sum_p, X44 and X47 on sum_n), and the pairs that would balance that node's share of LO charge move the IM2 the other way, so any code of this trim loads one summing node more than the other. The first way is arithmetic on the figures above. The offset DAC covers -16.1 to +16.1 mV at the IF (31 steps of 1.037 mV about code 15.5). The ten CI samples need up to 6.6 mV before trim, and a code of 7 adds about 7.7 mV, so 14.3 mV, inside the range by 1.8 mV. A full-scale code of 15 adds 16.5 mV and leaves no range. A sixth DAC bit at the same step (-32.7 to +32.7 mV, one more search cycle at power-up) would hold the full IM2 range with the samples' offset. The plan takes that change, or limits the IM2 code to +-8 (+-160 uV, enough for seed 2's largest code of 7), before the trim is drawn. Neither was decided here.
+The second way is not open with switch fingers. Every finger that moves the IM2 one way sits on the same summing node (X45 and X46 on sum_p, X44 and X47 on sum_n), and the pairs that would balance that node's share of LO charge move the IM2 the other way, so any code of this trim loads one summing node more than the other. The first way is arithmetic on the figures above. The offset DAC covers -16.1 to +16.1 mV at the IF (31 steps of 1.037 mV about code 15.5). The ten CI samples need up to 6.6 mV before trim, and a code of 7 adds about 7.7 mV, so 14.3 mV, inside the range by 1.8 mV. A full-scale code of 15 adds 16.5 mV and leaves no range. A sixth DAC bit at the same step (-32.7 to +32.7 mV, one more search cycle at power-up) would hold the full IM2 range with the samples' offset. The specification fixes the offset DAC at five bits, so the sixth bit is not open, and the revised plan below limits the IM2 code to +-7.
 
-The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, which the channel bench above puts at 0.17 mW. The trim is still not drawn. T1 is confirmed by the runs above and blocks the plan as it stands, T4 is settled, T6 gains the rule that the stacks are placed alike, and T2, T3, T5 and T7 to T9 stand as written.
+The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, which the channel bench above puts at 0.17 mW. T1 is confirmed by the runs above and blocked the plan as it stood, T4 is settled, and T6 gains the rule that the stacks are placed alike.
 
 ## Model of the IM3 mechanism
 
