@@ -1,4 +1,4 @@
-CELLS := bias lo_buffer mixer_core tia trim_dac comparator im2_trim
+CELLS := bias lo_buffer mixer_core tia trim_dac comparator
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC := xschem/xschemrc

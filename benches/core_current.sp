@@ -17,7 +17,7 @@ vsum vsum 0 0.3
 rsum_p sum_p vsum 100
 rsum_n sum_n vsum 100
 
-xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
+xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n mixer_core
 
 .control
 set num_threads=1

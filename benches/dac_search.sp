@@ -13,7 +13,7 @@ rload_gm vdd ib_gm 20k
 rload_lo vdd ib_lo 20k
 
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 done ib_dac sum_p sum_n trim_dac
 
 * IF load and the planted offset

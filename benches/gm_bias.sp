@@ -27,9 +27,8 @@ rhalf half 0 100
 rclk clk 0 50
 
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
-xim2 vdd 0 gate_p gate_n quad_p quad_n sum_p sum_n 0 0 0 0 im2_trim
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
 rlo_bias vdd ib_lo 20k

@@ -36,10 +36,10 @@ cloadn if_n 0 1p
 ccmp cmp 0 10f
 
 .control
-save v(vdd) v(xq.gate_p) v(xq.gate_n)
+save v(vdd) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 tran 2p 9.5n 0 2p
 set wr_vecnames
 set wr_singlescale
-wrdata lo_gates.txt v(vdd) v(xq.gate_p) v(xq.gate_n)
+wrdata lo_gates.txt v(vdd) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 .endc
 .end

@@ -28,11 +28,10 @@ rhalf half 0 100
 rclk clk 0 50
 
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
-xim2 vdd 0 gate_p gate_n quad_p quad_n sum_p sum_n 0 0 0 0 im2_trim
+xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
 vsensep sum_p sum_pt 0
 vsensen sum_n sum_nt 0
-xtia vdd 0 sum_pt sum_nt if_p if_n ib_tia vcm tia
+xtia vdd 0 sum_pt sum_nt if_p if_n ib_tia vcm 0 0 0 0 tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_pt sum_nt trim_dac
 xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
 cloadp if_p 0 1p

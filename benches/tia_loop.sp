@@ -5,8 +5,7 @@ tumbler-quad tia loop gains by double injection: differential, output common mod
 
 .subckt next_stage vdd sum_p sum_n if_p if_n ib_gm ib_dac ib_cmp
 * mixer core with the lo held static, so one switch pair is on; rf idle behind 50 ohm a side
-xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
-xim2 vdd 0 gate_p gate_n quad_p quad_n sum_p sum_n 0 0 0 0 im2_trim
+xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n mixer_core
 rrfp rf_p 0 50
 rrfn rf_n 0 50
 vlo lo_high 0 {vdd}
@@ -35,7 +34,7 @@ vsup vdd 0 {vdd}
 iref ibias 0 10u
 rref ibias 0 1meg
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xamp vdd 0 sum_p sum_n out_p out_n ib_tia vcm ocs_b sink_a tia_amp
+xamp vdd 0 sum_p sum_n out_p out_n ib_tia vcm ocs_b sink_a 0 0 0 0 tia_amp
 xnet 0 sum_p sum_n if_p if_n ocs_a sink_b vdd tia_net
 xload vdd sum_p sum_n if_p if_n ib_gm ib_dac ib_cmp next_stage
 
@@ -54,7 +53,7 @@ itn 0 sum_n dc 0 ac 0
 iref_c ibias_c 0 10u
 rref_c ibias_c 0 1meg
 xbias_c vdd 0 ibias_c ib_gm_c ib_lo_c ib_tia_c ib_dac_c ib_cmp_c vcm_c bias
-xtia vdd 0 sum_p_c sum_n_c if_p_c if_n_c ib_tia_c vcm_c tia
+xtia vdd 0 sum_p_c sum_n_c if_p_c if_n_c ib_tia_c vcm_c 0 0 0 0 tia
 xload_c vdd sum_p_c sum_n_c if_p_c if_n_c ib_gm_c ib_dac_c ib_cmp_c next_stage
 itp_c 0 sum_p_c dc 0 ac 0
 itn_c 0 sum_n_c dc 0 ac 0

@@ -5,11 +5,10 @@ vsup vdd 0 {vdd}
 iref ibias 0 10u
 rref ibias 0 1meg
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 
 * mixer core with the lo held static, so one switch pair is on; rf idle behind 50 ohm a side
-xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
-xim2 vdd 0 gate_p gate_n quad_p quad_n sum_p sum_n 0 0 0 0 im2_trim
+xmix vdd 0 rf_p rf_n lo_p lo_n ib_gm sum_p sum_n mixer_core
 rrfp rf_p 0 50
 rrfn rf_n 0 50
 vlo lo_high 0 {vdd}

@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 iref ibias 0 10u
 rref ibias 0 1meg
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 
 vtp1 tp1 0 sin(0 {atone} 3.9meg 0 0 0)
 vtp2 tp2 tp1 sin(0 {atone} 4.1meg 0 0 0)

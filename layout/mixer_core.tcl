@@ -400,13 +400,13 @@ foreach n $busnets {
 
 # ports in the schematic's order, then the inner nets that the benches probe
 set i 1
-foreach n {vdd vss rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n gm_out_p gm_out_n
+foreach n {vdd vss rf_p rf_n lo_p lo_n ib_gm sum_p sum_n gate_p gate_n gm_out_p gm_out_n quad_p quad_n
         ngate_p ngate_n pgate_p pgate_n} {
     lassign $bus($n) bx1 bx2
     set xl [expr {($bx1 + $bx2) / 2}]
     box [f $xl] [f $ylo($n)] [f $xl] [f [expr {$ylo($n) + 0.3}]]
     label $n FreeSans 0.3 0 0 0 c metal4
-    if {$i <= 13} { port make $i }
+    if {$i <= 9} { port make $i }
     incr i
 }
 

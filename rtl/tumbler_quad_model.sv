@@ -24,8 +24,8 @@ module tumbler_quad_model #(
   parameter real SWITCH_A2 = 0.0,
   // im2 trim: switch term and if offset with the lo running, each for one step of code (1/A, V), from the
   // model_check bench, which runs the trim on transistors
-  parameter real TRIM_SWITCH_A2 = -0.122,
-  parameter real TRIM_OFFSET = -1.104e-3,
+  parameter real TRIM_SWITCH_A2 = -0.272,
+  parameter real TRIM_OFFSET = -0.265e-3,
   parameter real QUAD_RESISTANCE = 246.0,
   // relative change of the quad's current per square volt of if output, from the even-order common mode that the
   // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)

@@ -8,10 +8,10 @@ xbias vdd vss ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
 
 * lo chain and drawn core
 xlo vdd vss lo_p lo_n ib_lo lob_p lob_n lo_buffer
-xmix vdd vss rf_p rf_n lob_p lob_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
+xmix vdd vss rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
 
 * if path
-xtia vdd vss sum_p sum_n if_p if_n ib_tia vcm tia
+xtia vdd vss sum_p sum_n if_p if_n ib_tia vcm im2_sign im2_mag2 im2_mag1 im2_mag0 tia
 xdac vdd vss trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd vss if_p if_n clk ib_cmp cmp comparator
 
@@ -26,13 +26,5 @@ xwsp sum_p vss cparasitic c=15f
 xwsn sum_n vss cparasitic c=15f
 xwip if_p vss cparasitic c=8f
 xwin if_n vss cparasitic c=8f
-* the im2 trim sits beside the quad rows, about 30 um from the core's bus lines
-xwgp gate_p vss cparasitic c=5f
-xwgn gate_n vss cparasitic c=5f
-xwqp quad_p vss cparasitic c=5f
-xwqn quad_n vss cparasitic c=5f
-
-* im2 trim, last so that the other cells keep their mismatch draws
-xim2 vdd vss gate_p gate_n quad_p quad_n sum_p sum_n im2_sign im2_mag2 im2_mag1 im2_mag0 im2_trim
 
 .ends tumbler_quad

@@ -32,7 +32,7 @@ def gate(time, duty, low, high, delay=0.0):
     return low + (high - low) * shape
 
 
-def write(path, columns, stop=9.5e-9, step=1e-12, names=("v(vdd)", "v(xq.gate_p)", "v(xq.gate_n)")):
+def write(path, columns, stop=9.5e-9, step=1e-12, names=("v(vdd)", "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)")):
     time = np.arange(0, stop, step)
     rows = np.column_stack([time] + [column(time) for column in columns])
     lines = [" ".join(["time", *names])] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
@@ -88,7 +88,7 @@ def test_short_run_fails(tmp_path):
 
 
 def test_missing_vector_fails(tmp_path):
-    path = write(tmp_path / "run.txt", [supply(1.2), wide], names=("v(vdd)", "v(xq.gate_p)"))
+    path = write(tmp_path / "run.txt", [supply(1.2), wide], names=("v(vdd)", "v(xq.xmix.gate_p)"))
     with pytest.raises(MeasureError):
         lo_gates.measure(path)
 

@@ -87,7 +87,7 @@ def channel_wave(path, im2=50e-6, im2_phase=0.3):
               + 0.02 * np.cos(2 * math.pi * 2e6 * time) + im2 * np.cos(2 * math.pi * 4e6 * time + im2_phase))
     columns = {"time": time, "v(if_p)": 0.5 + output / 2, "v(if_n)": 0.5 - output / 2, "v(rf_p)": pad / 2,
                "v(rf_n)": -pad / 2}
-    for name in ("v(lo_p)", "v(lo_n)", "v(xq.gate_p)", "v(xq.gate_n)"):
+    for name in ("v(lo_p)", "v(lo_n)", "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"):
         columns[name] = np.zeros_like(time)
     return write_wave(path, columns)
 

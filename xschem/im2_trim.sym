@@ -14,24 +14,18 @@ T {vdd} 4 -98 0 0 0.2 0.2 {}
 L 4 0 100 0 120 {}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {vss} 4 82 0 0 0.2 0.2 {}
-L 4 -100 -60 -80 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=gate_p dir=inout}
-T {gate_p} -75 -66 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=gate_n dir=inout}
-T {gate_n} -75 -46 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=quad_p dir=inout}
-T {quad_p} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=quad_n dir=inout}
-T {quad_n} -75 14 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=sum_p dir=inout}
-T {sum_p} -75 54 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=sum_n dir=inout}
-T {sum_n} -75 74 0 0 0.2 0.2 {}
+L 4 -100 -50 -80 -50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=a_p dir=inout}
+T {a_p} -75 -56 0 0 0.2 0.2 {}
+L 4 -100 -25 -80 -25 {}
+B 5 -102.5 -27.5 -97.5 -22.5 {name=a_n dir=inout}
+T {a_n} -75 -31 0 0 0.2 0.2 {}
+L 4 -100 25 -80 25 {}
+B 5 -102.5 22.5 -97.5 27.5 {name=out_p dir=inout}
+T {out_p} -75 19 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=out_n dir=inout}
+T {out_n} -75 44 0 0 0.2 0.2 {}
 L 4 80 -30 100 -30 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=sign dir=inout}
 T {sign} 75 -36 0 1 0.2 0.2 {}

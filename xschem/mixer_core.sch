@@ -14,11 +14,6 @@ C {iopin.sym} -400 470 2 0 {name=p6 lab=lo_n}
 C {iopin.sym} -400 -300 2 0 {name=p7 lab=ib_gm}
 C {iopin.sym} 2100 -20 0 0 {name=p8 lab=sum_p}
 C {iopin.sym} 2100 20 0 0 {name=p9 lab=sum_n}
-C {iopin.sym} 2100 160 0 0 {name=p10 lab=gate_p}
-C {iopin.sym} 2100 200 0 0 {name=p11 lab=gate_n}
-C {iopin.sym} 2100 240 0 0 {name=p12 lab=quad_p}
-C {iopin.sym} 2100 280 0 0 {name=p13 lab=quad_n}
-T {lo gates and quad nodes for the im2 trim fingers beside the core} 2100 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=Mbias l=0.2u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4522p ad=0.4522p ps=3.34u pd=3.34u}

@@ -35,17 +35,5 @@ T {sum_p} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=sum_n dir=inout}
 T {sum_n} -75 74 0 0 0.2 0.2 {}
-L 4 80 -80 100 -80 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=gate_p dir=inout}
-T {gate_p} 75 -86 0 1 0.2 0.2 {}
-L 4 80 -60 100 -60 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=gate_n dir=inout}
-T {gate_n} 75 -66 0 1 0.2 0.2 {}
-L 4 80 -40 100 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=quad_p dir=inout}
-T {quad_p} 75 -46 0 1 0.2 0.2 {}
-L 4 80 -20 100 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=quad_n dir=inout}
-T {quad_n} 75 -26 0 1 0.2 0.2 {}
 T {@symname} -70 -130 0 0 0.3 0.3 {}
 T {@name} -70 105 0 0 0.2 0.2 {}

@@ -33,3 +33,11 @@ C {lab_pin.sym} -60 210 0 0 {name=l16 sig_type=std_logic lab=ocs}
 C {lab_pin.sym} -60 230 0 0 {name=l17 sig_type=std_logic lab=sink}
 C {lab_pin.sym} -60 250 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {tia_loop rebuilds this wiring from tia_amp and tia_net with breaks in if_p, if_n, ocs and sink, so change both together} 100 -300 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -80 2 0 {name=p9 lab=sign}
+C {lab_pin.sym} -60 -90 0 0 {name=l100 sig_type=std_logic lab=sign}
+C {iopin.sym} -400 -40 2 0 {name=p10 lab=mag2}
+C {lab_pin.sym} -60 -70 0 0 {name=l101 sig_type=std_logic lab=mag2}
+C {iopin.sym} -400 0 2 0 {name=p11 lab=mag1}
+C {lab_pin.sym} -60 -50 0 0 {name=l102 sig_type=std_logic lab=mag1}
+C {iopin.sym} -400 40 2 0 {name=p12 lab=mag0}
+C {lab_pin.sym} -60 -30 0 0 {name=l103 sig_type=std_logic lab=mag0}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 170 40 170 {}
-L 4 -40 -10 -40 170 {}
-L 4 40 -10 40 170 {}
+L 4 -40 250 40 250 {}
+L 4 -40 -10 -40 250 {}
+L 4 40 -10 40 250 {}
 T {@symname} -30 -30 0 0 0.25 0.25 {}
-T {@name} -30 175 0 0 0.2 0.2 {}
+T {@name} -30 255 0 0 0.2 0.2 {}
 B 5 -62.5 7.5 -57.5 12.5 {name=vdd dir=inout}
 L 4 -60 10 -40 10 {}
 T {vdd} -35 4 0 0 0.15 0.15 {}
@@ -37,3 +37,15 @@ T {ib_tia} -35 124 0 0 0.15 0.15 {}
 B 5 -62.5 147.5 -57.5 152.5 {name=vcm dir=inout}
 L 4 -60 150 -40 150 {}
 T {vcm} -35 144 0 0 0.15 0.15 {}
+B 5 -62.5 167.5 -57.5 172.5 {name=sign dir=inout}
+L 4 -60 170 -40 170 {}
+T {sign} -35 164 0 0 0.15 0.15 {}
+B 5 -62.5 187.5 -57.5 192.5 {name=mag2 dir=inout}
+L 4 -60 190 -40 190 {}
+T {mag2} -35 184 0 0 0.15 0.15 {}
+B 5 -62.5 207.5 -57.5 212.5 {name=mag1 dir=inout}
+L 4 -60 210 -40 210 {}
+T {mag1} -35 204 0 0 0.15 0.15 {}
+B 5 -62.5 227.5 -57.5 232.5 {name=mag0 dir=inout}
+L 4 -60 230 -40 230 {}
+T {mag0} -35 224 0 0 0.15 0.15 {}

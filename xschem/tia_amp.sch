@@ -268,3 +268,19 @@ C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RY1 w=5e-07 l=1e-05 model=rppd body=vs
 C {lab_pin.sym} 2100 570 0 0 {name=l127 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 2100 630 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {lead zero near 3 MHz: the summing-node shunts add a common-mode pole to the input loop; 10 um, because a larger resistor slows the recovery from a start at vdd} 2130 590 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -200 0 0 {name=p11 lab=sign}
+C {iopin.sym} -600 -160 0 0 {name=p12 lab=mag2}
+C {iopin.sym} -600 -120 0 0 {name=p13 lab=mag1}
+C {iopin.sym} -600 -80 0 0 {name=p14 lab=mag0}
+T {im2 trim of the output stage} 1900 0 0 0 0.3 0.3 {}
+C {im2_trim.sym} 2000 200 0 0 {name=xim2}
+C {lab_pin.sym} 2000 80 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 320 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 150 0 0 {name=l202 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 1900 175 0 0 {name=l203 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 1900 225 0 0 {name=l204 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1900 250 0 0 {name=l205 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2100 170 2 0 {name=l206 sig_type=std_logic lab=sign}
+C {lab_pin.sym} 2100 190 2 0 {name=l207 sig_type=std_logic lab=mag2}
+C {lab_pin.sym} 2100 210 2 0 {name=l208 sig_type=std_logic lab=mag1}
+C {lab_pin.sym} 2100 230 2 0 {name=l209 sig_type=std_logic lab=mag0}

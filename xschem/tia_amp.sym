@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 210 40 210 {}
-L 4 -40 -10 -40 210 {}
-L 4 40 -10 40 210 {}
+L 4 -40 290 40 290 {}
+L 4 -40 -10 -40 290 {}
+L 4 40 -10 40 290 {}
 T {@symname} -30 -30 0 0 0.25 0.25 {}
-T {@name} -30 215 0 0 0.2 0.2 {}
+T {@name} -30 295 0 0 0.2 0.2 {}
 B 5 -62.5 7.5 -57.5 12.5 {name=vdd dir=inout}
 L 4 -60 10 -40 10 {}
 T {vdd} -35 4 0 0 0.15 0.15 {}
@@ -43,3 +43,15 @@ T {ocs} -35 164 0 0 0.15 0.15 {}
 B 5 -62.5 187.5 -57.5 192.5 {name=sink dir=inout}
 L 4 -60 190 -40 190 {}
 T {sink} -35 184 0 0 0.15 0.15 {}
+B 5 -62.5 207.5 -57.5 212.5 {name=sign dir=inout}
+L 4 -60 210 -40 210 {}
+T {sign} -35 204 0 0 0.15 0.15 {}
+B 5 -62.5 227.5 -57.5 232.5 {name=mag2 dir=inout}
+L 4 -60 230 -40 230 {}
+T {mag2} -35 224 0 0 0.15 0.15 {}
+B 5 -62.5 247.5 -57.5 252.5 {name=mag1 dir=inout}
+L 4 -60 250 -40 250 {}
+T {mag1} -35 244 0 0 0.15 0.15 {}
+B 5 -62.5 267.5 -57.5 272.5 {name=mag0 dir=inout}
+L 4 -60 270 -40 270 {}
+T {mag0} -35 264 0 0 0.15 0.15 {}

@@ -11,7 +11,7 @@ LIMIT = 7
 
 # change of the if im2 for one step of code, referred to the tones' product at the pads; channel without mismatch at
 # tt, extracted core, twotone deck of model_mismatch at codes -7 and +7 (design notes, IM2 trim)
-STEP = cmath.rect(9.48e-6, math.radians(173.4))
+STEP = cmath.rect(21.3e-6, math.radians(178.0))
 
 
 class CodeError(Exception):

@@ -41,13 +41,13 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 * trtol 14 with a 20 ps cap keeps the lo edges resolved under trapezoidal integration
 option trtol=14
 * 80 ns to settle and one if period
 tran 5p 330n 0 20p
 set wr_vecnames
 set wr_singlescale
-wrdata cg.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
+wrdata cg.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 .endc
 .end

@@ -33,9 +33,8 @@ rhalf half 0 100
 rclk clk 0 50
 
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n gate_p gate_n quad_p quad_n mixer_core
-xim2 vdd 0 gate_p gate_n quad_p quad_n sum_p sum_n 0 0 0 0 im2_trim
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xmix vdd 0 rf_p rf_n lob_p lob_n ib_gm sum_p sum_n mixer_core
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 xdac vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_dac sum_p sum_n trim_dac
 xcmp vdd 0 if_p if_n clk ib_cmp cmp comparator
 rlo_bias vdd ib_lo 20k
@@ -48,7 +47,7 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(rf_p) v(rf_n) v(sum_n) v(quad_p) v(xmix.gm_out_p) i(xmix:sum_p) i(xmix:sum_n)
+save v(rf_p) v(rf_n) v(sum_n) v(xmix.quad_p) v(xmix.gm_out_p) i(xmix:sum_p) i(xmix:sum_n)
 op
 
 * small-signal current of each side into its on switch, and the p side's nodes
@@ -56,7 +55,7 @@ ac lin 1 2.444e9 2.444e9
 let gm_p = i(xmix:sum_n)/v(rf_p)
 let gm_n = i(xmix:sum_p)/v(rf_n)
 let driven_sum = v(sum_n)
-let driven_quad = v(quad_p)
+let driven_quad = v(xmix.quad_p)
 let driven_output = v(xmix.gm_out_p)
 let gm_p_re = real(gm_p)
 let gm_p_im = imag(gm_p)
@@ -86,7 +85,7 @@ alter itest acmag=1m
 ac lin 1 2.444e9 2.444e9
 let injected = i(xmix:sum_n)
 let injected_sum = v(sum_n)
-let injected_quad = v(quad_p)
+let injected_quad = v(xmix.quad_p)
 let injected_output = v(xmix.gm_out_p)
 let injected_re = real(injected)
 let injected_im = imag(injected)

@@ -212,8 +212,8 @@ def cg_figures(wave, vdd):
 
 def gate_figures(wave, vdd, window):
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
-    error, delay, duty_p, duty_n = measure.quad_duty(wave["time"], lo, wave["v(xq.gate_p)"],
-                                                     wave["v(xq.gate_n)"], vdd, *window)
+    error, delay, duty_p, duty_n = measure.quad_duty(wave["time"], lo, wave["v(xq.xmix.gate_p)"],
+                                                     wave["v(xq.xmix.gate_n)"], vdd, *window)
     return {"LO_DUTY_ERROR": error, "LO_DELAY": delay, "gate_p_duty_error_pct": duty_p * 100,
             "gate_n_duty_error_pct": duty_n * 100}
 
@@ -371,7 +371,7 @@ def run(check=False):
 
     runner.spice("cg", spice_deck("cg", values, header, env["SIGNOFF_NETLIST"]))
     cg_wave = measure.read_columns(folder / "cg.txt", ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)",
-                                                      "v(xq.gate_p)", "v(xq.gate_n)"])
+                                                      "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"])
     parameters.update(cg_figures(cg_wave, vdd))
 
     transistor_iip3s, products, runs = {}, {}, {}

@@ -5,7 +5,7 @@ vsup vdd 0 @VDD@
 iref ibias 0 10u
 rref ibias 0 1meg
 xbias vdd 0 ibias ib_gm ib_lo ib_tia ib_dac ib_cmp vcm bias
-xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm tia
+xtia vdd 0 sum_p sum_n if_p if_n ib_tia vcm 0 0 0 0 tia
 
 * tones at 3.0 and 3.5 MHz, ac coupled so the summing nodes keep their common mode
 vtp1 tp1 0 dc 0 ac 0.5 sin(0 @TONE@ 3.0meg 0 0 0)

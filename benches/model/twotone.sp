@@ -48,7 +48,7 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 * every step is the 20 ps cap: trtol 40 keeps the truncation-error control from shortening steps at the lo edges,
 * as it did at ff_hot with trtol 14 (18 % of steps), where the uneven steps left a broadband floor 87 dB under one
 * tone at the if bins of its products; with even steps the floor is 107 dB down, as with a 10 ps cap
@@ -56,6 +56,6 @@ option trtol=40
 tran 5p @STOP@ 0 20p
 set wr_vecnames
 set wr_singlescale
-wrdata @OUTPUT@ v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.gate_p) v(xq.gate_n)
+wrdata @OUTPUT@ v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(xq.xmix.gate_p) v(xq.xmix.gate_n)
 .endc
 .end

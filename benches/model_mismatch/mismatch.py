@@ -36,7 +36,7 @@ IF_POINTS = 100000
 PROBE_SWITCH_A2 = 1.0
 AGREEMENT = 0.01
 
-WAVES = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)", "v(xq.gate_p)", "v(xq.gate_n)"]
+WAVES = ["v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)", "v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)"]
 
 
 def if_frequency(rf):

@@ -9,7 +9,7 @@ from waveform import MeasureError, crossings, in_file, load, main, mean  # noqa:
 LO_HZ = 2.44e9
 PERIODS = 10
 SETTLE_S = 3e-9
-GATES = ("v(xq.gate_p)", "v(xq.gate_n)")
+GATES = ("v(xq.xmix.gate_p)", "v(xq.xmix.gate_n)")
 
 
 def levels(time, value, start):

@@ -5,9 +5,8 @@ tumbler-quad is the downconversion channel of a 2.4 GHz low-IF receiver. It take
 ## Block diagram
 
 ```
-rf_p/rf_n ─┤├─ gm (ibias-set inverters, rppd feedback) ─┤├ blocking cap ─ switch quad ─ sum_p/sum_n ─ TIA ─ if_p/if_n
-lo_p/lo_n ─┤├─ lo_buffer (gain stage, unit stages, taper) ─ lo_driver ─────┤               │             │
-im2_sign, im2_mag[2:0] ──────────────────────────────────────────── im2_trim fingers ──────┤             │
+rf_p/rf_n ─┤├─ gm (ibias-set inverters, rppd feedback) ─┤├ blocking cap ─ switch quad ─ sum_p/sum_n ─ TIA ─ if_p/if_n   (im2_trim in the TIA ◀ im2_sign, im2_mag[2:0])
+lo_p/lo_n ─┤├─ lo_buffer (gain stage, unit stages, taper) ─ lo_driver ─────┘               │             │
 ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_dac ◀ trim[4:0], half      comparator ─ cmp
                                                                           ▲                              │
                                                                           └──────── trim_search ◀── clk ─┘
@@ -21,7 +20,7 @@ ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_d
 | switch quad | four sg13_lv NMOS switches at the TIA input common mode, gates driven rail to rail |
 | lo_buffer and lo_driver | a gain stage biased like the gm, unit inverters at a fan-out near 1, a taper and cross-coupled inverters at the driven end |
 | TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 30 pF shunt across the inputs and 20 pF from each input to vdd that lower the blocker swing and the common mode at the switches, 1 pF from each output to the CMFB node that holds the output common mode at twice the IF, and output and input common-mode loops |
-| im2_trim | beside each quad switch, stacks of 1, 2 and 4 unit fingers (0.86 um) on the switch's LO gate, each in series with a static enable five times as wide, and a sign-magnitude decoder on vdd; a schematic cell beside the drawn core |
+| im2_trim | inside the TIA, beside each output-stage NMOS, stacks of 1, 2 and 4 unit fingers (0.3 by 1 um) on the first-stage output, each in series with a static enable five times as wide, and a sign-magnitude decoder on vdd |
 | trim_dac | 5-bit binary current DAC into the summing nodes, with a half-step cell |
 | comparator | preamplifier and latch strobed on the falling clk edge |
 | trim_search | synthesisable SystemVerilog SAR |
@@ -41,7 +40,7 @@ The blocking capacitor is 16 Ohm at 2.444 GHz and 10 to 40 kOhm at the differenc
 | half | input | half-step cell, driven by done; low shifts v(if_p) - v(if_n) by -0.25 mV, high by +0.25 mV |
 | clk | input | 20 MHz clock for the comparator and trim_search |
 | cmp | output | comparator decision, 1 when if_p is above if_n |
-| im2_sign, im2_mag2 to im2_mag0 | input | IM2 trim code from -7 to +7 in sign and magnitude, held static by the SoC, -0 equal to +0. A positive code enables the fingers beside the two switches on sum_p |
+| im2_sign, im2_mag2 to im2_mag0 | input | IM2 trim code from -7 to +7 in sign and magnitude, held static by the SoC, -0 equal to +0. A positive code enables the fingers beside the output NMOS on if_p |
 
 trim_search has the ports clk, rst_n, cmp, trim[4:0] and done. rst_n must stay low until the LO is running, the channel has settled and the RF input is idle. The search trims the offset of the quad as it is switched at that moment, and a static quad shows the TIA a multiplier near 1 where the running quad shows about 8. A search that ran before the LO started must be repeated with a new reset.
 

@@ -633,7 +633,7 @@ The model's quad multiplies the difference current by the LO square wave alone, 
 
 ## IM2 over mismatch
 
-The IM2 of a mismatch sample is made by the mismatch of the TIA's amplifier and, less often, of the quad. Shunts that hold the common mode of the summing nodes lower it, so that common mode is its main path, which the TIA's amplifier turns into a difference. The gm, the LO buffer, the LO driver and the TIA's input common-mode loop add nothing that the runs can resolve. Common-mode shunts on the summing nodes lower the IM2 by about 3 dB over ten samples and keep every row, which is less than the median of +55 dBm that the work aims at, so the last part of this section plans a trim.
+The IM2 of a mismatch sample is made by the mismatch of the TIA's amplifier and, less often, of the quad. Shunts that hold the common mode of the summing nodes lower it, so that common mode is its main path, which the TIA's amplifier turns into a difference. The gm, the LO buffer, the LO driver and the TIA's input common-mode loop add nothing that the runs can resolve. Common-mode shunts on the summing nodes lower the IM2 by about 3 dB over ten samples and keep every row, which is less than the median of +55 dBm that the work aims at, so the last part of this section plans, reviews and builds a trim of the quad switches, which meets both aims over thirty samples on transistors.
 
 ### Tracing by block
 
@@ -807,6 +807,102 @@ A first try with the X44 and X47 stacks the other way round (enable on the quad 
 The second way is not open with switch fingers. Every finger that moves the IM2 one way sits on the same summing node (X45 and X46 on sum_p, X44 and X47 on sum_n), and the pairs that would balance that node's share of LO charge move the IM2 the other way, so any code of this trim loads one summing node more than the other. The first way is arithmetic on the figures above. The offset DAC covers -16.1 to +16.1 mV at the IF (31 steps of 1.037 mV about code 15.5). The ten CI samples need up to 6.6 mV before trim, and a code of 7 adds about 7.7 mV, so 14.3 mV, inside the range by 1.8 mV. A full-scale code of 15 adds 16.5 mV and leaves no range. A sixth DAC bit at the same step (-32.7 to +32.7 mV, one more search cycle at power-up) would hold the full IM2 range with the samples' offset. The specification fixes the offset DAC at five bits, so the sixth bit is not open, and the revised plan below limits the IM2 code to +-7.
 
 The plan's figures change with these runs. A step of 20 uV is about 1.8 % on each of the two switches of a side (0.7 um of each 40 um switch), and a range of +-300 uV about 27 % on each (11 um). With the fingers of both sides on the LO gates, the LO load grows by about 44 um of gate, 27 % of the quad's 160 um rather than the plan's 10 %, which the channel bench above puts at 0.17 mW. T1 is confirmed by the runs above and blocked the plan as it stood, T4 is settled, and T6 gains the rule that the stacks are placed alike.
+
+### Revised plan
+
+The runs above changed three parts of the plan. The code is sign and magnitude on four bits, im2_sign and im2_mag2 to im2_mag0, from -7 to +7, and -0 equals +0. The trim is built of finger stacks, three a side of 1, 2 and 4 unit fingers (T5), each a finger in series with a static enable five times its width, and the stacks of the side that is off stay as dummies (T6). A decoder of four inverters and six NOR gates on the channel's analog supply drives the enables (T7). The range follows from the offset DAC (T1): the specification fixes the DAC at five bits (+-16.1 mV at the IF), and the ten CI samples need up to 6.6 mV, so the code's offset at +-7 must stay inside the remaining 9.5 mV.
+
+The model gains the four inputs and two terms (T2): TRIM_SWITCH_A2 adds to its switch term and TRIM_OFFSET to its IF offset while the LO runs, each for one step of code. model_check fits both at every corner from two transistor runs of the channel without mismatch at codes -7 and +7. The production search runs on transistors in a command bench outside CI (T3), for any seed and sample count. CI's ten samples take their codes from that bench, committed as a test input keyed by each sample's ngspice seed. The offset bench applies each sample's code before rst_n and prints it beside the offset before trim (T1), model_mismatch runs each sample at its code, and a row of the project's own holds each committed code within one step of the code that the sample's run at that code asks for.
+
+### Review of the revised plan
+
+The revised plan, with the stacks beside the quad switches, was read by a second reviewer who had only the specification and that plan. The findings, with what was done:
+
+| No. | Severity | Failing case | Fix or settling run |
+|---|---|---|---|
+| V1 | serious | The model's switch term is real, so its trim term moves the model's IM2 along one line, and the model would cancel a sample's IM2 that the transistors leave across the trim's line. | The kept stacks move the IM2 along 178 degrees, within 6 degrees of the line on which the samples lie. model_mismatch solves each sample's switch term at its code on transistors, so the row's IIP2 is the transistors' at that code. The model's IIP2 at code 0 (iip2_untrimmed_dbm) and its predicted code are printed and gate nothing. |
+| V2 | serious | Sample k of a bench is the same draw as sample k of another only if the draws follow the same instances in the same order, and the new cell adds transistors. | The offset bench and the two-tone deck instantiate the channel alike, and the codes come from the two-tone deck of model_mismatch itself. The offset bench as a command reads a sample at its code as the deck at code 0 and the step predict (below). |
+| V3 | minor | The plan's step was built from a widened switch and may not be linear. | The stacks were run at codes from -7 to +7 (below). |
+| V4 | minor | A committed code one step off would still pass the one-step row. | The row holds the code within one step of the sample's own run, which is what the search's own rounding allows. The record runs the search afresh. |
+| V5 | minor | At +-7 the neighbour may lie outside the range, and comparing magnitudes near the floor is noisy. | The search clips at +-7 and picks its next code from the projection on the step (benches/im2/codes.py, with tests: three steps along the line give -3, across it 0). |
+| V6 | minor | The enables' channels add capacitance to one summing node at a code. | tia_loop was run at codes +7 and -7 with the first stacks, and the kept stacks sit on the TIA outputs, away from the summing nodes. |
+| V7 | minor | The CPU time of the new runs is not given. | Each two-tone run takes about 160 s of CPU at tt. model_check gains two a corner, and the search bench about 2.1 a sample. |
+| V8 | minor | The code is set at typical and held over supply and temperature. | Typical codes were applied at ss_cold and ff_hot on transistors. This run failed the first stacks (below). |
+| V9 | minor | The transistor figures mix the extracted core with an undrawn cell. | Every figure of the trim says so, and the step, the codes and the record must be run again once the cell is drawn. |
+
+### First stacks, beside the quad switches
+
+The first stacks were placed beside the four quad switches in a schematic cell next to the drawn core, which gained gate_p, gate_n, quad_p and quad_n as ports. Each stack was a finger of 0.86 um on the switch's LO gate and quad node in series with its enable on the summing node, alike on all four switches. A positive code enabled those beside the two switches on sum_p. Every code from -7 to +7 was run on the channel without mismatch at tt, with the extracted core and the two-tone deck of model_mismatch over 300 to 800 ns:
+
+| Code | IM2 (uV) | At (deg) | Change per code (uV) | IF difference (mV) |
+|---|---|---|---|---|
+| -7 | 61.8 | -1 | 9.59 | +8.115 |
+| -4 | 30.8 | 9 | 8.86 | +4.860 |
+| -1 | 9.0 | 43 | 11.46 | +1.433 |
+| 0 | 8.3 | 126 | | +0.386 |
+| +1 | 16.7 | 153 | 9.98 | -0.661 |
+| +4 | 39.9 | 167 | 8.52 | -4.090 |
+| +7 | 71.5 | 168 | 9.37 | -7.345 |
+
+The step was 9.48 uV at 173.4 degrees and -1.104 mV of offset a code, and every code lay within 4.2 uV of that line. A unit of 1.72 um doubled both the step and the offset, so the ratio of offset to IM2 (0.11 mV per uV) belonged to the stacks, and the DAC's room limited the trim to +-66 uV. The stacks cost 0.14 mW (8.553 against 8.414 mW), 0.10 dB of gain and 0.08 % of LO duty error at tt with every enable off.
+
+The production search found codes for CI's ten samples and for the thirty samples of seed 2. At tt the record of seed 2 moved from a median of 51.23 dBm and a worst of 41.85 dBm at code 0 to 57.53 and 47.03 dBm, and CI's ten from 53.47 and 45.78 dBm to 64.42 and 48.55 dBm. The offset bench at the codes left 0.41 to 2.04 mV after trim on ten samples of seed 2.
+
+The typical codes then failed at the slow corner. With CI's samples 1 to 4 run at their codes on transistors, model_mismatch gave these IIP2 figures (dBm), beside the same samples at code 0:
+
+| Sample, code | tt, at the code | ss_cold, code 0 | ss_cold, at the code | ff_hot, code 0 | ff_hot, at the code |
+|---|---|---|---|---|---|
+| 1, -1 | 68.88 | 55.46 | 55.11 | 68.32 | 61.89 |
+| 2, -7 | 65.76 | 51.70 | 33.70 | 47.59 | 63.14 |
+| 3, -5 | 70.67 | 44.76 | 39.54 | 52.99 | 62.38 |
+| 4, +4 | 61.83 | 43.38 | 35.36 | 62.20 | 52.29 |
+
+At ss_cold the codes took three of the four samples below the specification's +40 dBm, where code 0 held all four above it. Without mismatch the stacks' step at ss_cold was 48.1 uV at -42 degrees, five times the tt step and turned by 144 degrees, and widening the two sum_p switches by 10 % moved the IM2 by 678 uV at ss_cold against 112 uV at tt. The quad's switches keep about 0.2 V of overdrive at ss_cold, and the IM2 of a switch asymmetry grows steeply as the overdrive falls, while the samples' own IM2, which the TIA makes, does not (sample 2 reads 71.5 uV at tt and 42.6 uV at ss_cold). The step at ss with 1.2 V and 27 C was 5.6 uV at -164 degrees, so a code found on a slow die at room temperature fails on that die when cold as well. The stacks beside the quad switches were therefore removed. A switch asymmetry moves the IM2 along the samples' line at tt only because the two mechanisms happen to share a phase there.
+
+### Lever that follows the samples
+
+Five asymmetries of 1 % were put into the TIA of the channel without mismatch, each run at tt and at ss_cold, to find one whose IM2 lies on the samples' line and keeps its size and phase over the corners:
+
+| Asymmetry (1 %) | tt: IM2 change | ss_cold: IM2 change | ss_cold over tt | Offset, tt (mV) |
+|---|---|---|---|---|
+| input device M1P wider | 22.9 uV at -83 deg | 38.2 uV at -135 deg | 1.67, -52 deg | -5.72 |
+| first-stage load M2P wider | 90.2 uV at -9 deg | 106.1 uV at 5 deg | 1.18, +14 deg | +7.43 |
+| output NMOS M3P wider | 48.9 uV at 176 deg | 45.9 uV at -170 deg | 0.94, +14 deg | -0.80 |
+| feedback resistor RFP shorter | 40.8 uV at -157 deg | 44.1 uV at -172 deg | 1.08, -15 deg | +1.87 |
+| summing-node sink M9P wider | 57.3 uV at -62 deg | 68.3 uV at -62 deg | 1.19, 0 deg | -2.07 |
+
+The output NMOS lies on the samples' line, keeps its step within 6 % and 14 degrees from tt to ss_cold, and moves the offset by 0.016 mV per uV of IM2, a seventh of what the quad fingers did. The first-stage load lies on the line as well, but moves the offset nine times as much.
+
+### The IM2 trim as built
+
+The kept stacks sit beside the TIA's output NMOS, M3P and M3N, in the cell im2_trim, which tia_amp holds after its own devices, so every device of tia_amp keeps its draw and those of tia_net, trim_dac and the comparator move (each sample of those cells is a new draw). Each stack is a finger of 0.3 um by 1 um (M3's length) on the first-stage output and the TIA output, in series with an enable of five times its width to vss. Bit k of a side is 2^k fingers, so a code of 7 adds 2.1 um to one output NMOS of 60 um. A positive code enables the stacks beside M3P, on if_p. The code comes to tumbler_quad through tia and tia_amp. The decoder gives every enable its rail within 0.04 mV after 5 ns at tt, ss (1.08 V, -20 C) and ff (1.32 V, 85 C) for all sixteen inputs, through 1 kOhm sources with 100 ps edges and 50 fF loads, and draws at most 47 nA. An input driven high 0.24 V below vdd draws 0.6 to 6 uA at ff_hot, so the SoC must drive the code from a supply that reaches vdd.
+
+On the channel without mismatch (two-tone deck of model_mismatch, extracted core, the TIA and the trim from their schematics):
+
+| Code | tt: IM2 (uV) | At (deg) | Change per code (uV) | IF difference (mV) |
+|---|---|---|---|---|
+| -7 | 144.8 | 1 | 21.32 | +2.245 |
+| -3 | 61.0 | 5 | 21.76 | +1.191 |
+| -1 | 18.6 | 20 | 22.01 | +0.658 |
+| 0 | 8.3 | 122 | | +0.390 |
+| +1 | 27.6 | 164 | 22.02 | +0.122 |
+| +3 | 70.3 | 173 | 21.78 | -0.411 |
+| +7 | 154.2 | 176 | 21.34 | -1.463 |
+
+From codes -7 and +7 the step is 21.3 uV at 178 degrees and -0.265 mV of offset a code at tt, so +-7 reaches +-149 uV and moves the offset by at most 1.9 mV. At ss_cold the step is 19.1 uV at -171 degrees and -0.112 mV a code, 0.90 times the tt step and turned by 11 degrees. The changes per code lie between 21.3 and 22.0 uV, so the step is linear within 4 %.
+
+### Production search and the records
+
+The search bench (benches/im2/search.py, `make im2_trim`) runs the production sequence on transistors for each sample at tt. It reads the IM2 at code 0 on the two-tone deck of model_mismatch, runs the code that cancels its part along the step (21.3 uV at 178 degrees), and runs once more where that run's own reading asks for another code, clipped at +-7. The code with the least IM2 of those read is kept. Every IIP2 is referred through the transistors' gain at 4 MHz that model_mismatch takes from the run at code 0. The model of the sample at code 0 predicts a code of its own from its IM2 at codes 0 and +7.
+
+| Draw | Median IIP2 at code 0 (dBm) | Worst at code 0 (dBm) | Median at the code (dBm) | Worst at the code (dBm) | Codes | Model's code within one step |
+|---|---|---|---|---|---|---|
+| CI's ten samples (`make im2_trim`) | 53.42 | 47.39 | 62.31 | 53.86 | -4 to +2 | 10 of 10 |
+| thirty samples of seed 2 (`make im2_trim SEED=2 SAMPLES=30`) | 51.37 | 41.31 | 61.04 | 53.68 | -7 to +6 | 30 of 30 |
+
+Both are on transistors with the extracted core and every other cell from its schematic (doc/im2_trim_samples.csv, doc/im2_trim_seed2.csv and its plot). The trim meets the design review's aims of a median of +55 dBm and a worst of +43 dBm on seed 2 by 6.04 and 10.68 dB. CI's codes are committed in tests/cases/im2_codes.csv, which doc/plots/im2_table.py writes from the search's run, with the codes of seed 2 beside them. Because tia_net, trim_dac and the comparator take new draws behind the trim cell, CI's samples at code 0 are not those of earlier records.
+
+Not run with the kept stacks: typical codes applied at ss_cold and ff_hot on mismatch samples (T8), which the first stacks failed. The kept stacks' step at ss_cold (0.90 times the tt step, 11 degrees apart) predicts that a code found at tt leaves at most about a tenth of its own size behind there, but the samples' own IM2 also moves with the corner, and that run is the next check of the trim.
 
 ## Model of the IM3 mechanism
 
