@@ -38,13 +38,13 @@ Every figure below comes from the CI run of commit 91d25bf described under sign-
 
 model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold, and 3.31 dB at ff_hot, where the transistors read -2.21 dBm at pair A and +1.62 dBm at pair C and the model +1.10 dBm at pair A. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-Draws other than CI's, on transistors with the extracted core (design notes, figures of the kept design): thirty IIP2 samples of seed 2 (`make iip2 SEED=2 SAMPLES=30` at commit 87463d8) read a median of 51.10 dBm and a worst of 41.47 dBm (model 51.17 and 41.94 dBm), so the iip2 row's margin on that draw is 1.47 dB on transistors and 1.94 dB on the model, against 5.51 dB on CI's draw; and ten trim samples of seed 2 leave 0.23 to 1.91 mV after trim, a margin of 2.09 mV against 2.55 mV on CI's draw. The IIP2 aims of the design review over thirty samples (a median of +55 dBm and a worst of +43 dBm) are not met and stand in signoff/pending. The IM2 trim of the quad switches that would reach them is planned and reviewed but not built: runs before it is drawn predict 56.05 and 46.66 dBm for that record, but show that the trim at full scale moves the IF offset by 16 to 17 mV, the offset DAC's whole range (design notes, runs before the trim is drawn).
+IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Typical codes of the kept trim have not been applied at ss_cold and ff_hot on mismatch samples.
 
 ## Sign-off status
 
 `.ci/run` on a clean clone of commit 91d25bf with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds three open items of the project's own that are not rows: the IIP2 aims of the design review over thirty samples of another draw (a median of +55 dBm and a worst of +43 dBm), and the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
+signoff/pending also holds one open item of the project's own that is not a row: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
 
 The commits after 91d25bf change only documents.
 
@@ -62,7 +62,8 @@ make check      # unit tests of the measurements, then signoff run on each confi
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
 make logic      # trim_search around the channel model and its reset test, in Icarus
 make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
-make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI; SEED=2 SAMPLES=30 writes doc/iip2_seed2.csv
+make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI
+make im2_trim   # the production IM2 trim search on transistors and doc/im2_trim_samples.csv, outside CI; SEED=2 SAMPLES=30 writes doc/im2_trim_seed2.csv
 make im3_transistors  # the channel's IM3 on transistors at -50, -40 and -30 dBm and with one tone, three corners, outside CI
 make band       # conversion gain across the band at the three corners, outside CI
 make linearity  # the model's fundamental and IM3 against tone level, outside CI

@@ -68,9 +68,9 @@ The power-up search of trim sample 9, whose offset before trim (-6.60 mV) is the
 
 IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatch of the CI run below), with two tones of -26.9 dBm each at 2.460 and 2.464 GHz and the IM2 at 4 MHz. Each sample's switch term is taken from a two-tone run of the whole channel on transistors with the same mismatch draw as trim sample k. The worst is sample 5 at 46.10 dBm (45.50 dBm on transistors), and doc/iip2_samples.csv holds the figures.
 
-![IIP2 of thirty samples of another draw](iip2_seed2.png)
+![IIP2 of thirty samples of another draw before and after the IM2 trim](im2_trim_seed2.png)
 
-IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on the model and on transistors with the extracted core (`make iip2 SEED=2 SAMPLES=30` at commit 87463d8, doc/iip2_seed2.csv). The transistor figures have a median of 51.10 dBm and a worst of 41.47 dBm, and the model's 51.17 and 41.94 dBm. Every sample meets the specification's +40 dBm. The design review's aims of a median of +55 dBm and a worst of +43 dBm over thirty samples are not met, and stand open in signoff/pending. The IM2 of a sample comes mostly from the mismatch of the TIA amplifier and next from the quad (design notes, IM2 over mismatch), and an IM2 trim of the quad switches is planned but not built.
+IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on transistors with the extracted core, at code 0 and at each sample's code from the production search (`make im2_trim SEED=2 SAMPLES=30`, doc/im2_trim_seed2.csv). At code 0 the median is 51.37 dBm and the worst 41.31 dBm, and at the codes 61.04 and 53.68 dBm, against the design review's aims of +55 and +43 dBm. The codes run from -7 to +6. The IM2 trim is set once at production test: with rst_n low (the offset DAC at code 16), the LO at 2.44 GHz and two tones of -27 dBm each at 2.460 and 2.464 GHz, the IF at 4 MHz is read against the tones' product at code 0, the code that cancels its part along the step (21.3 uV a code at 178 degrees at tt) is read next, and its neighbour where that reading asks for one, and the code with the least IM2 is kept. The SoC writes the code before it releases rst_n. A code moves the IF offset by about -0.27 mV a step at tt, which the offset search removes. The code has been found at tt only, and typical codes have not yet been run at the other corners on mismatch samples. An earlier record of the same draw without the trim is doc/iip2_seed2.csv (commit 87463d8).
 
 ![Tone and IM3 on transistors against tone level](im3_transistors.png)
 
