@@ -50,9 +50,7 @@ The commits after 91d25bf change only documents.
 
 ## CI time
 
-The CI run of commit 91d25bf took 28.7 minutes of wall time and 154 CPU minutes (9,159 s user and 59 s system) on the development machine with 8 cores, inside the budget of 35 minutes and 200 CPU minutes. The spec stage took 1,170 s and the planted faults 464 s. A machine with 2 cores would take about 80 to 90 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120.
-
-The run of 50dfdf4 had taken 38.9 minutes, because the model bench ran its transistor runs one after another and the planted fault of the locked iip3 row reran it, pair A's 2.25 us of two-tone transient included, at every corner, two corners at a time. The model bench now runs pair A beside its other runs, and the check at pair A has its own bench, model_check, so that fault reruns only the model bench (design notes, time of the model bench). The run of c50e89b, before the last change to the benches' code, took 29.2 minutes and 155 CPU minutes. A run of commit 423850b with pair A beside the other runs but still in the model bench took 35.7 minutes and 175 CPU minutes. The runs of this day found the same decks 15 to 30 % slower than the run of 50dfdf4 did (a trim sample 200 to 250 s against 171 to 187 s), so the CPU time of a whole run moves by that much from day to day on this machine. The 154 CPU minutes of this run leave 46 minutes of the budget.
+The CI run of commit 939e39c on a clean clone with an empty HOME ended green: mixer_core SIGNOFF PASS, tumbler_quad SIGNOFF OPEN with only model_iip3_error (3.33 dB at ff_hot) failing, as listed in signoff/pending, and all planted faults caught. It took 30.7 minutes of wall time and 165 CPU minutes (9,874 s user and 48 s system) on 8 cores, inside the budget of 35 minutes and 200 CPU minutes; the spec stage took 1,270 s and the faults 488 s. A machine with 2 cores would take about 85 to 95 minutes, inside CI's limit of 120. The figures in the results table above are from the run of 91d25bf and have not been refreshed from this run.
 
 ## Build and check
 
