@@ -64,22 +64,22 @@ def test_reset_of_the_design_leaves_nothing_unknown(tmp_path):
     assert logic.count(text, "reset_unknowns") == 0
 
 
-def test_clocked_synchroniser_is_unknown_until_the_first_edge(tmp_path):
+def patched_search(tmp_path, case):
+    """A copy of trim_search with a test bug of tests/cases applied."""
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(ROOT / "rtl" / "trim_search.sv", copy / "rtl")
-    with open(CASES / "reset_sync_clocked.patch") as patch:
+    with open(CASES / case) as patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(copy)], stdin=patch, check=True)
-    text = logic.simulate("reset", [copy / "rtl" / "trim_search.sv", *RESET_SOURCES], tmp_path)
+    return copy / "rtl" / "trim_search.sv"
+
+
+def test_clocked_synchroniser_is_unknown_until_the_first_edge(tmp_path):
+    text = logic.simulate("reset", [patched_search(tmp_path, "reset_sync_clocked.patch"), *RESET_SOURCES], tmp_path)
     assert logic.count(text, "reset_unknowns") == 3
     assert text.count("after reset assertion") == 3
 
 
 def test_reset_to_another_code_stops_the_reset_test(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "rtl" / "trim_search.sv", copy / "rtl")
-    with open(CASES / "reset_code_eight.patch") as patch:
-        subprocess.run(["patch", "-s", "-p1", "-d", str(copy)], stdin=patch, check=True)
     with pytest.raises(logic.BenchError, match="code 16"):
-        logic.simulate("reset", [copy / "rtl" / "trim_search.sv", *RESET_SOURCES], tmp_path)
+        logic.simulate("reset", [patched_search(tmp_path, "reset_code_eight.patch"), *RESET_SOURCES], tmp_path)

@@ -11,11 +11,12 @@ from conftest import write_wave
 ROOT = Path(__file__).parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 sys.path.insert(0, str(ROOT / "benches" / "model_mismatch"))
+sys.path.insert(0, str(ROOT / "benches" / "im2"))
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import codes  # noqa: E402
 import iip2_csv  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
-import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -206,7 +207,7 @@ def test_table_refuses_a_log_of_another_run(tmp_path):
 @pytest.mark.parametrize("code, high", [(0, set()), (1, {"CODE_ONE"}), (-1, {"CODE_SIGN", "CODE_ONE"}),
                                         (6, {"CODE_FOUR", "CODE_TWO"}), (-7, {"CODE_SIGN", "CODE_FOUR", "CODE_TWO", "CODE_ONE"})])
 def test_code_bits_on_the_deck(code, high):
-    nodes = model.code_nodes(code)
+    nodes = codes.deck_nodes(code)
     assert {name for name, node in nodes.items() if node == "im2_high"} == high
     assert {name for name, node in nodes.items() if node == "0"} == set(nodes) - high
 
@@ -214,7 +215,7 @@ def test_code_bits_on_the_deck(code, high):
 @pytest.mark.parametrize("code", [8, -8, 1.0, "3"])
 def test_code_outside_the_bus_fails(code):
     with pytest.raises(MeasureError):
-        model.code_nodes(code)
+        codes.deck_nodes(code)
 
 
 def test_im2_referred_to_the_tones_product():

@@ -3,9 +3,13 @@
 import cmath
 import csv
 import math
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+from waveform import MeasureError  # noqa: E402
+
 TABLE = ROOT / "tests" / "cases" / "im2_codes.csv"
 LIMIT = 7
 
@@ -14,8 +18,18 @@ LIMIT = 7
 STEP = cmath.rect(21.3e-6, math.radians(178.0))
 
 
-class CodeError(Exception):
+class CodeError(MeasureError):
     pass
+
+
+def deck_nodes(code):
+    """The node that each bit of a code is tied to in the decks that take one (twotone.sp, trim.sp)."""
+    if not isinstance(code, int) or abs(code) > LIMIT:
+        raise CodeError(f"im2 trim code {code!r} is not an integer from -{LIMIT} to +{LIMIT}")
+    level = lambda on: "im2_high" if on else "0"
+    magnitude = abs(code)
+    return {"CODE_SIGN": level(code < 0), "CODE_FOUR": level(magnitude & 4), "CODE_TWO": level(magnitude & 2),
+            "CODE_ONE": level(magnitude & 1)}
 
 
 def best_code(im2, code, step=STEP):

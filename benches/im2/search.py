@@ -27,13 +27,6 @@ def transistor_im2(runner, vdd, header, netlist, code):
     return [abs(pad) for pad in pads[:2]], mismatch.referred(product, pads[:2])
 
 
-def next_code(im2, code):
-    try:
-        return codes.best_code(im2, code)
-    except codes.CodeError as error:
-        raise MeasureError(str(error)) from None
-
-
 def run():
     env = model.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -48,12 +41,12 @@ def run():
     reads = {0: (state["amplitudes"], state["im2"])}
 
     # the search
-    code = next_code(state["im2"], 0)
+    code = codes.best_code(state["im2"], 0)
     for _ in range(MAXIMUM_RUNS):
         if code in reads:
             break
         reads[code] = transistor_im2(runner, vdd, header, netlist, code)
-        code = next_code(reads[code][1], code)
+        code = codes.best_code(reads[code][1], code)
     chosen = min(reads, key=lambda candidate: (abs(reads[candidate][1]), abs(candidate)))
     amplitudes, im2 = reads[chosen]
 
@@ -66,7 +59,7 @@ def run():
 
     figures = {
         "im2_code": chosen,
-        "im2_first_code": next_code(state["im2"], 0),
+        "im2_first_code": codes.best_code(state["im2"], 0),
         "transistor_runs": len(reads),
         "iip2_before_dbm": before["iip2_transistor_dbm"],
         "iip2_after_dbm": mismatch.intercept(amplitudes, gain, abs(im2)),

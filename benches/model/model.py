@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "im2"))
+import codes  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -218,20 +220,10 @@ def gate_figures(wave, vdd, window):
             "gate_n_duty_error_pct": duty_n * 100}
 
 
-def code_nodes(code):
-    """The node that each bit of an im2 trim code (sign and magnitude, -7 to +7) is tied to in twotone.sp."""
-    if not isinstance(code, int) or abs(code) > 7:
-        raise MeasureError(f"im2 trim code {code!r} is not an integer from -7 to +7")
-    level = lambda on: "im2_high" if on else "0"
-    magnitude = abs(code)
-    return {"CODE_SIGN": level(code < 0), "CODE_FOUR": level(magnitude & 4), "CODE_TWO": level(magnitude & 2),
-            "CODE_ONE": level(magnitude & 1)}
-
-
 def twotone_deck(pair, source, values, header, netlist, name=None, wanted=0.0, wanted_hz=F_RF, code=0):
     low, high = PAIRS[pair]["tones"]
-    return spice_deck("twotone", {**values, **code_nodes(code), "TONE": source, "TONE1_HZ": low, "TONE2_HZ": high, "WANTED": wanted,
-                                  "WANTED_HZ": wanted_hz, "STOP": PAIRS[pair]["window"][1] + 2e-9,
+    return spice_deck("twotone", {**values, **codes.deck_nodes(code), "TONE": source, "TONE1_HZ": low,
+                                  "TONE2_HZ": high, "WANTED": wanted, "WANTED_HZ": wanted_hz, "STOP": PAIRS[pair]["window"][1] + 2e-9,
                                   "OUTPUT": f"{name or 'twotone_' + pair}.txt"}, header, netlist)
 
 
@@ -354,7 +346,6 @@ def run(check=False):
     # thread
     pool = ThreadPoolExecutor(max_workers=3) if check else None
     if check:
-        sys.path.insert(0, str(ROOT / "benches" / "im2"))
         import step
         check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
         trim_runs = {code: pool.submit(step.transistor_read, runner, vdd, header, env["SIGNOFF_NETLIST"], code)

@@ -2,7 +2,6 @@
 """IIP2 of one mismatch sample at the im2 trim code that production test gave it: a two-tone run of the whole channel
 on transistors sets the model's switch term and LO duty-cycle error, and the model with them gives the row's IIP2."""
 
-import cmath
 import math
 import os
 import sys
@@ -65,7 +64,7 @@ def referred(product, pads):
 
 def transistor_run(runner, name, values, header, netlist, code):
     """Pad phasors of the tones and the wanted signal, their if phasors and the im2 of a two-tone run at a code."""
-    runner.spice(name, model.spice_deck("twotone", {**values, "OUTPUT": f"{name}.txt", **model.code_nodes(code)},
+    runner.spice(name, model.spice_deck("twotone", {**values, "OUTPUT": f"{name}.txt", **codes.deck_nodes(code)},
                                         header, netlist))
     wave = measure.read_columns(runner.folder / f"{name}.txt", WAVES)
     measure.even_steps(wave["time"], *WINDOW)
@@ -99,13 +98,6 @@ def transistor_values(vdd):
             "WANTED": WANTED_SOURCE, "WANTED_HZ": WANTED_HZ, "STOP": WINDOW[1]}
 
 
-def sample_code():
-    try:
-        return codes.code_for(os.environ.get("SIGNOFF_SEED"))
-    except codes.CodeError as error:
-        raise MeasureError(str(error)) from None
-
-
 def run(code=None):
     """Figures of one sample at its production code, or at the code given."""
     env = model.environment()
@@ -114,7 +106,7 @@ def run(code=None):
     header, control = model.split_header(Path(env["SIGNOFF_HEADER"]).read_text())
     runner = model.Runner(folder, control)
     if code is None:
-        code = sample_code()
+        code = codes.code_for(os.environ.get("SIGNOFF_SEED"))
     return sample(runner, vdd, header, env["SIGNOFF_NETLIST"], code)[0]
 
 
@@ -148,10 +140,7 @@ def sample(runner, vdd, header, netlist, code):
     tone_gains_model = [abs(tone) / level for tone, level in zip(tones_model, amplitudes)]
 
     im2 = referred(product, pads)
-    try:
-        code_error = codes.best_code(im2, code) - code
-    except codes.CodeError as error:
-        raise MeasureError(str(error)) from None
+    code_error = codes.best_code(im2, code) - code
     figures = {
         "iip2_dbm": intercept(amplitudes, 10 ** (gain_db / 20), abs(product_model)),
         "iip2_transistor_dbm": intercept(amplitudes, 10 ** (gain_transistors_db / 20), abs(product)),

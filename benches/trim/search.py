@@ -14,23 +14,19 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import codes  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 
 def run():
     env = model.environment()
     folder = Path(env["SIGNOFF_DIR"])
     header, control = model.split_header(Path(env["SIGNOFF_HEADER"]).read_text())
-    try:
-        code = codes.code_for(os.environ.get("SIGNOFF_SEED"))
-    except codes.CodeError as error:
-        raise MeasureError(str(error)) from None
+    code = codes.code_for(os.environ.get("SIGNOFF_SEED"))
     runner = model.Runner(folder, control)
 
     # the cosimulated search names its library by the project's root
     search = (ROOT / "spice" / "trim_search.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "trim_search.spice").write_text(search)
-    values = {"ROOT": ROOT, **model.code_nodes(code)}
+    values = {"ROOT": ROOT, **codes.deck_nodes(code)}
     runner.spice("trim", model.spice_deck("trim", values, header, env["SIGNOFF_NETLIST"], BENCH))
 
     figures = trim.measure(folder / "trim.txt")

@@ -12,6 +12,13 @@ LIMIT_DBM = 40
 AIMS_DBM = {"median aim": 55, "worst aim": 43}
 
 
+def limit_and_aims(axes):
+    """The specification's limit and the design review's aims over thirty samples, as lines across the plot."""
+    axes.axhline(LIMIT_DBM, color="grey", linestyle=":", label="limit, ten samples")
+    for index, (name, level) in enumerate(AIMS_DBM.items()):
+        axes.axhline(level, color=f"C{index + 2}", linestyle="--", linewidth=0.8, label=name)
+
+
 def read(path):
     rows, failed = [], 0
     with open(path, newline="") as handle:
@@ -31,9 +38,7 @@ def main(source, target):
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot(ranks, [model for _, model in rows], marker="o", linestyle="none", label="model")
     axes.plot(ranks, [transistors for transistors, _ in rows], marker="x", linestyle="none", label="transistors")
-    axes.axhline(LIMIT_DBM, color="grey", linestyle=":", label="limit, ten samples")
-    for index, (name, level) in enumerate(AIMS_DBM.items()):
-        axes.axhline(level, color=f"C{index + 2}", linestyle="--", linewidth=0.8, label=name)
+    limit_and_aims(axes)
     axes.set_xlabel(f"sample, in rising order of the transistor figure ({failed} failed)")
     axes.set_ylabel("IIP2 (dBm)")
     axes.legend(loc="upper left", fontsize=7, ncol=2)

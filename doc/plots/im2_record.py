@@ -2,14 +2,10 @@
 rising order of the figure before (python3 doc/plots/im2_record.py CSV PNG)."""
 import csv
 import sys
+from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-LIMIT_DBM = 40
-AIMS_DBM = {"median aim": 55, "worst aim": 43}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from iip2_record import limit_and_aims, plt  # noqa: E402
 
 
 def read(path):
@@ -33,9 +29,7 @@ def main(source, target):
     axes.plot(ranks, [after for _, after, _ in rows], marker="o", linestyle="none", label="production code")
     for rank, (_, after, code) in zip(ranks, rows):
         axes.annotate(f"{code:+d}", (rank, after), textcoords="offset points", xytext=(0, 4), ha="center", fontsize=5)
-    axes.axhline(LIMIT_DBM, color="grey", linestyle=":", label="limit, ten samples")
-    for index, (name, level) in enumerate(AIMS_DBM.items()):
-        axes.axhline(level, color=f"C{index + 2}", linestyle="--", linewidth=0.8, label=name)
+    limit_and_aims(axes)
     axes.set_xlabel(f"sample, in rising order of IIP2 at code 0 ({failed} failed)")
     axes.set_ylabel("IIP2 on transistors (dBm)")
     axes.legend(loc="upper left", fontsize=7, ncol=2)

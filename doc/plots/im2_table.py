@@ -11,20 +11,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 sys.path.insert(0, str(ROOT / "benches" / "im2"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import codes  # noqa: E402
+from iip2_csv import last_line  # noqa: E402
 from measure import MeasureError, parse_figures  # noqa: E402
 
 COLUMNS = ["im2_code", "iip2_before_dbm", "iip2_after_dbm", "im2_before_uv", "im2_after_uv", "im2_before_phase_deg",
            "transistor_runs", "model_code", "iip2_model_before_dbm"]
 INTEGERS = {"im2_code", "transistor_runs", "model_code"}
-
-
-def last_line(path):
-    try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        return error.strerror
-    return lines[-1] if lines else "empty log"
 
 
 def read(spec):
