@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 91d25bf described under sign-off status. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit 939e39c described under CI time. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -22,31 +22,32 @@ Every figure below comes from the CI run of commit 91d25bf described under sign-
 | startup | max 500 ns | 385.1 ns | ss_cold | 114.9 ns | transistors |
 | power | max 10 mW | 8.41 mW | tt | 1.59 mW | transistors |
 | conversion_gain | min 20 dB | 25.88 dB | ss_cold | 5.88 dB | transistors |
-| offset_after_trim, ten samples | max 4 mV | 1.45 mV | sample 4 | 2.55 mV | transistors |
-| offset_before_trim, ten samples | printed | 0.14 to 6.60 mV | | | transistors |
-| iip2, ten samples | min 40 dBm | 45.51 dBm | sample 5 | 5.51 dB | model |
+| offset_after_trim, ten samples at their IM2 codes | max 4 mV | 1.08 mV | sample 1 | 2.92 mV | transistors |
+| offset_before_trim, ten samples at their IM2 codes | printed | 0.04 to 6.01 mV | | | transistors |
+| iip2, ten samples at their IM2 codes | min 40 dBm | 53.92 dBm | sample 1 | 13.92 dB | model |
 | iip3 | min -12 dBm | -5.56 dBm | ss_cold | 6.44 dB | model |
 | model_agreement | max 1 dB | 0.37 dB | ff_hot | 0.63 dB | model against transistors |
-| tia_phase_margin | min 55 deg | 64.2 deg | ff_hot | 9.2 deg | transistors |
+| tia_phase_margin | min 55 deg | 64.1 deg | ff_hot | 9.1 deg | transistors |
 | cmfb_phase_margin | min 45 deg | 73.1 deg | ff_hot | 28.1 deg | transistors |
 | nf_dsb (stretch, estimate from .noise with held switches) | max 12 dB | 7.24 dB | ss_cold | 4.76 dB | transistors |
 | logic_bench, logic_reset | max 0 | 0 and 0 | | | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, min 0 ns, min 0 ns | 0, 9.73 ns, 0.131 ns | | | stock OpenROAD flow |
 | iip3_transistors (own row, lower of pairs A and C at -40 dBm a tone) | min -12 dBm | -4.66 dBm | ss_cold | 7.34 dB | transistors |
-| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 3.31 dB | ff_hot | missed, open | model against transistors |
+| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 3.33 dB | ff_hot | missed, open | model against transistors |
+| im2_code (own row, each committed code against the code that its run asks for) | -1 to +1 steps | 0 at every sample | | 1 step | transistors |
 | eleven other rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
 
-model_iip3_error reads 0.77 dB at tt and 0.90 dB at ss_cold, and 3.31 dB at ff_hot, where the transistors read -2.21 dBm at pair A and +1.62 dBm at pair C and the model +1.10 dBm at pair A. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
+model_iip3_error reads 0.76 dB at tt and 0.90 dB at ss_cold, and 3.33 dB at ff_hot, where the transistors read -2.21 dBm at pair A and the model +1.12 dBm. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Typical codes of the kept trim have not been applied at ss_cold and ff_hot on mismatch samples.
+IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes (`signoff sim signoff/tumbler_quad.toml model_mismatch` and `trim --corner tt --samples 10 --seed 2`), the iip2 row reads 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw, and the offset after trim 1.84 mV at worst, a margin of 2.16 mV against 2.92 mV. Typical codes of the kept trim have not been applied at ss_cold and ff_hot on mismatch samples, so these margins hold at tt with codes found at tt.
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit 91d25bf with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+`.ci/run` on a clean clone of commit 939e39c with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds one open item of the project's own that is not a row: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
+signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the IM2 trim's typical codes, which have not been run at ss_cold and ff_hot on mismatch samples.
 
-The commits after 91d25bf change only documents.
+The commits after 939e39c change only documents, tests and the scripts that write the records in doc/.
 
 ## CI time
 

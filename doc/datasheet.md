@@ -50,7 +50,7 @@ At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. 
 
 While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from -0.25 mV to +0.25 mV, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.14 to 6.60 mV before trim.
+An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.04 to 6.01 mV before trim at their IM2 codes.
 
 ## Curves
 
@@ -82,7 +82,7 @@ Fundamental and IM3 of the model at tt against the level of each of two tones at
 
 ## Performance
 
-The figures below come from the CI run of commit 91d25bf (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+The figures below come from the CI run of commit 939e39c (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -90,15 +90,15 @@ The figures below come from the CI run of commit 91d25bf (`.ci/run` on a clean c
 | Start-up, supply ramp to settled IF and bias | max 500 | 326 | 385 | 304 | ss_cold | 114.9 | ns | channel, extracted core |
 | Power with the LO running | max 10 | 8.41 | | | tt | 1.59 | mW | channel, extracted core |
 | Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.50 | 25.88 | 26.38 | ss_cold | 5.88 | dB | cg, extracted core |
-| IF offset after trim, ten samples | max 4 | 0.17 to 1.45 | | | sample 4 | 2.55 | mV | trim, extracted core |
-| IF offset before trim, ten samples | printed | 0.14 to 6.60 | | | | | mV | trim, extracted core |
-| IIP2, worst of ten samples | min 40 | 45.51 to 70.38 | | | sample 5 | 5.51 | dBm | model_mismatch, model |
-| IIP2 on transistors, ten samples | printed | 45.36 to 70.33 | | | | | dBm | model_mismatch, extracted core |
-| IIP3 | min -12 | -2.35 | -5.56 | +1.10 | ss_cold | 6.44 | dBm | model, model |
+| IF offset after trim, ten samples at their IM2 codes | max 4 | 0.22 to 1.08 | | | sample 1 | 2.92 | mV | trim, extracted core |
+| IF offset before trim, ten samples at their IM2 codes | printed | 0.04 to 6.01 | | | | | mV | trim, extracted core |
+| IIP2, worst of ten samples at their IM2 codes | min 40 | 53.92 to 76.64 | | | sample 1 | 13.92 | dBm | model_mismatch, model |
+| IIP2 on transistors, ten samples at their IM2 codes | printed | 53.87 to 76.52 | | | | | dBm | model_mismatch, extracted core |
+| IIP3 | min -12 | -2.35 | -5.56 | +1.12 | ss_cold | 6.44 | dBm | model, model |
 | IIP3 on transistors, lower of pairs A and C | min -12 | -1.59 | -4.66 | -2.21 | ss_cold | 7.34 | dBm | model_check, extracted core |
-| Model against transistors, IIP3 at pair A | max 1.5 | 0.77 | 0.90 | 3.31 | ff_hot | missed | dB | model_check, model and extracted core |
+| Model against transistors, IIP3 at pair A | max 1.5 | 0.76 | 0.90 | 3.33 | ff_hot | missed | dB | model_check, model and extracted core |
 | Model against transistors, conversion gain | max 1 | 0.15 | 0.07 | 0.37 | ff_hot | 0.63 | dB | model, model and extracted core |
-| TIA differential phase margin | min 55 | 68.4 | 70.9 | 64.2 | ff_hot | 9.2 | deg | tia_loop, extracted core |
+| TIA differential phase margin | min 55 | 68.3 | 70.8 | 64.1 | ff_hot | 9.1 | deg | tia_loop, extracted core |
 | TIA common-mode phase margin, lower of two loops | min 45 | 73.6 | 75.5 | 73.1 | ff_hot | 28.1 | deg | tia_loop, extracted core |
 | Noise figure, DSB, estimate | max 12, stretch | 6.83 | 7.24 | 6.80 | ss_cold | 4.76 | dB | noise, extracted core |
 | Logic bench failures | max 0 | 0 | | | | 0 | | logic, RTL and model |
@@ -137,9 +137,9 @@ The residual after the search is set by the half step that the search leaves, by
 | half step | 0.5 mV | 0.52 mV at tt (DAC step 1.037 mV, model bench), 0.47 mV at ss_cold and 0.56 mV at ff_hot |
 | comparator | 0.9 mV sigma, 2.6 sigma for the worst of ten | 0.67 mV rms and 1.00 mV at most over ten samples (cmp_offset, schematic) |
 | ripple and noise | 0.3 mV | 0.05 mV peak to peak of the IF difference in the 50 ns after the search (trim run of commit 83f247d); transient noise is not simulated |
-| worst of ten | 3.1 mV | 1.45 mV at sample 4, against 4 mV allowed; 1.91 mV over ten samples of seed 2 (design notes, figures of the kept design) |
+| worst of ten | 3.1 mV | 1.08 mV at sample 1, against 4 mV allowed; 1.84 mV over ten samples of seed 2 (design notes, figures of the kept design) |
 
-The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 4 (3.90 mV before trim) ends at code 9 with 1.45 mV left, and sample 9, whose 6.60 mV before trim is the largest, ends at code 23 with 0.41 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
+Each trim sample runs at its IM2 code, which moves its offset by about -0.27 mV a code before the search. The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 1 (-4.37 mV before trim at IM2 code +1) ends at code 22 with 1.08 mV left, and sample 3, whose 6.01 mV before trim is the largest, ends at code 8 with 0.22 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
 
 ## Model for SoC simulation
 

@@ -994,14 +994,15 @@ The kept design carries both changes of the linearity work and the Miller zero r
 
 At the crossings the differential margin is 61.0, 63.4 and 74.6 degrees (doc/crossings.md). tia_im3 reads -83.7 dBc and offset_multiplier 7.76 at tt.
 
-Against draws other than CI's, on transistors:
+Against draws other than CI's, with the IM2 trim beside the TIA's output stage at each sample's production code (extracted core, other cells from their schematics):
 
 | Draw | Bench | Figures |
 |---|---|---|
-| seed 2, thirty samples | model_mismatch (`make iip2 SEED=2 SAMPLES=30`, run again at commit 87463d8 with the model's defaults of the tt fit) | transistor IIP2 median 51.10 dBm, worst 41.47 dBm; model median 51.17 dBm, worst 41.94 dBm (with the earlier defaults 51.25 and 41.61 dBm, model 51.77 and 42.53 dBm) |
-| seed 2, ten samples | trim (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`) | offset after trim 0.23 to 1.91 mV, before trim 0.28 to 6.43 mV |
-| CI's draw, ten samples | model_mismatch, CI run of c50e89b | model IIP2 45.51 to 70.38 dBm, transistors 45.36 to 70.33 dBm |
+| seed 2, thirty samples | im2_search (`make im2_trim SEED=2 SAMPLES=30`, commit 939e39c's design) | transistor IIP2 at code 0 median 51.37 dBm, worst 41.31 dBm; at the codes median 61.04 dBm, worst 53.68 dBm |
+| seed 2, ten samples | model_mismatch (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`) | IIP2 at the codes 54.76 to 77.40 dBm on the model, 54.64 to 77.02 dBm on transistors; im2_code -1 to +1 |
+| seed 2, ten samples | trim (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`) | offset after trim 0.11 to 1.84 mV, before trim 0.29 to 6.97 mV |
+| CI's draw, ten samples | CI run of 939e39c | IIP2 at the codes 53.92 to 76.64 dBm on the model, 53.87 to 76.52 dBm on transistors; offset after trim 0.22 to 1.08 mV |
 
-The IIP2 of the thirty samples of seed 2 misses the review's aims of a median of +55 dBm and a worst of +43 dBm by 3.90 and 1.53 dB on transistors. Its worst sample (20027) meets the specification's +40 dBm by 1.47 dB on transistors and 1.94 dB on the model, against 5.51 dB on CI's draw. Those aims stand open in signoff/pending, and the IM2 trim (IM2 trim plan, and its review) is the next step.
+The iip2 row's margin is 13.92 dB on CI's draw and 14.76 dB on the model (14.64 dB on transistors) over ten samples of seed 2, and the offset row's margin 2.92 mV on CI's draw and 2.16 mV on seed 2. The thirty samples of seed 2 meet the design review's aims of a median of +55 dBm and a worst of +43 dBm by 6.04 and 10.68 dB on transistors. These margins hold at tt with the codes found at tt. The typical codes of the kept trim have not been run at ss_cold and ff_hot on mismatch samples, which is the check that failed the first trim, and signoff/pending lists it.
 
 The planted fault tia_tail_fingers, on a patched copy at commit f684495, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
