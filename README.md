@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 939e39c described under CI time. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit 939e39c, and the run of f14e433 described under CI time gave the same to the digits printed. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -43,15 +43,15 @@ IIP2 on transistors with the extracted core, at tt, before and after each sample
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit 939e39c with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+`.ci/run` on a clean clone of commit f14e433 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
 signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the IM2 trim's typical codes, which have not been run at ss_cold and ff_hot on mismatch samples.
 
-The commits after 939e39c change only documents, tests and the scripts that write the records in doc/.
+The commits after f14e433 change only documents.
 
 ## CI time
 
-The CI run of commit 939e39c on a clean clone with an empty HOME ended green: mixer_core SIGNOFF PASS, tumbler_quad SIGNOFF OPEN with only model_iip3_error (3.33 dB at ff_hot) failing, as listed in signoff/pending, and all planted faults caught. It took 30.7 minutes of wall time and 165 CPU minutes (9,874 s user and 48 s system) on 8 cores, inside the budget of 35 minutes and 200 CPU minutes; the spec stage took 1,270 s and the faults 488 s. A machine with 2 cores would take about 85 to 95 minutes, inside CI's limit of 120. The figures in the results table above are from the run of 91d25bf and have not been refreshed from this run.
+The CI run of commit f14e433, the head of main after the last change to the benches' code, on a clean clone with an empty HOME ended green: mixer_core SIGNOFF PASS, tumbler_quad SIGNOFF OPEN with only model_iip3_error (3.33 dB at ff_hot) failing, as listed in signoff/pending, and all planted faults caught. It took 33.0 minutes of wall time and 182 CPU minutes (10,863 s user and 54 s system) on 8 cores, inside the budget of 35 minutes and 200 CPU minutes; the spec stage took 1,398 s. A machine with 2 cores would take about 95 to 105 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120. The earlier run of 939e39c, before the benches' code was tidied without a change of figure, took 30.7 minutes and 165 CPU minutes, and every figure in the results table above is the same in both runs to the digits printed there. The IM2 trim adds two two-tone runs a corner to model_check, and this machine's time for the same decks moves by 15 to 30 % from day to day, so the margin to 200 CPU minutes is about 18 minutes.
 
 ## Build and check
 
