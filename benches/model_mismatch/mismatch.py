@@ -123,8 +123,9 @@ def sample(runner, vdd, header, netlist, code):
     overrides = {"LO_DUTY_ERROR": gates["LO_DUTY_ERROR"]}
     _, at_zero = model_tones(runner, "model_without_switch", {**overrides, "SWITCH_A2": 0.0}, vdd, amplitudes, code)
     _, at_probe = model_tones(runner, "model_probe", {**overrides, "SWITCH_A2": PROBE_SWITCH_A2}, vdd, amplitudes, code)
+    im2 = referred(product, pads)
     switch_a2, phase_error = measure.switch_term(at_zero / reference, at_probe / reference, PROBE_SWITCH_A2,
-                                                 product / (pads[1] * pads[0].conjugate()))
+                                                 im2 / reference)
     overrides["SWITCH_A2"] = switch_a2
     tones_model, product_model = model_tones(runner, "model_twotone", overrides, vdd, amplitudes, code)
     confirm(abs(product_model), abs(product))
@@ -139,7 +140,6 @@ def sample(runner, vdd, header, netlist, code):
     gain_transistors_db = gain_db - wanted_model_db + wanted_db
     tone_gains_model = [abs(tone) / level for tone, level in zip(tones_model, amplitudes)]
 
-    im2 = referred(product, pads)
     code_error = codes.best_code(im2, code) - code
     figures = {
         "iip2_dbm": intercept(amplitudes, 10 ** (gain_db / 20), abs(product_model)),

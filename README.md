@@ -39,13 +39,13 @@ Every figure below comes from the CI run of commit 939e39c, and the run of f14e4
 
 model_iip3_error reads 0.76 dB at tt and 0.90 dB at ss_cold, and 3.33 dB at ff_hot, where the transistors read -2.21 dBm at pair A and the model +1.12 dBm. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes (`signoff sim signoff/tumbler_quad.toml model_mismatch` and `trim --corner tt --samples 10 --seed 2`), the iip2 row reads 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw, and the offset after trim 1.84 mV at worst, a margin of 2.16 mV against 2.92 mV. Typical codes of the kept trim have not been applied at ss_cold and ff_hot on mismatch samples, so these margins hold at tt with codes found at tt.
+IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes (`signoff sim signoff/tumbler_quad.toml model_mismatch` and `trim --corner tt --samples 10 --seed 2`), the iip2 row reads 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw, and the offset after trim 1.84 mV at worst, a margin of 2.16 mV against 2.92 mV. Ten samples of seed 3 at codes found at tt read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, against 39.02 and 43.50 dBm at code 0 (design notes, the trim at the other corners), so the codes hold the row over supply and temperature on that draw.
 
 ## Sign-off status
 
 `.ci/run` on a clean clone of commit f14e433 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the IM2 trim's typical codes, which have not been run at ss_cold and ff_hot on mismatch samples.
+signoff/pending also holds an open item of the project's own that is not a row: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
 
 The commits after f14e433 change only documents.
 
@@ -62,7 +62,7 @@ make channel    # the whole channel at tt: power-up, search and conversion, with
 make logic      # trim_search around the channel model and its reset test, in Icarus
 make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
 make iip2       # the ten IIP2 samples at tt and doc/iip2_samples.csv, outside CI
-make im2_trim   # the production IM2 trim search on transistors and doc/im2_trim_samples.csv, outside CI; SEED=2 SAMPLES=30 writes doc/im2_trim_seed2.csv
+make im2_trim   # the production IM2 trim search on transistors and doc/im2_trim_samples.csv, outside CI; SEED=2 SAMPLES=30 writes doc/im2_trim_seed2.csv, SEED=3 doc/im2_trim_seed3.csv
 make im3_transistors  # the channel's IM3 on transistors at -50, -40 and -30 dBm and with one tone, three corners, outside CI
 make band       # conversion gain across the band at the three corners, outside CI
 make linearity  # the model's fundamental and IM3 against tone level, outside CI

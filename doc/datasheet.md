@@ -70,7 +70,7 @@ IIP2 of the model at each of the ten mismatch samples at tt (bench model_mismatc
 
 ![IIP2 of thirty samples of another draw before and after the IM2 trim](im2_trim_seed2.png)
 
-IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on transistors with the extracted core, at code 0 and at each sample's code from the production search (`make im2_trim SEED=2 SAMPLES=30`, doc/im2_trim_seed2.csv). At code 0 the median is 51.37 dBm and the worst 41.31 dBm, and at the codes 61.04 and 53.68 dBm, against the design review's aims of +55 and +43 dBm. The codes run from -7 to +6. The IM2 trim is set once at production test: with rst_n low (the offset DAC at code 16), the LO at 2.44 GHz and two tones of -27 dBm each at 2.460 and 2.464 GHz, the IF at 4 MHz is read against the tones' product at code 0, the code that cancels its part along the step (21.3 uV a code at 178 degrees at tt) is read next, and its neighbour where that reading asks for one, and the code with the least IM2 is kept. The SoC writes the code before it releases rst_n. A code moves the IF offset by about -0.27 mV a step at tt, which the offset search removes. The code has been found at tt only, and typical codes have not yet been run at the other corners on mismatch samples. An earlier record of the same draw without the trim is doc/iip2_seed2.csv (commit 87463d8).
+IIP2 of thirty mismatch samples of seed 2 at tt, a draw other than CI's, on transistors with the extracted core, at code 0 and at each sample's code from the production search (`make im2_trim SEED=2 SAMPLES=30`, doc/im2_trim_seed2.csv). At code 0 the median is 51.37 dBm and the worst 41.31 dBm, and at the codes 61.04 and 53.68 dBm, against the design review's aims of +55 and +43 dBm. The codes run from -7 to +6. The IM2 trim is set once at production test: with rst_n low (the offset DAC at code 16), the LO at 2.44 GHz and two tones of -27 dBm each at 2.460 and 2.464 GHz, the IF at 4 MHz is read against the tones' product at code 0, the code that cancels its part along the step (21.3 uV a code at 178 degrees at tt) is read next, and its neighbour where that reading asks for one, and the code with the least IM2 is kept. The SoC writes the code before it releases rst_n. A code moves the IF offset by about -0.27 mV a step at tt, which the offset search removes. The code is found at tt and held over supply and temperature. Ten samples of seed 3 at their tt codes read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, where the same samples at code 0 read 39.02 and 43.50 dBm (doc/im2_trim_seed3.csv and the design notes, the trim at the other corners). An earlier record of the same draw without the trim is doc/iip2_seed2.csv (commit 87463d8).
 
 ![Tone and IM3 on transistors against tone level](im3_transistors.png)
 

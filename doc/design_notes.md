@@ -902,7 +902,28 @@ The search bench (benches/im2/search.py, `make im2_trim`) runs the production se
 
 Both are on transistors with the extracted core and every other cell from its schematic (doc/im2_trim_samples.csv, doc/im2_trim_seed2.csv and its plot). The trim meets the design review's aims of a median of +55 dBm and a worst of +43 dBm on seed 2 by 6.04 and 10.68 dB. CI's codes are committed in tests/cases/im2_codes.csv, which doc/plots/im2_table.py writes from the search's run, with the codes of seed 2 beside them. Because tia_net, trim_dac and the comparator take new draws behind the trim cell, CI's samples at code 0 are not those of earlier records.
 
-Not run with the kept stacks: typical codes applied at ss_cold and ff_hot on mismatch samples (T8), which the first stacks failed. The kept stacks' step at ss_cold (0.90 times the tt step, 11 degrees apart) predicts that a code found at tt leaves at most about a tenth of its own size behind there, but the samples' own IM2 also moves with the corner, and that run is the next check of the trim.
+### The trim at the other corners
+
+Ten samples of seed 3 were searched at tt (`make im2_trim SEED=3 SAMPLES=10`, run with -j 5, doc/im2_trim_seed3.csv). Their IIP2 moved from a median of 48.04 dBm and a worst of 43.55 dBm at code 0 to 58.11 and 50.25 dBm at the codes, which run from -5 to +6. The model's code lies within one step in 9 of the 10. Sample 30003 is the exception (model -3, search +1), because its IM2 lies 72 degrees off the step's line, where no code removes much of it (62.0 to 59.9 uV).
+
+Those typical codes were then applied at ss_cold and ff_hot (bench model_mismatch, `--seed 3 --samples 10`), beside the same samples at code 0 (a scratch copy of the bench with the code forced to 0, not committed). Every figure is on transistors with the extracted core and the other cells from their schematics, and the IIP2 is the transistors' own (iip2_transistor_dbm).
+
+| Sample | Code | ss_cold, code 0 | ss_cold, at the code | ff_hot, code 0 | ff_hot, at the code |
+|---|---|---|---|---|---|
+| 30001 | -5 | 45.76 | 57.04 | 45.31 | 59.87 |
+| 30002 | +6 | 42.00 | 53.48 | 43.50 | 58.95 |
+| 30003 | +1 | 43.92 | 45.02 | 52.44 | 50.17 |
+| 30004 | -3 | 43.41 | 45.12 | 55.98 | 52.70 |
+| 30005 | -1 | 42.67 | 41.68 | 52.48 | 56.60 |
+| 30006 | +3 | 39.19 | 41.84 | 52.13 | 60.33 |
+| 30007 | +3 | 47.10 | 54.30 | 55.37 | 53.83 |
+| 30008 | -4 | 48.14 | 43.75 | 46.83 | 64.78 |
+| 30009 | -4 | 42.03 | 42.98 | 50.34 | 54.50 |
+| 30010 | -5 | 39.02 | 43.01 | 46.27 | 55.59 |
+| median | | 43.04 | 44.39 | 51.24 | 56.10 |
+| worst | | 39.02 | 41.68 | 43.50 | 50.17 |
+
+Every sample stays above the specification's +40 dBm at both corners with its typical code, and the worst rises at both, from 39.02 to 41.68 dBm at ss_cold and from 43.50 to 50.17 dBm at ff_hot. Two samples at code 0 read below +40 dBm at ss_cold, so an untrimmed die of this draw can miss the row when cold. The trim gains less at ss_cold than at tt, because the samples' IM2 turns with the corner while the step keeps its phase within 11 degrees. At ss_cold the codes that the runs ask for lie 2 to 6 steps from the typical codes in six samples, and sample 30008 falls by 4.39 dB. The model, with each sample's switch term solved at its code, reads 0.55 to 1.00 dB above the transistors at ss_cold and 0.13 to 0.54 dB above at ff_hot. The typical codes hold the row over the corners on this draw, so the first stacks' failure does not recur. The runs took 20 minutes for the search and 13 minutes for the corner runs of the codes, on up to eight cores.
 
 ## Model of the IM3 mechanism
 
