@@ -12,7 +12,7 @@ space := $(subst ,, )
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout channel crossings band plots model_smoke linearity im3_transistors logic flow iip2 im2_trim check test clean
+.PHONY: all netlists cosim layout antenna channel crossings band plots model_smoke linearity im3_transistors logic flow iip2 im2_trim check test clean
 
 all: netlists cosim layout
 
@@ -38,6 +38,16 @@ build/layout/mixer_core.spice: build/layout/mixer_core.gds layout/extract.tcl la
 	cd $(@D) && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
 	@grep -q '^.subckt mixer_core' $(@D)/mixer_core_all.spice || { echo "extraction of mixer_core failed"; exit 1; }
 	$(PYTHON) layout/netlist.py $(@D)/mixer_core_all.spice $@
+
+# the kit's antenna deck on each drawn cell, since signoff's drc leaves antennas aside
+DRAWN := mixer_core
+
+antenna: $(DRAWN:%=build/antenna/%.pass)
+
+build/antenna/%.pass: build/layout/%.gds layout/antenna.py
+	@rm -f $@
+	$(PYTHON) layout/antenna.py $< $* $(@D)/$*
+	touch $@
 
 # committed picture for the readme
 doc/mixer_core_layout.png: build/layout/mixer_core.gds layout/png.py
@@ -148,7 +158,7 @@ im2_trim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all test antenna
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -358,6 +358,20 @@ foreach i {-1 4} {
     set xc [expr {$rx0 + $i * $rpitch}]
     rect poly [expr {$xc - 0.25}] [expr {$yr - 20.43}] [expr {$xc + 0.25}] [expr {$yr + 20.43}]
 }
+
+# antenna diodes right of the resistors: each gm nmos gate net reaches only its
+# couplers and rfb, so no diffusion would drain the charge of the upper metals
+set dparams [dict merge [sg13g2::dantenna_defaults] {w 0.78 l 0.78}]
+foreach d {dant_p dant_n} n {ngate_p ngate_n} dx {9.0 12.0} {
+    set xd [expr {$axis + $dx}]
+    set yd [expr {$yr - 0.75}]
+    place $d dantenna $dparams $xd $yd
+    set xc [expr {$xd + 0.75}]
+    set yc [expr {$yd + 0.75}]
+    rect metal3 [expr {$rx0 + 4 * $rpitch}] [expr {$ry($n) - 0.4}] [expr {$xc + 0.4}] [expr {$ry($n) + 0.4}]
+    rect metal2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$ry($n) + 0.3}]
+    cut via2 $xc $ry($n) 0.1 0.1
+}
 set y [expr {$ry(pgate_n) + 3.0}]
 
 # rf couplers, two rows a side in a common centroid, and the bias decoupling capacitor

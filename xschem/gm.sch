@@ -35,8 +35,14 @@ T {Rf rppd 0.5u x 40u
 C {sg13g2_pr/rppd.sym} 180 -190 0 0 {name=Rb w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {Rb rppd 0.5u x 40u
 20 k: keeps the rf off the bias line} 195 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} 220 150 0 0 {name=Dant model=dantenna l=0.78u w=0.78u spiceprefix=X}
+T {dantenna 0.78u x 0.78u
+antenna: the gate net
+reaches no diffusion} 60 190 0 0 0.2 0.2 {}
 N -360 -300 320 -300 {lab=vdd}
-N -360 300 320 300 {lab=vss}
+N -360 300 220 300 {lab=vss}
+N 220 300 320 300 {lab=vss}
+N 220 180 220 300 {lab=vss}
 N -360 0 -280 0 {lab=in}
 N -280 -180 -280 0 {lab=in}
 N -280 0 -280 60 {lab=in}
@@ -58,7 +64,8 @@ N -200 120 -100 120 {lab=ngate}
 N -100 120 0 120 {lab=ngate}
 N 0 120 100 120 {lab=ngate}
 N 100 120 180 120 {lab=ngate}
-N 180 120 280 120 {lab=ngate}
+N 180 120 220 120 {lab=ngate}
+N 220 120 280 120 {lab=ngate}
 C {lab_wire.sym} 240 120 0 0 {name=l2 sig_type=std_logic lab=ngate}
 N -360 -220 180 -220 {lab=bias}
 N 180 -160 180 -120 {lab=pgate}

@@ -45,7 +45,7 @@ IIP2 on transistors with the extracted core, at tt, before and after each sample
 
 `.ci/run` on a clean clone of commit f14e433 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds an open item of the project's own that is not a row: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A.
+signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the antenna rules, which signoff's DRC leaves aside. Its reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
 
 The commits after f14e433 change only documents.
 
@@ -57,7 +57,7 @@ The CI run of commit f14e433, the head of main after the last change to the benc
 
 ```
 make            # xschem netlists of the leaf cells, the Verilated search logic, and the drawn and extracted mixer_core
-make check      # unit tests of the measurements, then signoff run on each configuration in signoff/
+make check      # unit tests of the measurements, the kit's antenna deck on each drawn cell, then signoff run on each configuration in signoff/
 make channel    # the whole channel at tt: power-up, search and conversion, with its figures
 make logic      # trim_search around the channel model and its reset test, in Icarus
 make flow       # trim_search through the kit's stock OpenROAD flow, with its routing violations and slack
@@ -80,7 +80,7 @@ make plots      # the datasheet's curves from the runs in build/
 | spice/ | tumbler_quad top level and the cosimulation wrapper of trim_search |
 | rtl/ | trim_search, its Verilator build, and the real-number model of the channel with its own testbench |
 | benches/ | ngspice testbenches and their measurement scripts (benches/post), the model benches with the channel's two-tone deck (benches/model, benches/model_mismatch), the Icarus logic bench (benches/logic), the flow script of trim_search (benches/flow), and the configurations of the runs outside CI (crossings.toml, band.toml, linearity.toml) |
-| layout/ | the Magic script of mixer_core, its extraction, and the GDS and netlist repairs |
+| layout/ | the Magic script of mixer_core, its extraction, the GDS and netlist repairs, and the antenna check |
 | tests/ | tests of the measurement, layout and logic scripts, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design notes, design review table, crossing runs, the model's linearity record, the transistor IM3 record, the IIP2 records, and the plots and tables with their generators in doc/plots |

@@ -126,7 +126,7 @@ The project's own block rows, from the design review, were met in the same run.
 | TIA IM3, 0.1 V a tone, through 330 Ohm a side | max -54 | -83.7 | | | tt | 29.7 | dBc | tia_twotone, schematic |
 | Offset multiplier with the LO running | max 10 | 7.76 | | | tt | 2.24 | | offset_mult, extracted core |
 
-mixer_core is signed off on its own as a drawn block: DRC clean, LVS matched, its current row met, and its planted layout fault caught. Four planted faults are caught in all: the gm sink of the bias cell drawn at half its length (row gm_current), the TIA input pair's tail source drawn with a quarter of its fingers (row iip3), a lo_driver unit wired to the other LO phase in the layout (LVS of mixer_core) and a search that decides one bit a cycle (row logic_bench).
+mixer_core is signed off on its own as a drawn block: DRC clean, LVS matched, its current row met, and its planted layout fault caught. Four planted faults are caught in all: the gm sink of the bias cell drawn at half its length (row gm_current), the TIA input pair's tail source drawn with a quarter of its fingers (row iip3), a lo_driver unit wired to the other LO phase in the layout (LVS of mixer_core) and a search that decides one bit a cycle (row logic_bench). The kit's antenna deck, which signoff leaves aside, fails a copy of the core drawn without its antenna diodes.
 
 ## Offset after trim
 
@@ -162,7 +162,7 @@ The defaults are the model bench's fit at tt on the kept design, with QUAD_MODUL
 
 ![mixer_core layout](mixer_core_layout.png)
 
-mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. The other blocks, the IM2 trim cell among them, are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the routes between the blocks are estimated at the top level.
+mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. An antenna diode on each gm NMOS gate net, whose net reaches no diffusion, sits right of the resistors, and the kit's antenna deck finds no violation. The other blocks, the IM2 trim cell among them, are not drawn. They are simulated from their schematics with junction areas and estimated wire loads, and the routes between the blocks are estimated at the top level.
 
 ## Changes from the published architecture
 

@@ -264,6 +264,12 @@ The figures of this section come from the first drawing, before the couplers gre
 
 `signoff run signoff/mixer_core.toml` ended in SIGNOFF PASS: DRC clean, LVS matched (34 devices and 9 ports), 788 fF of wiring capacitance, and the gm side current from 1.17 to 1.34 mA over the three corners. The planted fault (one lo_driver unit on the other phase's gate bar) is caught by LVS.
 
+### Antenna diodes on the gm gates
+
+signoff's DRC leaves the antenna rules aside, and the kit's KLayout antenna deck (run_drc.py with --antenna_only, one thread) found 40 Ant.b violations on each of Metal5, TopMetal1 and TopMetal2 in the drawn core. They sat at the 40 gate fingers of the two gm NMOS, whose nets (ngate_p and ngate_n) reach only the couplers' cap_cmim plates and the rppd Rf, so no diffusion drains the charge that the upper metals collect during processing (a Metal5 ratio of 246 at the first finger). The PMOS gates pass, since their 40 fingers of 4 um by 0.2 um give more gate area. gm now holds a dantenna of 0.78 um by 0.78 um from ngate to vss, reverse biased at the gate's 0.6 V, and the layout places the two diodes right of the resistors on the ngate tracks. The deck then finds no violation, and `make antenna` runs it on each drawn cell as part of `make check`, with a planted case (the diodes left out of a copy of the layout script) that must fail it.
+
+The diodes take no mismatch draw and the extracted transistors keep their order, so CI's samples keep their draws and IM2 codes. On the extracted core at tt, cg reads 26.497 dB against 26.501 dB and gm_bias 22.551 mS against 22.567 mS in the CI run of f14e433. `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS with the diodes, and the core keeps its area of 70,829 um2.
+
 ## Step cap on the extracted core
 
 Once the quad was drawn in two rows, the step cap was compared again on a 150 ns copy of the trim deck (mismatch sample 1 at tt, extracted core, IF difference over 100 to 150 ns before rst_n, trtol 7 except in the reference). The copies ran together with other simulations, so the CPU times compare only roughly. The number of timepoints does not depend on the load.
