@@ -25,23 +25,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no top subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a subcircuit"; rm -f $@; exit 1; }
 
-layout: build/layout/mixer_core.gds build/layout/mixer_core.spice
-
-# magic exits 0 after a tcl error, so its log is checked
-build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
-	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && $(MAGIC) $(abspath layout/mixer_core.tcl) > magic.log 2>&1
-	@! grep -q '^Error' $(@D)/magic.log || { grep '^Error' $(@D)/magic.log; rm -f $@; exit 1; }
-	$(PYTHON) layout/extblock.py $@ $@
-
-build/layout/mixer_core.spice: build/layout/mixer_core.gds layout/extract.tcl layout/netlist.py
-	cd $(@D) && $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
-	@grep -q '^.subckt mixer_core' $(@D)/mixer_core_all.spice || { echo "extraction of mixer_core failed"; exit 1; }
-	$(PYTHON) layout/netlist.py $(@D)/mixer_core_all.spice $@
-
-# the kit's antenna deck on each drawn cell, since signoff's drc leaves antennas aside
+# drawn cells, each built in a folder of its own, since Magic names generated devices by a random suffix
 DRAWN := mixer_core
 
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
+
+# magic exits 0 after a tcl error, so its log is checked
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) $(abspath layout/$*.tcl) > magic.log 2>&1
+	@! grep -q '^Error' build/layout/$*/magic.log || { grep '^Error' build/layout/$*/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/netlist.py
+	cd build/layout/$* && CELL=$* $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
+	@grep -q '^.subckt $* ' build/layout/$*/$*_all.spice || { echo "extraction of $* failed"; exit 1; }
+	$(PYTHON) layout/netlist.py build/layout/$*/$*_all.spice $@
+
+# the kit's antenna deck on each drawn cell, since signoff's drc leaves antennas aside
 antenna: $(DRAWN:%=build/antenna/%.pass)
 
 build/antenna/%.pass: build/layout/%.gds layout/antenna.py

@@ -1,5 +1,6 @@
 drc off
-load mixer_core
+set cell $env(CELL)
+load $cell
 select top cell
 extract no resistance
 extract all
@@ -9,5 +10,5 @@ ext2spice scale off
 ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice subcircuit top on
-ext2spice -o mixer_core_all.spice
+ext2spice -o ${cell}_all.spice
 quit -noprompt
