@@ -31,11 +31,16 @@ DRAWN := mixer_core
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 # magic exits 0 after a tcl error, so its log is checked
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+# a cell whose schematic holds no rppd needs no EXTBlock, and extblock.py refuses it
+build/layout/%.gds: layout/%.tcl layout/extblock.py build/netlist/%.spice
 	rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) $(abspath layout/$*.tcl) > magic.log 2>&1
 	@! grep -q '^Error' build/layout/$*/magic.log || { grep '^Error' build/layout/$*/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
+	if grep -q ' rppd ' build/netlist/$*.spice; then \
+		$(PYTHON) layout/extblock.py build/layout/$*/$*.gds $@; \
+	else \
+		cp build/layout/$*/$*.gds $@; \
+	fi
 
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/netlist.py
 	cd build/layout/$* && CELL=$* $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
