@@ -4,350 +4,596 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -560 0 0 {name=p2 lab=vss}
-C {iopin.sym} -600 -520 0 0 {name=p3 lab=trim4}
-C {iopin.sym} -600 -480 0 0 {name=p4 lab=trim3}
-C {iopin.sym} -600 -440 0 0 {name=p5 lab=trim2}
-C {iopin.sym} -600 -400 0 0 {name=p6 lab=trim1}
-C {iopin.sym} -600 -360 0 0 {name=p7 lab=trim0}
-C {iopin.sym} -600 -320 0 0 {name=p8 lab=half}
-C {iopin.sym} -600 -280 0 0 {name=p9 lab=ib_dac}
-C {iopin.sym} -600 -240 0 0 {name=p10 lab=sum_p}
-C {iopin.sym} -600 -200 0 0 {name=p11 lab=sum_n}
-T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -600 -660 0 0 0.2 0.2 {}
-T {reference} 0 -430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MP0 l=8u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+C {iopin.sym} -350 -580 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -350 240 2 0 {name=p2 lab=vss}
+C {iopin.sym} 640 0 2 0 {name=p3 lab=trim4}
+C {iopin.sym} 1640 0 2 0 {name=p4 lab=trim3}
+C {iopin.sym} 2640 0 2 0 {name=p5 lab=trim2}
+C {iopin.sym} 3640 0 2 0 {name=p6 lab=trim1}
+C {iopin.sym} 4640 0 2 0 {name=p7 lab=trim0}
+C {iopin.sym} 5640 0 2 0 {name=p8 lab=half}
+C {iopin.sym} -350 -680 2 0 {name=p9 lab=ib_dac}
+C {iopin.sym} 7150 340 0 0 {name=p10 lab=sum_p}
+C {iopin.sym} 7150 420 0 0 {name=p11 lab=sum_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=MP0 l=8u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.57p ad=3.4p ps=35.28u pd=33.6u}
-C {lab_pin.sym} 20 -310 0 0 {name=l1 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} -20 -340 0 0 {name=l2 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -340 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {40 unit fingers for 10 uA, so a unit carries 0.25 uA} 40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -340 0 0 {name=C0 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -370 0 0 {name=l5 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 300 -310 0 0 {name=l6 sig_type=std_logic lab=vdd}
-T {150 fF: holds the gate line against bit edges} 320 -400 0 0 0.2 0.2 {}
-T {bit 4, 16 units} 0 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MU4 l=8u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} -100 -630 0 0 {name=C0 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -440 0 0 {name=MU4 l=8u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.53p ad=1.36p ps=15.12u pd=13.44u}
-C {lab_pin.sym} 20 -50 0 0 {name=l7 sig_type=std_logic lab=node4}
-C {lab_pin.sym} -20 -80 0 0 {name=l8 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 -110 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -80 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {16 unit fingers, one device keeps its area sigma} 40 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=MPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -100 0 0 {name=MPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 -50 0 0 {name=l11 sig_type=std_logic lab=bit4_n}
-C {lab_pin.sym} 280 -80 0 0 {name=l12 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 320 -110 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 -80 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MNA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MNA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 -110 0 0 {name=l15 sig_type=std_logic lab=bit4_n}
-C {lab_pin.sym} 580 -80 0 0 {name=l16 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 620 -50 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -80 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=MPB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -100 0 1 {name=MPB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 -50 0 0 {name=l19 sig_type=std_logic lab=bit4}
-C {lab_pin.sym} 880 -80 0 0 {name=l20 sig_type=std_logic lab=bit4_n}
-C {lab_pin.sym} 920 -110 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 -80 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=MNB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 100 0 1 {name=MNB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 -110 0 0 {name=l23 sig_type=std_logic lab=bit4}
-C {lab_pin.sym} 1180 -80 0 0 {name=l24 sig_type=std_logic lab=bit4_n}
-C {lab_pin.sym} 1220 -50 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -80 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -80 0 0 {name=MS4p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=MS4p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 -50 0 0 {name=l27 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1480 -80 0 0 {name=l28 sig_type=std_logic lab=bit4_n}
-C {lab_pin.sym} 1520 -110 0 0 {name=l29 sig_type=std_logic lab=node4}
-C {lab_pin.sym} 1520 -80 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {bit high steers to sum_p} 1540 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -80 0 0 {name=MS4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 1 {name=MS4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 -50 0 0 {name=l31 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1780 -80 0 0 {name=l32 sig_type=std_logic lab=bit4}
-C {lab_pin.sym} 1820 -110 0 0 {name=l33 sig_type=std_logic lab=node4}
-C {lab_pin.sym} 1820 -80 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {bit 3, 8 units} 0 90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MU3 l=8u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -440 0 0 {name=MU3 l=8u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.68p ps=8.4u pd=6.72u}
-C {lab_pin.sym} 20 210 0 0 {name=l35 sig_type=std_logic lab=node3}
-C {lab_pin.sym} -20 180 0 0 {name=l36 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 150 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 180 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {8 unit fingers, one device keeps its area sigma} 40 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -100 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 210 0 0 {name=l39 sig_type=std_logic lab=bit3_n}
-C {lab_pin.sym} 280 180 0 0 {name=l40 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 320 150 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 180 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MNA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 100 0 0 {name=MNA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 150 0 0 {name=l43 sig_type=std_logic lab=bit3_n}
-C {lab_pin.sym} 580 180 0 0 {name=l44 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 620 210 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 180 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 0 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -100 0 1 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 210 0 0 {name=l47 sig_type=std_logic lab=bit3}
-C {lab_pin.sym} 880 180 0 0 {name=l48 sig_type=std_logic lab=bit3_n}
-C {lab_pin.sym} 920 150 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 180 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=MNB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 100 0 1 {name=MNB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 150 0 0 {name=l51 sig_type=std_logic lab=bit3}
-C {lab_pin.sym} 1180 180 0 0 {name=l52 sig_type=std_logic lab=bit3_n}
-C {lab_pin.sym} 1220 210 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 180 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 180 0 0 {name=MS3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MS3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 210 0 0 {name=l55 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1480 180 0 0 {name=l56 sig_type=std_logic lab=bit3_n}
-C {lab_pin.sym} 1520 150 0 0 {name=l57 sig_type=std_logic lab=node3}
-C {lab_pin.sym} 1520 180 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=MS3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 1 {name=MS3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 210 0 0 {name=l59 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1780 180 0 0 {name=l60 sig_type=std_logic lab=bit3}
-C {lab_pin.sym} 1820 150 0 0 {name=l61 sig_type=std_logic lab=node3}
-C {lab_pin.sym} 1820 180 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {bit 2, 4 units} 0 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MU2 l=8u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -440 0 0 {name=MU2 l=8u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.34p ps=5.04u pd=3.36u}
-C {lab_pin.sym} 20 470 0 0 {name=l63 sig_type=std_logic lab=node2}
-C {lab_pin.sym} -20 440 0 0 {name=l64 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 410 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 440 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {4 unit fingers, one device keeps its area sigma} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 440 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -100 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 470 0 0 {name=l67 sig_type=std_logic lab=bit2_n}
-C {lab_pin.sym} 280 440 0 0 {name=l68 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 320 410 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 440 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MNA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 100 0 0 {name=MNA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 410 0 0 {name=l71 sig_type=std_logic lab=bit2_n}
-C {lab_pin.sym} 580 440 0 0 {name=l72 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 620 470 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 440 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -100 0 1 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 470 0 0 {name=l75 sig_type=std_logic lab=bit2}
-C {lab_pin.sym} 880 440 0 0 {name=l76 sig_type=std_logic lab=bit2_n}
-C {lab_pin.sym} 920 410 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 440 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 100 0 1 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 410 0 0 {name=l79 sig_type=std_logic lab=bit2}
-C {lab_pin.sym} 1180 440 0 0 {name=l80 sig_type=std_logic lab=bit2_n}
-C {lab_pin.sym} 1220 470 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 440 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 440 0 0 {name=MS2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 0 0 0 {name=MS2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 470 0 0 {name=l83 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1480 440 0 0 {name=l84 sig_type=std_logic lab=bit2_n}
-C {lab_pin.sym} 1520 410 0 0 {name=l85 sig_type=std_logic lab=node2}
-C {lab_pin.sym} 1520 440 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 440 0 0 {name=MS2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 0 0 1 {name=MS2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 470 0 0 {name=l87 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1780 440 0 0 {name=l88 sig_type=std_logic lab=bit2}
-C {lab_pin.sym} 1820 410 0 0 {name=l89 sig_type=std_logic lab=node2}
-C {lab_pin.sym} 1820 440 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {bit 1, 2 units} 0 610 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MU1 l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -440 0 0 {name=MU1 l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.17p ps=3.36u pd=1.68u}
-C {lab_pin.sym} 20 730 0 0 {name=l91 sig_type=std_logic lab=node1}
-C {lab_pin.sym} -20 700 0 0 {name=l92 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 670 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 700 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {2 unit fingers, one device keeps its area sigma} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -100 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 730 0 0 {name=l95 sig_type=std_logic lab=bit1_n}
-C {lab_pin.sym} 280 700 0 0 {name=l96 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 320 670 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 700 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MNA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 100 0 0 {name=MNA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 670 0 0 {name=l99 sig_type=std_logic lab=bit1_n}
-C {lab_pin.sym} 580 700 0 0 {name=l100 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 620 730 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 700 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4460 -100 0 1 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 730 0 0 {name=l103 sig_type=std_logic lab=bit1}
-C {lab_pin.sym} 880 700 0 0 {name=l104 sig_type=std_logic lab=bit1_n}
-C {lab_pin.sym} 920 670 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 700 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 100 0 1 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 670 0 0 {name=l107 sig_type=std_logic lab=bit1}
-C {lab_pin.sym} 1180 700 0 0 {name=l108 sig_type=std_logic lab=bit1_n}
-C {lab_pin.sym} 1220 730 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 700 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 700 0 0 {name=MS1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3950 0 0 0 {name=MS1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 730 0 0 {name=l111 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1480 700 0 0 {name=l112 sig_type=std_logic lab=bit1_n}
-C {lab_pin.sym} 1520 670 0 0 {name=l113 sig_type=std_logic lab=node1}
-C {lab_pin.sym} 1520 700 0 0 {name=l114 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MS1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4250 0 0 1 {name=MS1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 730 0 0 {name=l115 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1780 700 0 0 {name=l116 sig_type=std_logic lab=bit1}
-C {lab_pin.sym} 1820 670 0 0 {name=l117 sig_type=std_logic lab=node1}
-C {lab_pin.sym} 1820 700 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {bit 0, 1 unit} 0 870 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MU0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5080 -440 0 0 {name=MU0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 990 0 0 {name=l119 sig_type=std_logic lab=node0}
-C {lab_pin.sym} -20 960 0 0 {name=l120 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 930 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 960 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {unit finger 0.5u x 8u: 1.1% current sigma} 40 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 960 0 0 {name=MPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4740 -100 0 0 {name=MPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 990 0 0 {name=l123 sig_type=std_logic lab=bit0_n}
-C {lab_pin.sym} 280 960 0 0 {name=l124 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 320 930 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 960 0 0 {name=l126 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MNA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 100 0 0 {name=MNA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 930 0 0 {name=l127 sig_type=std_logic lab=bit0_n}
-C {lab_pin.sym} 580 960 0 0 {name=l128 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 620 990 0 0 {name=l129 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 960 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=MPB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5460 -100 0 1 {name=MPB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 990 0 0 {name=l131 sig_type=std_logic lab=bit0}
-C {lab_pin.sym} 880 960 0 0 {name=l132 sig_type=std_logic lab=bit0_n}
-C {lab_pin.sym} 920 930 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 960 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MNB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 5460 100 0 1 {name=MNB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 930 0 0 {name=l135 sig_type=std_logic lab=bit0}
-C {lab_pin.sym} 1180 960 0 0 {name=l136 sig_type=std_logic lab=bit0_n}
-C {lab_pin.sym} 1220 990 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 960 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=MS0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4950 0 0 0 {name=MS0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 990 0 0 {name=l139 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1480 960 0 0 {name=l140 sig_type=std_logic lab=bit0_n}
-C {lab_pin.sym} 1520 930 0 0 {name=l141 sig_type=std_logic lab=node0}
-C {lab_pin.sym} 1520 960 0 0 {name=l142 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MS0n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5250 0 0 1 {name=MS0n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 990 0 0 {name=l143 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1780 960 0 0 {name=l144 sig_type=std_logic lab=bit0}
-C {lab_pin.sym} 1820 930 0 0 {name=l145 sig_type=std_logic lab=node0}
-C {lab_pin.sym} 1820 960 0 0 {name=l146 sig_type=std_logic lab=vdd}
-T {half unit} 0 1130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MPH0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6080 -440 0 0 {name=MPH0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 1250 0 0 {name=l147 sig_type=std_logic lab=half_mid}
-C {lab_pin.sym} -20 1220 0 0 {name=l148 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 1190 0 0 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1220 0 0 {name=l150 sig_type=std_logic lab=vdd}
-T {two units stacked give half a unit} 40 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1220 0 0 {name=MPH1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6080 -320 0 0 {name=MPH1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 320 1250 0 0 {name=l151 sig_type=std_logic lab=node_half}
-C {lab_pin.sym} 280 1220 0 0 {name=l152 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 320 1190 0 0 {name=l153 sig_type=std_logic lab=half_mid}
-C {lab_pin.sym} 320 1220 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1220 0 0 {name=MPAH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5740 -100 0 0 {name=MPAH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 1250 0 0 {name=l155 sig_type=std_logic lab=half_n}
-C {lab_pin.sym} 580 1220 0 0 {name=l156 sig_type=std_logic lab=half}
-C {lab_pin.sym} 620 1190 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1220 0 0 {name=l158 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1220 0 0 {name=MNAH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 5740 100 0 0 {name=MNAH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 920 1190 0 0 {name=l159 sig_type=std_logic lab=half_n}
-C {lab_pin.sym} 880 1220 0 0 {name=l160 sig_type=std_logic lab=half}
-C {lab_pin.sym} 920 1250 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1220 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1220 0 0 {name=MPBH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6460 -100 0 1 {name=MPBH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 1250 0 0 {name=l163 sig_type=std_logic lab=half_buf}
-C {lab_pin.sym} 1180 1220 0 0 {name=l164 sig_type=std_logic lab=half_n}
-C {lab_pin.sym} 1220 1190 0 0 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1220 0 0 {name=l166 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1220 0 0 {name=MNBH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 100 0 1 {name=MNBH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1520 1190 0 0 {name=l167 sig_type=std_logic lab=half_buf}
-C {lab_pin.sym} 1480 1220 0 0 {name=l168 sig_type=std_logic lab=half_n}
-C {lab_pin.sym} 1520 1250 0 0 {name=l169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1220 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1220 0 0 {name=MSHp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5950 0 0 0 {name=MSHp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1820 1250 0 0 {name=l171 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 1780 1220 0 0 {name=l172 sig_type=std_logic lab=half_n}
-C {lab_pin.sym} 1820 1190 0 0 {name=l173 sig_type=std_logic lab=node_half}
-C {lab_pin.sym} 1820 1220 0 0 {name=l174 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1220 0 0 {name=MSHn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6250 0 0 1 {name=MSHn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2120 1250 0 0 {name=l175 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 2080 1220 0 0 {name=l176 sig_type=std_logic lab=half_buf}
-C {lab_pin.sym} 2120 1190 0 0 {name=l177 sig_type=std_logic lab=node_half}
-C {lab_pin.sym} 2120 1220 0 0 {name=l178 sig_type=std_logic lab=vdd}
-T {wire loads} 0 1390 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1480 0 0 {name=Cw0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1450 0 0 {name=l179 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 0 1510 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {20f: route to the tia summing nodes} 20 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1480 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 1450 0 0 {name=l181 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 300 1510 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6700 290 2 1 {name=Cw0 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 6900 450 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -350 -840 0 0 0.2 0.2 {}
+T {reference} -350 -760 0 0 0.3 0.3 {}
+T {150 fF: holds the gate line against bit edges} 20 -650 0 0 0.2 0.2 {}
+T {40 unit fingers for 10 uA, so a unit carries 0.25 uA} 340 -330 0 0 0.2 0.2 {}
+T {bit 4, 16 units} 640 -760 0 0 0.3 0.3 {}
+T {16 unit fingers, one device
+keeps its area sigma} 1120 -390 0 0 0.2 0.2 {}
+T {bit high steers to sum_p} 1000 150 0 0 0.2 0.2 {}
+T {bit 3, 8 units} 1640 -760 0 0 0.3 0.3 {}
+T {8 unit fingers, one device
+keeps its area sigma} 2120 -390 0 0 0.2 0.2 {}
+T {bit 2, 4 units} 2640 -760 0 0 0.3 0.3 {}
+T {4 unit fingers, one device
+keeps its area sigma} 3120 -390 0 0 0.2 0.2 {}
+T {bit 1, 2 units} 3640 -760 0 0 0.3 0.3 {}
+T {2 unit fingers, one device
+keeps its area sigma} 4120 -390 0 0 0.2 0.2 {}
+T {bit 0, 1 unit} 4640 -760 0 0 0.3 0.3 {}
+T {unit finger 0.5u x 8u:
+1.1% current sigma} 5120 -390 0 0 0.2 0.2 {}
+T {half unit} 5640 -760 0 0 0.3 0.3 {}
+T {two units stacked
+give half a unit} 6240 -380 0 0 0.2 0.2 {}
+T {wire loads} 6640 500 0 0 0.3 0.3 {}
+T {20f: route to the tia summing nodes} 6640 545 0 0 0.2 0.2 {}
+N -100 -680 -100 -660 {}
+N -100 -600 -100 -580 {}
+N 420 -580 420 -490 {}
+N 420 -490 420 -470 {}
+N 420 -490 530 -490 {}
+N 530 -490 530 -440 {}
+N 530 -440 420 -440 {}
+N 340 -680 340 -440 {}
+N 340 -440 380 -440 {}
+N 340 -440 340 -360 {}
+N 340 -360 420 -360 {}
+N 420 -410 420 -360 {}
+N 1100 -580 1100 -490 {}
+N 1100 -490 1100 -470 {}
+N 1100 -490 1210 -490 {}
+N 1210 -490 1210 -440 {}
+N 1210 -440 1100 -440 {}
+N 1020 -680 1020 -440 {}
+N 1020 -440 1060 -440 {}
+N 1100 -410 1100 -60 {}
+N 970 -60 1100 -60 {}
+N 1100 -60 1230 -60 {}
+N 970 -60 970 -30 {}
+N 1230 -60 1230 -30 {}
+N 970 0 1100 0 {}
+N 1100 0 1230 0 {}
+N 1100 0 1100 60 {}
+N 970 30 970 340 {}
+N 1230 30 1230 420 {}
+N 760 -580 760 -150 {}
+N 760 -150 760 -130 {}
+N 760 -150 870 -150 {}
+N 870 -150 870 -100 {}
+N 870 -100 760 -100 {}
+N 760 130 760 150 {}
+N 760 150 870 150 {}
+N 870 150 870 100 {}
+N 870 100 760 100 {}
+N 760 150 760 240 {}
+N 760 -70 760 0 {}
+N 760 0 760 70 {}
+N 680 -100 680 0 {}
+N 680 0 680 100 {}
+N 680 -100 720 -100 {}
+N 680 100 720 100 {}
+N 640 0 680 0 {}
+N 760 0 900 0 {}
+N 900 0 930 0 {}
+N 900 0 900 -210 {}
+N 900 -210 1520 -210 {}
+N 1520 -210 1520 -100 {}
+N 1440 -580 1440 -150 {}
+N 1440 -150 1440 -130 {}
+N 1440 -150 1330 -150 {}
+N 1330 -150 1330 -100 {}
+N 1330 -100 1440 -100 {}
+N 1440 130 1440 150 {}
+N 1440 150 1330 150 {}
+N 1330 150 1330 100 {}
+N 1330 100 1440 100 {}
+N 1440 150 1440 240 {}
+N 1440 -70 1440 0 {}
+N 1440 0 1440 70 {}
+N 1520 -100 1520 100 {}
+N 1520 -100 1480 -100 {}
+N 1520 100 1480 100 {}
+N 1440 0 1270 0 {}
+N 2100 -580 2100 -490 {}
+N 2100 -490 2100 -470 {}
+N 2100 -490 2210 -490 {}
+N 2210 -490 2210 -440 {}
+N 2210 -440 2100 -440 {}
+N 2020 -680 2020 -440 {}
+N 2020 -440 2060 -440 {}
+N 2100 -410 2100 -60 {}
+N 1970 -60 2100 -60 {}
+N 2100 -60 2230 -60 {}
+N 1970 -60 1970 -30 {}
+N 2230 -60 2230 -30 {}
+N 1970 0 2100 0 {}
+N 2100 0 2230 0 {}
+N 2100 0 2100 60 {}
+N 1970 30 1970 340 {}
+N 2230 30 2230 420 {}
+N 1760 -580 1760 -150 {}
+N 1760 -150 1760 -130 {}
+N 1760 -150 1870 -150 {}
+N 1870 -150 1870 -100 {}
+N 1870 -100 1760 -100 {}
+N 1760 130 1760 150 {}
+N 1760 150 1870 150 {}
+N 1870 150 1870 100 {}
+N 1870 100 1760 100 {}
+N 1760 150 1760 240 {}
+N 1760 -70 1760 0 {}
+N 1760 0 1760 70 {}
+N 1680 -100 1680 0 {}
+N 1680 0 1680 100 {}
+N 1680 -100 1720 -100 {}
+N 1680 100 1720 100 {}
+N 1640 0 1680 0 {}
+N 1760 0 1900 0 {}
+N 1900 0 1930 0 {}
+N 1900 0 1900 -210 {}
+N 1900 -210 2520 -210 {}
+N 2520 -210 2520 -100 {}
+N 2440 -580 2440 -150 {}
+N 2440 -150 2440 -130 {}
+N 2440 -150 2330 -150 {}
+N 2330 -150 2330 -100 {}
+N 2330 -100 2440 -100 {}
+N 2440 130 2440 150 {}
+N 2440 150 2330 150 {}
+N 2330 150 2330 100 {}
+N 2330 100 2440 100 {}
+N 2440 150 2440 240 {}
+N 2440 -70 2440 0 {}
+N 2440 0 2440 70 {}
+N 2520 -100 2520 100 {}
+N 2520 -100 2480 -100 {}
+N 2520 100 2480 100 {}
+N 2440 0 2270 0 {}
+N 3100 -580 3100 -490 {}
+N 3100 -490 3100 -470 {}
+N 3100 -490 3210 -490 {}
+N 3210 -490 3210 -440 {}
+N 3210 -440 3100 -440 {}
+N 3020 -680 3020 -440 {}
+N 3020 -440 3060 -440 {}
+N 3100 -410 3100 -60 {}
+N 2970 -60 3100 -60 {}
+N 3100 -60 3230 -60 {}
+N 2970 -60 2970 -30 {}
+N 3230 -60 3230 -30 {}
+N 2970 0 3100 0 {}
+N 3100 0 3230 0 {}
+N 3100 0 3100 60 {}
+N 2970 30 2970 340 {}
+N 3230 30 3230 420 {}
+N 2760 -580 2760 -150 {}
+N 2760 -150 2760 -130 {}
+N 2760 -150 2870 -150 {}
+N 2870 -150 2870 -100 {}
+N 2870 -100 2760 -100 {}
+N 2760 130 2760 150 {}
+N 2760 150 2870 150 {}
+N 2870 150 2870 100 {}
+N 2870 100 2760 100 {}
+N 2760 150 2760 240 {}
+N 2760 -70 2760 0 {}
+N 2760 0 2760 70 {}
+N 2680 -100 2680 0 {}
+N 2680 0 2680 100 {}
+N 2680 -100 2720 -100 {}
+N 2680 100 2720 100 {}
+N 2640 0 2680 0 {}
+N 2760 0 2900 0 {}
+N 2900 0 2930 0 {}
+N 2900 0 2900 -210 {}
+N 2900 -210 3520 -210 {}
+N 3520 -210 3520 -100 {}
+N 3440 -580 3440 -150 {}
+N 3440 -150 3440 -130 {}
+N 3440 -150 3330 -150 {}
+N 3330 -150 3330 -100 {}
+N 3330 -100 3440 -100 {}
+N 3440 130 3440 150 {}
+N 3440 150 3330 150 {}
+N 3330 150 3330 100 {}
+N 3330 100 3440 100 {}
+N 3440 150 3440 240 {}
+N 3440 -70 3440 0 {}
+N 3440 0 3440 70 {}
+N 3520 -100 3520 100 {}
+N 3520 -100 3480 -100 {}
+N 3520 100 3480 100 {}
+N 3440 0 3270 0 {}
+N 4100 -580 4100 -490 {}
+N 4100 -490 4100 -470 {}
+N 4100 -490 4210 -490 {}
+N 4210 -490 4210 -440 {}
+N 4210 -440 4100 -440 {}
+N 4020 -680 4020 -440 {}
+N 4020 -440 4060 -440 {}
+N 4100 -410 4100 -60 {}
+N 3970 -60 4100 -60 {}
+N 4100 -60 4230 -60 {}
+N 3970 -60 3970 -30 {}
+N 4230 -60 4230 -30 {}
+N 3970 0 4100 0 {}
+N 4100 0 4230 0 {}
+N 4100 0 4100 60 {}
+N 3970 30 3970 340 {}
+N 4230 30 4230 420 {}
+N 3760 -580 3760 -150 {}
+N 3760 -150 3760 -130 {}
+N 3760 -150 3870 -150 {}
+N 3870 -150 3870 -100 {}
+N 3870 -100 3760 -100 {}
+N 3760 130 3760 150 {}
+N 3760 150 3870 150 {}
+N 3870 150 3870 100 {}
+N 3870 100 3760 100 {}
+N 3760 150 3760 240 {}
+N 3760 -70 3760 0 {}
+N 3760 0 3760 70 {}
+N 3680 -100 3680 0 {}
+N 3680 0 3680 100 {}
+N 3680 -100 3720 -100 {}
+N 3680 100 3720 100 {}
+N 3640 0 3680 0 {}
+N 3760 0 3900 0 {}
+N 3900 0 3930 0 {}
+N 3900 0 3900 -210 {}
+N 3900 -210 4520 -210 {}
+N 4520 -210 4520 -100 {}
+N 4440 -580 4440 -150 {}
+N 4440 -150 4440 -130 {}
+N 4440 -150 4330 -150 {}
+N 4330 -150 4330 -100 {}
+N 4330 -100 4440 -100 {}
+N 4440 130 4440 150 {}
+N 4440 150 4330 150 {}
+N 4330 150 4330 100 {}
+N 4330 100 4440 100 {}
+N 4440 150 4440 240 {}
+N 4440 -70 4440 0 {}
+N 4440 0 4440 70 {}
+N 4520 -100 4520 100 {}
+N 4520 -100 4480 -100 {}
+N 4520 100 4480 100 {}
+N 4440 0 4270 0 {}
+N 5100 -580 5100 -490 {}
+N 5100 -490 5100 -470 {}
+N 5100 -490 5210 -490 {}
+N 5210 -490 5210 -440 {}
+N 5210 -440 5100 -440 {}
+N 5020 -680 5020 -440 {}
+N 5020 -440 5060 -440 {}
+N 5100 -410 5100 -60 {}
+N 4970 -60 5100 -60 {}
+N 5100 -60 5230 -60 {}
+N 4970 -60 4970 -30 {}
+N 5230 -60 5230 -30 {}
+N 4970 0 5100 0 {}
+N 5100 0 5230 0 {}
+N 5100 0 5100 60 {}
+N 4970 30 4970 340 {}
+N 5230 30 5230 420 {}
+N 4760 -580 4760 -150 {}
+N 4760 -150 4760 -130 {}
+N 4760 -150 4870 -150 {}
+N 4870 -150 4870 -100 {}
+N 4870 -100 4760 -100 {}
+N 4760 130 4760 150 {}
+N 4760 150 4870 150 {}
+N 4870 150 4870 100 {}
+N 4870 100 4760 100 {}
+N 4760 150 4760 240 {}
+N 4760 -70 4760 0 {}
+N 4760 0 4760 70 {}
+N 4680 -100 4680 0 {}
+N 4680 0 4680 100 {}
+N 4680 -100 4720 -100 {}
+N 4680 100 4720 100 {}
+N 4640 0 4680 0 {}
+N 4760 0 4900 0 {}
+N 4900 0 4930 0 {}
+N 4900 0 4900 -210 {}
+N 4900 -210 5520 -210 {}
+N 5520 -210 5520 -100 {}
+N 5440 -580 5440 -150 {}
+N 5440 -150 5440 -130 {}
+N 5440 -150 5330 -150 {}
+N 5330 -150 5330 -100 {}
+N 5330 -100 5440 -100 {}
+N 5440 130 5440 150 {}
+N 5440 150 5330 150 {}
+N 5330 150 5330 100 {}
+N 5330 100 5440 100 {}
+N 5440 150 5440 240 {}
+N 5440 -70 5440 0 {}
+N 5440 0 5440 70 {}
+N 5520 -100 5520 100 {}
+N 5520 -100 5480 -100 {}
+N 5520 100 5480 100 {}
+N 5440 0 5270 0 {}
+N 6100 -580 6100 -490 {}
+N 6100 -490 6100 -470 {}
+N 6100 -490 6210 -490 {}
+N 6210 -490 6210 -440 {}
+N 6210 -440 6100 -440 {}
+N 6020 -680 6020 -440 {}
+N 6020 -440 6060 -440 {}
+N 6100 -410 6100 -350 {}
+N 6020 -440 6020 -320 {}
+N 6020 -320 6060 -320 {}
+N 6100 -320 6210 -320 {}
+N 6210 -320 6210 -440 {}
+N 6100 -290 6100 -60 {}
+N 5970 -60 6100 -60 {}
+N 6100 -60 6230 -60 {}
+N 5970 -60 5970 -30 {}
+N 6230 -60 6230 -30 {}
+N 5970 0 6100 0 {}
+N 6100 0 6230 0 {}
+N 6100 0 6100 60 {}
+N 5970 30 5970 340 {}
+N 6230 30 6230 420 {}
+N 5760 -580 5760 -150 {}
+N 5760 -150 5760 -130 {}
+N 5760 -150 5870 -150 {}
+N 5870 -150 5870 -100 {}
+N 5870 -100 5760 -100 {}
+N 5760 130 5760 150 {}
+N 5760 150 5870 150 {}
+N 5870 150 5870 100 {}
+N 5870 100 5760 100 {}
+N 5760 150 5760 240 {}
+N 5760 -70 5760 0 {}
+N 5760 0 5760 70 {}
+N 5680 -100 5680 0 {}
+N 5680 0 5680 100 {}
+N 5680 -100 5720 -100 {}
+N 5680 100 5720 100 {}
+N 5640 0 5680 0 {}
+N 5760 0 5900 0 {}
+N 5900 0 5930 0 {}
+N 5900 0 5900 -210 {}
+N 5900 -210 6520 -210 {}
+N 6520 -210 6520 -100 {}
+N 6440 -580 6440 -150 {}
+N 6440 -150 6440 -130 {}
+N 6440 -150 6330 -150 {}
+N 6330 -150 6330 -100 {}
+N 6330 -100 6440 -100 {}
+N 6440 130 6440 150 {}
+N 6440 150 6330 150 {}
+N 6330 150 6330 100 {}
+N 6330 100 6440 100 {}
+N 6440 150 6440 240 {}
+N 6440 -70 6440 0 {}
+N 6440 0 6440 70 {}
+N 6520 -100 6520 100 {}
+N 6520 -100 6480 -100 {}
+N 6520 100 6480 100 {}
+N 6440 0 6270 0 {}
+N 6700 240 6700 260 {}
+N 6700 320 6700 340 {}
+N -350 -580 -100 -580 {lab=vdd}
+N -100 -580 420 -580 {lab=vdd}
+N 420 -580 760 -580 {lab=vdd}
+N 760 -580 1100 -580 {lab=vdd}
+N 1100 -580 1440 -580 {lab=vdd}
+N 1440 -580 1760 -580 {lab=vdd}
+N 1760 -580 2100 -580 {lab=vdd}
+N 2100 -580 2440 -580 {lab=vdd}
+N 2440 -580 2760 -580 {lab=vdd}
+N 2760 -580 3100 -580 {lab=vdd}
+N 3100 -580 3440 -580 {lab=vdd}
+N 3440 -580 3760 -580 {lab=vdd}
+N 3760 -580 4100 -580 {lab=vdd}
+N 4100 -580 4440 -580 {lab=vdd}
+N 4440 -580 4760 -580 {lab=vdd}
+N 4760 -580 5100 -580 {lab=vdd}
+N 5100 -580 5440 -580 {lab=vdd}
+N 5440 -580 5760 -580 {lab=vdd}
+N 5760 -580 6100 -580 {lab=vdd}
+N 6100 -580 6440 -580 {lab=vdd}
+N -350 -680 -100 -680 {lab=ib_dac}
+N -100 -680 340 -680 {lab=ib_dac}
+N 340 -680 1020 -680 {lab=ib_dac}
+N 1020 -680 2020 -680 {lab=ib_dac}
+N 2020 -680 3020 -680 {lab=ib_dac}
+N 3020 -680 4020 -680 {lab=ib_dac}
+N 4020 -680 5020 -680 {lab=ib_dac}
+N 5020 -680 6020 -680 {lab=ib_dac}
+N -350 240 760 240 {lab=vss}
+N 760 240 1440 240 {lab=vss}
+N 1440 240 1760 240 {lab=vss}
+N 1760 240 2440 240 {lab=vss}
+N 2440 240 2760 240 {lab=vss}
+N 2760 240 3440 240 {lab=vss}
+N 3440 240 3760 240 {lab=vss}
+N 3760 240 4440 240 {lab=vss}
+N 4440 240 4760 240 {lab=vss}
+N 4760 240 5440 240 {lab=vss}
+N 5440 240 5760 240 {lab=vss}
+N 5760 240 6440 240 {lab=vss}
+N 6440 240 6700 240 {lab=vss}
+N 970 340 1970 340 {lab=sum_p}
+N 1970 340 2970 340 {lab=sum_p}
+N 2970 340 3970 340 {lab=sum_p}
+N 3970 340 4970 340 {lab=sum_p}
+N 4970 340 5970 340 {lab=sum_p}
+N 5970 340 6700 340 {lab=sum_p}
+N 6700 340 7150 340 {lab=sum_p}
+N 1230 420 2230 420 {lab=sum_n}
+N 2230 420 3230 420 {lab=sum_n}
+N 3230 420 4230 420 {lab=sum_n}
+N 4230 420 5230 420 {lab=sum_n}
+N 5230 420 6230 420 {lab=sum_n}
+N 6230 420 6900 420 {lab=sum_n}
+N 6900 420 7150 420 {lab=sum_n}
+C {lab_pin.sym} 1100 60 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1340 -210 0 0 {name=l2 sig_type=std_logic lab=bit4_n}
+C {lab_pin.sym} 2100 60 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 2340 -210 0 0 {name=l4 sig_type=std_logic lab=bit3_n}
+C {lab_pin.sym} 3100 60 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 3340 -210 0 0 {name=l6 sig_type=std_logic lab=bit2_n}
+C {lab_pin.sym} 4100 60 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 4340 -210 0 0 {name=l8 sig_type=std_logic lab=bit1_n}
+C {lab_pin.sym} 5100 60 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 5340 -210 0 0 {name=l10 sig_type=std_logic lab=bit0_n}
+C {lab_pin.sym} 6100 60 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 6340 -210 0 0 {name=l12 sig_type=std_logic lab=half_n}
+C {lab_pin.sym} 6900 480 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 3700 -680 0 0 {name=l14 sig_type=std_logic lab=ib_dac}
+C {lab_wire.sym} 3700 -580 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 3700 240 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 3700 340 0 0 {name=l17 sig_type=std_logic lab=sum_p}
+C {lab_wire.sym} 3700 420 0 0 {name=l18 sig_type=std_logic lab=sum_n}
