@@ -270,6 +270,26 @@ signoff's DRC leaves the antenna rules aside, and the kit's KLayout antenna deck
 
 The diodes take no mismatch draw and the extracted transistors keep their order, so CI's samples keep their draws and IM2 codes. On the extracted core at tt, cg reads 26.497 dB against 26.501 dB and gm_bias 22.551 mS against 22.567 mS in the CI run of f14e433. `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS with the diodes, and the core keeps its area of 70,829 um2.
 
+## Wired schematics of the undrawn cells
+
+The leaf sheets of the cells that are not yet drawn were first entered with a net label at every device pin. They are now wired circuits on the pattern of the core sheets, with each inverter's PMOS over its NMOS, differential halves mirrored about the sheet's axis, and labels only at ports and on long nets. Each sheet kept its instance lines in the same order with the same names and parameters, and only their coordinates, rotations and the wires changed, because the kit's mismatch draws follow the order of the devices in the netlist and the committed IM2 trim codes belong to the present draw. Internal nets lost their names (node0, bit0, pgate_p and the like become net1, net2), and no bench, test or document refers to them.
+
+Each redrawn netlist was compared with the netlist of the sheet before (xschem writes the top .subckt line commented out, so netgen ran on copies with it restored), and one bench of the cell was run at tt before and after the change:
+
+| Cell | Wires before and after | Labels before and after | Device lines, same order | netgen | Bench at tt, before and after |
+|---|---|---|---|---|---|
+| comparator | 0, 329 | 152, 25 | 41 of 41 | circuits match uniquely | cmp_offset, samples 1 and 2: 0.600067 and -0.799984 mV, identical |
+| lo_buffer | 25, 286 | 130, 1 | 40 of 40 | circuits match uniquely | lo_gates, nominal and samples 1 and 2: duty error 0.454739, 0.50708 and 1.16276 %, identical |
+| trim_dac | 0, 404 | 182, 18 | 47 of 47 | circuits match uniquely | dac_search: code 10, residual -0.44005 mV; trim samples 1 and 2: 1.0839 and 0.396843 mV after trim, identical |
+| bias | 0, 92 | 42, 1 | 13 of 13 | circuits match uniquely | gm_bias: 1.30433 mA and 22.5672 mS, identical |
+| tia_net | 0, 71 | 36, 0 | 16 of 16 | circuits match uniquely | with tia_amp and tia below |
+| tia_amp | 0, 215 | 142, 24 | 91 of 91 | circuits match uniquely | tia_loop: 68.271 degrees at 13.5004 MHz, identical |
+| tia | 0, 28 | 22, 5 | 109 of 109 with its subcells | circuits match uniquely | model_mismatch, CI's samples 1 and 2: 53.9195 and 56.8241 dBm at codes +1 and -3, identical |
+
+The waveform dumps of these runs were identical byte for byte. The planted faults of the bias cell (the gm sink at half its length) and of tia_amp (the input pair's tail at a quarter of its fingers) were rewritten for the wired sheets and change the same device lines. netgen leaves the wire-load capacitors out of its comparison, so each instance's nets were also compared one to one.
+
+Reading the sheets turned up a few points that were left as they are: several small devices carry no size reason (the comparator's NAND latch, output inverter and clock buffer, the DAC's switch drivers and switches, and M5A, M5B and M7A to M7C of tia_amp), the DAC and bias sheets take 0.34 um for every diffusion strip where the core sheets take 0.38 um for shared inner strips, and the DAC's half step comes from MPH0 in series with MPH1, whose bulk sits at vdd, so it is not exactly half a unit.
+
 ## Step cap on the extracted core
 
 Once the quad was drawn in two rows, the step cap was compared again on a 150 ns copy of the trim deck (mismatch sample 1 at tt, extracted core, IF difference over 100 to 150 ns before rst_n, trtol 7 except in the reference). The copies ran together with other simulations, so the CPU times compare only roughly. The number of timepoints does not depend on the load.
