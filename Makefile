@@ -26,7 +26,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a subcircuit"; rm -f $@; exit 1; }
 
 # drawn cells, each built in a folder of its own, since Magic names generated devices by a random suffix
-DRAWN := mixer_core
+DRAWN := mixer_core bias
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
