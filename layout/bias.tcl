@@ -218,22 +218,12 @@ set x 0.0
 foreach n $buscols {
     set bw [expr {[dict exists $wide $n] ? [dict get $wide $n] : 0.6}]
     set bus($n) [list $x [expr {$x + $bw}]]
-    set x [expr {$x + $bw + 2.0}]
+    set x [expr {$x + $bw + 1.0}]
 }
-set x0 [expr {$x + 3.0}]
-set axis [expr {$x0 + 32.0}]
 
-# nmos mirror: the reference MN0 in the middle of the five sinks, the gm and
-# dac sinks beside it and the comparator sink at the far end
-set y 0.0
-set sinks {ib_lo ib_dac nref ib_gm ib_tia ib_cmp}
-set y [row mn sg13_lv_nmos 2.0 4.0 $sinks {vss} $sinks nref $axis $y]
-
-# pmos mirror, MP0 MP1 MP1 MP0 in units of two fingers
-set y [row mp sg13_lv_pmos 2.0 2.0 {ibias nref nref ibias} {nref vdd ibias} {} ibias $axis $y]
-
-# vcm divider between poly dummies; R4 takes a middle place, since one unit
-# cannot share the centroid of the other three
+# vcm divider between the bus and the rows, between poly dummies; R4 takes a
+# middle place, since one unit cannot share the centroid of the other three.
+# Its tracks lie below and above every hook of the rows, which cross it on metal3.
 set rnames {R1 R2 R4 R3}
 set rtop {vdd net2 vss net2}
 set rbot {net1 net1 vcm vcm}
@@ -242,9 +232,9 @@ set rpitch 2.0
 set toptracks {vdd net2 vss}
 set bottracks {net1 vcm}
 set rhalf [expr {$rlen / 2 + 0.43}]
-set ybt [expr {$y + 0.5}]
+set ybt 0.5
 set yr [expr {$ybt + 1.5 * [llength $bottracks] + 1.0 + $rhalf}]
-set rx0 [expr {$axis - 1.5 * $rpitch}]
+set rx0 [expr {$x + 4.0}]
 foreach n $bottracks i {0 1} {
     set ry($n) [expr {$ybt + 0.4 + 1.5 * $i}]
 }
@@ -272,7 +262,18 @@ foreach i {-1 4} {
     set xc [expr {$rx0 + $i * $rpitch}]
     rect poly [expr {$xc - 0.25}] [expr {$yr - $rhalf}] [expr {$xc + 0.25}] [expr {$yr + $rhalf}]
 }
-set y [expr {$ry(vss) + 1.5}]
+set axis [expr {$rx0 + 4 * $rpitch + 3.0 + 32.0}]
+
+# nmos mirror: the reference MN0 in the middle of the five sinks, the gm and
+# dac sinks beside it and the comparator sink at the far end. Under the row the
+# nref track lies lowest, next to the tie and the quiet dac line, and the
+# comparator's line, which its latch kicks, lies farthest from nref and ib_gm.
+set y [expr {$ry(vcm) + 1.5}]
+set y [row mn sg13_lv_nmos 2.0 4.0 {ib_lo ib_dac nref ib_gm ib_tia ib_cmp} \
+    {vss} {ib_cmp ib_lo ib_tia ib_gm ib_dac nref} nref $axis $y]
+
+# pmos mirror, MP0 MP1 MP1 MP0 in units of two fingers
+set y [row mp sg13_lv_pmos 2.0 2.0 {ibias nref nref ibias} {nref vdd ibias} {} ibias $axis $y]
 
 # C1 as two units of 28.27 um, top plates on vcm
 set cw 28.27
