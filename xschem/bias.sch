@@ -41,9 +41,7 @@ C {sg13g2_pr/rppd.sym} 2400 -350 0 0 {name=R1 w=5e-07 l=4.8e-05 model=rppd body=
 C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=R2 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2400 -150 0 0 {name=R3 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2400 -50 0 0 {name=R4 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=C1a model=cap_cmim w=28.27e-6 l=28.27e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2120 -50 0 0 {name=C1b model=cap_cmim w=28.27e-6 l=28.27e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=0"}
+C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=C1 model=cap_cmim w=4e-05 l=4e-05 m=1 spiceprefix=X}
 T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -400 -620 0 0 0.2 0.2 {}
 T {reference} -400 -530 0 0 0.3 0.3 {}
 T {w 8u l 2u: low overdrive, headroom for the soc sink} -380 -190 0 0 0.2 0.2 {}
@@ -54,8 +52,8 @@ T {no cascode: pins sit near 0.44 V at ss_cold} 590 -490 0 0 0.2 0.2 {}
 T {vcm divider} 2050 -530 0 0 0.3 0.3 {}
 T {three units over one, 25k each} 2180 -360 0 0 0.2 0.2 {}
 T {2.4 pF: pole near 3.5 MHz} 2215 0 0 0 0.2 0.2 {}
-T {two units of 28.27u, as the generator draws at most 30u a side} 2215 30 0 0 0.2 0.2 {}
-T {C1b has mm_ok=0, so the draws of every later device stay as they were with one C1} 2215 60 0 0 0.2 0.2 {}
+T {drawn as two units of 28.27u in parallel,
+as the generator draws at most 30u a side} 2215 30 0 0 0.2 0.2 {}
 N -20 -450 -20 -350 {}
 N -20 -350 -20 -330 {}
 N -20 -350 -130 -350 {}
