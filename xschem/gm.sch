@@ -76,14 +76,14 @@ N 180 0 320 0 {lab=out}
 N 180 90 180 120 {lab=ngate}
 N 320 -300 320 -170 {lab=vdd}
 N 320 -170 320 -150 {lab=vdd}
-N 320 -120 430 -120 {lab=vdd}
-N 430 -170 430 -120 {lab=vdd}
-N 320 -170 430 -170 {lab=vdd}
+N 320 -120 329 -120 {lab=vdd}
+N 329 -120 329 -170 {lab=vdd}
+N 329 -170 320 -170 {lab=vdd}
 N 320 -90 320 0 {lab=out}
 N 320 0 320 90 {lab=out}
 N 320 0 640 0 {lab=out}
 N 320 150 320 170 {lab=vss}
 N 320 170 320 300 {lab=vss}
-N 320 120 430 120 {lab=vss}
-N 430 120 430 170 {lab=vss}
-N 320 170 430 170 {lab=vss}
+N 320 120 329 120 {lab=vss}
+N 329 120 329 170 {lab=vss}
+N 329 170 320 170 {lab=vss}

@@ -22,14 +22,14 @@ N -40 200 220 200 {lab=vss}
 C {lab_pin.sym} -40 200 0 0 {name=l12 sig_type=std_logic lab=vss}
 N 220 -200 220 -150 {lab=vdd}
 N 220 -150 220 -130 {lab=vdd}
-N 220 -100 350 -100 {lab=vdd}
-N 350 -150 350 -100 {lab=vdd}
-N 220 -150 350 -150 {lab=vdd}
+N 220 -100 229 -100 {lab=vdd}
+N 229 -100 229 -150 {lab=vdd}
+N 229 -150 220 -150 {lab=vdd}
 N 220 130 220 150 {lab=vss}
 N 220 150 220 200 {lab=vss}
-N 220 100 350 100 {lab=vss}
-N 350 100 350 150 {lab=vss}
-N 220 150 350 150 {lab=vss}
+N 220 100 229 100 {lab=vss}
+N 229 100 229 150 {lab=vss}
+N 229 150 220 150 {lab=vss}
 N -40 0 120 0 {lab=in_p}
 N 120 -100 120 0 {lab=in_p}
 N 120 0 120 100 {lab=in_p}
@@ -49,14 +49,14 @@ N -40 700 220 700 {lab=vss}
 C {lab_pin.sym} -40 300 0 0 {name=l21 sig_type=std_logic lab=vdd}
 N 220 300 220 350 {lab=vdd}
 N 220 350 220 370 {lab=vdd}
-N 220 400 350 400 {lab=vdd}
-N 350 350 350 400 {lab=vdd}
-N 220 350 350 350 {lab=vdd}
+N 220 400 229 400 {lab=vdd}
+N 229 400 229 350 {lab=vdd}
+N 229 350 220 350 {lab=vdd}
 N 220 630 220 650 {lab=vss}
 N 220 650 220 700 {lab=vss}
-N 220 600 350 600 {lab=vss}
-N 350 600 350 650 {lab=vss}
-N 220 650 350 650 {lab=vss}
+N 220 600 229 600 {lab=vss}
+N 229 600 229 650 {lab=vss}
+N 229 650 220 650 {lab=vss}
 N -40 500 120 500 {lab=in_n}
 N 120 400 120 500 {lab=in_n}
 N 120 500 120 600 {lab=in_n}

@@ -42,16 +42,16 @@ C {lab_wire.sym} 1300 110 0 0 {name=l6 sig_type=std_logic lab=quad_n}
 C {quad.sym} 1740 0 0 0 {name=xquad}
 C {lo_driver.sym} 1300 450 0 0 {name=xdrv}
 C {lab_pin.sym} 1300 350 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1420 430 0 0 {name=l8 sig_type=std_logic lab=gate_p}
-C {lab_wire.sym} 1420 470 0 0 {name=l9 sig_type=std_logic lab=gate_n}
+C {lab_wire.sym} 1520 430 0 0 {name=l8 sig_type=std_logic lab=gate_p}
+C {lab_wire.sym} 1520 470 0 0 {name=l9 sig_type=std_logic lab=gate_n}
 N -400 -500 -80 -500 {lab=vdd}
 N -80 -500 160 -500 {lab=vdd}
 N 160 -500 360 -500 {lab=vdd}
 N -80 -500 -80 -450 {lab=vdd}
 N -80 -450 -80 -430 {lab=vdd}
-N -80 -400 20 -400 {lab=vdd}
-N 20 -450 20 -400 {lab=vdd}
-N -80 -450 20 -450 {lab=vdd}
+N -80 -400 -71 -400 {lab=vdd}
+N -71 -400 -71 -450 {lab=vdd}
+N -71 -450 -80 -450 {lab=vdd}
 N -160 -400 -120 -400 {lab=ib_gm}
 N -160 -400 -160 -340 {lab=ib_gm}
 N -160 -340 -80 -340 {lab=ib_gm}
@@ -111,11 +111,11 @@ N -400 430 1220 430 {lab=lo_p}
 N -400 470 1220 470 {lab=lo_n}
 N 1300 350 1300 370 {lab=vdd}
 N 1300 530 1300 600 {lab=vss}
-N 1380 430 1420 430 {lab=gate_p}
-N 1420 430 1700 430 {lab=gate_p}
+N 1380 430 1520 430 {lab=gate_p}
+N 1520 430 1700 430 {lab=gate_p}
 N 1700 80 1700 430 {lab=gate_p}
-N 1380 470 1420 470 {lab=gate_n}
-N 1420 470 1740 470 {lab=gate_n}
+N 1380 470 1520 470 {lab=gate_n}
+N 1520 470 1740 470 {lab=gate_n}
 N 1740 80 1740 470 {lab=gate_n}
 N 1780 80 1780 600 {lab=vss}
 N 1820 -20 2100 -20 {lab=sum_p}

@@ -43,17 +43,21 @@ N 400 60 580 60 {lab=out_n}
 N 580 60 960 60 {lab=out_n}
 N 120 -100 180 -100 {lab=lo_p}
 C {lab_pin.sym} 120 -100 0 0 {name=l1 sig_type=std_logic lab=lo_p}
-N 220 -100 310 -100 {lab=vss}
-C {lab_pin.sym} 310 -100 2 0 {name=l2 sig_type=std_logic lab=vss}
+N 220 -100 229 -100 {lab=vss}
+N 229 -100 229 -40 {lab=vss}
+C {lab_pin.sym} 229 -40 2 0 {name=l2 sig_type=std_logic lab=vss}
 N 480 -100 540 -100 {lab=lo_n}
 C {lab_pin.sym} 480 -100 0 0 {name=l3 sig_type=std_logic lab=lo_n}
-N 580 -100 670 -100 {lab=vss}
-C {lab_pin.sym} 670 -100 2 0 {name=l4 sig_type=std_logic lab=vss}
+N 580 -100 589 -100 {lab=vss}
+N 589 -100 589 -40 {lab=vss}
+C {lab_pin.sym} 589 -40 2 0 {name=l4 sig_type=std_logic lab=vss}
 N 300 180 360 180 {lab=lo_p}
 C {lab_pin.sym} 300 180 0 0 {name=l5 sig_type=std_logic lab=lo_p}
-N 400 180 490 180 {lab=vss}
-C {lab_pin.sym} 490 180 2 0 {name=l6 sig_type=std_logic lab=vss}
+N 400 180 409 180 {lab=vss}
+N 409 180 409 110 {lab=vss}
+C {lab_pin.sym} 409 110 2 0 {name=l6 sig_type=std_logic lab=vss}
 N 660 180 720 180 {lab=lo_n}
 C {lab_pin.sym} 660 180 0 0 {name=l7 sig_type=std_logic lab=lo_n}
-N 760 180 850 180 {lab=vss}
-C {lab_pin.sym} 850 180 2 0 {name=l8 sig_type=std_logic lab=vss}
+N 760 180 769 180 {lab=vss}
+N 769 180 769 110 {lab=vss}
+C {lab_pin.sym} 769 110 2 0 {name=l8 sig_type=std_logic lab=vss}
