@@ -54,14 +54,14 @@ T {three units over one, 25k each} 2180 -360 0 0 0.2 0.2 {}
 T {2.4 pF: pole near 3.5 MHz} 2215 0 0 0 0.2 0.2 {}
 N -20 -450 -20 -350 {}
 N -20 -350 -20 -330 {}
-N -20 -350 -130 -350 {}
-N -130 -350 -130 -300 {}
-N -130 -300 -20 -300 {}
+N -29 -350 -20 -350 {}
+N -29 -300 -29 -350 {}
+N -20 -300 -29 -300 {}
 N 220 -450 220 -350 {}
 N 220 -350 220 -330 {}
-N 220 -350 330 -350 {}
-N 330 -350 330 -300 {}
-N 330 -300 220 -300 {}
+N 229 -350 220 -350 {}
+N 229 -300 229 -350 {}
+N 220 -300 229 -300 {}
 N 20 -300 60 -300 {}
 N 60 -300 180 -300 {}
 N 60 -300 60 -220 {}
@@ -74,49 +74,49 @@ N 260 -100 300 -100 {}
 N 300 -100 300 -180 {}
 N 220 -180 300 -180 {}
 N 220 -70 220 -50 {}
-N 220 -50 110 -50 {}
-N 110 -50 110 -100 {}
-N 110 -100 220 -100 {}
+N 211 -50 220 -50 {}
+N 211 -100 211 -50 {}
+N 220 -100 211 -100 {}
 N 220 -50 220 150 {}
 N 590 -180 590 -100 {}
 N 590 -100 630 -100 {}
 N 670 -130 670 -300 {}
 N 670 -70 670 -50 {}
-N 670 -50 780 -50 {}
-N 780 -50 780 -100 {}
-N 780 -100 670 -100 {}
+N 679 -50 670 -50 {}
+N 679 -100 679 -50 {}
+N 670 -100 679 -100 {}
 N 670 -50 670 150 {}
 N 840 -180 840 -100 {}
 N 840 -100 880 -100 {}
 N 920 -130 920 -300 {}
 N 920 -70 920 -50 {}
-N 920 -50 1030 -50 {}
-N 1030 -50 1030 -100 {}
-N 1030 -100 920 -100 {}
+N 929 -50 920 -50 {}
+N 929 -100 929 -50 {}
+N 920 -100 929 -100 {}
 N 920 -50 920 150 {}
 N 1090 -180 1090 -100 {}
 N 1090 -100 1130 -100 {}
 N 1170 -130 1170 -300 {}
 N 1170 -70 1170 -50 {}
-N 1170 -50 1280 -50 {}
-N 1280 -50 1280 -100 {}
-N 1280 -100 1170 -100 {}
+N 1179 -50 1170 -50 {}
+N 1179 -100 1179 -50 {}
+N 1170 -100 1179 -100 {}
 N 1170 -50 1170 150 {}
 N 1340 -180 1340 -100 {}
 N 1340 -100 1380 -100 {}
 N 1420 -130 1420 -300 {}
 N 1420 -70 1420 -50 {}
-N 1420 -50 1530 -50 {}
-N 1530 -50 1530 -100 {}
-N 1530 -100 1420 -100 {}
+N 1429 -50 1420 -50 {}
+N 1429 -100 1429 -50 {}
+N 1420 -100 1429 -100 {}
 N 1420 -50 1420 150 {}
 N 1590 -180 1590 -100 {}
 N 1590 -100 1630 -100 {}
 N 1670 -130 1670 -300 {}
 N 1670 -70 1670 -50 {}
-N 1670 -50 1780 -50 {}
-N 1780 -50 1780 -100 {}
-N 1780 -100 1670 -100 {}
+N 1679 -50 1670 -50 {}
+N 1679 -100 1679 -50 {}
+N 1670 -100 1679 -100 {}
 N 1670 -50 1670 150 {}
 N 2400 -450 2400 -380 {}
 N 2400 -320 2400 -280 {}

@@ -179,9 +179,9 @@ N -100 -680 -100 -660 {}
 N -100 -600 -100 -580 {}
 N 420 -580 420 -490 {}
 N 420 -490 420 -470 {}
-N 420 -490 530 -490 {}
-N 530 -490 530 -440 {}
-N 530 -440 420 -440 {}
+N 429 -490 420 -490 {}
+N 429 -440 429 -490 {}
+N 420 -440 429 -440 {}
 N 340 -680 340 -440 {}
 N 340 -440 380 -440 {}
 N 340 -440 340 -360 {}
@@ -189,9 +189,9 @@ N 340 -360 420 -360 {}
 N 420 -410 420 -360 {}
 N 1100 -580 1100 -490 {}
 N 1100 -490 1100 -470 {}
-N 1100 -490 1210 -490 {}
-N 1210 -490 1210 -440 {}
-N 1210 -440 1100 -440 {}
+N 1109 -490 1100 -490 {}
+N 1109 -440 1109 -490 {}
+N 1100 -440 1109 -440 {}
 N 1020 -680 1020 -440 {}
 N 1020 -440 1060 -440 {}
 N 1100 -410 1100 -60 {}
@@ -199,20 +199,24 @@ N 970 -60 1100 -60 {}
 N 1100 -60 1230 -60 {}
 N 970 -60 970 -30 {}
 N 1230 -60 1230 -30 {}
-N 970 0 1100 0 {}
-N 1100 0 1230 0 {}
-N 1100 0 1100 60 {}
+N 970 0 979 0 {}
+N 979 0 979 45 {}
+N 979 45 1100 45 {}
+N 1100 45 1221 45 {}
+N 1221 45 1221 0 {}
+N 1221 0 1230 0 {}
+N 1100 45 1100 60 {}
 N 970 30 970 340 {}
 N 1230 30 1230 420 {}
 N 760 -580 760 -150 {}
 N 760 -150 760 -130 {}
-N 760 -150 870 -150 {}
-N 870 -150 870 -100 {}
-N 870 -100 760 -100 {}
+N 769 -150 760 -150 {}
+N 769 -100 769 -150 {}
+N 760 -100 769 -100 {}
 N 760 130 760 150 {}
-N 760 150 870 150 {}
-N 870 150 870 100 {}
-N 870 100 760 100 {}
+N 769 150 760 150 {}
+N 769 100 769 150 {}
+N 760 100 769 100 {}
 N 760 150 760 240 {}
 N 760 -70 760 0 {}
 N 760 0 760 70 {}
@@ -228,13 +232,13 @@ N 900 -210 1520 -210 {}
 N 1520 -210 1520 -100 {}
 N 1440 -580 1440 -150 {}
 N 1440 -150 1440 -130 {}
-N 1440 -150 1330 -150 {}
-N 1330 -150 1330 -100 {}
-N 1330 -100 1440 -100 {}
+N 1431 -150 1440 -150 {}
+N 1431 -100 1431 -150 {}
+N 1440 -100 1431 -100 {}
 N 1440 130 1440 150 {}
-N 1440 150 1330 150 {}
-N 1330 150 1330 100 {}
-N 1330 100 1440 100 {}
+N 1431 150 1440 150 {}
+N 1431 100 1431 150 {}
+N 1440 100 1431 100 {}
 N 1440 150 1440 240 {}
 N 1440 -70 1440 0 {}
 N 1440 0 1440 70 {}
@@ -244,9 +248,9 @@ N 1520 100 1480 100 {}
 N 1440 0 1270 0 {}
 N 2100 -580 2100 -490 {}
 N 2100 -490 2100 -470 {}
-N 2100 -490 2210 -490 {}
-N 2210 -490 2210 -440 {}
-N 2210 -440 2100 -440 {}
+N 2109 -490 2100 -490 {}
+N 2109 -440 2109 -490 {}
+N 2100 -440 2109 -440 {}
 N 2020 -680 2020 -440 {}
 N 2020 -440 2060 -440 {}
 N 2100 -410 2100 -60 {}
@@ -254,20 +258,24 @@ N 1970 -60 2100 -60 {}
 N 2100 -60 2230 -60 {}
 N 1970 -60 1970 -30 {}
 N 2230 -60 2230 -30 {}
-N 1970 0 2100 0 {}
-N 2100 0 2230 0 {}
-N 2100 0 2100 60 {}
+N 1970 0 1979 0 {}
+N 1979 0 1979 45 {}
+N 1979 45 2100 45 {}
+N 2100 45 2221 45 {}
+N 2221 45 2221 0 {}
+N 2221 0 2230 0 {}
+N 2100 45 2100 60 {}
 N 1970 30 1970 340 {}
 N 2230 30 2230 420 {}
 N 1760 -580 1760 -150 {}
 N 1760 -150 1760 -130 {}
-N 1760 -150 1870 -150 {}
-N 1870 -150 1870 -100 {}
-N 1870 -100 1760 -100 {}
+N 1769 -150 1760 -150 {}
+N 1769 -100 1769 -150 {}
+N 1760 -100 1769 -100 {}
 N 1760 130 1760 150 {}
-N 1760 150 1870 150 {}
-N 1870 150 1870 100 {}
-N 1870 100 1760 100 {}
+N 1769 150 1760 150 {}
+N 1769 100 1769 150 {}
+N 1760 100 1769 100 {}
 N 1760 150 1760 240 {}
 N 1760 -70 1760 0 {}
 N 1760 0 1760 70 {}
@@ -283,13 +291,13 @@ N 1900 -210 2520 -210 {}
 N 2520 -210 2520 -100 {}
 N 2440 -580 2440 -150 {}
 N 2440 -150 2440 -130 {}
-N 2440 -150 2330 -150 {}
-N 2330 -150 2330 -100 {}
-N 2330 -100 2440 -100 {}
+N 2431 -150 2440 -150 {}
+N 2431 -100 2431 -150 {}
+N 2440 -100 2431 -100 {}
 N 2440 130 2440 150 {}
-N 2440 150 2330 150 {}
-N 2330 150 2330 100 {}
-N 2330 100 2440 100 {}
+N 2431 150 2440 150 {}
+N 2431 100 2431 150 {}
+N 2440 100 2431 100 {}
 N 2440 150 2440 240 {}
 N 2440 -70 2440 0 {}
 N 2440 0 2440 70 {}
@@ -299,9 +307,9 @@ N 2520 100 2480 100 {}
 N 2440 0 2270 0 {}
 N 3100 -580 3100 -490 {}
 N 3100 -490 3100 -470 {}
-N 3100 -490 3210 -490 {}
-N 3210 -490 3210 -440 {}
-N 3210 -440 3100 -440 {}
+N 3109 -490 3100 -490 {}
+N 3109 -440 3109 -490 {}
+N 3100 -440 3109 -440 {}
 N 3020 -680 3020 -440 {}
 N 3020 -440 3060 -440 {}
 N 3100 -410 3100 -60 {}
@@ -309,20 +317,24 @@ N 2970 -60 3100 -60 {}
 N 3100 -60 3230 -60 {}
 N 2970 -60 2970 -30 {}
 N 3230 -60 3230 -30 {}
-N 2970 0 3100 0 {}
-N 3100 0 3230 0 {}
-N 3100 0 3100 60 {}
+N 2970 0 2979 0 {}
+N 2979 0 2979 45 {}
+N 2979 45 3100 45 {}
+N 3100 45 3221 45 {}
+N 3221 45 3221 0 {}
+N 3221 0 3230 0 {}
+N 3100 45 3100 60 {}
 N 2970 30 2970 340 {}
 N 3230 30 3230 420 {}
 N 2760 -580 2760 -150 {}
 N 2760 -150 2760 -130 {}
-N 2760 -150 2870 -150 {}
-N 2870 -150 2870 -100 {}
-N 2870 -100 2760 -100 {}
+N 2769 -150 2760 -150 {}
+N 2769 -100 2769 -150 {}
+N 2760 -100 2769 -100 {}
 N 2760 130 2760 150 {}
-N 2760 150 2870 150 {}
-N 2870 150 2870 100 {}
-N 2870 100 2760 100 {}
+N 2769 150 2760 150 {}
+N 2769 100 2769 150 {}
+N 2760 100 2769 100 {}
 N 2760 150 2760 240 {}
 N 2760 -70 2760 0 {}
 N 2760 0 2760 70 {}
@@ -338,13 +350,13 @@ N 2900 -210 3520 -210 {}
 N 3520 -210 3520 -100 {}
 N 3440 -580 3440 -150 {}
 N 3440 -150 3440 -130 {}
-N 3440 -150 3330 -150 {}
-N 3330 -150 3330 -100 {}
-N 3330 -100 3440 -100 {}
+N 3431 -150 3440 -150 {}
+N 3431 -100 3431 -150 {}
+N 3440 -100 3431 -100 {}
 N 3440 130 3440 150 {}
-N 3440 150 3330 150 {}
-N 3330 150 3330 100 {}
-N 3330 100 3440 100 {}
+N 3431 150 3440 150 {}
+N 3431 100 3431 150 {}
+N 3440 100 3431 100 {}
 N 3440 150 3440 240 {}
 N 3440 -70 3440 0 {}
 N 3440 0 3440 70 {}
@@ -354,9 +366,9 @@ N 3520 100 3480 100 {}
 N 3440 0 3270 0 {}
 N 4100 -580 4100 -490 {}
 N 4100 -490 4100 -470 {}
-N 4100 -490 4210 -490 {}
-N 4210 -490 4210 -440 {}
-N 4210 -440 4100 -440 {}
+N 4109 -490 4100 -490 {}
+N 4109 -440 4109 -490 {}
+N 4100 -440 4109 -440 {}
 N 4020 -680 4020 -440 {}
 N 4020 -440 4060 -440 {}
 N 4100 -410 4100 -60 {}
@@ -364,20 +376,24 @@ N 3970 -60 4100 -60 {}
 N 4100 -60 4230 -60 {}
 N 3970 -60 3970 -30 {}
 N 4230 -60 4230 -30 {}
-N 3970 0 4100 0 {}
-N 4100 0 4230 0 {}
-N 4100 0 4100 60 {}
+N 3970 0 3979 0 {}
+N 3979 0 3979 45 {}
+N 3979 45 4100 45 {}
+N 4100 45 4221 45 {}
+N 4221 45 4221 0 {}
+N 4221 0 4230 0 {}
+N 4100 45 4100 60 {}
 N 3970 30 3970 340 {}
 N 4230 30 4230 420 {}
 N 3760 -580 3760 -150 {}
 N 3760 -150 3760 -130 {}
-N 3760 -150 3870 -150 {}
-N 3870 -150 3870 -100 {}
-N 3870 -100 3760 -100 {}
+N 3769 -150 3760 -150 {}
+N 3769 -100 3769 -150 {}
+N 3760 -100 3769 -100 {}
 N 3760 130 3760 150 {}
-N 3760 150 3870 150 {}
-N 3870 150 3870 100 {}
-N 3870 100 3760 100 {}
+N 3769 150 3760 150 {}
+N 3769 100 3769 150 {}
+N 3760 100 3769 100 {}
 N 3760 150 3760 240 {}
 N 3760 -70 3760 0 {}
 N 3760 0 3760 70 {}
@@ -393,13 +409,13 @@ N 3900 -210 4520 -210 {}
 N 4520 -210 4520 -100 {}
 N 4440 -580 4440 -150 {}
 N 4440 -150 4440 -130 {}
-N 4440 -150 4330 -150 {}
-N 4330 -150 4330 -100 {}
-N 4330 -100 4440 -100 {}
+N 4431 -150 4440 -150 {}
+N 4431 -100 4431 -150 {}
+N 4440 -100 4431 -100 {}
 N 4440 130 4440 150 {}
-N 4440 150 4330 150 {}
-N 4330 150 4330 100 {}
-N 4330 100 4440 100 {}
+N 4431 150 4440 150 {}
+N 4431 100 4431 150 {}
+N 4440 100 4431 100 {}
 N 4440 150 4440 240 {}
 N 4440 -70 4440 0 {}
 N 4440 0 4440 70 {}
@@ -409,9 +425,9 @@ N 4520 100 4480 100 {}
 N 4440 0 4270 0 {}
 N 5100 -580 5100 -490 {}
 N 5100 -490 5100 -470 {}
-N 5100 -490 5210 -490 {}
-N 5210 -490 5210 -440 {}
-N 5210 -440 5100 -440 {}
+N 5109 -490 5100 -490 {}
+N 5109 -440 5109 -490 {}
+N 5100 -440 5109 -440 {}
 N 5020 -680 5020 -440 {}
 N 5020 -440 5060 -440 {}
 N 5100 -410 5100 -60 {}
@@ -419,20 +435,24 @@ N 4970 -60 5100 -60 {}
 N 5100 -60 5230 -60 {}
 N 4970 -60 4970 -30 {}
 N 5230 -60 5230 -30 {}
-N 4970 0 5100 0 {}
-N 5100 0 5230 0 {}
-N 5100 0 5100 60 {}
+N 4970 0 4979 0 {}
+N 4979 0 4979 45 {}
+N 4979 45 5100 45 {}
+N 5100 45 5221 45 {}
+N 5221 45 5221 0 {}
+N 5221 0 5230 0 {}
+N 5100 45 5100 60 {}
 N 4970 30 4970 340 {}
 N 5230 30 5230 420 {}
 N 4760 -580 4760 -150 {}
 N 4760 -150 4760 -130 {}
-N 4760 -150 4870 -150 {}
-N 4870 -150 4870 -100 {}
-N 4870 -100 4760 -100 {}
+N 4769 -150 4760 -150 {}
+N 4769 -100 4769 -150 {}
+N 4760 -100 4769 -100 {}
 N 4760 130 4760 150 {}
-N 4760 150 4870 150 {}
-N 4870 150 4870 100 {}
-N 4870 100 4760 100 {}
+N 4769 150 4760 150 {}
+N 4769 100 4769 150 {}
+N 4760 100 4769 100 {}
 N 4760 150 4760 240 {}
 N 4760 -70 4760 0 {}
 N 4760 0 4760 70 {}
@@ -448,13 +468,13 @@ N 4900 -210 5520 -210 {}
 N 5520 -210 5520 -100 {}
 N 5440 -580 5440 -150 {}
 N 5440 -150 5440 -130 {}
-N 5440 -150 5330 -150 {}
-N 5330 -150 5330 -100 {}
-N 5330 -100 5440 -100 {}
+N 5431 -150 5440 -150 {}
+N 5431 -100 5431 -150 {}
+N 5440 -100 5431 -100 {}
 N 5440 130 5440 150 {}
-N 5440 150 5330 150 {}
-N 5330 150 5330 100 {}
-N 5330 100 5440 100 {}
+N 5431 150 5440 150 {}
+N 5431 100 5431 150 {}
+N 5440 100 5431 100 {}
 N 5440 150 5440 240 {}
 N 5440 -70 5440 0 {}
 N 5440 0 5440 70 {}
@@ -464,35 +484,39 @@ N 5520 100 5480 100 {}
 N 5440 0 5270 0 {}
 N 6100 -580 6100 -490 {}
 N 6100 -490 6100 -470 {}
-N 6100 -490 6210 -490 {}
-N 6210 -490 6210 -440 {}
-N 6210 -440 6100 -440 {}
+N 6100 -490 6109 -490 {}
+N 6109 -490 6109 -440 {}
+N 6109 -440 6100 -440 {}
 N 6020 -680 6020 -440 {}
 N 6020 -440 6060 -440 {}
 N 6100 -410 6100 -350 {}
 N 6020 -440 6020 -320 {}
 N 6020 -320 6060 -320 {}
-N 6100 -320 6210 -320 {}
-N 6210 -320 6210 -440 {}
+N 6100 -320 6109 -320 {}
+N 6109 -320 6109 -440 {}
 N 6100 -290 6100 -60 {}
 N 5970 -60 6100 -60 {}
 N 6100 -60 6230 -60 {}
 N 5970 -60 5970 -30 {}
 N 6230 -60 6230 -30 {}
-N 5970 0 6100 0 {}
-N 6100 0 6230 0 {}
-N 6100 0 6100 60 {}
+N 5970 0 5979 0 {}
+N 5979 0 5979 45 {}
+N 5979 45 6100 45 {}
+N 6100 45 6221 45 {}
+N 6221 45 6221 0 {}
+N 6221 0 6230 0 {}
+N 6100 45 6100 60 {}
 N 5970 30 5970 340 {}
 N 6230 30 6230 420 {}
 N 5760 -580 5760 -150 {}
 N 5760 -150 5760 -130 {}
-N 5760 -150 5870 -150 {}
-N 5870 -150 5870 -100 {}
-N 5870 -100 5760 -100 {}
+N 5769 -150 5760 -150 {}
+N 5769 -100 5769 -150 {}
+N 5760 -100 5769 -100 {}
 N 5760 130 5760 150 {}
-N 5760 150 5870 150 {}
-N 5870 150 5870 100 {}
-N 5870 100 5760 100 {}
+N 5769 150 5760 150 {}
+N 5769 100 5769 150 {}
+N 5760 100 5769 100 {}
 N 5760 150 5760 240 {}
 N 5760 -70 5760 0 {}
 N 5760 0 5760 70 {}
@@ -508,13 +532,13 @@ N 5900 -210 6520 -210 {}
 N 6520 -210 6520 -100 {}
 N 6440 -580 6440 -150 {}
 N 6440 -150 6440 -130 {}
-N 6440 -150 6330 -150 {}
-N 6330 -150 6330 -100 {}
-N 6330 -100 6440 -100 {}
+N 6431 -150 6440 -150 {}
+N 6431 -100 6431 -150 {}
+N 6440 -100 6431 -100 {}
 N 6440 130 6440 150 {}
-N 6440 150 6330 150 {}
-N 6330 150 6330 100 {}
-N 6330 100 6440 100 {}
+N 6431 150 6440 150 {}
+N 6431 100 6431 150 {}
+N 6440 100 6431 100 {}
 N 6440 150 6440 240 {}
 N 6440 -70 6440 0 {}
 N 6440 0 6440 70 {}
