@@ -188,14 +188,14 @@ C {lab_pin.sym} -400 900 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 1200 0 0 {name=l26 sig_type=std_logic lab=vdd}
 N 20 -200 20 -150 {lab=vdd}
 N 20 -150 20 -130 {lab=vdd}
-N 20 -150 130 -150 {lab=vdd}
-N 130 -150 130 -100 {lab=vdd}
-N 130 -100 20 -100 {lab=vdd}
+N 29 -150 20 -150 {lab=vdd}
+N 29 -100 29 -150 {lab=vdd}
+N 20 -100 29 -100 {lab=vdd}
 N 20 200 20 150 {lab=vss}
 N 20 150 20 130 {lab=vss}
-N 20 150 130 150 {lab=vss}
-N 130 150 130 100 {lab=vss}
-N 130 100 20 100 {lab=vss}
+N 29 150 20 150 {lab=vss}
+N 29 100 29 150 {lab=vss}
+N 20 100 29 100 {lab=vss}
 N -200 0 -60 0 {lab=sign}
 N -20 -100 -60 -100 {lab=sign}
 N -60 -100 -60 0 {lab=sign}
@@ -206,14 +206,14 @@ N 20 0 20 70 {lab=sign_b}
 N 20 0 220 0 {lab=sign_b}
 N 720 -200 720 -150 {lab=vdd}
 N 720 -150 720 -130 {lab=vdd}
-N 720 -150 830 -150 {lab=vdd}
-N 830 -150 830 -100 {lab=vdd}
-N 830 -100 720 -100 {lab=vdd}
+N 729 -150 720 -150 {lab=vdd}
+N 729 -100 729 -150 {lab=vdd}
+N 720 -100 729 -100 {lab=vdd}
 N 720 200 720 150 {lab=vss}
 N 720 150 720 130 {lab=vss}
-N 720 150 830 150 {lab=vss}
-N 830 150 830 100 {lab=vss}
-N 830 100 720 100 {lab=vss}
+N 729 150 720 150 {lab=vss}
+N 729 100 729 150 {lab=vss}
+N 720 100 729 100 {lab=vss}
 N 500 0 640 0 {lab=mag2}
 N 680 -100 640 -100 {lab=mag2}
 N 640 -100 640 0 {lab=mag2}
@@ -224,14 +224,14 @@ N 720 0 720 70 {lab=mag2_b}
 N 720 0 920 0 {lab=mag2_b}
 N 1420 -200 1420 -150 {lab=vdd}
 N 1420 -150 1420 -130 {lab=vdd}
-N 1420 -150 1530 -150 {lab=vdd}
-N 1530 -150 1530 -100 {lab=vdd}
-N 1530 -100 1420 -100 {lab=vdd}
+N 1429 -150 1420 -150 {lab=vdd}
+N 1429 -100 1429 -150 {lab=vdd}
+N 1420 -100 1429 -100 {lab=vdd}
 N 1420 200 1420 150 {lab=vss}
 N 1420 150 1420 130 {lab=vss}
-N 1420 150 1530 150 {lab=vss}
-N 1530 150 1530 100 {lab=vss}
-N 1530 100 1420 100 {lab=vss}
+N 1429 150 1420 150 {lab=vss}
+N 1429 100 1429 150 {lab=vss}
+N 1420 100 1429 100 {lab=vss}
 N 1200 0 1340 0 {lab=mag1}
 N 1380 -100 1340 -100 {lab=mag1}
 N 1340 -100 1340 0 {lab=mag1}
@@ -242,14 +242,14 @@ N 1420 0 1420 70 {lab=mag1_b}
 N 1420 0 1620 0 {lab=mag1_b}
 N 2120 -200 2120 -150 {lab=vdd}
 N 2120 -150 2120 -130 {lab=vdd}
-N 2120 -150 2230 -150 {lab=vdd}
-N 2230 -150 2230 -100 {lab=vdd}
-N 2230 -100 2120 -100 {lab=vdd}
+N 2129 -150 2120 -150 {lab=vdd}
+N 2129 -100 2129 -150 {lab=vdd}
+N 2120 -100 2129 -100 {lab=vdd}
 N 2120 200 2120 150 {lab=vss}
 N 2120 150 2120 130 {lab=vss}
-N 2120 150 2230 150 {lab=vss}
-N 2230 150 2230 100 {lab=vss}
-N 2230 100 2120 100 {lab=vss}
+N 2129 150 2120 150 {lab=vss}
+N 2129 100 2129 150 {lab=vss}
+N 2120 100 2129 100 {lab=vss}
 N 1900 0 2040 0 {lab=mag0}
 N 2080 -100 2040 -100 {lab=mag0}
 N 2040 -100 2040 0 {lab=mag0}
@@ -260,24 +260,24 @@ N 2120 0 2120 70 {lab=mag0_b}
 N 2120 0 2320 0 {lab=mag0_b}
 N 220 400 220 450 {lab=vdd}
 N 220 450 220 470 {lab=vdd}
-N 220 450 330 450 {lab=vdd}
-N 330 450 330 500 {lab=vdd}
-N 330 500 330 600 {lab=vdd}
-N 330 600 220 600 {lab=vdd}
-N 330 500 220 500 {lab=vdd}
+N 220 450 229 450 {lab=vdd}
+N 229 450 229 500 {lab=vdd}
+N 229 500 229 600 {lab=vdd}
+N 229 600 220 600 {lab=vdd}
+N 229 500 220 500 {lab=vdd}
 N 220 530 220 570 {}
 N 220 630 220 700 {lab=en_p2}
 N 220 700 220 770 {lab=en_p2}
 N 220 900 220 850 {lab=vss}
 N 220 850 220 830 {lab=vss}
-N 220 850 330 850 {lab=vss}
-N 330 850 330 800 {lab=vss}
-N 330 800 220 800 {lab=vss}
+N 229 850 220 850 {lab=vss}
+N 229 800 229 850 {lab=vss}
+N 220 800 229 800 {lab=vss}
 N 520 900 520 850 {lab=vss}
 N 520 850 520 830 {lab=vss}
-N 520 850 630 850 {lab=vss}
-N 630 850 630 800 {lab=vss}
-N 630 800 520 800 {lab=vss}
+N 529 850 520 850 {lab=vss}
+N 529 800 529 850 {lab=vss}
+N 520 800 529 800 {lab=vss}
 N 520 770 520 700 {lab=en_p2}
 N 220 700 520 700 {lab=en_p2}
 N 520 700 760 700 {lab=en_p2}
@@ -292,24 +292,24 @@ N 100 600 180 600 {lab=sign}
 N 440 800 480 800 {lab=sign}
 N 1420 400 1420 450 {lab=vdd}
 N 1420 450 1420 470 {lab=vdd}
-N 1420 450 1530 450 {lab=vdd}
-N 1530 450 1530 500 {lab=vdd}
-N 1530 500 1530 600 {lab=vdd}
-N 1530 600 1420 600 {lab=vdd}
-N 1530 500 1420 500 {lab=vdd}
+N 1420 450 1429 450 {lab=vdd}
+N 1429 450 1429 500 {lab=vdd}
+N 1429 500 1429 600 {lab=vdd}
+N 1429 600 1420 600 {lab=vdd}
+N 1429 500 1420 500 {lab=vdd}
 N 1420 530 1420 570 {}
 N 1420 630 1420 700 {lab=en_p1}
 N 1420 700 1420 770 {lab=en_p1}
 N 1420 900 1420 850 {lab=vss}
 N 1420 850 1420 830 {lab=vss}
-N 1420 850 1530 850 {lab=vss}
-N 1530 850 1530 800 {lab=vss}
-N 1530 800 1420 800 {lab=vss}
+N 1429 850 1420 850 {lab=vss}
+N 1429 800 1429 850 {lab=vss}
+N 1420 800 1429 800 {lab=vss}
 N 1720 900 1720 850 {lab=vss}
 N 1720 850 1720 830 {lab=vss}
-N 1720 850 1830 850 {lab=vss}
-N 1830 850 1830 800 {lab=vss}
-N 1830 800 1720 800 {lab=vss}
+N 1729 850 1720 850 {lab=vss}
+N 1729 800 1729 850 {lab=vss}
+N 1720 800 1729 800 {lab=vss}
 N 1720 770 1720 700 {lab=en_p1}
 N 1420 700 1720 700 {lab=en_p1}
 N 1720 700 1960 700 {lab=en_p1}
@@ -324,24 +324,24 @@ N 1300 600 1380 600 {lab=sign}
 N 1640 800 1680 800 {lab=sign}
 N 2620 400 2620 450 {lab=vdd}
 N 2620 450 2620 470 {lab=vdd}
-N 2620 450 2730 450 {lab=vdd}
-N 2730 450 2730 500 {lab=vdd}
-N 2730 500 2730 600 {lab=vdd}
-N 2730 600 2620 600 {lab=vdd}
-N 2730 500 2620 500 {lab=vdd}
+N 2620 450 2629 450 {lab=vdd}
+N 2629 450 2629 500 {lab=vdd}
+N 2629 500 2629 600 {lab=vdd}
+N 2629 600 2620 600 {lab=vdd}
+N 2629 500 2620 500 {lab=vdd}
 N 2620 530 2620 570 {}
 N 2620 630 2620 700 {lab=en_p0}
 N 2620 700 2620 770 {lab=en_p0}
 N 2620 900 2620 850 {lab=vss}
 N 2620 850 2620 830 {lab=vss}
-N 2620 850 2730 850 {lab=vss}
-N 2730 850 2730 800 {lab=vss}
-N 2730 800 2620 800 {lab=vss}
+N 2629 850 2620 850 {lab=vss}
+N 2629 800 2629 850 {lab=vss}
+N 2620 800 2629 800 {lab=vss}
 N 2920 900 2920 850 {lab=vss}
 N 2920 850 2920 830 {lab=vss}
-N 2920 850 3030 850 {lab=vss}
-N 3030 850 3030 800 {lab=vss}
-N 3030 800 2920 800 {lab=vss}
+N 2929 850 2920 850 {lab=vss}
+N 2929 800 2929 850 {lab=vss}
+N 2920 800 2929 800 {lab=vss}
 N 2920 770 2920 700 {lab=en_p0}
 N 2620 700 2920 700 {lab=en_p0}
 N 2920 700 3160 700 {lab=en_p0}
@@ -356,24 +356,24 @@ N 2500 600 2580 600 {lab=sign}
 N 2840 800 2880 800 {lab=sign}
 N 220 1200 220 1250 {lab=vdd}
 N 220 1250 220 1270 {lab=vdd}
-N 220 1250 330 1250 {lab=vdd}
-N 330 1250 330 1300 {lab=vdd}
-N 330 1300 330 1400 {lab=vdd}
-N 330 1400 220 1400 {lab=vdd}
-N 330 1300 220 1300 {lab=vdd}
+N 220 1250 229 1250 {lab=vdd}
+N 229 1250 229 1300 {lab=vdd}
+N 229 1300 229 1400 {lab=vdd}
+N 229 1400 220 1400 {lab=vdd}
+N 229 1300 220 1300 {lab=vdd}
 N 220 1330 220 1370 {}
 N 220 1430 220 1500 {lab=en_n2}
 N 220 1500 220 1570 {lab=en_n2}
 N 220 1700 220 1650 {lab=vss}
 N 220 1650 220 1630 {lab=vss}
-N 220 1650 330 1650 {lab=vss}
-N 330 1650 330 1600 {lab=vss}
-N 330 1600 220 1600 {lab=vss}
+N 229 1650 220 1650 {lab=vss}
+N 229 1600 229 1650 {lab=vss}
+N 220 1600 229 1600 {lab=vss}
 N 520 1700 520 1650 {lab=vss}
 N 520 1650 520 1630 {lab=vss}
-N 520 1650 630 1650 {lab=vss}
-N 630 1650 630 1600 {lab=vss}
-N 630 1600 520 1600 {lab=vss}
+N 529 1650 520 1650 {lab=vss}
+N 529 1600 529 1650 {lab=vss}
+N 520 1600 529 1600 {lab=vss}
 N 520 1570 520 1500 {lab=en_n2}
 N 220 1500 520 1500 {lab=en_n2}
 N 520 1500 760 1500 {lab=en_n2}
@@ -388,24 +388,24 @@ N 100 1400 180 1400 {lab=sign_b}
 N 440 1600 480 1600 {lab=sign_b}
 N 1420 1200 1420 1250 {lab=vdd}
 N 1420 1250 1420 1270 {lab=vdd}
-N 1420 1250 1530 1250 {lab=vdd}
-N 1530 1250 1530 1300 {lab=vdd}
-N 1530 1300 1530 1400 {lab=vdd}
-N 1530 1400 1420 1400 {lab=vdd}
-N 1530 1300 1420 1300 {lab=vdd}
+N 1420 1250 1429 1250 {lab=vdd}
+N 1429 1250 1429 1300 {lab=vdd}
+N 1429 1300 1429 1400 {lab=vdd}
+N 1429 1400 1420 1400 {lab=vdd}
+N 1429 1300 1420 1300 {lab=vdd}
 N 1420 1330 1420 1370 {}
 N 1420 1430 1420 1500 {lab=en_n1}
 N 1420 1500 1420 1570 {lab=en_n1}
 N 1420 1700 1420 1650 {lab=vss}
 N 1420 1650 1420 1630 {lab=vss}
-N 1420 1650 1530 1650 {lab=vss}
-N 1530 1650 1530 1600 {lab=vss}
-N 1530 1600 1420 1600 {lab=vss}
+N 1429 1650 1420 1650 {lab=vss}
+N 1429 1600 1429 1650 {lab=vss}
+N 1420 1600 1429 1600 {lab=vss}
 N 1720 1700 1720 1650 {lab=vss}
 N 1720 1650 1720 1630 {lab=vss}
-N 1720 1650 1830 1650 {lab=vss}
-N 1830 1650 1830 1600 {lab=vss}
-N 1830 1600 1720 1600 {lab=vss}
+N 1729 1650 1720 1650 {lab=vss}
+N 1729 1600 1729 1650 {lab=vss}
+N 1720 1600 1729 1600 {lab=vss}
 N 1720 1570 1720 1500 {lab=en_n1}
 N 1420 1500 1720 1500 {lab=en_n1}
 N 1720 1500 1960 1500 {lab=en_n1}
@@ -420,24 +420,24 @@ N 1300 1400 1380 1400 {lab=sign_b}
 N 1640 1600 1680 1600 {lab=sign_b}
 N 2620 1200 2620 1250 {lab=vdd}
 N 2620 1250 2620 1270 {lab=vdd}
-N 2620 1250 2730 1250 {lab=vdd}
-N 2730 1250 2730 1300 {lab=vdd}
-N 2730 1300 2730 1400 {lab=vdd}
-N 2730 1400 2620 1400 {lab=vdd}
-N 2730 1300 2620 1300 {lab=vdd}
+N 2620 1250 2629 1250 {lab=vdd}
+N 2629 1250 2629 1300 {lab=vdd}
+N 2629 1300 2629 1400 {lab=vdd}
+N 2629 1400 2620 1400 {lab=vdd}
+N 2629 1300 2620 1300 {lab=vdd}
 N 2620 1330 2620 1370 {}
 N 2620 1430 2620 1500 {lab=en_n0}
 N 2620 1500 2620 1570 {lab=en_n0}
 N 2620 1700 2620 1650 {lab=vss}
 N 2620 1650 2620 1630 {lab=vss}
-N 2620 1650 2730 1650 {lab=vss}
-N 2730 1650 2730 1600 {lab=vss}
-N 2730 1600 2620 1600 {lab=vss}
+N 2629 1650 2620 1650 {lab=vss}
+N 2629 1600 2629 1650 {lab=vss}
+N 2620 1600 2629 1600 {lab=vss}
 N 2920 1700 2920 1650 {lab=vss}
 N 2920 1650 2920 1630 {lab=vss}
-N 2920 1650 3030 1650 {lab=vss}
-N 3030 1650 3030 1600 {lab=vss}
-N 3030 1600 2920 1600 {lab=vss}
+N 2929 1650 2920 1650 {lab=vss}
+N 2929 1600 2929 1650 {lab=vss}
+N 2920 1600 2929 1600 {lab=vss}
 N 2920 1570 2920 1500 {lab=en_n0}
 N 2620 1500 2920 1500 {lab=en_n0}
 N 2920 1500 3160 1500 {lab=en_n0}

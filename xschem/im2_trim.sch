@@ -60,10 +60,12 @@ N 10 0 80 0 {lab=a_p}
 C {lab_pin.sym} 10 0 0 0 {name=l15 sig_type=std_logic lab=a_p}
 N 10 140 80 140 {lab=en_p0}
 C {lab_pin.sym} 10 140 0 0 {name=l16 sig_type=std_logic lab=en_p0}
-N 120 0 250 0 {lab=vss}
-C {lab_pin.sym} 250 0 2 0 {name=l17 sig_type=std_logic lab=vss}
-N 120 140 250 140 {lab=vss}
-C {lab_pin.sym} 250 140 2 0 {name=l18 sig_type=std_logic lab=vss}
+N 120 0 129 0 {lab=vss}
+N 129 0 129 60 {lab=vss}
+C {lab_pin.sym} 129 60 2 0 {name=l17 sig_type=std_logic lab=vss}
+N 120 140 129 140 {lab=vss}
+N 129 140 129 200 {lab=vss}
+C {lab_pin.sym} 129 200 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {1 unit} 60 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MF1 l=1.0u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -78,10 +80,12 @@ N 430 0 500 0 {lab=a_p}
 C {lab_pin.sym} 430 0 0 0 {name=l19 sig_type=std_logic lab=a_p}
 N 430 140 500 140 {lab=en_p1}
 C {lab_pin.sym} 430 140 0 0 {name=l20 sig_type=std_logic lab=en_p1}
-N 540 0 670 0 {lab=vss}
-C {lab_pin.sym} 670 0 2 0 {name=l21 sig_type=std_logic lab=vss}
-N 540 140 670 140 {lab=vss}
-C {lab_pin.sym} 670 140 2 0 {name=l22 sig_type=std_logic lab=vss}
+N 540 0 549 0 {lab=vss}
+N 549 0 549 60 {lab=vss}
+C {lab_pin.sym} 549 60 2 0 {name=l21 sig_type=std_logic lab=vss}
+N 540 140 549 140 {lab=vss}
+N 549 140 549 200 {lab=vss}
+C {lab_pin.sym} 549 200 2 0 {name=l22 sig_type=std_logic lab=vss}
 T {2 units} 480 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=MF2 l=1.0u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -96,10 +100,12 @@ N 850 0 920 0 {lab=a_p}
 C {lab_pin.sym} 850 0 0 0 {name=l23 sig_type=std_logic lab=a_p}
 N 850 140 920 140 {lab=en_p2}
 C {lab_pin.sym} 850 140 0 0 {name=l24 sig_type=std_logic lab=en_p2}
-N 960 0 1090 0 {lab=vss}
-C {lab_pin.sym} 1090 0 2 0 {name=l25 sig_type=std_logic lab=vss}
-N 960 140 1090 140 {lab=vss}
-C {lab_pin.sym} 1090 140 2 0 {name=l26 sig_type=std_logic lab=vss}
+N 960 0 969 0 {lab=vss}
+N 969 0 969 60 {lab=vss}
+C {lab_pin.sym} 969 60 2 0 {name=l25 sig_type=std_logic lab=vss}
+N 960 140 969 140 {lab=vss}
+N 969 140 969 200 {lab=vss}
+C {lab_pin.sym} 969 200 2 0 {name=l26 sig_type=std_logic lab=vss}
 T {4 units} 900 -80 0 0 0.2 0.2 {}
 T {finger unit 0.3u x 1u, the output nmos' length:
 one code step moves the if im2 by about 20 uv} 0 -240 0 0 0.2 0.2 {}
@@ -123,10 +129,12 @@ N 1410 0 1480 0 {lab=a_n}
 C {lab_pin.sym} 1410 0 0 0 {name=l29 sig_type=std_logic lab=a_n}
 N 1410 140 1480 140 {lab=en_n0}
 C {lab_pin.sym} 1410 140 0 0 {name=l30 sig_type=std_logic lab=en_n0}
-N 1520 0 1650 0 {lab=vss}
-C {lab_pin.sym} 1650 0 2 0 {name=l31 sig_type=std_logic lab=vss}
-N 1520 140 1650 140 {lab=vss}
-C {lab_pin.sym} 1650 140 2 0 {name=l32 sig_type=std_logic lab=vss}
+N 1520 0 1529 0 {lab=vss}
+N 1529 0 1529 60 {lab=vss}
+C {lab_pin.sym} 1529 60 2 0 {name=l31 sig_type=std_logic lab=vss}
+N 1520 140 1529 140 {lab=vss}
+N 1529 140 1529 200 {lab=vss}
+C {lab_pin.sym} 1529 200 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MF4 l=1.0u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.114p ps=2.56u pd=1.36u}
@@ -140,10 +148,12 @@ N 1830 0 1900 0 {lab=a_n}
 C {lab_pin.sym} 1830 0 0 0 {name=l33 sig_type=std_logic lab=a_n}
 N 1830 140 1900 140 {lab=en_n1}
 C {lab_pin.sym} 1830 140 0 0 {name=l34 sig_type=std_logic lab=en_n1}
-N 1940 0 2070 0 {lab=vss}
-C {lab_pin.sym} 2070 0 2 0 {name=l35 sig_type=std_logic lab=vss}
-N 1940 140 2070 140 {lab=vss}
-C {lab_pin.sym} 2070 140 2 0 {name=l36 sig_type=std_logic lab=vss}
+N 1940 0 1949 0 {lab=vss}
+N 1949 0 1949 60 {lab=vss}
+C {lab_pin.sym} 1949 60 2 0 {name=l35 sig_type=std_logic lab=vss}
+N 1940 140 1949 140 {lab=vss}
+N 1949 140 1949 200 {lab=vss}
+C {lab_pin.sym} 1949 200 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 0 0 0 {name=MF5 l=1.0u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.318p ad=0.228p ps=3.92u pd=2.72u}
@@ -157,9 +167,11 @@ N 2250 0 2320 0 {lab=a_n}
 C {lab_pin.sym} 2250 0 0 0 {name=l37 sig_type=std_logic lab=a_n}
 N 2250 140 2320 140 {lab=en_n2}
 C {lab_pin.sym} 2250 140 0 0 {name=l38 sig_type=std_logic lab=en_n2}
-N 2360 0 2490 0 {lab=vss}
-C {lab_pin.sym} 2490 0 2 0 {name=l39 sig_type=std_logic lab=vss}
-N 2360 140 2490 140 {lab=vss}
-C {lab_pin.sym} 2490 140 2 0 {name=l40 sig_type=std_logic lab=vss}
+N 2360 0 2369 0 {lab=vss}
+N 2369 0 2369 60 {lab=vss}
+C {lab_pin.sym} 2369 60 2 0 {name=l39 sig_type=std_logic lab=vss}
+N 2360 140 2369 140 {lab=vss}
+N 2369 140 2369 200 {lab=vss}
+C {lab_pin.sym} 2369 200 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {an output-stage asymmetry turns the summing-node common mode into a difference as the tia's own
 mismatch does, and holds from tt to ss_cold; the stacks of the side that is off stay as dummies} 100 420 0 0 0.25 0.25 {}

@@ -340,30 +340,30 @@ N 3640 -720 3640 -590 {lab=vdd}
 N 3600 -560 3560 -560 {lab=sum_p}
 N 3640 -530 3580 -530 {lab=cmfb}
 N 3580 -530 3580 -460 {lab=cmfb}
-N 3640 -560 3646 -560 {lab=vss}
-N 3646 -560 3646 -500 {lab=vss}
-N 3646 -500 3680 -500 {lab=vss}
+N 3640 -560 3649 -560 {lab=vss}
+N 3649 -560 3649 -500 {lab=vss}
+N 3649 -500 3680 -500 {lab=vss}
 N 3840 -720 3840 -590 {lab=vdd}
 N 3800 -560 3760 -560 {lab=sum_n}
 N 3840 -530 3780 -530 {lab=cmfb}
 N 3780 -530 3780 -460 {lab=cmfb}
-N 3840 -560 3846 -560 {lab=vss}
-N 3846 -560 3846 -500 {lab=vss}
-N 3846 -500 3880 -500 {lab=vss}
+N 3840 -560 3849 -560 {lab=vss}
+N 3849 -560 3849 -500 {lab=vss}
+N 3849 -500 3880 -500 {lab=vss}
 N 4040 -720 4040 -590 {lab=vdd}
 N 4000 -560 3960 -560 {lab=sum_p}
 N 4040 -530 3980 -530 {lab=sink}
 N 3980 -530 3980 -460 {lab=sink}
-N 4040 -560 4046 -560 {lab=vss}
-N 4046 -560 4046 -500 {lab=vss}
-N 4046 -500 4080 -500 {lab=vss}
+N 4040 -560 4049 -560 {lab=vss}
+N 4049 -560 4049 -500 {lab=vss}
+N 4049 -500 4080 -500 {lab=vss}
 N 4240 -720 4240 -590 {lab=vdd}
 N 4200 -560 4160 -560 {lab=sum_n}
 N 4240 -530 4180 -530 {lab=sink}
 N 4180 -530 4180 -460 {lab=sink}
-N 4240 -560 4246 -560 {lab=vss}
-N 4246 -560 4246 -500 {lab=vss}
-N 4246 -500 4280 -500 {lab=vss}
+N 4240 -560 4249 -560 {lab=vss}
+N 4249 -560 4249 -500 {lab=vss}
+N 4249 -500 4280 -500 {lab=vss}
 N 3580 -460 3660 -460 {lab=cmfb}
 N 3660 -460 3780 -460 {lab=cmfb}
 N 3980 -460 4060 -460 {lab=sink}
