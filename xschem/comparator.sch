@@ -144,7 +144,8 @@ T {10f: route from the tia outputs} 380 -112 0 0 0.2 0.2 {}
 T {strongarm latch,
 evaluates while clk is low} -1020 200 0 0 0.3 0.3 {}
 T {2 um2: 2.2 mV, /11 at the input} -88 225 0 0 0.2 0.2 {}
-T {l 0.3u for matching} -55 505 0 0 0.2 0.2 {}
+T {2u x 0.3u as MP7 and MP8:
+l 0.3u for matching} -55 505 0 0 0.2 0.2 {}
 T {kickback cancel sized like MP5,
 giving back to pre_p and pre_n
 the channel charge that MP5 and
@@ -516,3 +517,19 @@ N -340 760 -120 760 {}
 N -120 760 120 760 {}
 N 120 760 340 760 {}
 N 340 760 720 760 {}
+T {nand MPG0a to MNG0b, 1u x 0.13u: logic only, no matching;
+the stacked nmos at the pmos width keep the 2:1 drive
+ratio of the inverters} 905 10 0 0 0.2 0.2 {}
+T {nand MPG1a to MNG1b, 1u x 0.13u,
+as the other nand} 1400 10 0 0 0.2 0.2 {}
+T {2u / 1u x 0.13u: drives the 5f route
+to the search logic, p twice n for
+equal edges} 2015 -80 0 0 0.2 0.2 {}
+T {1u / 0.5u x 0.13u: small
+load on the clk line} -790 765 0 0 0.2 0.2 {}
+T {2u / 1u x 0.13u: twice the first
+stage, drives clk_buf into MP4,
+MN2 to MN5 and MPD0, MPD1} -610 765 0 0 0.2 0.2 {}
+T {4u x 0.13u: tail switch,
+short for a fast edge,
+as wide as MP5} -155 60 0 0 0.2 0.2 {}
