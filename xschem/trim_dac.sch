@@ -621,3 +621,15 @@ C {lab_wire.sym} 3700 -580 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 3700 240 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 3700 340 0 0 {name=l17 sig_type=std_logic lab=sum_p}
 C {lab_wire.sym} 3700 420 0 0 {name=l18 sig_type=std_logic lab=sum_n}
+T {1u / 0.5u x 0.13u: logic only, no matching;
+the load is a switch gate and the next inverter} 700 245 0 0 0.2 0.2 {}
+T {1u / 0.5u x 0.13u, as MPA4 and MNA4} 1350 245 0 0 0.2 0.2 {}
+T {1u x 0.13u: little gate charge on the summing
+nodes; the on switch runs saturated as a
+cascode of its unit (0.6 v at its source at
+code 16, operating point at tt)} 975 245 0 0 0.2 0.2 {}
+T {drivers and switches as bit 4} 1700 245 0 0 0.2 0.2 {}
+T {drivers and switches as bit 4} 2700 245 0 0 0.2 0.2 {}
+T {drivers and switches as bit 4} 3700 245 0 0 0.2 0.2 {}
+T {drivers and switches as bit 4} 4700 245 0 0 0.2 0.2 {}
+T {drivers and switches as bit 4} 5700 245 0 0 0.2 0.2 {}
