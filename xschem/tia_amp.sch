@@ -92,7 +92,6 @@ as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 1 {name=M6A l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=2.04p ps=25.36u pd=12.68u}
-T {current density of M4P} 1560 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -200 0 0 {name=M6B l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=2.04p ps=25.36u pd=12.68u}
@@ -402,3 +401,12 @@ C {lab_pin.sym} 4350 -300 0 0 {name=l21 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 4350 -275 0 0 {name=l22 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} 4350 -225 0 0 {name=l23 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 4350 -200 0 0 {name=l24 sig_type=std_logic lab=out_n}
+T {M4P's current per square: w/l 6 at 19 uA
+against 60 at 212 uA (tt operating point)} 1485 -140 0 0 0.2 0.2 {}
+T {16u x 2u, wl 32u2 for matching of the pair;
+gm 0.15 mS at 19 uA (tt operating point)} 1570 -545 0 0 0.2 0.2 {}
+T {2u x 1u: the two halves average sum_p
+and sum_n, little gate load on them} 2560 -375 0 0 0.2 0.2 {}
+T {4u x 1u: M7A and M7B together, so the
+pair balances with the summing nodes at vcm
+(0.12 mV apart, tt operating point)} 3045 -420 0 0 0.2 0.2 {}
