@@ -37,10 +37,10 @@ as=1.36p ad=0.68p ps=9.36u pd=4.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -100 0 0 {name=MN5 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=0.68p ps=9.36u pd=4.68u}
-C {sg13g2_pr/rppd.sym} 2400 -350 0 0 {name=R1 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=R2 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2400 -150 0 0 {name=R3 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2400 -50 0 0 {name=R4 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -350 0 0 {name=R1 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=R2 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 2400 -150 0 0 {name=R3 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 2400 -50 0 0 {name=R4 w=5e-07 l=4.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=C1 model=cap_cmim w=4e-05 l=4e-05 m=1 spiceprefix=X}
 T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -400 -620 0 0 0.2 0.2 {}
 T {reference} -400 -530 0 0 0.3 0.3 {}
@@ -50,7 +50,6 @@ T {l 4u: output resistance and matching} 330 -90 0 0 0.2 0.2 {}
 T {sinks for the consumers} 590 -530 0 0 0.3 0.3 {}
 T {no cascode: pins sit near 0.44 V at ss_cold} 590 -490 0 0 0.2 0.2 {}
 T {vcm divider} 2050 -530 0 0 0.3 0.3 {}
-T {three units over one, 25k each} 2180 -360 0 0 0.2 0.2 {}
 T {2.4 pF: pole near 3.5 MHz} 2215 0 0 0 0.2 0.2 {}
 N -20 -450 -20 -350 {}
 N -20 -350 -20 -330 {}
@@ -145,3 +144,12 @@ N 840 -180 1090 -180 {lab=nref}
 N 1090 -180 1340 -180 {lab=nref}
 N 1340 -180 1590 -180 {lab=nref}
 C {lab_wire.sym} 520 -180 0 0 {name=l1 sig_type=std_logic lab=nref}
+T {25k each: three units over one
+put vcm at vdd/4 (0.300 v,
+tt operating point)} 2130 -300 0 0 0.2 0.2 {}
+T {MN1 to MN5 4u x 4u as MN0: 10 uA each,
+l 4u for output resistance and matching} 1000 -420 0 0 0.2 0.2 {}
+T {R1 rppd 0.5u x 48u} 2415 -360 0 0 0.2 0.2 {}
+T {R2 rppd 0.5u x 48u} 2415 -260 0 0 0.2 0.2 {}
+T {R3 rppd 0.5u x 48u} 2415 -160 0 0 0.2 0.2 {}
+T {R4 rppd 0.5u x 48u} 2415 -60 0 0 0.2 0.2 {}
