@@ -51,8 +51,9 @@ T {sinks for the consumers} 590 -530 0 0 0.3 0.3 {}
 T {no cascode: pins sit near 0.44 V at ss_cold} 590 -490 0 0 0.2 0.2 {}
 T {vcm divider} 2050 -530 0 0 0.3 0.3 {}
 T {2.4 pF: pole near 3.5 MHz} 2215 0 0 0 0.2 0.2 {}
-T {drawn as two units of 28.27u in parallel,
-as the generator draws at most 30u a side} 2215 30 0 0 0.2 0.2 {}
+T {drawn as two parallel
+units of 28.27u: the
+generator stops at 30u} 2215 30 0 0 0.2 0.2 {}
 N -20 -450 -20 -350 {}
 N -20 -350 -20 -330 {}
 N -29 -350 -20 -350 {}
