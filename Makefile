@@ -56,7 +56,7 @@ build/antenna/%.pass: build/layout/%.gds layout/antenna.py
 	touch $@
 
 # committed picture for the readme
-doc/mixer_core_layout.png: build/layout/mixer_core.gds layout/png.py
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON) layout/png.py $< $@
 
 channel: all

@@ -80,7 +80,7 @@ make plots      # the datasheet's curves from the runs in build/
 | spice/ | tumbler_quad top level and the cosimulation wrapper of trim_search |
 | rtl/ | trim_search, its Verilator build, and the real-number model of the channel with its own testbench |
 | benches/ | ngspice testbenches and their measurement scripts (benches/post), the model benches with the channel's two-tone deck (benches/model, benches/model_mismatch), the Icarus logic bench (benches/logic), the flow script of trim_search (benches/flow), and the configurations of the runs outside CI (crossings.toml, band.toml, linearity.toml) |
-| layout/ | the Magic script of mixer_core, its extraction, the GDS and netlist repairs, and the antenna check |
+| layout/ | the Magic scripts of the drawn cells (mixer_core and bias), their extraction, the GDS and netlist repairs, and the antenna check |
 | tests/ | tests of the measurement, layout and logic scripts, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design notes, design review table, crossing runs, the model's linearity record, the transistor IM3 record, the IIP2 records, and the plots and tables with their generators in doc/plots |

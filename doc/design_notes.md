@@ -290,6 +290,24 @@ The waveform dumps of these runs were identical byte for byte. The planted fault
 
 Reading the sheets turned up a few points that were left as they are: several small devices carry no size reason (the comparator's NAND latch, output inverter and clock buffer, the DAC's switch drivers and switches, and M5A, M5B and M7A to M7C of tia_amp), the DAC and bias sheets take 0.34 um for every diffusion strip where the core sheets take 0.38 um for shared inner strips, and the DAC's half step comes from MPH0 in series with MPH1, whose bulk sits at vdd, so it is not exactly half a unit.
 
+## Drawn bias
+
+bias is drawn by layout/bias.tcl and signed off alone by signoff/bias.toml, whose row gm_sink_current holds the gm sink's current into the core's bias diode (a kit PMOS of the same size, with its decoupling) between 9 and 12 uA. Runs of gm_bias with bias from its schematic gave 1.3043, 1.1498 and 1.4275 mA of gm side current for 10.944, 10.273 and 11.516 uA of sink current at tt, ss_cold and ff_hot, so the window that keeps the gm_current row at every corner is 8.93 to 12.10 uA, rounded inward. The bench ramps the supply and a 10 uA reference with 1 MOhm beside it over 100 ns and loads every sink with its consumer's input diode, and vcm with the TIA's two PMOS gates.
+
+| Corner | Extracted (uA) | Schematic (uA) | vcm (V) |
+|---|---|---|---|
+| tt | 10.944 | 10.944 | 0.2997 |
+| ss_cold | 10.273 | 10.273 | 0.2691 |
+| ff_hot | 11.516 | 11.516 | 0.3300 |
+
+The figure is a settled current, so wiring capacitance cannot move it, and the row shows that the drawn mirror works rather than what its parasitics do. `signoff run signoff/bias.toml` ends in SIGNOFF PASS: DRC clean, LVS matched (14 devices and 9 ports, dummies aside), 161 fF of wiring, and the planted fault (the last PMOS unit's drain on nref, so MP1 has six fingers and MP0 two) caught by LVS. netlist.py drops 76 capacitors (41.9 fF) on floating nodes, the rppd bodies and poly dummies. The first drawing took 11,545 um2. With the divider moved between the bus and the rows it takes 6,321 um2, and the nref track lies lowest under the NMOS row, next to the vss tie, so that it couples 8.8 fF to ib_dac only.
+
+Four whole resistors cannot put R4 on the centroid of the other three, so the divider lies as R1 R2 R4 R3 with R4 half a pitch off the row's centre. A true common centroid needs each resistor split into units. The kit's cap_cmim generator draws at most 30 um a side, so C1 (40 um) is drawn as two parallel units of 28.27 um (2.4066 pF against 2.4064 pF), which LVS merges with the schematic's one capacitor. A split in the schematic was tried first. It worked, but each cap_cmim takes a mismatch draw, and bias is the first cell of the channel's netlist, so a second unit would have moved the draw of every later device and the committed IM2 codes.
+
+### First drawing of the comparator, not kept
+
+A first drawing of the comparator (input pair ABBA over BAAB with dummies, the latch in mirrored islands, the kickback dummies above the devices that they cancel, the loads as four segments each interleaved R1 R2 R2 R1 R1 R2 R2 R1) passed DRC, LVS and the antenna deck in 18,042 um2. It missed its own decision row: with 0.5 mV at the input, out held the right decision after 5.60 ns at tt and 10.32 ns at ss_cold, but at ff_hot four of seven decisions were wrong, where the schematic decided every strobe within 1.84 ns. The extracted cell had an offset of 0.5 mV or more at ff_hot, and over 5 mV before its buses were mirrored between the halves (net4 21 fF against 69 fF on net6, net2 46 fF against 77 fF). After the mirroring the totals agree within 2.8 fF, and the rest comes from Magic's junction areas, which it lumps onto single devices unevenly between the halves (one PMOS on lat_n gets 4.64 um2 of drain area and 40.9 um of perimeter, another of the same size 7.94 um2 and 70.8 um). Recomputing each device's junction areas from its own fingers in netlist.py is the next attempt, and it moves mixer_core's extraction too. An antenna diode on clk stopped ngspice at the first falling clock edge with a time step too small in the diode, so the drawing kept clk short beside the clock buffer's diffusion instead. The comparator is therefore not landed, and the channel keeps it from its schematic.
+
 ## Step cap on the extracted core
 
 Once the quad was drawn in two rows, the step cap was compared again on a 150 ns copy of the trim deck (mismatch sample 1 at tt, extracted core, IF difference over 100 to 150 ns before rst_n, trtol 7 except in the reference). The copies ran together with other simulations, so the CPU times compare only roughly. The number of timepoints does not depend on the load.
