@@ -360,18 +360,28 @@ foreach i {-1 4} {
 }
 
 # antenna diodes right of the resistors: each gm nmos gate net reaches only its
-# couplers and rfb, so no diffusion would drain the charge of the upper metals
-set dparams [dict merge [sg13g2::dantenna_defaults] {w 0.78 l 0.78}]
+# couplers and rfb, so no diffusion would drain the charge of the upper metals.
+# p+ in an n-well to vdd, since the kit's n+ diode stalls ngspice's start-up
+set dparams [dict merge [sg13g2::dpantenna_defaults] {w 0.78 l 0.78}]
 foreach d {dant_p dant_n} n {ngate_p ngate_n} dx {9.0 12.0} {
     set xd [expr {$axis + $dx}]
     set yd [expr {$yr - 0.75}]
-    place $d dantenna $dparams $xd $yd
+    place $d dpantenna $dparams $xd $yd
     set xc [expr {$xd + 0.75}]
     set yc [expr {$yd + 0.75}]
     rect metal3 [expr {$rx0 + 4 * $rpitch}] [expr {$ry($n) - 0.4}] [expr {$xc + 0.4}] [expr {$ry($n) + 0.4}]
     rect metal2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$ry($n) + 0.3}]
     cut via2 $xc $ry($n) 0.1 0.1
+    rect metal1 [expr {$xd - 1.2}] [expr {$yc - 0.2}] [expr {$xd + 0.05}] [expr {$yc + 0.2}]
+    rect metal2 [expr {$xd - 1.2}] [expr {$yc - 0.2}] [expr {$xd - 0.6}] [expr {$yc + 0.2}]
+    cut via1 [expr {$xd - 0.9}] $yc 0.1 0.1
+    cut via2 [expr {$xd - 0.9}] $yc 0.1 0.1
 }
+set ywell [expr {$yr - 0.75 + 0.75}]
+rect nwell [expr {$axis + 9.0 - 0.46}] [expr {$yr - 0.75 - 0.46}] [expr {$axis + 12.0 + 1.96}] [expr {$yr - 0.75 + 1.96}]
+rect metal3 [expr {$axis + 9.0 - 1.2}] [expr {$ywell - 0.2}] [expr {$axis + 12.0 - 0.6}] [expr {$ywell + 0.2}]
+hook vdd [expr {$ywell - 0.2}] [expr {$ywell + 0.2}] [expr {$axis + 9.0 - 1.2}]
+
 set y [expr {$ry(pgate_n) + 3.0}]
 
 # rf couplers, two rows a side in a common centroid, and the bias decoupling capacitor

@@ -37,14 +37,15 @@ C {sg13g2_pr/rppd.sym} 180 -190 0 0 {name=Rb w=0.5e-6 l=40e-6 model=rppd body=vs
 T {Rb 0.5u x 40u, 20 k:
 keeps the rf off
 the bias line} 195 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 220 150 0 0 {name=Dant model=dantenna l=0.78u w=0.78u spiceprefix=X}
-T {dantenna 0.78u x 0.78u
+C {sg13g2_pr/dpantenna.sym} 220 150 2 0 {name=Dant model=dpantenna l=0.78u w=0.78u spiceprefix=X}
+C {lab_pin.sym} 220 200 0 0 {name=l3 sig_type=std_logic lab=vdd}
+T {dpantenna 0.78u x 0.78u
 antenna: the gate net
 reaches no diffusion} 60 190 0 0 0.2 0.2 {}
 N -360 -300 320 -300 {lab=vdd}
 N -360 300 220 300 {lab=vss}
 N 220 300 320 300 {lab=vss}
-N 220 180 220 300 {lab=vss}
+N 220 180 220 200 {lab=vdd}
 N -360 0 -280 0 {lab=in}
 N -280 -180 -280 0 {lab=in}
 N -280 0 -280 60 {lab=in}
