@@ -41,7 +41,7 @@ C {sg13g2_pr/dpantenna.sym} 220 150 2 0 {name=Dant model=dpantenna l=0.78u w=0.7
 C {lab_pin.sym} 220 200 0 0 {name=l3 sig_type=std_logic lab=vdd}
 T {dpantenna 0.78u x 0.78u
 antenna: the gate net
-reaches no diffusion} 60 190 0 0 0.2 0.2 {}
+reaches no diffusion} 60 225 0 0 0.2 0.2 {}
 N -360 -300 320 -300 {lab=vdd}
 N -360 300 220 300 {lab=vss}
 N 220 300 320 300 {lab=vss}
