@@ -162,7 +162,7 @@ The defaults are the model bench's fit at tt on the kept design, with QUAD_MODUL
 
 ![mixer_core layout](mixer_core_layout.png)
 
-mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. An antenna diode on each gm NMOS gate net, whose net reaches no diffusion, sits right of the resistors, and the kit's antenna deck finds no violation. ![bias layout](bias_layout.png)
+mixer_core (gm, couplers, blocking capacitors, quad and lo_driver) is drawn with the kit's Magic generators in 70,829 um2. From the bottom it holds the lo_driver rows, the quad in two rows with swapped gate bars, the blocking capacitors in a common centroid, the gm inverters ABBA with dummies, the bias diode, the four rppd between poly dummies, and the couplers in a common centroid. Every transistor row has a dummy at each end. An antenna diode (p+ in an n-well to vdd) on each gm NMOS gate net, whose net reaches no diffusion, sits right of the resistors, and the kit's antenna deck finds no violation. ![bias layout](bias_layout.png)
 
 bias is drawn on its own in 6,321 um2 (97 um by 65 um) and signed off as a block of kind analog. Its PMOS pair sits as MP0 MP1 MP1 MP0 and its six NMOS mirror devices in one row (MN2 MN4 MN0 MN1 MN3 MN5), both with dummies at the ends, and the vcm divider's four rppd lie between poly dummies beside the bus. C1 is drawn as two parallel units of 28.27 um. The extraction holds 16 devices (10 transistor groups with the dummies, 4 rppd and 2 cap_cmim). Every gate net reaches a drain, so it needs no antenna diode. The channel still simulates bias from its schematic, because the extracted cell's device order and dummies would give every mismatch sample a new draw, and with it new IM2 trim codes. Its sinks deliver 10.94, 10.27 and 11.52 uA to the gm bias diode at tt, ss_cold and ff_hot on the extracted cell (bench bias_sinks), the same as the schematic to the digits printed.
 

@@ -266,9 +266,9 @@ The figures of this section come from the first drawing, before the couplers gre
 
 ### Antenna diodes on the gm gates
 
-signoff's DRC leaves the antenna rules aside, and the kit's KLayout antenna deck (run_drc.py with --antenna_only, one thread) found 40 Ant.b violations on each of Metal5, TopMetal1 and TopMetal2 in the drawn core. They sat at the 40 gate fingers of the two gm NMOS, whose nets (ngate_p and ngate_n) reach only the couplers' cap_cmim plates and the rppd Rf, so no diffusion drains the charge that the upper metals collect during processing (a Metal5 ratio of 246 at the first finger). The PMOS gates pass, since their 40 fingers of 4 um by 0.2 um give more gate area. gm now holds a dantenna of 0.78 um by 0.78 um from ngate to vss, reverse biased at the gate's 0.6 V, and the layout places the two diodes right of the resistors on the ngate tracks. The deck then finds no violation, and `make antenna` runs it on each drawn cell as part of `make check`, with a planted case (the diodes left out of a copy of the layout script) that must fail it.
+signoff's DRC leaves the antenna rules aside, and the kit's KLayout antenna deck (run_drc.py with --antenna_only, one thread) found 40 Ant.b violations on each of Metal5, TopMetal1 and TopMetal2 in the drawn core. They sat at the 40 gate fingers of the two gm NMOS, whose nets (ngate_p and ngate_n) reach only the couplers' cap_cmim plates and the rppd Rf, so no diffusion drains the charge that the upper metals collect during processing (a Metal5 ratio of 246 at the first finger). The PMOS gates pass, since their 40 fingers of 4 um by 0.2 um give more gate area. gm now holds a dpantenna of 0.78 um by 0.78 um from ngate to vdd, reverse biased by about 0.6 V, and the layout places the two diodes right of the resistors in one n-well tied to vdd, on the ngate tracks. The kit's n+ diode to vss (dantenna) was drawn first. It passed the deck and the short benches (cg at tt read 26.497 dB against 26.501 dB), but in the CI run that followed the channel bench, which ramps the supply over 100 ns, ran 44 CPU minutes at each corner without finishing. A 120 ns copy of the channel deck at tt reached 45 ns of the ramp in 11 CPU minutes with the n+ diodes, and finished in 34 s without them, with the p+ diodes to vdd, or with an NMOS drain in their place. The same diode stopped a comparator bench with a time step too small at a clock edge, so the n+ diode is avoided in this design. The deck then finds no violation, and `make antenna` runs it on each drawn cell as part of `make check`, with a planted case (the diodes left out of a copy of the layout script) that must fail it.
 
-The diodes take no mismatch draw and the extracted transistors keep their order, so CI's samples keep their draws and IM2 codes. On the extracted core at tt, cg reads 26.497 dB against 26.501 dB and gm_bias 22.551 mS against 22.567 mS in the CI run of f14e433. `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS with the diodes, and the core keeps its area of 70,829 um2.
+The diodes take no mismatch draw and the extracted transistors keep their order, so CI's samples keep their draws and IM2 codes. The two n-wells are drawn as one, because two wells 0.58 um apart break the well spacing rule. `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS with the diodes, and the core keeps its area of 70,829 um2.
 
 ## Wired schematics of the undrawn cells
 
