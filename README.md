@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 939e39c, and the run of f14e433 described under CI time gave the same to the digits printed. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit 939e39c. The run of 33af7da described under CI time, with the antenna diodes in the core, gave the same to the digits printed except conversion_gain (25.87 dB) and model_iip3_error (3.32 dB). Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -43,15 +43,17 @@ IIP2 on transistors with the extracted core, at tt, before and after each sample
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit f14e433 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, row core_gm_current met, and the planted layout fault caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot, which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
+`.ci/run` on a clean clone of commit 33af7da with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/bias.toml and signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, their rows met, and their planted layout faults caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot (3.32 dB), which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught.
 
-signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the antenna rules, which signoff's DRC leaves aside. Its reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
+layout/netlist.py drops the capacitors of nodes that touch no device (rppd bodies and poly dummies): 51 capacitors and 34.4 fF in mixer_core and 76 and 41.9 fF in bias, as `make layout` prints. Such a node links the nets around it only through two capacitors in series, so what is lost is a coupling smaller than either, and every net keeps its own capacitance.
 
-The commits after f14e433 change only documents.
+signoff/pending also holds two open items of the project's own that are not rows: the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, and the antenna rules, which signoff's DRC leaves aside. Its reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core or bias. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
+
+The commits after 33af7da change only documents.
 
 ## CI time
 
-The CI run of commit f14e433, the head of main after the last change to the benches' code, on a clean clone with an empty HOME ended green: mixer_core SIGNOFF PASS, tumbler_quad SIGNOFF OPEN with only model_iip3_error (3.33 dB at ff_hot) failing, as listed in signoff/pending, and all planted faults caught. It took 33.0 minutes of wall time and 182 CPU minutes (10,863 s user and 54 s system) on 8 cores, inside the budget of 35 minutes and 200 CPU minutes; the spec stage took 1,398 s. A machine with 2 cores would take about 95 to 105 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120. The earlier run of 939e39c, before the benches' code was tidied without a change of figure, took 30.7 minutes and 165 CPU minutes, and every figure in the results table above is the same in both runs to the digits printed there. The IM2 trim adds two two-tone runs a corner to model_check, and this machine's time for the same decks moves by 15 to 30 % from day to day, so the margin to 200 CPU minutes is about 18 minutes.
+The CI run of commit 33af7da on a clean clone with an empty HOME ended green, but over the budget: 40.2 minutes of wall time and 214 CPU minutes (12,765 s user and 70 s system) on 8 cores, against 35 minutes and 200 CPU minutes. The spec stage took 1,645 s and the faults 626 s. A machine with 2 cores would take about 110 to 120 minutes (the CPU time over two cores, with the build and the short serial checks added), at CI's limit of 120. The run of f14e433 took 33.0 minutes and 182 CPU minutes. The antenna check, the bias configuration and the new tests add about two minutes of CPU, and the rest of the rise comes from the same decks taking longer, which this machine's load moves by 15 to 30 % from day to day. The overrun is an open item of the CI budget. Time must come back from the solver and the benches (the two-tone runs of model_check and the ten mismatch samples of model_mismatch and trim take most of it), never by dropping a corner, sample or limit.
 
 ## Build and check
 
