@@ -363,3 +363,50 @@ def test_scaled_term_of_known_targets(slope, target, size, phase):
 def test_scaled_term_without_an_answer_fails(slope, target):
     with pytest.raises(MeasureError):
         measure.scaled_term(slope, target)
+
+
+# trim dac step
+
+DAC_PERIOD = 50e-9
+DAC_WINDOW = (150e-9, 200e-9)
+
+
+def dac_run(level, tau=10e-9, start=-0.5e-3, stop=202e-9, kick=2e-4):
+    """An if difference settling from start to level with time constant tau, with a comparator kick of nonzero mean in
+    every clock period."""
+    time = np.linspace(0, stop, 20201)
+    settling = level + (start - level) * np.exp(-time / tau)
+    phase = np.mod(time - 10e-9, DAC_PERIOD)
+    return time, settling + kick * np.exp(-phase / 2e-9)
+
+
+@pytest.mark.parametrize("low, high, step", [(-15.5e-3, 15.5e-3, 1e-3), (-11.0e-3, 13.8e-3, 0.8e-3)])
+def test_dac_step_of_known_runs(low, high, step):
+    dac = measure.dac_step(dac_run(low), dac_run(high), DAC_WINDOW, DAC_PERIOD)
+    assert dac["step"] == pytest.approx(step, rel=1e-4)
+    # the kick adds the same mean to both levels
+    assert dac["high"] - dac["low"] == pytest.approx(high - low, rel=1e-4)
+    assert dac["low"] > low
+
+
+def test_dac_step_counts_its_codes():
+    dac = measure.dac_step(dac_run(-15.5e-3), dac_run(15.5e-3), DAC_WINDOW, DAC_PERIOD, codes=15)
+    assert dac["step"] == pytest.approx(31e-3 / 15, rel=1e-4)
+
+
+def test_dac_step_with_the_runs_swapped_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.dac_step(dac_run(15.5e-3), dac_run(-15.5e-3), DAC_WINDOW, DAC_PERIOD)
+
+
+@pytest.mark.parametrize("low_tau, high_tau", [(10e-9, 40e-9), (40e-9, 10e-9), (100e-9, 100e-9)])
+def test_dac_step_before_either_run_settles_fails(low_tau, high_tau):
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.dac_step(dac_run(-15.5e-3, tau=low_tau), dac_run(15.5e-3, tau=high_tau), DAC_WINDOW, DAC_PERIOD)
+
+
+@pytest.mark.parametrize("window, stop", [((150e-9, 190e-9), 202e-9), ((150e-9, 200e-9), 195e-9),
+                                          ((20e-9, 70e-9), 202e-9)])
+def test_dac_step_windows_of_part_periods_or_outside_the_run_fail(window, stop):
+    with pytest.raises(MeasureError):
+        measure.dac_step(dac_run(-15.5e-3, stop=stop), dac_run(15.5e-3, stop=stop), window, DAC_PERIOD)

@@ -10,7 +10,7 @@ import numpy as np
 
 # one reader and one error class for every bench
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "post"))
-from waveform import MeasureError, load  # noqa: E402
+from waveform import MeasureError, load, mean  # noqa: E402
 
 LOAD_OHM = 100.0
 
@@ -67,6 +67,39 @@ def even_steps(time, start, stop):
         raise MeasureError(f"{short} of {len(steps)} time steps from {start:.4g} to {stop:.4g} s fall short of "
                            f"{steps.max():.4g} s, so the simulation's floor would enter the products")
     return short
+
+
+# trim dac
+
+def dac_level(time, difference, window, period, settled_v):
+    """The mean IF difference over a window of whole clock periods, so that the comparator's kicks average out; fails
+    when the window lies outside the run or when the period before it reads more than settled_v away."""
+    start, stop = window
+    periods = (stop - start) / period
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds no whole number of {period:.4g} s periods")
+    if start - period < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s and the period before it lie outside the run "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    level = mean(time, difference, start, stop)
+    before = mean(time, difference, start - period, stop - period)
+    if abs(level - before) > settled_v:
+        raise MeasureError(f"the if moved by {abs(level - before):.3g} V over the period before its window, more than "
+                           f"{settled_v:.3g} V, so it had not settled")
+    return level
+
+
+def dac_step(low_run, high_run, window, period, codes=31, settled=0.01):
+    """The trim dac's step from one run at the lowest code and one at the highest, each a time and an IF difference:
+    the difference of their levels (dac_level) over the number of codes between them. Each level must lie within the
+    share settled of a step of the period before its window. Fails when the step is not positive."""
+    rough = [mean(time, difference, *window) for time, difference in (low_run, high_run)]
+    step = (rough[1] - rough[0]) / codes
+    if step <= 0:
+        raise MeasureError(f"the if difference does not rise with the code ({rough[0]:.4g} V at the lowest, "
+                           f"{rough[1]:.4g} V at the highest)")
+    low, high = (dac_level(time, difference, window, period, settled * step) for time, difference in (low_run, high_run))
+    return {"step": step, "low": low, "high": high}
 
 
 # tones

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs on transistors give the model's parameters at the corner, a conversion-gain run of the
-whole channel on transistors is compared with the model's, two tones at pair C on transistors set the model's quad
+whole channel on transistors is compared with the model's, two runs of the whole channel on transistors at trim codes
+0 and 31 with the LO running give the model's DAC step, two tones at pair C on transistors set the model's quad
 modulation, and a two-tone run of the model gives its IIP3. With --check (bench model_check) pair A also runs on
 transistors, and the bench prints the channel's IIP3 there and the model's error against it."""
 
@@ -36,6 +37,13 @@ QUAD_RESISTANCE = 246.0
 TIA_TONES = (3.0e6, 3.5e6)
 TIA_SOURCE = 10.6e-3
 TIA_WINDOW = (1e-6, 3e-6)
+
+# trim dac runs of the whole channel with the lo running, one at code 0 and one at code 31, each read over one
+# comparator clock period from 150 ns, where it lies within 1 % of a step of the period before; after a change of code
+# in one run the if still moved by 2 % of a step over the period from 150 ns at ss_cold
+DAC_CLOCK_PERIOD = 50e-9
+DAC_WINDOW = (150e-9, 200e-9)
+DAC_CODES = (0, 31)
 
 # conversion gain, transistors and model alike
 CG_WINDOW = (80e-9, 330e-9)
@@ -180,13 +188,10 @@ def gm_parameters(log, wave):
 
 
 def tia_parameters(log, wave):
-    figures = measure.parse_figures(log, ["if_code0", "if_code31", "output_common_mode", "transimpedance_low_re",
+    figures = measure.parse_figures(log, ["output_common_mode", "transimpedance_low_re",
                                           "transimpedance_low_im", "transimpedance_if_re", "transimpedance_if_im"])
     resistance, capacitance = measure.tia_fit(complex_figure(figures, "transimpedance_low"),
                                               complex_figure(figures, "transimpedance_if"), F_IF)
-    step = (figures["if_code31"] - figures["if_code0"]) / 31
-    if step <= 0:
-        raise MeasureError("the trim dac does not raise the if difference with its code")
 
     time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
     start, stop = TIA_WINDOW
@@ -196,9 +201,28 @@ def tia_parameters(log, wave):
             for frequency in (low, high, 2 * low - high, 2 * high - low)}
     cubic = measure.cubic_at_output(tone[low], tone[high], tone[2 * low - high], tone[2 * high - low])
     im3 = max(abs(tone[2 * low - high]), abs(tone[2 * high - low])) / min(abs(tone[low]), abs(tone[high]))
-    return {"FEEDBACK_RESISTANCE": resistance, "FEEDBACK_CAPACITANCE": capacitance, "DAC_STEP": step,
+    return {"FEEDBACK_RESISTANCE": resistance, "FEEDBACK_CAPACITANCE": capacitance,
             "OUTPUT_COMMON_MODE": figures["output_common_mode"], "TIA_A3": cubic,
             "tia_im3_dbc": 20 * math.log10(im3), "tia_tone_v": min(abs(tone[low]), abs(tone[high]))}
+
+
+def dac_run(runner, values, header, netlist, code):
+    """Time and if difference of the whole channel on transistors with the lo running, held at one trim code from the
+    start, half low."""
+    name = f"dac_code{code}"
+    bits = {f"BIT{bit}": "code_high" if code >> bit & 1 else "0" for bit in range(5)}
+    runner.spice(name, spice_deck("dac_step", {**values, **bits, "STOP": DAC_WINDOW[1] + 2e-9, "OUTPUT": f"{name}.txt"},
+                                  header, netlist))
+    wave = measure.read_columns(runner.folder / f"{name}.txt", ["v(if_p)", "v(if_n)"])
+    return wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
+
+
+def dac_parameters(runs):
+    """DAC_STEP from the runs at the lowest and the highest code, and the if difference at each."""
+    low, high = DAC_CODES
+    dac = measure.dac_step(runs[low], runs[high], DAC_WINDOW, DAC_CLOCK_PERIOD, high - low)
+    return {"DAC_STEP": dac["step"], "dac_step_mv": dac["step"] * 1e3, f"dac_code{low}_mv": dac["low"] * 1e3,
+            f"dac_code{high}_mv": dac["high"] * 1e3}
 
 
 def cg_figures(wave, vdd):
@@ -342,14 +366,17 @@ def run(check=False):
     runner = Runner(folder, control)
     values = {"VDD": vdd, "ROOT": ROOT, "TONE": GM_SOURCE}
 
-    # pair A, the longest run, and the im2 trim's two runs go beside the block runs and pair C; each is one ngspice
-    # thread
-    pool = ThreadPoolExecutor(max_workers=3) if check else None
+    # with check, pair A, the longest run, and the im2 trim's two runs go beside the block runs and pair C, and without
+    # it the two dac runs do; each is one ngspice thread. model_check reads no dc level of the model, so its model
+    # keeps the default DAC_STEP, and the corner's DAC_STEP is the model bench's
+    pool = ThreadPoolExecutor(max_workers=3 if check else 2)
     if check:
         import step
         check_run = pool.submit(transistor_iip3, runner, CHECK_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
         trim_runs = {code: pool.submit(step.transistor_read, runner, vdd, header, env["SIGNOFF_NETLIST"], code)
                      for code in step.CODES}
+    else:
+        dac_runs = {code: pool.submit(dac_run, runner, values, header, env["SIGNOFF_NETLIST"], code) for code in DAC_CODES}
 
     gm_log = runner.spice("gm", spice_deck("gm", values, header, env["SIGNOFF_NETLIST"]))
     gm_wave = measure.read_columns(folder / "gm.txt", ["v(rf_p)", "v(rf_n)", "i(xmix:sum_p)", "i(xmix:sum_n)"])
@@ -367,12 +394,14 @@ def run(check=False):
 
     transistor_iip3s, products, runs = {}, {}, {}
     runs[FIT_PAIR] = transistor_iip3(runner, FIT_PAIR, PAIR_SOURCE, values, header, env["SIGNOFF_NETLIST"])
-    if check:
-        try:
+    try:
+        if check:
             runs[CHECK_PAIR] = check_run.result()
             trim_reads = {code: run.result() for code, run in trim_runs.items()}
-        finally:
-            pool.shutdown()
+        else:
+            parameters.update(dac_parameters({code: run.result() for code, run in dac_runs.items()}))
+    finally:
+        pool.shutdown()
     for pair in runs:
         level, intercepts, products[pair] = runs[pair]
         transistor_iip3s[pair] = min(intercepts.values())
@@ -407,11 +436,14 @@ def run(check=False):
         figures["iip3_transistor_dbm"] = min(transistor_iip3s.values())
         figures["model_iip3_error_db"] = abs(iip3 - transistor_iip3s[CHECK_PAIR])
         figures.update(step.figures(trim_step, trim_offset, trim_phase_error))
-    figures.update({name: value for name, value in parameters.items() if name.startswith(("pair_", "iip3_", "modulation_"))})
+    figures.update({name: value for name, value in parameters.items()
+                    if name.startswith(("pair_", "iip3_", "modulation_", "dac_"))})
     for name, value in overrides.items():
         figures[name.lower()] = value
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
-    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in runs)))
+    transistor_runs = ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in runs), *(() if check else
+                                                                                     (f"dac_code{code}" for code in DAC_CODES)))
+    figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in transistor_runs)
     return figures
 
 

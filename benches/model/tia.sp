@@ -1,4 +1,4 @@
-model parameters of the tia and trim dac, with the tia fed through the resistance that the running quad presents
+model parameters of the tia, fed through the resistance that the running quad presents
 * the bench script fills in the supply, the code levels, the quad resistance and the tone amplitude
 
 vsup vdd 0 @VDD@
@@ -17,7 +17,7 @@ rsn tn2 cn 330
 ccp cp sum_p 1u
 ccn cn sum_n 1u
 
-* trim dac, each bit from its own source so the code can be changed between operating points
+* trim dac, each bit from its own source so the code can be changed between the operating point and the runs at mid code
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0
@@ -46,26 +46,13 @@ rload_lo vdd ib_lo 20k
 set num_threads=1
 save v(if_p) v(if_n) v(tp2) v(tn2)
 
-* if difference at codes 0 and 31, half low
+* output common mode at code 0, half low
 op
-let difference = v(if_p) - v(if_n)
 let common_mode = (v(if_p) + v(if_n))/2
-echo "if_code0 = $&difference"
 echo "output_common_mode = $&common_mode"
-alter vt4 dc=@VDD@
-alter vt3 dc=@VDD@
-alter vt2 dc=@VDD@
-alter vt1 dc=@VDD@
-alter vt0 dc=@VDD@
-op
-let difference = v(if_p) - v(if_n)
-echo "if_code31 = $&difference"
 
 * transimpedance at mid code from the current of each source, which has the running quad's resistance
-alter vt3 dc=0
-alter vt2 dc=0
-alter vt1 dc=0
-alter vt0 dc=0
+alter vt4 dc=@VDD@
 alter rsp @QUAD_OHM@
 alter rsn @QUAD_OHM@
 ac lin 1 100k 100k
