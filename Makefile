@@ -71,6 +71,8 @@ crossings: all
 		--corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 	signoff sim benches/crossings.toml cmp_offset --corner $(CROSSINGS) --samples 2 -j 2 \
 		--out build/signoff/crossings_cmp
+	signoff sim benches/crossings.toml model --corner $(CROSSINGS) --samples 0 -j 3 \
+		--out build/signoff/crossings_model
 
 # conversion gain across the band at the three corners, outside CI
 BAND := $(foreach corner,tt ss_cold ff_hot,$(foreach lo,2400 2420 2440 2460 2476,$(corner)_$(lo)))
@@ -81,7 +83,7 @@ band: all
 # datasheet plots from the runs that make them; matplotlib is needed for these alone
 RUN := build/signoff/tumbler_quad/spec
 IM3_RUN := build/signoff/im3_level
-SEARCH_RUN ?= $(RUN)/trim/tt_sample_4/trim.txt
+SEARCH_RUN ?= $(RUN)/trim/tt_sample_3/trim.txt
 
 plots: doc/search.png doc/cg_band.png doc/iip2_samples.png doc/im3_level.png doc/im3_transistors.png doc/iip2_seed2.png \
 	doc/im2_trim_seed2.png

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed. R17 to R21 come from the third round, on the linearity that the transistors back, and S12 to S14 from the runs of that work. T1 to T9 come from the review of the IM2 trim's plan and V1 to V9 from the review of the plan as revised after the runs that T1 asked for.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below is a case that could be worked through the plan and shown to fail. The plan carries every fix. A second reading of the plan and the requirements later raised cases S1 to S6, which are kept here with the same columns. R14 to R16 come from the second round of the plan's review, before the core was drawn. S7 and S8 were found while the core was drawn and extracted, and S9 to S11 while the IIP2 row was closed. R17 to R21 come from the third round, on the linearity that the transistors back, and S12 to S14 from the runs of that work. T1 to T9 come from the review of the IM2 trim's plan and V1 to V9 from the review of the plan as revised after the runs that T1 asked for. W1 was found later, in runs of the whole channel with the LO running.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - minor
      - Each figure says so. The step, the codes and the record are run again once the cell is drawn.
      - README and design notes
+   * - W1
+     - With the LO running the quad loads the summing nodes, so the DAC stepped 0.78 to 0.87 mV.
+     - minor
+     - The DAC reference has 33 unit fingers for 0.30 uA a unit.
+     - row ``dac_step`` (bench ``model``, every corner)

@@ -29,7 +29,7 @@ module tumbler_quad_model #(
   parameter real QUAD_RESISTANCE = 246.0,
   // relative change of the quad's current per square volt of if output, from the even-order common mode that the
   // if swing leaves on the summing nodes, where it moves the gate-source voltage of every switch (1/V^2)
-  parameter real QUAD_MODULATION = 0.0331,
+  parameter real QUAD_MODULATION = 0.0329,
 
   // lo, with the duty error as a fraction of the period and the delay from the lo crossing to the gate_p edge
   parameter real LO_HYSTERESIS = 10e-3,
@@ -45,8 +45,9 @@ module tumbler_quad_model #(
   parameter real OUTPUT_COMMON_MODE = 0.503,
   parameter real OUTPUT_SWING = 0.38,
 
-  // trim dac, in volts at the if
-  parameter real DAC_STEP = 1.037e-3,
+  // trim dac, in volts at the if: the step with the lo running, a 31st of the if difference between codes 31 and 0
+  // in the model bench's two runs of the whole channel
+  parameter real DAC_STEP = 1.008e-3,
   parameter real DAC_ZERO_CODE = 15.5,
 
   // comparator

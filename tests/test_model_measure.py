@@ -410,3 +410,10 @@ def test_dac_step_before_either_run_settles_fails(low_tau, high_tau):
 def test_dac_step_windows_of_part_periods_or_outside_the_run_fail(window, stop):
     with pytest.raises(MeasureError):
         measure.dac_step(dac_run(-15.5e-3, stop=stop), dac_run(15.5e-3, stop=stop), window, DAC_PERIOD)
+
+
+def test_dac_parameters_of_the_model_bench():
+    parameters = model.dac_parameters({0: dac_run(-15.5e-3), 31: dac_run(15.5e-3)})
+    assert parameters["DAC_STEP"] == pytest.approx(1e-3, rel=1e-4)
+    assert parameters["dac_step_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert parameters["dac_code31_mv"] - parameters["dac_code0_mv"] == pytest.approx(31.0, rel=1e-4)

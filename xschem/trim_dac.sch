@@ -15,9 +15,9 @@ C {iopin.sym} 5640 0 2 0 {name=p8 lab=half}
 C {iopin.sym} -350 -680 2 0 {name=p9 lab=ib_dac}
 C {iopin.sym} 7150 340 0 0 {name=p10 lab=sum_p}
 C {iopin.sym} 7150 420 0 0 {name=p11 lab=sum_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=MP0 l=8u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=MP0 l=8u w=16.5u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.57p ad=3.4p ps=35.28u pd=33.6u}
+as=2.89p ad=2.89p ps=28.56u pd=28.56u}
 C {sg13g2_pr/cap_cmim.sym} -100 -630 0 0 {name=C0 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -440 0 0 {name=MU4 l=8u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -153,7 +153,8 @@ C {sg13g2_pr/cap_cpara.sym} 6900 450 0 0 {name=Cw1 model=cparasitic C=20f spicep
 T {junctions: strips of 0.34u x w/ng, ng/2+1 source and (ng+1)/2 drain strips, perimeter 2(w/ng+0.34u) a strip} -350 -840 0 0 0.2 0.2 {}
 T {reference} -350 -760 0 0 0.3 0.3 {}
 T {150 fF: holds the gate line against bit edges} 20 -650 0 0 0.2 0.2 {}
-T {40 unit fingers for 10 uA, so a unit carries 0.25 uA} 340 -330 0 0 0.2 0.2 {}
+T {33 unit fingers for 10 uA, so a unit carries 0.30 uA:
+about 1 mV a code at the IF with the LO running} 340 -330 0 0 0.2 0.2 {}
 T {bit 4, 16 units} 640 -760 0 0 0.3 0.3 {}
 T {16 unit fingers, one device
 keeps its area sigma} 1120 -390 0 0 0.2 0.2 {}

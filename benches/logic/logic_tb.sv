@@ -12,7 +12,7 @@ module logic_tb;
   // nominal offset gain of the running quad and dac step, from the model's defaults (FEEDBACK_RESISTANCE,
   // QUAD_RESISTANCE, DAC_STEP), which only place the cases; each case checks its margin from the model it holds
   localparam real OFFSET_GAIN = 1.0 + 1599.0 / 246.0;
-  localparam real STEP_AT_INPUT = 1.037e-3 / OFFSET_GAIN;
+  localparam real STEP_AT_INPUT = 1.008e-3 / OFFSET_GAIN;
   localparam integer CASES = 17;
 
   real lo_p, lo_n;

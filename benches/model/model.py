@@ -441,8 +441,9 @@ def run(check=False):
     for name, value in overrides.items():
         figures[name.lower()] = value
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
-    transistor_runs = ("gm", "tia", "cg", *(f"twotone_{pair}" for pair in runs), *(() if check else
-                                                                                     (f"dac_code{code}" for code in DAC_CODES)))
+    transistor_runs = ["gm", "tia", "cg", *(f"twotone_{pair}" for pair in runs)]
+    if not check:
+        transistor_runs += [f"dac_code{code}" for code in DAC_CODES]
     figures["cpu_transistors_s"] = sum(runner.cpu[name] for name in transistor_runs)
     return figures
 

@@ -105,3 +105,15 @@ With the smallest step of 0.705 mV the trim covers about plus or minus 11 mV at 
 ## Caveats
 
 The cmp_offset bench holds the comparator's input common mode at 0.5 V at every corner, while at 1.08 V the IF common mode is 0.45 V. The channel and trim benches, which are not run here, exercise the comparator at its real common mode.
+
+## Trim DAC step
+
+The row dac_step was run at the three crossings with the trim DAC resized for the running quad (`signoff sim benches/crossings.toml model --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs`, extracted core, other cells from their schematics, no mismatch).
+
+| Row | Limit | ss_cold_bcs | ff_hot_low | ff_hot_wcs | Unit |
+|---|---|---|---|---|---|
+| dac_step | 0.9 to 1.1 | 0.700 | 0.961 | 1.400 | mV |
+| IF at code 0 | | -10.90 | -14.98 | -21.82 | mV |
+| IF at code 31 | | +10.81 | +14.82 | +21.60 | mV |
+
+The row misses at ss_cold_bcs and ff_hot_wcs, and signoff/pending lists both. The unit current comes from ibias, while the step is that current through the rsil feedback resistors, so the step follows their sheet resistance against the transistors. At ff_hot_wcs the IF still moved by 69 uV, 5 % of a step, over the period before the window from 150 ns, and the model bench failed there. The figure at ff_hot_wcs comes from the same two runs read over 350 to 400 ns. The other figures of the model bench at ss_cold_bcs and ff_hot_low were cg_error_db = 0.073 and 0.187 dB and iip3_dbm = -4.10 and +0.24 dBm.

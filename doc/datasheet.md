@@ -21,7 +21,7 @@ ibias ─ bias ─ gm, LO, TIA, DAC and comparator currents, vcm          trim_d
 | lo_buffer and lo_driver | a gain stage biased like the gm, unit inverters at a fan-out near 1, a taper and cross-coupled inverters at the driven end |
 | TIA | two-stage amplifier with a PMOS input pair, rsil feedback resistors, cap_cmim feedback capacitors, a 30 pF shunt across the inputs and 20 pF from each input to vdd that lower the blocker swing and the common mode at the switches, 1 pF from each output to the CMFB node that holds the output common mode at twice the IF, and output and input common-mode loops |
 | im2_trim | inside the TIA, beside each output-stage NMOS, stacks of 1, 2 and 4 unit fingers (0.3 by 1 um) on the first-stage output, each in series with a static enable five times as wide, and a sign-magnitude decoder on vdd |
-| trim_dac | 5-bit binary current DAC into the summing nodes, with a half-step cell |
+| trim_dac | 5-bit binary PMOS current DAC into the summing nodes, units of 0.30 uA (10 uA over a reference of 33 unit fingers), sized for the transimpedance that the running quad leaves, with a half-step cell |
 | comparator | preamplifier and latch strobed on the falling clk edge |
 | trim_search | synthesisable SystemVerilog SAR |
 
@@ -36,8 +36,8 @@ The blocking capacitor is 16 Ohm at 2.444 GHz and 10 to 40 kOhm at the differenc
 | lo_p, lo_n | input | LO sine, 0.3 V peak a side from 50 Ohm a side, AC-coupled inside |
 | if_p, if_n | output | differential IF at the output common mode, into 1 pF a side and the comparator |
 | ibias | input | 10 uA reference current sunk by the SoC bias block |
-| trim4 to trim0 | input | DAC code k shifts v(if_p) - v(if_n) by (k - 15.5) steps of about 1 mV |
-| half | input | half-step cell, driven by done; low shifts v(if_p) - v(if_n) by -0.25 mV, high by +0.25 mV |
+| trim4 to trim0 | input | DAC code k shifts v(if_p) - v(if_n) by (k - 15.5) steps, 1.008 mV at tt, 0.940 mV at ss_cold and 1.046 mV at ff_hot with the LO running |
+| half | input | half-step cell, driven by done; low shifts v(if_p) - v(if_n) by a quarter step down (-0.25 mV at tt), high by a quarter step up |
 | clk | input | 20 MHz clock for the comparator and trim_search |
 | cmp | output | comparator decision, 1 when if_p is above if_n |
 | im2_sign, im2_mag2 to im2_mag0 | input | IM2 trim code from -7 to +7 in sign and magnitude, held static by the SoC, -0 equal to +0. A positive code enables the fingers beside the output NMOS on if_p |
@@ -48,9 +48,9 @@ trim_search has the ports clk, rst_n, cmp, trim[4:0] and done. rst_n must stay l
 
 At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. The IF output and the bias lines settle within 385 ns of the supply ramp at the worst corner. The output common mode is vcm/0.6, so it follows the supply (0.45 V at 1.08 V, 0.50 V at 1.2 V, 0.55 V at 1.32 V), and the comparator input common mode follows with it.
 
-While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from -0.25 mV to +0.25 mV, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
+While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from a quarter step down to a quarter step up, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. The trim range is about +-15.5 mV at the IF output, and the ten trim samples of the CI run show 0.04 to 6.01 mV before trim at their IM2 codes.
+An offset outside the trim range ends at code 0 or 31 with done high. With the LO running, code 0 and code 31 with half low leave -15.68 and +15.56 mV at the IF output at tt, -14.63 and +14.50 mV at ss_cold and -16.30 and +16.13 mV at ff_hot (model bench, two runs of the whole channel on transistors, row dac_step). Mismatch spreads the step with a sigma of 0.015 mV at ss_cold and 0.012 mV at ff_hot (ten samples of seed 2), and across the specification's crossings of passives against transistors it runs from 0.70 to 1.40 mV, because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors (doc/crossings.md). The ten trim samples of the CI run show 0.00 to 6.06 mV before trim at their IM2 codes.
 
 ## Curves
 
@@ -62,7 +62,7 @@ Conversion gain against RF frequency with the IF at 4 MHz, at the three corners,
 
 ![Offset search in time](search.png)
 
-The power-up search of trim sample 9, whose offset before trim (-6.60 mV) is the largest of the ten, on transistors with the extracted core and trim_search cosimulated (bench trim of the CI run below). The code holds 16 for the wait, then goes to 24, 20, 22 and 23, and done rises with 0.41 mV left.
+The power-up search of trim sample 3, whose offset before trim (6.06 mV) is the largest of the ten, on transistors with the extracted core and trim_search cosimulated (bench trim of the CI run below). The code holds 16 for the wait, then goes to 8, 12, 10, 11 and 10, and done rises with 0.53 mV left.
 
 ![IIP2 over the mismatch samples](iip2_samples.png)
 
@@ -134,12 +134,12 @@ The residual after the search is set by the half step that the search leaves, by
 
 | Part | Budget | Measured |
 |---|---|---|
-| half step | 0.5 mV | 0.52 mV at tt (DAC step 1.037 mV, model bench), 0.47 mV at ss_cold and 0.56 mV at ff_hot |
+| half step | 0.5 mV | 0.50 mV at tt (DAC step 1.008 mV with the LO running, model bench), 0.47 mV at ss_cold and 0.52 mV at ff_hot |
 | comparator | 0.9 mV sigma, 2.6 sigma for the worst of ten | 0.67 mV rms and 1.00 mV at most over ten samples (cmp_offset, schematic) |
 | ripple and noise | 0.3 mV | 0.05 mV peak to peak of the IF difference in the 50 ns after the search (trim run of commit 83f247d); transient noise is not simulated |
-| worst of ten | 3.1 mV | 1.08 mV at sample 1, against 4 mV allowed; 1.84 mV over ten samples of seed 2 (design notes, figures of the kept design) |
+| worst of ten | 3.1 mV | 1.23 mV at sample 1, against 4 mV allowed; 1.68 mV over ten samples of seed 2 (design notes, trim DAC step with the LO running) |
 
-Each trim sample runs at its IM2 code, which moves its offset by about -0.27 mV a code before the search. The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 1 (-4.37 mV before trim at IM2 code +1) ends at code 22 with 1.08 mV left, and sample 3, whose 6.01 mV before trim is the largest, ends at code 8 with 0.22 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond about +-15.5 mV at the IF ends at code 0 or 31 and is not trimmed to the limit.
+Each trim sample runs at its IM2 code, which moves its offset by about -0.27 mV a code before the search. The comparator bench draws its own mismatch, so the comparator of trim sample k is not the one of cmp_offset sample k. Sample 1 (-4.34 mV before trim at IM2 code +1) ends at code 21 with 1.23 mV left, and sample 3, whose 6.06 mV before trim is the largest, ends at code 10 with 0.53 mV left. The part beyond half a step there has not been split further, and both the DAC's own step and the comparator enter it. An offset beyond the range of the Operation section (-14.63 to +14.50 mV at ss_cold, the narrowest corner) ends at code 0 or 31 and is not trimmed to the limit.
 
 ## Model for SoC simulation
 
@@ -156,7 +156,7 @@ Each step of the model follows the channel's equations:
 | offset and trim | TIA_OFFSET times 1 + FEEDBACK_RESISTANCE / QUAD_RESISTANCE and TRIM_OFFSET c while the LO runs, and DAC_STEP (code - 15.5 +- 0.25 from half) at the IF |
 | comparator | if_p - if_n > COMPARATOR_OFFSET, taken on each falling clk edge after COMPARATOR_DELAY |
 
-The defaults are the model bench's fit at tt on the kept design, with QUAD_MODULATION at 0.0331 1/V^2 (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model_check bench adds TRIM_SWITCH_A2 and TRIM_OFFSET at each corner from two-tone runs of the channel without mismatch at IM2 codes -7 and +7. Its switch term is real, so the model moves its IM2 along one line with the code, while on transistors the code moves the IM2 along 173 degrees of the tones' product and a sample's IM2 can lie off that line; a sample's IIP2 at its code is therefore taken with its switch term solved on transistors at that code. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
+The defaults are the model bench's fit at tt on the kept design, with QUAD_MODULATION at 0.0329 1/V^2 and DAC_STEP at 1.008 mV (see the design notes for each parameter's run). The model bench overrides them at each corner with the figures of its own block runs, and fits QUAD_MODULATION at each corner from a two-tone run of the whole channel on transistors. The model_check bench adds TRIM_SWITCH_A2 and TRIM_OFFSET at each corner from two-tone runs of the channel without mismatch at IM2 codes -7 and +7. Its switch term is real, so the model moves its IM2 along one line with the code, while on transistors the code moves the IM2 along 173 degrees of the tones' product and a sample's IM2 can lie off that line; a sample's IIP2 at its code is therefore taken with its switch term solved on transistors at that code. The model bench writes the parameters of each corner to model_parameters.txt in its run folder, and a corner is simulated by overriding the defaults with them. Below SUPPLY_MINIMUM (0.9 V) the model holds its state at reset, the IF outputs at vss and cmp low. It makes no noise, ibias is not modelled, and supply and temperature enter only through the parameters of a corner.
 
 ## Layout
 

@@ -353,7 +353,7 @@ The real-number model (rtl/tumbler_quad_model.sv) steps the channel's equations 
 
 ### Parameters from the block runs
 
-The model bench (benches/model/model.py) runs three transistor decks at each corner through the corner's header and netlist, with the extracted mixer_core. Its parameters go into the Icarus runs of the model and into model_parameters.txt in the run folder.
+The model bench (benches/model/model.py) runs its transistor decks at each corner through the corner's header and netlist, with the extracted mixer_core. Its parameters go into the Icarus runs of the model and into model_parameters.txt in the run folder.
 
 | Parameter | Run | How it is taken |
 |---|---|---|
@@ -363,7 +363,8 @@ The model bench (benches/model/model.py) runs three transistor decks at each cor
 | SWITCH_RESISTANCE, BLOCKING_CAPACITANCE, GM_OUTPUT_RESISTANCE | gm.sp, ac with a test current into sum_n and ac from rf | switch from the voltage across it over the pin current; blocking capacitor and the leak of the quad node solved from the current balance at the quad node in both runs; output resistance from the real part of the gm output admittance |
 | FEEDBACK_RESISTANCE, FEEDBACK_CAPACITANCE | tia.sp, ac through 330 Ohm a side | RF from the transimpedance at 100 kHz, CF that gives its magnitude at 4 MHz |
 | TIA_A3 | tia.sp, two tones at 3.0 and 3.5 MHz through 330 Ohm a side, 0.1 V peak differential output each at tt | IM3 at 2.5 and 4.0 MHz over 3/4 y^3 of the output tones, the larger product, with the sign of its part in phase with the cube |
-| DAC_STEP, OUTPUT_COMMON_MODE | tia.sp, operating points at codes 0 and 31 | a 31st of the IF difference between the two codes; the output common mode at code 0 |
+| DAC_STEP | dac_step.sp, two runs of the whole channel with the LO running, at codes 0 and 31 from the start, half low | a 31st of the difference of the mean IF over one clock period from 150 ns in the two runs |
+| OUTPUT_COMMON_MODE | tia.sp, operating point at code 0 | the output common mode |
 | LO_DUTY_ERROR, LO_DELAY | cg.sp, last 10 ns of the conversion-gain run | half the difference of the gate_p and gate_n duty cycles, which is the mean of the quad's square wave; the delay from the rising crossing of lo_p - lo_n to the gate_p rising edge, within one period |
 
 QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the offset multiplier of 7.79 (offset_mult, tt, extracted core). The model's defaults were the tt figures below until the IIP2 attempts. With the tt parameters the model's conversion gain reads 26.861, 26.857 and 26.857 dB at time steps of 10, 5 and 20 ps, so its own step adds nothing to the error.
@@ -378,11 +379,11 @@ QUAD_RESISTANCE stays at its default of 246 Ohm, which is RF over 6.79 from the 
 | ss_cold | 25.785 | 26.109 | 0.324 | 2.04 | -77.6 | 189 (gm 32, tia 9, cg 148) | 26 |
 | ff_hot | 26.188 | 26.930 | 0.742 | 0.47 | -81.9 | 200 (gm 29, tia 11, cg 160) | 26 |
 
-| Corner | GM_P_A1 (mS) | GM_P_A3 (A/V^3) | GM_OUTPUT_RESISTANCE (Ohm) | SWITCH_RESISTANCE (Ohm) | BLOCKING_CAPACITANCE (pF) | FEEDBACK_RESISTANCE (Ohm) | FEEDBACK_CAPACITANCE (pF) | TIA_A3 (1/V^2) | DAC_STEP (mV) | LO_DUTY_ERROR | LO_DELAY (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 23.84 | -0.143 | 374 | 25.8 | 4.64 | 1668 | 9.41 | -0.0049 | 1.037 | -1.1e-5 | 246 |
-| ss_cold | 23.51 | -0.351 | 409 | 42.9 | 5.10 | 1620 | 10.41 | +0.0182 | 0.944 | +3.8e-4 | 354 |
-| ff_hot | 23.51 | -0.080 | 352 | 20.7 | 4.19 | 1672 | 8.60 | -0.0100 | 1.111 | -2.9e-6 | 186 |
+| Corner | GM_P_A1 (mS) | GM_P_A3 (A/V^3) | GM_OUTPUT_RESISTANCE (Ohm) | SWITCH_RESISTANCE (Ohm) | BLOCKING_CAPACITANCE (pF) | FEEDBACK_RESISTANCE (Ohm) | FEEDBACK_CAPACITANCE (pF) | TIA_A3 (1/V^2) | LO_DUTY_ERROR | LO_DELAY (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.84 | -0.143 | 374 | 25.8 | 4.64 | 1668 | 9.41 | -0.0049 | -1.1e-5 | 246 |
+| ss_cold | 23.51 | -0.351 | 409 | 42.9 | 5.10 | 1620 | 10.41 | +0.0182 | +3.8e-4 | 354 |
+| ff_hot | 23.51 | -0.080 | 352 | 20.7 | 4.19 | 1672 | 8.60 | -0.0100 | -2.9e-6 | 186 |
 
 Both cubic terms count in the model's IIP3. At tt the gm alone would give about +6.5 dBm and the TIA term alone about +4.3 dBm, and the two add. The fundamental of the model stays within 0.1 dB of its small-signal gain up to -30 dBm a tone, and its hard clip sets in near -27 dBm. `make linearity` fits an IIP3 of 2.07 dBm at tt over -60 to -30 dBm a tone, with free slopes of 1.000 and 2.982 (Model linearity). The lowest level reads 0.4 dB off the others, because its IM3 of -163 dBV nears the model's own floor.
 
@@ -1041,7 +1042,7 @@ A fifth attempt tried such a term in its simplest form on the same saved runs, i
 
 The figures are the error of IIP3 at pair A (half the error of the product in dB). No corner holds all three corners within 1.5 dB, and at tt the predicted product at pair A lies 140 to 157 degrees from the transistors' for every corner of the grid. The model's own path from a pair's tones to its IF product therefore differs from the transistors' in phase by more than one low-pass can carry, and the term was not taken into the model. The model's fundamentals lead the transistors' by 40 to 57 degrees at tt, more at 8 MHz than at 3 MHz, so the transistors' IF path holds a pole that the model lacks. In the same scratch copy a second pole on the TIA output at 18 MHz brings the model's four tones to the transistors' within 2.5 % in size and to a near-constant lead of 31 to 33 degrees at tt (the LO's share, common to tones and products), but the terms that the two pairs need stay 142, 91 and 118 degrees apart at tt, ss_cold and ff_hot (144, 79 and 110 without the pole). The miss is therefore in the frequency response of the mechanism itself, the summing-node common mode at f2 - f1 (0.5 MHz for pair A, 2 MHz for pair C) and at 2 f1 and f1 + f2, and not in the model's IF path. A next form would take that response from a block run of the TIA with a common-mode current injected at the output stage over 0.25 to 16 MHz, at each corner.
 
-The model's defaults are now the model bench's fit at tt on the kept design, taken when the two-tone runs moved to even steps: QUAD_MODULATION 0.0331 1/V^2, FEEDBACK_RESISTANCE 1599 Ohm and FEEDBACK_CAPACITANCE 9.32 pF through 246 Ohm, TIA_A3 -6.66e-3, and the gm and quad terms of the same run. model_mismatch and the logic bench run on them. The logic bench placed its cases from the old RF of 1668 Ohm, and with 1599 Ohm three cases (codes 0, 1 and 30) sat within 0.05 steps of a decision level, which the bench reports as a failure of its own placing. Its offset gain now comes from the same defaults, and it reads 0 failures. The planted fault search_one_cycle, on a patched copy, still gives 108 failures.
+The model's defaults are now the model bench's fit at tt on the kept design, taken when the two-tone runs moved to even steps and again after the trim DAC was resized: QUAD_MODULATION 0.0329 1/V^2, FEEDBACK_RESISTANCE 1599 Ohm and FEEDBACK_CAPACITANCE 9.32 pF through 246 Ohm, TIA_A3 -6.66e-3, and the gm and quad terms of the same run. model_mismatch and the logic bench run on them. The logic bench placed its cases from the old RF of 1668 Ohm, and with 1599 Ohm three cases (codes 0, 1 and 30) sat within 0.05 steps of a decision level, which the bench reports as a failure of its own placing. Its offset gain now comes from the same defaults, and it reads 0 failures. The planted fault search_one_cycle, on a patched copy, still gives 108 failures.
 
 ## Figures of the kept design
 
@@ -1071,3 +1072,66 @@ Against draws other than CI's, with the IM2 trim beside the TIA's output stage a
 The iip2 row's margin is 13.92 dB on CI's draw and 14.76 dB on the model (14.64 dB on transistors) over ten samples of seed 2, and the offset row's margin 2.92 mV on CI's draw and 2.16 mV on seed 2. The thirty samples of seed 2 meet the design review's aims of a median of +55 dBm and a worst of +43 dBm by 6.04 and 10.68 dB on transistors. These margins hold at tt with the codes found at tt. The typical codes of the kept trim have not been run at ss_cold and ff_hot on mismatch samples, which is the check that failed the first trim, and signoff/pending lists it.
 
 The planted fault tia_tail_fingers, on a patched copy at commit f684495, gave a model IIP3 of -11.03 dBm at tt (transistors -13.23 dBm) and -18.77 dBm at ss_cold, so the row iip3 still catches it at ss_cold.
+
+## Trim DAC step with the LO running
+
+### Failure
+
+The DAC's unit was sized so that one code moves the IF by 1 mV through the TIA's RF, and the model bench took DAC_STEP from tia.sp, whose summing nodes see no quad: 1.037, 0.944 and 1.111 mV at tt, ss_cold and ff_hot. The search runs with the LO running. The running quad and the blocking capacitors then load the summing nodes, on the path that gives the offset multiplier, and the TIA's finite loop gain turns less of the DAC's current into output voltage. Nothing measured the step in the running channel. The trim bench prints only the offset before and after the search, and a smaller step makes the residual smaller.
+
+The row dac_step now reads the step from the model bench: two runs of the whole channel on transistors, one at code 0 and one at code 31 from the start, with half low. The LO is 0.3 V peak a side from 50 Ohm, the RF input is idle behind 50 Ohm a side, and the comparator clock runs at 20 MHz behind 50 Ohm. The IF outputs carry 1 pF and the comparator. Each run is read over one clock period from 150 ns. The bench fails when that level lies more than 1 % of a step from the period before, or when the step is not positive. With the design as it stood (`signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot`, extracted core, other cells from their schematics):
+
+| Corner | Step (mV) | IF at code 0 (mV) | IF at code 31 (mV) |
+|---|---|---|---|
+| tt | 0.836 | -12.98 | +12.94 |
+| ss_cold | 0.781 | -12.12 | +12.08 |
+| ff_hot | 0.867 | -13.48 | +13.40 |
+
+The row missed at every corner, and signoff/pending listed it.
+
+### The bench
+
+The first deck changed the code from 0 to 31 in one run. A 600 ns copy at each corner read the IF over 50 ns windows every 25 ns. At code 0 the level settles by 100 ns and moves by 0.1 to 2 uV between the windows from 100 and 150 ns. After the change, at ss_cold, the windows 100, 125, 150 and 175 ns after it read 12.098, 12.087, 12.080 and 12.078 mV. With the window 150 ns after the change the bench failed there (17.7 uV over one period, 2.3 % of a step). The two codes now run apart, each from the start, in the same CPU time (about 50 s a run at tt) and half the wall time, since the runs go side by side. model_check, whose figures read no DC level of the model, does not run them.
+
+Two checks at tt on the design as it stood, with the one-run copy: the same deck at a 5 ps cap and trtol 7 read 0.8360 mV, against 0.8361 mV at the 20 ps cap and trtol 14, and with bias from its extraction in place of its schematic it read 0.8361 mV. An earlier record gave 0.787 mV at tt from a deck with standard-cell drivers on the trim bits and the clock and the extracted bias. That deck was not rerun here, so the 6 % between the two figures is not explained.
+
+### Attempt 1, kept: the reference of the DAC mirror
+
+The unit current is the 10 uA of ib_dac over the fingers of the reference MP0 inside trim_dac. A step scales with the unit current, so the step above asks for 1.15 to 1.27 times the unit over the three corners. A reference of n fingers gives 40/n times the step above:
+
+| Fingers of MP0 | Unit (uA) | Step at ss_cold, tt, ff_hot, scaled (mV) |
+|---|---|---|
+| 40, as it stood | 0.250 | 0.781, 0.836, 0.867 |
+| 34 | 0.294 | 0.918, 0.984, 1.020 |
+| 33 | 0.303 | 0.946, 1.013, 1.051 |
+| 32 | 0.313 | 0.976, 1.045, 1.084 |
+| 31 | 0.323 | 1.007, 1.079, 1.119 |
+
+33 fingers leave the most room on both sides, and MP0 is now 16.5 um by 8 um in 33 fingers of 0.5 um. The units, their binary weights, the half-step cell and the 0.5 by 8 um unit finger are unchanged, and the reference runs at the units' current density. MP0 keeps its place in the netlist, so every other device keeps its mismatch draw. Its own sigma grows by the square root of 40/33, which moves the gain of the whole array and not its steps. The 31.5 units now source 9.5 uA into the summing nodes at every code, against 7.9 uA, and the TIA's input common-mode loop takes it up. The bias cell is unchanged, so its layout and sign-off stand.
+
+### Figures after the change
+
+Each figure comes from the extracted core with the other cells from their schematics. The model bench at the three corners (`signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot`):
+
+| Corner | Step (mV) | IF at code 0 (mV) | IF at code 31 (mV) | cg_error_db | iip3_dbm, model |
+|---|---|---|---|---|---|
+| tt | 1.008 | -15.68 | +15.56 | 0.146 (0.146 before) | -2.32 (-2.35) |
+| ss_cold | 0.940 | -14.63 | +14.50 | 0.067 (0.067) | -5.53 (-5.55) |
+| ff_hot | 1.046 | -16.30 | +16.13 | 0.370 (0.369) | +1.14 (+1.12) |
+
+The step is 1.204 to 1.206 times the step before, within 0.6 % of the scaled figure. The row dac_step holds by 0.040 mV at ss_cold and 0.054 mV at ff_hot. The model's other parameters at tt moved by less than 0.5 %, and the model's defaults now carry DAC_STEP = 1.008 mV and QUAD_MODULATION = 0.0329 1/V^2 from this run. model_check at ff_hot reads model_iip3_error_db = 3.34 dB, against 3.32 dB in the CI run of 33af7da, with the transistors at -2.20 dBm at pair A and the model at +1.14 dBm.
+
+The logic bench places its cases from the model's DAC step. With the old placing constant of 1.037 mV and the new default, the code 31 case sat 0.047 steps from a decision level, which the bench counts as a failure of its placing. The constant now follows the default, and the bench reads 0 failures.
+
+The trim bench at tt, at each sample's IM2 code (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10`, and with `--seed 2` for a draw other than CI's):
+
+| Draw | Offset after trim (mV) | Offset before trim (mV) | Before the change, after trim (mV) |
+|---|---|---|---|
+| CI's ten samples | 0.19 to 1.23 (sample 1) | 0.00 to 6.06 | 0.22 to 1.08 (CI run of 939e39c) |
+| seed 2, ten samples | 0.15 to 1.68 (sample 9) | 0.34 to 6.92 | 0.11 to 1.84 |
+
+The residuals grow with the half step, and the row offset_after_trim holds by 2.77 mV on CI's draw and 2.32 mV on seed 2. Each sample took 250 to 305 s of CPU.
+
+The row has no mismatch samples. The two runs alone on ten samples of seed 2 read a step of 0.908 to 0.954 mV at ss_cold (sigma 0.015 mV) and 1.019 to 1.055 mV at ff_hot (sigma 0.012 mV), so mismatch takes most of the 0.040 mV left at ss_cold. The same sample (the seventh) is the lowest at both corners. At ff_hot the IF of four samples still moved by 14 to 28 uV, 1.3 to 2.6 % of a step, over the period before the window, where the corner without mismatch moves by 1 uV, so the bench failed those samples, and the ff_hot figures are read over the same window without that check.
+
+At the specification's crossings the step reads 0.700 mV at ss_cold_bcs, 0.961 mV at ff_hot_low and 1.400 mV at ff_hot_wcs (doc/crossings.md), because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors. signoff/pending lists it.
