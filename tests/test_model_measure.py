@@ -395,21 +395,23 @@ def test_dac_step_counts_its_codes():
 
 
 def test_dac_step_with_the_runs_swapped_fails():
-    with pytest.raises(MeasureError, match="does not rise"):
+    with pytest.raises(measure.DacStepError, match="does not rise"):
         measure.dac_step(dac_run(15.5e-3), dac_run(-15.5e-3), DAC_WINDOW, DAC_PERIOD)
 
 
 @pytest.mark.parametrize("low_tau, high_tau", [(10e-9, 40e-9), (40e-9, 10e-9), (100e-9, 100e-9)])
 def test_dac_step_before_either_run_settles_fails(low_tau, high_tau):
-    with pytest.raises(MeasureError, match="not settled"):
+    with pytest.raises(measure.DacStepError, match="not settled"):
         measure.dac_step(dac_run(-15.5e-3, tau=low_tau), dac_run(15.5e-3, tau=high_tau), DAC_WINDOW, DAC_PERIOD)
 
 
 @pytest.mark.parametrize("window, stop", [((150e-9, 190e-9), 202e-9), ((150e-9, 200e-9), 195e-9),
                                           ((20e-9, 70e-9), 202e-9)])
 def test_dac_step_windows_of_part_periods_or_outside_the_run_fail(window, stop):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as error:
         measure.dac_step(dac_run(-15.5e-3, stop=stop), dac_run(15.5e-3, stop=stop), window, DAC_PERIOD)
+    # such runs are cut short or misread, so the model bench must fail on them
+    assert not isinstance(error.value, measure.DacStepError)
 
 
 def test_dac_parameters_of_the_model_bench():
@@ -417,3 +419,15 @@ def test_dac_parameters_of_the_model_bench():
     assert parameters["DAC_STEP"] == pytest.approx(1e-3, rel=1e-4)
     assert parameters["dac_step_mv"] == pytest.approx(1.0, rel=1e-4)
     assert parameters["dac_code31_mv"] - parameters["dac_code0_mv"] == pytest.approx(31.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(dac_run(-15.5e-3, tau=40e-9), dac_run(15.5e-3)), (dac_run(15.5e-3), dac_run(-15.5e-3))])
+def test_dac_parameters_without_a_step_give_no_figure(low, high, capsys):
+    assert model.dac_parameters({0: low, 31: high}) == {}
+    assert "no dac step" in capsys.readouterr().err
+
+
+def test_dac_parameters_of_a_run_cut_short_fail():
+    with pytest.raises(MeasureError):
+        model.dac_parameters({0: dac_run(-15.5e-3, stop=195e-9), 31: dac_run(15.5e-3, stop=195e-9)})
+

@@ -71,6 +71,10 @@ def even_steps(time, start, stop):
 
 # trim dac
 
+class DacStepError(MeasureError):
+    """Runs that hold no step: the IF had not settled, or it does not rise with the code."""
+
+
 def dac_level(time, difference, window, period, settled_v):
     """The mean IF difference over a window of whole clock periods, so that the comparator's kicks average out; fails
     when the window lies outside the run or when the period before it reads more than settled_v away."""
@@ -84,7 +88,7 @@ def dac_level(time, difference, window, period, settled_v):
     level = mean(time, difference, start, stop)
     before = mean(time, difference, start - period, stop - period)
     if abs(level - before) > settled_v:
-        raise MeasureError(f"the if moved by {abs(level - before):.3g} V over the period before its window, more than "
+        raise DacStepError(f"the if moved by {abs(level - before):.3g} V over the period before its window, more than "
                            f"{settled_v:.3g} V, so it had not settled")
     return level
 
@@ -92,11 +96,12 @@ def dac_level(time, difference, window, period, settled_v):
 def dac_step(low_run, high_run, window, period, codes=31, settled=0.01):
     """The trim dac's step from one run at the lowest code and one at the highest, each a time and an IF difference:
     the difference of their levels (dac_level) over the number of codes between them. Each level must lie within the
-    share settled of a step of the period before its window. Fails when the step is not positive."""
+    share settled of a step of the period before its window. Fails with DacStepError when a level had not settled or
+    the step is not positive, and with MeasureError when a window does not fit the runs."""
     rough = [mean(time, difference, *window) for time, difference in (low_run, high_run)]
     step = (rough[1] - rough[0]) / codes
     if step <= 0:
-        raise MeasureError(f"the if difference does not rise with the code ({rough[0]:.4g} V at the lowest, "
+        raise DacStepError(f"the if difference does not rise with the code ({rough[0]:.4g} V at the lowest, "
                            f"{rough[1]:.4g} V at the highest)")
     low, high = (dac_level(time, difference, window, period, settled * step) for time, difference in (low_run, high_run))
     return {"step": step, "low": low, "high": high}

@@ -218,9 +218,15 @@ def dac_run(runner, values, header, netlist, code):
 
 
 def dac_parameters(runs):
-    """DAC_STEP from the runs at the lowest and the highest code, and the if difference at each."""
+    """DAC_STEP from the runs at the lowest and the highest code, and the if difference at each. Runs that hold no step
+    give nothing, so the row dac_step gets no figure and fails, while the model keeps its default DAC_STEP, which no
+    other figure of this bench reads; a planted fault of the tia that slows its settling then still moves iip3."""
     low, high = DAC_CODES
-    dac = measure.dac_step(runs[low], runs[high], DAC_WINDOW, DAC_CLOCK_PERIOD, high - low)
+    try:
+        dac = measure.dac_step(runs[low], runs[high], DAC_WINDOW, DAC_CLOCK_PERIOD, high - low)
+    except measure.DacStepError as error:
+        print(f"model bench: no dac step: {error}", file=sys.stderr)
+        return {}
     return {"DAC_STEP": dac["step"], "dac_step_mv": dac["step"] * 1e3, f"dac_code{low}_mv": dac["low"] * 1e3,
             f"dac_code{high}_mv": dac["high"] * 1e3}
 

@@ -14,32 +14,35 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 939e39c. The run of 33af7da described under CI time, with the antenna diodes in the core, gave the same to the digits printed except conversion_gain (25.87 dB) and model_iip3_error (3.32 dB). Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit @FINAL@, with the trim DAC resized for the running quad. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| function_tt, function (channel gain after its search) | min 20 dB | 26.01 dB | ss_cold | 6.01 dB | transistors |
-| startup | max 500 ns | 385.1 ns | ss_cold | 114.9 ns | transistors |
-| power | max 10 mW | 8.41 mW | tt | 1.59 mW | transistors |
-| conversion_gain | min 20 dB | 25.88 dB | ss_cold | 5.88 dB | transistors |
-| offset_after_trim, ten samples at their IM2 codes | max 4 mV | 1.08 mV | sample 1 | 2.92 mV | transistors |
-| offset_before_trim, ten samples at their IM2 codes | printed | 0.04 to 6.01 mV | | | transistors |
-| iip2, ten samples at their IM2 codes | min 40 dBm | 53.92 dBm | sample 1 | 13.92 dB | model |
-| iip3 | min -12 dBm | -5.56 dBm | ss_cold | 6.44 dB | model |
+| function_tt, function (channel gain after its search) | min 20 dB | 26.00 dB | ss_cold | 6.00 dB | transistors |
+| startup | max 500 ns | 385.2 ns | ss_cold | 114.8 ns | transistors |
+| power | max 10 mW | 8.42 mW | tt | 1.58 mW | transistors |
+| conversion_gain | min 20 dB | 25.87 dB | ss_cold | 5.87 dB | transistors |
+| offset_after_trim, ten samples at their IM2 codes | max 4 mV | 1.23 mV | sample 1 | 2.77 mV | transistors |
+| offset_before_trim, ten samples at their IM2 codes | printed | 0.00 to 6.06 mV | | | transistors |
+| iip2, ten samples at their IM2 codes | min 40 dBm | 53.95 dBm | sample 1 | 13.95 dB | model |
+| iip3 | min -12 dBm | -5.53 dBm | ss_cold | 6.47 dB | model |
 | model_agreement | max 1 dB | 0.37 dB | ff_hot | 0.63 dB | model against transistors |
 | tia_phase_margin | min 55 deg | 64.1 deg | ff_hot | 9.1 deg | transistors |
 | cmfb_phase_margin | min 45 deg | 73.1 deg | ff_hot | 28.1 deg | transistors |
-| nf_dsb (stretch, estimate from .noise with held switches) | max 12 dB | 7.24 dB | ss_cold | 4.76 dB | transistors |
+| nf_dsb (stretch, estimate from .noise with held switches) | max 12 dB | 7.25 dB | ss_cold | 4.75 dB | transistors |
 | logic_bench, logic_reset | max 0 | 0 and 0 | | | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, min 0 ns, min 0 ns | 0, 9.73 ns, 0.131 ns | | | stock OpenROAD flow |
-| iip3_transistors (own row, lower of pairs A and C at -40 dBm a tone) | min -12 dBm | -4.66 dBm | ss_cold | 7.34 dB | transistors |
-| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 3.33 dB | ff_hot | missed, open | model against transistors |
-| im2_code (own row, each committed code against the code that its run asks for) | -1 to +1 steps | 0 at every sample | | 1 step | transistors |
+| iip3_transistors (own row, lower of pairs A and C at -40 dBm a tone) | min -12 dBm | -4.65 dBm | ss_cold | 7.35 dB | transistors |
+| model_iip3_error (own row, model against transistors at pair A) | max 1.5 dB | 3.34 dB | ff_hot | missed, open | model against transistors |
+| im2_code (own row, each committed code against the code that its run asks for) | -1 to +1 steps | -1 at sample 2, 0 at the others | sample 2 | 0 steps | transistors |
+| dac_step (own row, trim DAC step at the IF with the LO running) | 0.9 to 1.1 mV | 0.940 mV | ss_cold | 0.040 mV | transistors |
 | eleven other rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
 
-model_iip3_error reads 0.76 dB at tt and 0.90 dB at ss_cold, and 3.33 dB at ff_hot, where the transistors read -2.21 dBm at pair A and the model +1.12 dBm. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.59, -4.66 and -2.21 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
+im2_code reads -1 at sample 2, at the edge of its row. The trim DAC now sources 9.5 uA into the summing nodes at every code, where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before the DAC was resized, which was not run again. dac_step reads 1.008, 0.940 and 1.046 mV at tt, ss_cold and ff_hot. Ten samples of seed 2 read 0.908 to 0.954 mV at ss_cold and 1.019 to 1.055 mV at ff_hot, so mismatch takes most of its margin. At the specification's crossings it reads 0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs, outside its limits, which signoff/pending lists (doc/crossings.md).
 
-IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes (`signoff sim signoff/tumbler_quad.toml model_mismatch` and `trim --corner tt --samples 10 --seed 2`), the iip2 row reads 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw, and the offset after trim 1.84 mV at worst, a margin of 2.16 mV against 2.92 mV. Ten samples of seed 3 at codes found at tt read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, against 39.02 and 43.50 dBm at code 0 (design notes, the trim at the other corners), so the codes hold the row over supply and temperature on that draw.
+model_iip3_error reads 0.75 dB at tt and 0.88 dB at ss_cold, and 3.34 dB at ff_hot, where the transistors read -2.20 dBm at pair A and the model +1.14 dBm. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.57, -4.65 and -2.20 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
+
+IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes, on the design before the trim DAC was resized (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`), the iip2 row read 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw then and 13.95 dB now. With the resized DAC the offset after trim on that draw reads 1.68 mV at worst (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`), a margin of 2.32 mV against 2.77 mV on CI's draw. Ten samples of seed 3 at codes found at tt read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, against 39.02 and 43.50 dBm at code 0 (design notes, the trim at the other corners), so the codes hold the row over supply and temperature on that draw. The records of seed 2 and seed 3 were made before the trim DAC was resized and were not run again.
 
 ## Sign-off status
 

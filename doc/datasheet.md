@@ -86,21 +86,21 @@ The figures below come from the CI run of commit 939e39c (`.ci/run` on a clean c
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain of the channel after its search | min 20 | 26.56 | 26.01 | 26.30 | ss_cold | 6.01 | dB | channel, extracted core |
-| Start-up, supply ramp to settled IF and bias | max 500 | 326 | 385 | 304 | ss_cold | 114.9 | ns | channel, extracted core |
-| Power with the LO running | max 10 | 8.41 | | | tt | 1.59 | mW | channel, extracted core |
-| Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.50 | 25.88 | 26.38 | ss_cold | 5.88 | dB | cg, extracted core |
-| IF offset after trim, ten samples at their IM2 codes | max 4 | 0.22 to 1.08 | | | sample 1 | 2.92 | mV | trim, extracted core |
-| IF offset before trim, ten samples at their IM2 codes | printed | 0.04 to 6.01 | | | | | mV | trim, extracted core |
-| IIP2, worst of ten samples at their IM2 codes | min 40 | 53.92 to 76.64 | | | sample 1 | 13.92 | dBm | model_mismatch, model |
-| IIP2 on transistors, ten samples at their IM2 codes | printed | 53.87 to 76.52 | | | | | dBm | model_mismatch, extracted core |
-| IIP3 | min -12 | -2.35 | -5.56 | +1.12 | ss_cold | 6.44 | dBm | model, model |
-| IIP3 on transistors, lower of pairs A and C | min -12 | -1.59 | -4.66 | -2.21 | ss_cold | 7.34 | dBm | model_check, extracted core |
-| Model against transistors, IIP3 at pair A | max 1.5 | 0.76 | 0.90 | 3.33 | ff_hot | missed | dB | model_check, model and extracted core |
+| Conversion gain of the channel after its search | min 20 | 26.56 | 26.00 | 26.30 | ss_cold | 6.00 | dB | channel, extracted core |
+| Start-up, supply ramp to settled IF and bias | max 500 | 326 | 385 | 303 | ss_cold | 114.8 | ns | channel, extracted core |
+| Power with the LO running | max 10 | 8.42 | | | tt | 1.58 | mW | channel, extracted core |
+| Conversion gain, 2.444 GHz to 4 MHz, mid code | min 20 | 26.50 | 25.87 | 26.38 | ss_cold | 5.87 | dB | cg, extracted core |
+| IF offset after trim, ten samples at their IM2 codes | max 4 | 0.19 to 1.23 | | | sample 1 | 2.77 | mV | trim, extracted core |
+| IF offset before trim, ten samples at their IM2 codes | printed | 0.00 to 6.06 | | | | | mV | trim, extracted core |
+| IIP2, worst of ten samples at their IM2 codes | min 40 | 53.95 to 76.57 | | | sample 1 | 13.95 | dBm | model_mismatch, model |
+| IIP2 on transistors, ten samples at their IM2 codes | printed | 53.89 to 76.44 | | | | | dBm | model_mismatch, extracted core |
+| IIP3 | min -12 | -2.32 | -5.53 | +1.14 | ss_cold | 6.47 | dBm | model, model |
+| IIP3 on transistors, lower of pairs A and C | min -12 | -1.57 | -4.65 | -2.20 | ss_cold | 7.35 | dBm | model_check, extracted core |
+| Model against transistors, IIP3 at pair A | max 1.5 | 0.75 | 0.88 | 3.34 | ff_hot | missed | dB | model_check, model and extracted core |
 | Model against transistors, conversion gain | max 1 | 0.15 | 0.07 | 0.37 | ff_hot | 0.63 | dB | model, model and extracted core |
 | TIA differential phase margin | min 55 | 68.3 | 70.8 | 64.1 | ff_hot | 9.1 | deg | tia_loop, extracted core |
-| TIA common-mode phase margin, lower of two loops | min 45 | 73.6 | 75.5 | 73.1 | ff_hot | 28.1 | deg | tia_loop, extracted core |
-| Noise figure, DSB, estimate | max 12, stretch | 6.83 | 7.24 | 6.80 | ss_cold | 4.76 | dB | noise, extracted core |
+| TIA common-mode phase margin, lower of two loops | min 45 | 73.7 | 75.5 | 73.1 | ff_hot | 28.1 | deg | tia_loop, extracted core |
+| Noise figure, DSB, estimate | max 12, stretch | 6.84 | 7.25 | 6.81 | ss_cold | 4.75 | dB | noise, extracted core |
 | Logic bench failures | max 0 | 0 | | | | 0 | | logic, RTL and model |
 | Unknown outputs after reset | max 0 | 0 | | | | 0 | | logic, RTL |
 | Routing violations of trim_search | max 0 | 0 | | | | 0 | | flow |
@@ -114,17 +114,18 @@ The project's own block rows, from the design review, were met in the same run.
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|
 | gm current, one side | 1.0 to 1.5 | 1.30 | 1.15 | 1.43 | ff_hot | 0.07 | mA | gm_bias, extracted core |
-| gm transconductance, one side, at 2.444 GHz | min 20 | 22.57 | 21.50 | 22.49 | ss_cold | 1.50 | mS | gm_bias, extracted core |
+| gm transconductance, one side, at 2.444 GHz | min 20 | 22.55 | 21.49 | 22.47 | ss_cold | 1.49 | mS | gm_bias, extracted core |
 | gm current, mixer_core alone | 1.0 to 1.5 | 1.27 | 1.17 | 1.34 | ff_hot | 0.16 | mA | core_current, extracted core |
 | Switch gate swing, fraction of vdd | min 0.9 | 1.04 | 1.05 | 1.03 | ff_hot | 0.13 | | lo_gates, extracted core |
 | Switch gate duty-cycle error | max 2 | 0.45 | 1.16 | 0.22 | ss_cold | 0.84 | % | lo_gates, extracted core |
 | Switch gate duty-cycle error, ten samples | max 2 | 0.26 to 1.60 | | | sample 4 | 0.40 | % | lo_gates, extracted core |
 | Comparator offset, ten samples | max 3 | 0.00 to 1.00 | | | sample 8 | 2.00 | mV | cmp_offset, schematic |
-| TIA input common-mode phase margin | min 45 | 86.0 | 87.5 | 87.9 | tt | 41.0 | deg | tia_loop, extracted core |
+| TIA input common-mode phase margin | min 45 | 85.9 | 87.4 | 87.8 | tt | 40.9 | deg | tia_loop, extracted core |
 | TIA output common mode 1 us after a start at vdd | max 20 | 3.28 | 5.69 | 1.21 | ss_cold | 14.3 | mV | tia_start, extracted core |
-| TIA summing-node common mode 1 us after a start at vdd | max 20 | 2.68 | 3.38 | 5.26 | ff_hot | 14.7 | mV | tia_start, extracted core |
+| TIA summing-node common mode 1 us after a start at vdd | max 20 | 2.62 | 3.32 | 5.14 | ff_hot | 14.9 | mV | tia_start, extracted core |
 | TIA IM3, 0.1 V a tone, through 330 Ohm a side | max -54 | -83.7 | | | tt | 29.7 | dBc | tia_twotone, schematic |
 | Offset multiplier with the LO running | max 10 | 7.76 | | | tt | 2.24 | | offset_mult, extracted core |
+| Trim DAC step with the LO running | 0.9 to 1.1 | 1.008 | 0.940 | 1.046 | ss_cold | 0.040 | mV | model, extracted core |
 
 mixer_core is signed off on its own as a drawn block: DRC clean, LVS matched, its current row met, and its planted layout fault caught. Four planted faults are caught in all: the gm sink of the bias cell drawn at half its length (row gm_current), the TIA input pair's tail source drawn with a quarter of its fingers (row iip3), a lo_driver unit wired to the other LO phase in the layout (LVS of mixer_core) and a search that decides one bit a cycle (row logic_bench). The kit's antenna deck, which signoff leaves aside, fails a copy of the core drawn without its antenna diodes.
 

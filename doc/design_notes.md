@@ -1079,7 +1079,7 @@ The planted fault tia_tail_fingers, on a patched copy at commit f684495, gave a 
 
 The DAC's unit was sized so that one code moves the IF by 1 mV through the TIA's RF, and the model bench took DAC_STEP from tia.sp, whose summing nodes see no quad: 1.037, 0.944 and 1.111 mV at tt, ss_cold and ff_hot. The search runs with the LO running. The running quad and the blocking capacitors then load the summing nodes, on the path that gives the offset multiplier, and the TIA's finite loop gain turns less of the DAC's current into output voltage. Nothing measured the step in the running channel. The trim bench prints only the offset before and after the search, and a smaller step makes the residual smaller.
 
-The row dac_step now reads the step from the model bench: two runs of the whole channel on transistors, one at code 0 and one at code 31 from the start, with half low. The LO is 0.3 V peak a side from 50 Ohm, the RF input is idle behind 50 Ohm a side, and the comparator clock runs at 20 MHz behind 50 Ohm. The IF outputs carry 1 pF and the comparator. Each run is read over one clock period from 150 ns. The bench fails when that level lies more than 1 % of a step from the period before, or when the step is not positive. With the design as it stood (`signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot`, extracted core, other cells from their schematics):
+The row dac_step now reads the step from the model bench: two runs of the whole channel on transistors, one at code 0 and one at code 31 from the start, with half low. The LO is 0.3 V peak a side from 50 Ohm, the RF input is idle behind 50 Ohm a side, and the comparator clock runs at 20 MHz behind 50 Ohm. The IF outputs carry 1 pF and the comparator. Each run is read over one clock period from 150 ns. When that level lies more than 1 % of a step from the period before, or the step is not positive, the bench prints no step, so the row gets no figure and fails, while the bench's other figures stand and the model keeps its default DAC_STEP. With the design as it stood (`signoff sim signoff/tumbler_quad.toml model --corner tt,ss_cold,ff_hot`, extracted core, other cells from their schematics):
 
 | Corner | Step (mV) | IF at code 0 (mV) | IF at code 31 (mV) |
 |---|---|---|---|
@@ -1092,6 +1092,8 @@ The row missed at every corner, and signoff/pending listed it.
 ### The bench
 
 The first deck changed the code from 0 to 31 in one run. A 600 ns copy at each corner read the IF over 50 ns windows every 25 ns. At code 0 the level settles by 100 ns and moves by 0.1 to 2 uV between the windows from 100 and 150 ns. After the change, at ss_cold, the windows 100, 125, 150 and 175 ns after it read 12.098, 12.087, 12.080 and 12.078 mV. With the window 150 ns after the change the bench failed there (17.7 uV over one period, 2.3 % of a step). The two codes now run apart, each from the start, in the same CPU time (about 50 s a run at tt) and half the wall time, since the runs go side by side. model_check, whose figures read no DC level of the model, does not run them.
+
+The first CI run with the row (clean clone of 5361ab1) failed its planted fault tia_tail_fingers. With a quarter of the tail current the TIA's IF still moved by 115 uV a period at 150 ns at tt, and the model bench then stopped with an error, so under the fault the row iip3 gave no value where it must miss. The runs without a step now leave only the row dac_step without its figure. On a patched copy the row iip3 then reads -11.05 dBm at tt and -18.76 dBm at ss_cold, so it catches the fault again, and dac_step gets no figure at either corner.
 
 Two checks at tt on the design as it stood, with the one-run copy: the same deck at a 5 ps cap and trtol 7 read 0.8360 mV, against 0.8361 mV at the 20 ps cap and trtol 14, and with bias from its extraction in place of its schematic it read 0.8361 mV. An earlier record gave 0.787 mV at tt from a deck with standard-cell drivers on the trim bits and the clock and the extracted bias. That deck was not rerun here, so the 6 % between the two figures is not explained.
 
@@ -1120,6 +1122,8 @@ Each figure comes from the extracted core with the other cells from their schema
 | ff_hot | 1.046 | -16.30 | +16.13 | 0.370 (0.369) | +1.14 (+1.12) |
 
 The step is 1.204 to 1.206 times the step before, within 0.6 % of the scaled figure. The row dac_step holds by 0.040 mV at ss_cold and 0.054 mV at ff_hot. The model's other parameters at tt moved by less than 0.5 %, and the model's defaults now carry DAC_STEP = 1.008 mV and QUAD_MODULATION = 0.0329 1/V^2 from this run. model_check at ff_hot reads model_iip3_error_db = 3.34 dB, against 3.32 dB in the CI run of 33af7da, with the transistors at -2.20 dBm at pair A and the model at +1.14 dBm.
+
+The CI run of 5361ab1 gave the rows of the lock and of the project's own the figures of the datasheet's performance tables. Beside the rows above, im2_code reads -1 at sample 2 and 0 at the others, where it read 0 at every sample. The DAC now sources 9.5 uA into the summing nodes where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before, which was not run again. iip2 reads 53.95 dBm at worst, against 53.92 dBm.
 
 The logic bench places its cases from the model's DAC step. With the old placing constant of 1.037 mV and the new default, the code 31 case sat 0.047 steps from a decision level, which the bench counts as a failure of its placing. The constant now follows the default, and the bench reads 0 failures.
 
