@@ -82,7 +82,7 @@ Fundamental and IM3 of the model at tt against the level of each of two tones at
 
 ## Performance
 
-The figures below come from the CI run of commit 939e39c (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+The figures below come from the CI run of commit 3a314c1 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|

@@ -1123,7 +1123,7 @@ Each figure comes from the extracted core with the other cells from their schema
 
 The step is 1.204 to 1.206 times the step before, within 0.6 % of the scaled figure. The row dac_step holds by 0.040 mV at ss_cold and 0.054 mV at ff_hot. The model's other parameters at tt moved by less than 0.5 %, and the model's defaults now carry DAC_STEP = 1.008 mV and QUAD_MODULATION = 0.0329 1/V^2 from this run. model_check at ff_hot reads model_iip3_error_db = 3.34 dB, against 3.32 dB in the CI run of 33af7da, with the transistors at -2.20 dBm at pair A and the model at +1.14 dBm.
 
-The CI run of 5361ab1 gave the rows of the lock and of the project's own the figures of the datasheet's performance tables. Beside the rows above, im2_code reads -1 at sample 2 and 0 at the others, where it read 0 at every sample. The DAC now sources 9.5 uA into the summing nodes where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before, which was not run again. iip2 reads 53.95 dBm at worst, against 53.92 dBm.
+The CI runs of 5361ab1 and 3a314c1 gave the rows of the lock and of the project's own the same figures, those of the datasheet's performance tables. Beside the rows above, im2_code reads -1 at sample 2 and 0 at the others, where it read 0 at every sample. The DAC now sources 9.5 uA into the summing nodes where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before, which was not run again. iip2 reads 53.95 dBm at worst, against 53.92 dBm.
 
 The logic bench places its cases from the model's DAC step. With the old placing constant of 1.037 mV and the new default, the code 31 case sat 0.047 steps from a decision level, which the bench counts as a failure of its placing. The constant now follows the default, and the bench reads 0 failures.
 
@@ -1136,6 +1136,6 @@ The trim bench at tt, at each sample's IM2 code (`signoff sim signoff/tumbler_qu
 
 The residuals grow with the half step, and the row offset_after_trim holds by 2.77 mV on CI's draw and 2.32 mV on seed 2. Each sample took 250 to 305 s of CPU.
 
-The row has no mismatch samples. The two runs alone on ten samples of seed 2 read a step of 0.908 to 0.954 mV at ss_cold (sigma 0.015 mV) and 1.019 to 1.055 mV at ff_hot (sigma 0.012 mV), so mismatch takes most of the 0.040 mV left at ss_cold. The same sample (the seventh) is the lowest at both corners. At ff_hot the IF of four samples still moved by 14 to 28 uV, 1.3 to 2.6 % of a step, over the period before the window, where the corner without mismatch moves by 1 uV, so the bench failed those samples, and the ff_hot figures are read over the same window without that check.
+The row has no mismatch samples. The model bench's two runs alone, from a scratch command bench that called them, on ten samples of seed 2 read a step of 0.908 to 0.954 mV at ss_cold (sigma 0.015 mV) and 1.019 to 1.055 mV at ff_hot (sigma 0.012 mV), so mismatch takes most of the 0.040 mV left at ss_cold. The same sample (the seventh) is the lowest at both corners. At ff_hot the IF of four samples still moved by 14 to 28 uV, 1.3 to 2.6 % of a step, over the period before the window, where the corner without mismatch moves by 1 uV, so the bench gives no step for those samples, and the ff_hot figures are read over the same window without that check.
 
 At the specification's crossings the step reads 0.700 mV at ss_cold_bcs, 0.961 mV at ff_hot_low and 1.400 mV at ff_hot_wcs (doc/crossings.md), because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors. signoff/pending lists it.
