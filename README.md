@@ -50,7 +50,7 @@ IIP2 on transistors with the extracted core, at tt, before and after each sample
 
 layout/netlist.py drops the capacitors of nodes that touch no device (rppd bodies and poly dummies): 51 capacitors and 34.4 fF in mixer_core and 76 and 41.9 fF in bias, as `make layout` prints. Such a node links the nets around it only through two capacitors in series, so what is lost is a coupling smaller than either, and every net keeps its own capacitance.
 
-signoff/pending also holds open items of the project's own that are not rows: the trim DAC's step at the specification's crossings (0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs), the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, the CI budget, and the antenna rules, which signoff's DRC leaves aside. Its reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core or bias. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
+signoff/pending also holds open items of the project's own that are not rows: the trim DAC's step at the specification's crossings (0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs), the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, the CI budget, and the antenna rules, which signoff's DRC leaves aside. The antenna item's reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core or bias. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
 
 The commits after 3a314c1 change only documents.
 
