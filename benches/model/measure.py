@@ -75,9 +75,9 @@ class DacStepError(MeasureError):
     """Runs that hold no step: the IF had not settled, or it does not rise with the code."""
 
 
-def dac_level(time, difference, window, period, settled_v):
-    """The mean IF difference over a window of whole clock periods, so that the comparator's kicks average out; fails
-    when the window lies outside the run or when the period before it reads more than settled_v away."""
+def dac_level(time, difference, window, period):
+    """The mean IF difference over a window of whole clock periods, so that the comparator's kicks average out, and how
+    far it moved from the period before; fails when the window lies outside the run."""
     start, stop = window
     periods = (stop - start) / period
     if periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
@@ -86,24 +86,24 @@ def dac_level(time, difference, window, period, settled_v):
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s and the period before it lie outside the run "
                            f"({time[0]:.4g} to {time[-1]:.4g} s)")
     level = mean(time, difference, start, stop)
-    before = mean(time, difference, start - period, stop - period)
-    if abs(level - before) > settled_v:
-        raise DacStepError(f"the if moved by {abs(level - before):.3g} V over the period before its window, more than "
-                           f"{settled_v:.3g} V, so it had not settled")
-    return level
+    return level, level - mean(time, difference, start - period, stop - period)
 
 
 def dac_step(low_run, high_run, window, period, codes=31, settled=0.01):
     """The trim dac's step from one run at the lowest code and one at the highest, each a time and an IF difference:
-    the difference of their levels (dac_level) over the number of codes between them. Each level must lie within the
-    share settled of a step of the period before its window. Fails with DacStepError when a level had not settled or
-    the step is not positive, and with MeasureError when a window does not fit the runs."""
-    rough = [mean(time, difference, *window) for time, difference in (low_run, high_run)]
-    step = (rough[1] - rough[0]) / codes
+    the difference of their levels (dac_level) over the number of codes between them. Fails with DacStepError when the
+    step is not positive or a level moved by more than the share settled of a step over the period before its window,
+    and with MeasureError when a window does not fit the runs."""
+    (low, low_moved), (high, high_moved) = (dac_level(time, difference, window, period) for time, difference in
+                                            (low_run, high_run))
+    step = (high - low) / codes
     if step <= 0:
-        raise DacStepError(f"the if difference does not rise with the code ({rough[0]:.4g} V at the lowest, "
-                           f"{rough[1]:.4g} V at the highest)")
-    low, high = (dac_level(time, difference, window, period, settled * step) for time, difference in (low_run, high_run))
+        raise DacStepError(f"the if difference does not rise with the code ({low:.4g} V at the lowest, {high:.4g} V at "
+                           f"the highest)")
+    for name, moved in (("lowest", low_moved), ("highest", high_moved)):
+        if abs(moved) > settled * step:
+            raise DacStepError(f"the if at the {name} code moved by {abs(moved):.3g} V over the period before its "
+                               f"window, more than {settled:.0%} of a {step:.4g} V step, so it had not settled")
     return {"step": step, "low": low, "high": high}
 
 

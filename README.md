@@ -38,11 +38,11 @@ Every figure below comes from the CI run of commit 3a314c1, with the trim DAC re
 | dac_step (own row, trim DAC step at the IF with the LO running) | 0.9 to 1.1 mV | 0.940 mV | ss_cold | 0.040 mV | transistors |
 | eleven other rows of the project's own (gm, LO gates, comparator, TIA loops and start, TIA IM3, offset multiplier) and core_gm_current | | all met | | | transistors |
 
-im2_code reads -1 at sample 2, at the edge of its row. The trim DAC now sources 9.5 uA into the summing nodes at every code, where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before the DAC was resized, which was not run again. dac_step reads 1.008, 0.940 and 1.046 mV at tt, ss_cold and ff_hot. Ten samples of seed 2 read 0.908 to 0.954 mV at ss_cold and 1.019 to 1.055 mV at ff_hot, so mismatch takes most of its margin. At the specification's crossings it reads 0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs, outside its limits, which signoff/pending lists (doc/crossings.md).
+im2_code reads -1 at sample 2, at the edge of its row. The trim DAC now sources 9.5 uA into the summing nodes at every code, where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before the DAC was resized, which was not run again. dac_step reads 1.008, 0.940 and 1.046 mV at tt, ss_cold and ff_hot. Ten samples of seed 2, on transistors with the extracted core, read 0.908 to 0.954 mV at ss_cold and 1.019 to 1.055 mV at ff_hot (the model bench's two DAC runs alone, from a scratch command bench, design notes, trim DAC step with the LO running), so mismatch takes most of its margin. At the specification's crossings it reads 0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs, outside its limits, which signoff/pending lists (doc/crossings.md).
 
 model_iip3_error reads 0.75 dB at tt and 0.88 dB at ss_cold, and 3.34 dB at ff_hot, where the transistors read -2.20 dBm at pair A and the model +1.14 dBm. The row stands in signoff/pending after four recorded attempts on the kept design (design notes, model of the IM3 mechanism): the model's one memoryless term cannot hold both pairs, whose needed terms lie 79 to 144 degrees apart. The figure no longer moves between builds: the two-tone runs now take every step at the 20 ps cap (trtol 40), which lowered the simulation's floor at ff_hot from 87 to 108 dB under one tone and moved no tt or ss_cold figure. The transistor IIP3 at the three corners is -1.57, -4.65 and -2.20 dBm, where the signed-off design read -7.71, -11.70 and -4.59 dBm.
 
-IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes, on the design before the trim DAC was resized (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`), the iip2 row read 54.76 dBm at worst on the model (54.64 dBm on transistors), a margin of 14.76 dB against 13.92 dB on CI's draw then and 13.95 dB now. With the resized DAC the offset after trim on that draw reads 1.68 mV at worst (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`), a margin of 2.32 mV against 2.77 mV on CI's draw. Ten samples of seed 3 at codes found at tt read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, against 39.02 and 43.50 dBm at code 0 (design notes, the trim at the other corners), so the codes hold the row over supply and temperature on that draw. The records of seed 2 and seed 3 were made before the trim DAC was resized and were not run again.
+IIP2 on transistors with the extracted core, at tt, before and after each sample's IM2 trim code from the production search (`make im2_trim`, design notes, production search and the records): CI's ten samples read a median of 53.42 dBm and a worst of 47.39 dBm at code 0 and 62.31 and 53.86 dBm at their codes; thirty samples of seed 2 read 51.37 and 41.31 dBm at code 0 and 61.04 and 53.68 dBm at their codes, which meets the design review's aims of a median of +55 dBm and a worst of +43 dBm. The trim is a set of finger stacks beside the TIA's output NMOS (cell im2_trim, from its schematic), whose step of 21.3 uV a code at tt keeps 0.90 times its size and turns by 11 degrees at ss_cold. A first trim beside the quad switches met the aims at tt but took three of four CI samples below +40 dBm at ss_cold with their typical codes, and was removed. Over ten samples of seed 2 at their codes, with the resized trim DAC (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`), the iip2 row reads 54.73 dBm at worst on the model (54.61 dBm on transistors with the extracted core), a margin of 14.73 dB against 13.95 dB on CI's draw, and im2_code reads -1 to +1. The offset after trim on that draw reads 1.68 mV at worst (`signoff sim signoff/tumbler_quad.toml trim --corner tt --samples 10 --seed 2`), a margin of 2.32 mV against 2.77 mV on CI's draw. Ten samples of seed 3 at codes found at tt read a worst of 41.68 dBm at ss_cold and 50.17 dBm at ff_hot on transistors, against 39.02 and 43.50 dBm at code 0 (design notes, the trim at the other corners), so the codes hold the row over supply and temperature on that draw. The records of `make im2_trim` above (CI's ten samples and thirty of seed 2) and of seed 3 were made before the trim DAC was resized and were not run again.
 
 ## Sign-off status
 

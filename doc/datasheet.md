@@ -50,7 +50,7 @@ At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. 
 
 While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from a quarter step down to a quarter step up, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. With the LO running, code 0 and code 31 with half low leave -15.68 and +15.56 mV at the IF output at tt, -14.63 and +14.50 mV at ss_cold and -16.30 and +16.13 mV at ff_hot (model bench, two runs of the whole channel on transistors, row dac_step). Mismatch spreads the step with a sigma of 0.015 mV at ss_cold and 0.012 mV at ff_hot (ten samples of seed 2), and across the specification's crossings of passives against transistors it runs from 0.70 to 1.40 mV, because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors (doc/crossings.md). The ten trim samples of the CI run show 0.00 to 6.06 mV before trim at their IM2 codes.
+An offset outside the trim range ends at code 0 or 31 with done high. With the LO running, code 0 and code 31 with half low leave -15.68 and +15.56 mV at the IF output at tt, -14.63 and +14.50 mV at ss_cold and -16.30 and +16.13 mV at ff_hot (model bench in the CI run of 3a314c1, two runs of the whole channel on transistors with the extracted core, row dac_step). Mismatch spreads the step with a sigma of 0.015 mV at ss_cold and 0.012 mV at ff_hot (ten samples of seed 2 on transistors with the extracted core, design notes, trim DAC step with the LO running), and across the specification's crossings of passives against transistors it runs from 0.70 to 1.40 mV, because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors (doc/crossings.md). The ten trim samples of the CI run show 0.00 to 6.06 mV before trim at their IM2 codes.
 
 ## Curves
 
