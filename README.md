@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) describes the blocks, ports, operation, curves,
 
 ## Results
 
-Every figure below comes from the CI run of commit 3a314c1, with the trim DAC resized for the running quad. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
+Every figure below comes from the CI run of commit d401e8c, with the trim DAC resized for the running quad. Transistor figures hold the extracted mixer_core wherever the bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The datasheet gives each row at every corner.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -46,17 +46,17 @@ IIP2 on transistors with the extracted core, at tt, before and after each sample
 
 ## Sign-off status
 
-`.ci/run` on a clean clone of commit 3a314c1 with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/bias.toml and signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, their rows met, and their planted layout faults caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot (3.34 dB), which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own, dac_step among them, is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught. The run of 5361ab1 before it gave the same figures but missed the planted fault tia_tail_fingers, because the model bench then stopped when the faulted TIA had not settled in the trim DAC's runs (design notes, trim DAC step with the LO running).
+`.ci/run` on a clean clone of commit d401e8c with an empty HOME ended green. `signoff run` ended in SIGNOFF PASS for signoff/bias.toml and signoff/mixer_core.toml (DRC clean, LVS matched, extraction accepted, their rows met, and their planted layout faults caught) and in SIGNOFF OPEN for signoff/tumbler_quad.toml. Only SIGNOFF PASS is signed off, so tumbler_quad is not signed off in this state. Its only failing row is model_iip3_error at ff_hot (3.34 dB), which signoff/pending lists with its four recorded attempts, and every other row of the lock and of the project's own, dac_step among them, is met at every corner and sample, with the stretch rows printed and the three planted faults of the circuits and the logic caught. The runs of 3a314c1 and 5361ab1 before it gave the same figures, and the run of 5361ab1 missed the planted fault tia_tail_fingers, because the model bench then stopped when the faulted TIA had not settled in the trim DAC's runs (design notes, trim DAC step with the LO running).
 
 layout/netlist.py drops the capacitors of nodes that touch no device (rppd bodies and poly dummies): 51 capacitors and 34.4 fF in mixer_core and 76 and 41.9 fF in bias, as `make layout` prints. Such a node links the nets around it only through two capacitors in series, so what is lost is a coupling smaller than either, and every net keeps its own capacitance.
 
 signoff/pending also holds open items of the project's own that are not rows: the trim DAC's step at the specification's crossings (0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs), the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, the CI budget, and the antenna rules, which signoff's DRC leaves aside. The antenna item's reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core or bias. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
 
-The commits after 3a314c1 change only documents.
+The commits after d401e8c change only documents and the wording of signoff/pending.
 
 ## CI time
 
-The CI run of commit 3a314c1 on a clean clone with an empty HOME ended green, but over the budget: 44.0 minutes of wall time and 246 CPU minutes (14,681 s user and 78 s system) on 8 cores, against 35 minutes and 200 CPU minutes. The spec stage took 1,859 s and the faults 635 s. A machine with 2 cores would take about 125 to 130 minutes (the CPU time over two cores, with the build and the short serial checks added), over CI's limit of 120. The run of 33af7da took 40.2 minutes and 214 CPU minutes, and the run of 5361ab1 on this machine 48.5 minutes and 278 CPU minutes for the same work less the fault's figures. The trim DAC's two runs add about 6.5 CPU minutes in the spec stage (50 to 72 s a run) and as much again where the planted TIA fault reruns the model bench. The rest of the rise comes from the same decks taking longer, which this machine's load moves by 15 to 30 % from day to day (trim samples took 272 to 347 s of CPU in the run of 5361ab1). The overrun is an open item of the CI budget. Time must come back from the solver and the benches (the two-tone runs of model_check and the ten mismatch samples of model_mismatch and trim take most of it), never by dropping a corner, sample or limit.
+The CI run of commit d401e8c on a clean clone with an empty HOME ended green, but over the budget: 37.0 minutes of wall time and 206 CPU minutes (12,321 s user and 64 s system) on 8 cores, against 35 minutes and 200 CPU minutes. The spec stage took 1,537 s and the faults 551 s. A machine with 2 cores would take about 105 to 110 minutes (the CPU time over two cores, with the build and the short serial checks added), inside CI's limit of 120. The same work took 44.0 minutes and 246 CPU minutes in the run of 3a314c1 earlier the same day, and the run of 33af7da 40.2 minutes and 214 CPU minutes, so this machine's load moves the figure by up to 20 % between runs. The trim DAC's two runs add about 6.5 CPU minutes in the spec stage (50 to 72 s a run) and as much again where the planted TIA fault reruns the model bench. The overrun is an open item of the CI budget. Time must come back from the solver and the benches (the two-tone runs of model_check and the ten mismatch samples of model_mismatch and trim take most of it), never by dropping a corner, sample or limit.
 
 ## Build and check
 

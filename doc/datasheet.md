@@ -50,7 +50,7 @@ At power-up the bias cell mirrors ibias into every block and sets vcm from vdd. 
 
 While rst_n is low, trim_search holds code 16 and done low. rst_n passes two flip-flops before it releases the logic. The search then waits four clock cycles at code 16 and decides one bit every two cycles from the most significant bit down. The comparator strobes on the falling edge, 75 ns after each trial code, and the decision is taken on the next rising edge. A bit is cleared when cmp reads 1 with that bit set. When done rises the half-step cell flips from a quarter step down to a quarter step up, which centres the residual within half a step. done rises 16 clock cycles (800 ns) after rst_n. The figure below shows the search of the trim sample with the largest offset before trim.
 
-An offset outside the trim range ends at code 0 or 31 with done high. With the LO running, code 0 and code 31 with half low leave -15.68 and +15.56 mV at the IF output at tt, -14.63 and +14.50 mV at ss_cold and -16.30 and +16.13 mV at ff_hot (model bench in the CI run of 3a314c1, two runs of the whole channel on transistors with the extracted core, row dac_step). Mismatch spreads the step with a sigma of 0.015 mV at ss_cold and 0.012 mV at ff_hot (ten samples of seed 2 on transistors with the extracted core, design notes, trim DAC step with the LO running), and across the specification's crossings of passives against transistors it runs from 0.70 to 1.40 mV, because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors (doc/crossings.md). The ten trim samples of the CI run show 0.00 to 6.06 mV before trim at their IM2 codes.
+An offset outside the trim range ends at code 0 or 31 with done high. With the LO running, code 0 and code 31 with half low leave -15.68 and +15.56 mV at the IF output at tt, -14.63 and +14.50 mV at ss_cold and -16.30 and +16.13 mV at ff_hot (model bench in the CI run of d401e8c, two runs of the whole channel on transistors with the extracted core, row dac_step). Mismatch spreads the step with a sigma of 0.015 mV at ss_cold and 0.012 mV at ff_hot (ten samples of seed 2 on transistors with the extracted core, design notes, trim DAC step with the LO running), and across the specification's crossings of passives against transistors it runs from 0.70 to 1.40 mV, because the unit current comes from ibias and the step follows the sheet resistance of the rsil feedback resistors (doc/crossings.md). The ten trim samples of the CI run show 0.00 to 6.06 mV before trim at their IM2 codes.
 
 ## Curves
 
@@ -82,7 +82,7 @@ Fundamental and IM3 of the model at tt against the level of each of two tones at
 
 ## Performance
 
-The figures below come from the CI run of commit 3a314c1 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
+The figures below come from the CI run of commit d401e8c (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` ended in SIGNOFF PASS for mixer_core and in SIGNOFF OPEN for tumbler_quad, whose only failing row, model_iip3_error at ff_hot, is listed in signoff/pending. Transistor figures hold the extracted mixer_core wherever a bench holds the core, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the real-number model with parameters taken from transistor runs at the same corner or sample. The margin is taken at the worst corner or sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Worst | Margin | Unit | Bench, source |
 |---|---|---|---|---|---|---|---|---|

@@ -1123,7 +1123,7 @@ Each figure comes from the extracted core with the other cells from their schema
 
 The step is 1.204 to 1.206 times the step before, within 0.6 % of the scaled figure. The row dac_step holds by 0.040 mV at ss_cold and 0.054 mV at ff_hot. The model's other parameters at tt moved by less than 0.5 %, and the model's defaults now carry DAC_STEP = 1.008 mV and QUAD_MODULATION = 0.0329 1/V^2 from this run. model_check at ff_hot reads model_iip3_error_db = 3.34 dB, against 3.32 dB in the CI run of 33af7da, with the transistors at -2.20 dBm at pair A and the model at +1.14 dBm.
 
-The CI runs of 5361ab1 and 3a314c1 gave the rows of the lock and of the project's own the same figures, those of the datasheet's performance tables. Beside the rows above, im2_code reads -1 at sample 2 and 0 at the others, where it read 0 at every sample. The DAC now sources 9.5 uA into the summing nodes where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before, which was not run again. iip2 reads 53.95 dBm at worst, against 53.92 dBm. On ten samples of seed 2 (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`) it reads 54.73 dBm at worst on the model and 54.61 dBm on transistors, against 54.76 and 54.64 dBm before, and im2_code reads -1 to +1.
+The CI runs of 5361ab1, 3a314c1 and d401e8c gave the rows of the lock and of the project's own the same figures, those of the datasheet's performance tables. Beside the rows above, im2_code reads -1 at sample 2 and 0 at the others, where it read 0 at every sample. The DAC now sources 9.5 uA into the summing nodes where it sourced 7.9 uA, which moved that sample's IM2 reading, and the committed codes come from the production search on the design before, which was not run again. iip2 reads 53.95 dBm at worst, against 53.92 dBm. On ten samples of seed 2 (`signoff sim signoff/tumbler_quad.toml model_mismatch --corner tt --samples 10 --seed 2`) it reads 54.73 dBm at worst on the model and 54.61 dBm on transistors, against 54.76 and 54.64 dBm before, and im2_code reads -1 to +1.
 
 The logic bench places its cases from the model's DAC step. With the old placing constant of 1.037 mV and the new default, the code 31 case sat 0.047 steps from a decision level, which the bench counts as a failure of its placing. The constant now follows the default, and the bench reads 0 failures.
 
