@@ -35,7 +35,7 @@ The blocking capacitor is 16 Ohm at 2.444 GHz and 10 to 40 kOhm at the differenc
 | rf_p, rf_n | input | RF from a 100 Ohm differential source, AC-coupled inside |
 | lo_p, lo_n | input | LO sine, 0.3 V peak a side from 50 Ohm a side, AC-coupled inside |
 | if_p, if_n | output | differential IF at the output common mode, into 1 pF a side and the comparator |
-| ibias | input | 10 uA reference current sunk by the SoC bias block |
+| ibias | input | 10 uA reference current sunk by the SoC bias block. Every figure here is for 10 uA with 1 MOhm across it, which puts 10.61 uA into the pin at tt (pin at 0.612 V, from a copy of the bench bias_sinks that also reads the pin, at tt with the schematic of bias), and the trim DAC step scales with the current in the pin |
 | trim4 to trim0 | input | DAC code k shifts v(if_p) - v(if_n) by (k - 15.5) steps, 1.008 mV at tt, 0.940 mV at ss_cold and 1.046 mV at ff_hot with the LO running |
 | half | input | half-step cell, driven by done; low shifts v(if_p) - v(if_n) by a quarter step down (-0.25 mV at tt), high by a quarter step up |
 | clk | input | 20 MHz clock for the comparator and trim_search |
