@@ -52,11 +52,11 @@ layout/netlist.py drops the capacitors of nodes that touch no device (rppd bodie
 
 signoff/pending also holds open items of the project's own that are not rows: the trim DAC's step at the specification's crossings (0.700 mV at ss_cold_bcs and 1.400 mV at ff_hot_wcs), the IM3 slopes outside 3 +- 0.3 in the transistor level sweep at tt pair C and ss_cold pair A, the CI budget, and the antenna rules, which signoff's DRC leaves aside. The antenna item's reason starts with 'tool:', and the kit's KLayout antenna deck stands in (`make antenna`, run by `make check` on each drawn cell), which finds no violation in mixer_core or bias. A copy of the core drawn without its antenna diodes fails that check (tests/test_antenna.py).
 
-The commits after d401e8c change only documents and the wording of signoff/pending; 087f0fb is one of them.
+The commits after d401e8c change only documents and the wording of signoff/pending.
 
 ## CI time
 
-The last CI run, of commit 087f0fb on a clean clone with an empty HOME, ended green but far over the budget: 70.1 minutes of wall time and 389 CPU minutes (23,235 s user and 115 s system) on 8 cores, against 35 minutes and 200 CPU minutes. The spec stage took 2,958 s and the faults 1,067 s. A machine with 2 cores as slow as this run would take about 195 to 200 minutes (the CPU time over two cores, with the build and the short serial checks added), over CI's limit of 120. The run before it, of d401e8c, ran the same circuits, benches and limits in 37.0 minutes and 206 CPU minutes (12,321 s user and 64 s system; spec 1,537 s, faults 551 s), which gives 105 to 110 minutes on 2 cores, and the runs of 3a314c1 and 33af7da took 44.0 and 40.2 minutes and 246 and 214 CPU minutes. The cause of the near doubling was not found. The machine's speed moves: the model bench's gm deck at tt took 30.4 CPU s inside the run of 087f0fb and 34.9 to 40.1 s in three runs alone on the idle machine after it, and the trim DAC's runs took 65 to 75 s a run there against 50 to 72 s in the run of d401e8c. The trim DAC's two runs add about 6.5 CPU minutes in the spec stage and as much again where the planted TIA fault reruns the model bench. The overrun is an open item of the CI budget. Time must come back from the solver and the benches (the two-tone runs of model_check and the ten mismatch samples of model_mismatch and trim take most of it), never by dropping a corner, sample or limit.
+The last CI run, of commit 087f0fb on a clean clone with an empty HOME, ended green but far over the budget: 70.1 minutes of wall time and 389 CPU minutes (23,235 s user and 115 s system) on 8 cores, against 35 minutes and 200 CPU minutes. The spec stage took 2,958 s and the faults 1,067 s. A machine with 2 cores as slow as this run would take about 195 to 200 minutes (the CPU time over two cores, with the build and the short serial checks added), over CI's limit of 120. The run before it, of d401e8c, ran the same circuits, benches and limits in 37.0 minutes and 206 CPU minutes (12,321 s user and 64 s system; spec 1,537 s, faults 551 s), which gives 105 to 110 minutes on 2 cores, and the runs of 3a314c1 and 33af7da took 44.0 and 40.2 minutes and 246 and 214 CPU minutes. The cause of the near doubling was not found. The CPU time of one deck moves between runs on this machine: the model bench's gm deck at tt took 30.4 CPU s inside the run of 087f0fb and 34.9 to 40.1 s in three runs alone on the idle machine after it, and the trim DAC's runs took 65 to 75 s a run there against 50 to 72 s in the run of d401e8c. The trim DAC's two runs add about 6.5 CPU minutes in the spec stage and as much again where the planted TIA fault reruns the model bench. The overrun is an open item of the CI budget. Time must come back from the solver and the benches (the two-tone runs of model_check and the ten mismatch samples of model_mismatch and trim take most of it), never by dropping a corner, sample or limit.
 
 ## Build and check
 

@@ -1095,7 +1095,7 @@ The first deck changed the code from 0 to 31 in one run. A 600 ns copy at each c
 
 The first CI run with the row (clean clone of 5361ab1) failed its planted fault tia_tail_fingers. With a quarter of the tail current the TIA's IF still moved by 115 uV a period at 150 ns at tt, and the model bench then stopped with an error, so under the fault the row iip3 gave no value where it must miss. The runs without a step now leave only the row dac_step without its figure. On a patched copy the row iip3 then reads -11.05 dBm at tt and -18.76 dBm at ss_cold, so it catches the fault again, and dac_step gets no figure at either corner.
 
-Two checks at tt on the design as it stood, with the one-run copy: the same deck at a 5 ps cap and trtol 7 read 0.8360 mV, against 0.8361 mV at the 20 ps cap and trtol 14, and with bias from its extraction in place of its schematic it read 0.8361 mV. An earlier record gave 0.787 mV at tt from a deck with standard-cell drivers on the trim bits and the clock and the extracted bias. That deck drove ibias with 10 uA and 20 MOhm across it, where this bench has 10 uA and 1 MOhm across it, and the step follows the current in the pin, so the two sources make the 6 % between the two figures.
+Two checks at tt on the design as it stood, with the one-run copy: the same deck at a 5 ps cap and trtol 7 read 0.8360 mV, against 0.8361 mV at the 20 ps cap and trtol 14, and with bias from its extraction in place of its schematic it read 0.8361 mV. An earlier record gave 0.787 mV at tt from a deck with standard-cell drivers on the trim bits and the clock and the extracted bias. That deck drove ibias with 10 uA and 20 MOhm across it, where this bench has 10 uA and 1 MOhm across it, and the step follows the current in the pin, so the two sources make the 6 % between the two figures. The deck was not rerun here; the cause comes from a later run of the whole channel with each source, which gave the same 6 % at every corner.
 
 ### Attempt 1, kept: the reference of the DAC mirror
 
